@@ -1,0 +1,24 @@
+* ac bench of the ddcc conveyor
+* ==============================================================================
+* ac.sp    Follower bandwidth and peaking from Y1 into 10 pF
+* ==============================================================================
+
+VDD   vdd   0  {vdd}
+VY1   y1    0  dc 0.25 ac 1
+VY2   y2    0  0.25
+VY3   y3    0  0.25
+VZ    z     0  0.25
+CL    x     0  10p
+IB    ib    0  8n
+IREF  0     iref  8n
+XD    vdd 0 y1 y2 y3 x z iref ib ddcc
+
+.control
+ac dec 100 1 1meg
+let gain_db = db(v(x))
+let low_db = gain_db[0]
+meas ac f3db_hz when gain_db=low_db-3.0103 fall=1
+let peaking_db = vecmax(gain_db) - low_db
+print low_db peaking_db
+.endc
+.end

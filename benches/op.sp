@@ -1,0 +1,59 @@
+* op bench of the ddcc conveyor
+* ==============================================================================
+* op.sp    Operating point of the conveyor at nominal conditions
+* ==============================================================================
+
+VDD   vdd   0  {vdd}
+VY1   y1    0  0.25
+VY2   y2    0  0.25
+VY3   y3    0  0.25
+VZ    z     0  0.25
+CL    x     0  10p
+IB    ib    0  8n
+IREF  0     iref  8n
+XD    vdd 0 y1 y2 y3 x z iref ib ddcc
+
+* thermal voltage at the corner's temperature
+BUT   ut    0  V={8.617333e-5*(temper+273.15)}
+
+.control
+op
+let ut4 = 4*v(ut)
+let idd_na = -i(vdd)*1e9
+
+* source-drain voltage of every device whose current is a copy or a signal
+let vsd_in_a  = v(vdd) - v(xd.gn)
+let vsd_in_b  = v(vdd) - v(xd.db)
+let vsd_rep   = v(vdd) - v(ib)
+let vds_load  = v(xd.db)
+let vds_gain  = v(xd.gn)
+let vds_x     = v(x)
+let vsd_xsrc  = v(vdd) - v(x)
+let vds_z     = v(z)
+let vsd_zsrc  = v(vdd) - v(z)
+let vds_ref   = v(iref)
+let vds_vpd   = v(xd.vpd)
+let vds_pa    = v(xd.pa)
+let vsd_pa    = v(vdd) - v(xd.pa)
+let vds_vg    = v(xd.vg)
+let vds_np    = v(xd.np)
+let vsd_np    = v(vdd) - v(xd.np)
+let vds_pb    = v(xd.pb)
+let vsd_pb    = v(vdd) - v(xd.pb)
+let vds_vgp   = v(xd.vgp)
+let vds_ib    = v(ib)
+
+let margin = vsd_in_a
+foreach name vsd_in_b vsd_rep vds_load vds_gain vds_x vsd_xsrc vds_z vsd_zsrc vds_ref vds_vpd vds_pa vsd_pa vds_vg vds_np vsd_np vds_pb vsd_pb vds_vgp vds_ib
+  if $name < margin
+    let margin = $name
+  end
+end
+let sat_margin_mv = (margin - ut4)*1000
+
+let bulk_shift_a_mv = (v(xd.ba) - (v(y1) + v(y3))/2)*1000
+let bulk_shift_b_mv = (v(xd.bb) - (v(y2) + v(x))/2)*1000
+
+print idd_na sat_margin_mv bulk_shift_a_mv bulk_shift_b_mv
+.endc
+.end

@@ -1,0 +1,26 @@
+# ==============================================================================
+# sizes.tcl    Device sizes for the layout script
+# ==============================================================================
+# Generated from design/ddcc.sizes.toml by: python3 -m mikbody emit
+
+set size(input.w) 50
+set size(input.l) 20
+set size(input.nf) 2
+set size(load.w) 40
+set size(load.l) 20
+set size(load.nf) 2
+set size(xstage.w) 24
+set size(xstage.l) 4
+set size(xstage.nf) 6
+set size(source.w) 8
+set size(source.l) 2
+set size(source.nf) 12
+set size(nbias.w) 2
+set size(nbias.l) 4
+set size(driver.w) 1
+set size(driver.l) 8
+set size(pullup.w) 5
+set size(pullup.l) 4
+set size(mibd.resistor_l) 2000
+set size(mibd.capacitor) 22
+set size(compensation.capacitor) 45

@@ -1,0 +1,92 @@
+# ==============================================================================
+# ddcc.py    Device list of the conveyor core
+# ==============================================================================
+
+from mikbody.circuit import Cell, Device
+
+PORTS = [
+    ("VDD", "inout"), ("VSS", "inout"),
+    ("Y1", "in"), ("Y2", "in"), ("Y3", "in"),
+    ("X", "inout"), ("Z", "out"),
+    ("IREF", "in"), ("IB", "in"),
+]
+
+DIFFUSION_EDGE = 0.29
+
+
+def pfet(name, drain, gate, source, bulk, width, length, fingers=1):
+    return Device(name, "pfet_01v8_lvt", {"D": drain, "G": gate, "S": source, "B": bulk},
+                  {"W": width, "L": length, "nf": int(fingers)})
+
+
+def nfet(name, drain, gate, source, width, length, fingers=1):
+    return Device(name, "nfet_01v8_lvt", {"D": drain, "G": gate, "S": source, "B": "VSS"},
+                  {"W": width, "L": length, "nf": int(fingers)})
+
+
+def inner_sources(device):
+    # The layout puts VDD on the inner strips of an even finger count, which halves
+    # the forward-biased source-bulk junction of a bulk-driven device.
+    width, fingers = device.params["W"], device.params["nf"]
+    finger = width / fingers
+    inner, outer = fingers // 2, fingers // 2 + 1
+    device.params.update({
+        "as": inner * finger * DIFFUSION_EDGE, "ps": 2 * inner * (finger + DIFFUSION_EDGE),
+        "ad": outer * finger * DIFFUSION_EDGE, "pd": 2 * outer * (finger + DIFFUSION_EDGE),
+    })
+    return device
+
+
+def core(sizes):
+    inp, load, xst = sizes["input"], sizes["load"], sizes["xstage"]
+    src, nb, drv, pull = sizes["source"], sizes["nbias"], sizes["driver"], sizes["pullup"]
+    devices = []
+
+    # input halves, side A (Y1, Y3) on bulk BA, side B (Y2, X) on bulk BB
+    for name, drain, bulk in [("M1", "GN", "BA"), ("M2", "GN", "BA"),
+                              ("M3", "DB", "BB"), ("M4", "DB", "BB"),
+                              ("M5", "IB", "BA"), ("M6", "IB", "BB")]:
+        devices.append(inner_sources(pfet(name, drain, "VG", "VDD", bulk, inp["w"], inp["l"], inp["nf"])))
+
+    # mirror load and gain node
+    devices.append(nfet("M9", "DB", "DB", "VSS", load["w"], load["l"], load["nf"]))
+    devices.append(nfet("M10", "GN", "DB", "VSS", load["w"], load["l"], load["nf"]))
+
+    # x stage and z copy
+    devices.append(nfet("M15", "X", "GN", "VSS", xst["w"], xst["l"], xst["nf"]))
+    devices.append(nfet("M16", "Z", "GN", "VSS", xst["w"], xst["l"], xst["nf"]))
+    devices.append(pfet("M17", "X", "VGP", "VDD", "VDD", src["w"] * src["nf"], src["l"], src["nf"]))
+    devices.append(pfet("M18", "Z", "VGP", "VDD", "VDD", src["w"] * src["nf"], src["l"], src["nf"]))
+
+    # MIBD network: top plate on the bulk node
+    resistor, capacitor = sizes["mibd"]["resistor_l"], sizes["mibd"]["capacitor"]
+    for index, (node, bulk) in enumerate([("Y1", "BA"), ("Y2", "BB"), ("Y3", "BA"), ("X", "BB")], 1):
+        devices.append(Device(f"R{index}", "res_xhigh_po_0p35", {"P": node, "M": bulk, "B": "VSS"},
+                              {"L": resistor}))
+        devices.append(Device(f"C{index}", "cap_mim_m3_1", {"c0": bulk, "c1": node},
+                              {"W": capacitor, "L": capacitor}))
+
+    # Miller capacitor, top plate on the gain node
+    side = sizes["compensation"]["capacitor"]
+    devices.append(Device("CC", "cap_mim_m3_1", {"c0": "GN", "c1": "X"}, {"W": side, "L": side}))
+
+    # reference from IREF
+    devices.append(nfet("MN0", "IREF", "IREF", "VSS", 4 * nb["w"], nb["l"], 4))
+    devices.append(nfet("MN1", "VPD", "IREF", "VSS", nb["w"], nb["l"]))
+    devices.append(pfet("MP0", "VPD", "VPD", "VDD", "VDD", src["w"], src["l"]))
+
+    # regulated replica for VG
+    devices.append(nfet("MA1", "PA", "IB", "VSS", nb["w"], nb["l"]))
+    devices.append(pfet("MA2", "PA", "VPD", "VDD", "VDD", src["w"], src["l"]))
+    devices.append(nfet("MA3", "VG", "PA", "VSS", drv["w"], drv["l"]))
+    devices.append(pfet("MA4", "VG", "VG", "VDD", "VDD", pull["w"], pull["l"]))
+
+    # regulated replica for VGP
+    devices.append(nfet("MNP", "NP", "IREF", "VSS", nb["w"], nb["l"]))
+    devices.append(pfet("MBP", "NP", "VGP", "VDD", "VDD", src["w"], src["l"]))
+    devices.append(nfet("MB1", "PB", "NP", "VSS", nb["w"], nb["l"]))
+    devices.append(pfet("MB2", "PB", "VPD", "VDD", "VDD", src["w"], src["l"]))
+    devices.append(nfet("MB3", "VGP", "PB", "VSS", drv["w"], drv["l"]))
+    devices.append(pfet("MB4", "VGP", "VGP", "VDD", "VDD", src["w"], src["l"]))
+
+    return Cell("ddcc", PORTS, devices)

@@ -1,0 +1,45 @@
+# ==============================================================================
+# sizes.py    Reader of the committed sizes file
+# ==============================================================================
+
+import tomllib
+from pathlib import Path
+
+GROUPS = {
+    "input":        ("w", "l", "nf"),
+    "load":         ("w", "l", "nf"),
+    "xstage":       ("w", "l", "nf"),
+    "source":       ("w", "l", "nf"),
+    "nbias":        ("w", "l"),
+    "driver":       ("w", "l"),
+    "pullup":       ("w", "l"),
+    "mibd":         ("resistor_l", "capacitor"),
+    "compensation": ("capacitor",),
+}
+
+
+class SizesError(ValueError):
+    pass
+
+
+def read_sizes(path: str | Path) -> dict:
+    path = Path(path)
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizesError(f"{path}: {error}") from None
+
+    # every group and key, each a positive number
+    for group, keys in GROUPS.items():
+        if group not in sizes:
+            raise SizesError(f"{path}: group [{group}] is missing")
+        for key in keys:
+            value = sizes[group].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise SizesError(f"{path}: [{group}] {key} must be a positive number, not {value!r}")
+        unknown = set(sizes[group]) - set(keys)
+        if unknown:
+            raise SizesError(f"{path}: [{group}] has unknown keys {sorted(unknown)}")
+        if "nf" in keys and sizes[group]["nf"] != int(sizes[group]["nf"]):
+            raise SizesError(f"{path}: [{group}] nf must be a whole number")
+    return sizes

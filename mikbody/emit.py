@@ -35,7 +35,7 @@ def emit(sizes_path, schematic_dir, layout_dir):
     layout_dir.mkdir(parents=True, exist_ok=True)
     xschem.write_symbol(cell, schematic_dir / f"{cell.name}.sym")
     xschem.write_schematic(cell, schematic_dir / f"{cell.name}.sch", command=COMMAND)
-    (layout_dir / "sizes.tcl").write_text(tcl_sizes(sizes, Path(sizes_path).as_posix()))
+    (layout_dir / "sizes.tcl").write_text(tcl_sizes(sizes, f"design/{Path(sizes_path).name}"))
     return cell
 
 

@@ -1,0 +1,46 @@
+# ==============================================================================
+# Makefile    Views, sign-off and tests of the DDCC core
+# ==============================================================================
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export PDK_ROOT
+
+PACKAGE  = $(wildcard mikbody/*.py)
+
+.PHONY: all views signoff test clean
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+build/xschem/ddcc.sch build/layout/sizes.tcl: design/ddcc.sizes.toml $(PACKAGE)
+	$(PYTHON) -m mikbody emit --schematic-dir build/xschem --layout-dir build/layout
+
+build/netlist/ddcc.spice: build/xschem/ddcc.sch
+	$(PYTHON) -m mikbody netlist build/xschem/ddcc.sch --out build/netlist
+
+build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl build/layout/sizes.tcl
+	mkdir -p build/gds
+	MIKBODY_SIZES=build/layout/sizes.tcl $(MAGIC) layout/ddcc.tcl > build/gds/magic.log 2>&1 || (tail -30 build/gds/magic.log; exit 1)
+	test -s build/gds/ddcc.gds
+
+views: build/netlist/ddcc.spice build/gds/ddcc.gds
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: views
+	signoff run signoff/ddcc.toml
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+clean:
+	rm -rf build

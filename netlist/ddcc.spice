@@ -1,0 +1,62 @@
+.subckt ddcc VDD VSS Y1 Y2 Y3 X Z IREF IB
+*.PININFO VDD:B VSS:B Y1:I Y2:I Y3:I X:B Z:O IREF:I IB:I
+XM1 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM2 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM3 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM4 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM5 IB VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM6 IB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM10 GN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
++ sd=0 mult=1 m=1
+XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0.00302083333
++ nrs=0.00302083333 sa=0 sb=0 sd=0 mult=1 m=1
+XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0.00302083333
++ nrs=0.00302083333 sa=0 sb=0 sd=0 mult=1 m=1
+XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
+XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
+XC2 BB Y2 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XR3 BA Y3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
+XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XR4 BB X VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
+XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCC GN X sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
+XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
+XMN1 VPD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMP0 VPD VPD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
+XMA1 PA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMA2 PA VPD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
+XMA3 VG PA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMA4 VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
+XMB1 PB NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMB2 PB VPD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
+XMB3 VGP PB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMB4 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
+.ends

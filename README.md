@@ -1,0 +1,34 @@
+# mikbody
+
+mikbody sizes bulk-driven, subthreshold analog cells on SKY130. Its first block is a 0.5 V differential difference current conveyor (DDCC) with a multiple-input bulk-driven input pair, drawn in Magic and signed off over corners and mismatch. The bias DAC of the full block is a later step, so for now the bias current IB comes from a bench source.
+
+## Set-up on a fresh machine
+
+The project needs the tools of the `chip` machine on PATH: ngspice 45, xschem, Magic 8.3, Netgen, KLayout (the `klayout` Python module in `python3`), Python 3.11, GNU make, the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`.
+
+Run the main job, which builds the schematic, netlist and layout from source and runs the sign-off:
+
+    make
+
+Run the tests:
+
+    make test
+
+`signoff` judges the design. It is a tool the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| mikbody/ | the Python package: sizes reader, device list, schematic and netlist writer |
+| design/ | the sizes file that schematic and layout both read |
+| xschem/ | the generated schematic and symbol of the conveyor |
+| netlist/ | the netlist written by xschem from the schematic |
+| layout/ | Magic Tcl scripts and the generated layout sizes |
+| rules/ | the guard-ring rule |
+| benches/ | ngspice decks that `signoff` runs |
+| signoff/ | configuration, the copied limits and the pending list |
+| doc/ | datasheet and design review table |
+| tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
+
+After a change to `design/ddcc.sizes.toml` or to the package, `python3 -m mikbody emit` and `python3 -m mikbody netlist xschem/ddcc.sch --out netlist` write the committed views again. The sign-off compares them with the ones it builds.

@@ -20,16 +20,21 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set resistor sky130_fd_pr__res_xhigh_po_0p35
 
 # ==============================================================================
-# Floorplan constants
+# Floorplan
 # ==============================================================================
 
 set well_gap     1.4
-set row_gap      2.0
+set stack_gap    1.4
+set cap_gap      2.0
 set ring_width   0.5
 set ring_margin  1.5
 set pitch        1.0
 set rail_below   0.6
 set rail_above   0.41
+
+# Channel tracks keep 1.6 um from a MIM, so that their via pads clear the
+# 1.34 um from capm to unrelated met3 (capm.11).
+set cap_clearance 1.6
 
 # ==============================================================================
 # Procedures
@@ -39,105 +44,227 @@ set rail_above   0.41
 proc mos {device name x y width length fingers} {
     lib::place $device $name $x $y \
         w [expr {double($width) / $fingers}] l $length nf $fingers
-    return [lindex [lib::size $name] 0]
 }
 
-# Wiring of a MOS whose source sits on its bulk: even strips are sources
-# and the outer ones are tied to the ring, odd strips are drains.  The ring
-# meets a met1 rail along its bottom side.
-proc wire_mos {name drain drain_channel gate gate_channel} {
+# Even strips are sources on the bulk, odd strips drains.  The outer
+# sources are tied to the ring, the inner ones strapped on met2.
+proc source_strips {name} {
     set fingers [lib::fingers $name]
-    lib::tie_to_ring $name 0
+    set tied [list 0]
     if {$fingers % 2 == 0} {
-        lib::tie_to_ring $name $fingers
+        lappend tied $fingers
     }
-    lib::ring_contacts $name bottom
-
-    set sources {}
+    set strapped {}
     set drains {}
     for {set j 0} {$j <= $fingers} {incr j} {
-        if {$j % 2 == 0} {lappend sources $j} else {lappend drains $j}
-    }
-    lassign [lib::strip $name 0] - - bottom - top
-    set source_y [expr {$bottom + 0.3 * ($top - $bottom)}]
-    set drain_y [expr {$bottom + 0.7 * ($top - $bottom)}]
-
-    # sources
-    if {[llength $sources] > 2} {
-        lib::strap $name $sources $source_y
-    }
-
-    # drains
-    set drain_x [lib::strip_x $name 1]
-    if {[llength $drains] > 1} {
-        lib::strap $name $drains $drain_y
-        lib::pin $drain_channel $drain $drain_x $drain_y met2
-    } else {
-        lassign [lib::center [lib::strip $name 1]] - middle
-        lib::pin $drain_channel $drain $drain_x $middle met1
-    }
-
-    # gate
-    lassign [lib::gate_point $name 0 top] gate_x gate_y
-    lib::pin $gate_channel $gate $gate_x $gate_y met1
-}
-
-# The kit's MIM generator stops at 30 um a side, so a larger capacitor is
-# drawn as two rows of equal units in parallel.  The lower units reach the
-# channel through met4 risers in the gaps beside their column.
-proc bank_units {side} {
-    if {$side <= 30.0} {
-        return [list 1 1 $side]
-    }
-    set columns [expr {int(ceil($side * $side / 1800.0))}]
-    set unit [lib::grid [expr {$side / sqrt(2.0 * $columns)}]]
-    return [list $columns 2 $unit]
-}
-
-proc bank_size {side} {
-    lassign [bank_units $side] columns rows unit
-    set width [expr {$columns * ($unit + 1.86) + ($columns - 1) * 3.0}]
-    set height [expr {$rows * ($unit + 0.4) + ($rows - 1) * 2.0}]
-    return [list $width $height]
-}
-
-proc capacitor_bank {name side x y top bottom} {
-    global mim
-    lassign [bank_units $side] columns rows unit
-    set right $x
-    for {set column 0} {$column < $columns} {incr column} {
-        set unit_x [expr {$x + $column * ($unit + 1.86 + 3.0)}]
-        for {set row 0} {$row < $rows} {incr row} {
-            set unit_name $name
-            if {$columns * $rows > 1} {
-                set unit_name ${name}_[expr {$column * $rows + $row + 1}]
-            }
-            set unit_y [expr {$y + $row * ($unit + 0.4 + 2.0)}]
-            lib::place $mim $unit_name $unit_x $unit_y w $unit l $unit
-            set right [right_edge $unit_name]
-            lassign [lib::terminal $unit_name C0] - plate_x1 plate_y1 plate_x2 plate_y2
-            lassign [lib::terminal $unit_name C1] - strip_x1 - strip_x2 strip_y2
-            set plate_x [expr {($plate_x1 + $plate_x2) / 2.0}]
-            set strip_x [expr {($strip_x1 + $strip_x2) / 2.0}]
-            if {$row == $rows - 1} {
-                lib::pin bottom $top $plate_x [expr {$plate_y2 - 0.25}] met4 met4
-                lib::pin bottom $bottom $strip_x [expr {$strip_y2 - 0.25}] met4 met4
-            } else {
-                set middle [expr {($plate_y1 + $plate_y2) / 2.0}]
-                set left_x [expr {$unit_x - 1.0}]
-                set right_x [expr {$right + 1.0}]
-                lib::wire met4 $left_x $middle [expr {$plate_x1 + 0.5}] $middle 0.5
-                lib::wire met4 $strip_x $middle $right_x $middle 0.5
-                lib::pin bottom $top $left_x $middle met4 met4
-                lib::pin bottom $bottom $right_x $middle met4 met4
-            }
+        if {$j % 2 == 1} {
+            lappend drains $j
+        } elseif {$j ni $tied} {
+            lappend strapped $j
         }
     }
-    return $right
+    return [list $tied $strapped $drains]
 }
 
-proc right_edge {name} {
-    return [lindex [lib::bbox $name] 2]
+proc strap_heights {name} {
+    lassign [lib::strip $name 0] - - bottom - top
+    return [list [expr {$bottom + 0.3 * ($top - $bottom)}] \
+        [expr {$bottom + 0.7 * ($top - $bottom)}]]
+}
+
+# Gate pin on the first finger whose center keeps 1 um from drain strip
+# 1.  A short device has none, so its drain is taken on met2 out to the
+# gap on its right.
+proc pin_layout {name} {
+    global well_gap
+    set drain_x [lib::strip_x $name 1]
+    for {set finger 0} {$finger < [lib::fingers $name]} {incr finger} {
+        lassign [lib::gate_point $name $finger top] gate_x gate_y
+        if {abs($gate_x - $drain_x) >= 1.0} {
+            return [list $gate_x $gate_y ""]
+        }
+    }
+    lassign [lib::gate_point $name 0 top] gate_x gate_y
+    set jog_x [expr {[lindex [lib::bbox $name] 2] + $well_gap / 2.0}]
+    return [list $gate_x $gate_y $jog_x]
+}
+
+proc drain_height {name} {
+    lassign [source_strips $name] tied strapped drains
+    if {[llength $drains] > 1} {
+        return [lindex [strap_heights $name] 1]
+    }
+    return [lindex [lib::center [lib::strip $name 1]] 1]
+}
+
+# pins of a MOS as {channel net x y layer}: drain and gate
+proc mos_pins {name drain drain_channel gate} {
+    lassign [source_strips $name] tied strapped drains
+    lassign [pin_layout $name] gate_x gate_y jog_x
+    set drain_y [drain_height $name]
+    if {$jog_x ne ""} {
+        set pins [list [list $drain_channel $drain $jog_x $drain_y met2]]
+    } elseif {[llength $drains] > 1} {
+        set pins [list [list $drain_channel $drain [lib::strip_x $name 1] $drain_y met2]]
+    } else {
+        set pins [list [list $drain_channel $drain [lib::strip_x $name 1] $drain_y met1]]
+    }
+    lappend pins [list top $gate $gate_x $gate_y met1]
+    return $pins
+}
+
+# ties, straps and bottom ring contacts of a MOS
+proc wire_mos {name} {
+    lassign [source_strips $name] tied strapped drains
+    lassign [strap_heights $name] source_y drain_y
+    foreach j $tied {
+        lib::tie_to_ring $name $j
+    }
+    if {[llength $strapped] > 0} {
+        lib::strap $name [lsort -integer [concat $tied $strapped]] $source_y
+    }
+    if {[llength $drains] > 1} {
+        lib::strap $name $drains $drain_y
+    }
+    set jog_x [lindex [pin_layout $name] 2]
+    if {$jog_x ne ""} {
+        set drain_y [drain_height $name]
+        set drain_x [lib::strip_x $name 1]
+        lib::via met1 met2 $drain_x $drain_y
+        lib::wire met2 $drain_x $drain_y $jog_x $drain_y 0.3
+    }
+    lib::ring_contacts $name bottom
+}
+
+# MIM capacitor of side SIDE as one row of equal units in parallel, since
+# the kit's generator stops at 30 um a side.  Returns {columns w l}.
+proc mim_units {side} {
+    if {$side <= 30.0} {
+        return [list 1 $side $side]
+    }
+    set columns [expr {int(ceil($side * $side / 900.0))}]
+    set width [lib::grid [expr {$side * $side / (30.0 * $columns)}]]
+    return [list $columns $width 30.0]
+}
+
+proc place_mim {name side x y} {
+    global mim cap_gap
+    lassign [mim_units $side] columns width length
+    set names {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set unit $name
+        if {$columns > 1} {
+            set unit ${name}_[expr {$column + 1}]
+        }
+        lib::place $mim $unit $x $y w $width l $length
+        lappend names $unit
+        set x [expr {[lindex [lib::bbox $unit] 2] + $cap_gap}]
+    }
+    return $names
+}
+
+# top plate and bottom plate pins of MIM units, taken off their top or
+# bottom edge on met4
+proc mim_pins {units top bottom channel edge} {
+    set pins {}
+    foreach unit $units {
+        lassign [lib::terminal $unit C0] - plate_x1 plate_y1 plate_x2 plate_y2
+        lassign [lib::terminal $unit C1] - strip_x1 strip_y1 strip_x2 strip_y2
+        if {$edge eq "top"} {
+            set plate_y [expr {$plate_y2 - 0.25}]
+            set strip_y [expr {$strip_y2 - 0.25}]
+        } else {
+            set plate_y [expr {$plate_y1 + 0.25}]
+            set strip_y [expr {$strip_y1 + 0.25}]
+        }
+        lappend pins [list $channel $top [expr {($plate_x1 + $plate_x2) / 2.0}] $plate_y met4 met4]
+        lappend pins [list $channel $bottom [expr {($strip_x1 + $strip_x2) / 2.0}] $strip_y met4 met4]
+    }
+    return $pins
+}
+
+# Stacks UPPER over LOWER and slides it right until no pin of one comes
+# within 1 um of a pin of the other, as the lower pins run up across it.
+proc place_stack {device lower upper x y} {
+    global stack_gap
+    lassign $lower name width length fingers drain channel gate
+    mos $device $name $x $y $width $length $fingers
+    set lower_pins [mos_pins $name $drain $channel $gate]
+    set upper_y [expr {[lindex [lib::bbox $name] 3] + $stack_gap}]
+
+    lassign $upper name width length fingers drain channel gate
+    mos $device $name $x $upper_y $width $length $fingers
+    set upper_pins [mos_pins $name $drain $channel $gate]
+
+    for {set slide 0.0} {$slide < 20.0} {set slide [expr {$slide + 0.5}]} {
+        set clear 1
+        foreach upper_pin $upper_pins {
+            foreach lower_pin $lower_pins {
+                if {[lindex $lower_pin 0] eq "top" &&
+                    abs([lindex $upper_pin 2] + $slide - [lindex $lower_pin 2]) < 1.0} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            break
+        }
+    }
+    if {$slide > 0} {
+        lib::shift $name $slide 0.0
+    }
+}
+
+# transistor row entry {name W L nf drain channel gate}, W of the group
+# unless given
+proc spec {name group drain channel gate {width ""} {fingers 1}} {
+    global size
+    if {$width eq ""} {
+        set width $size($group.w)
+    }
+    return [list $name $width $size($group.l) $fingers $drain $channel $gate]
+}
+
+# pins of transistor row items; MIM units there are taken off downward
+proc item_pins {mos_items cap_items} {
+    set pins {}
+    foreach item $mos_items {
+        lassign $item name - - - drain channel gate
+        lappend pins {*}[mos_pins $name $drain $channel $gate]
+    }
+    foreach cap $cap_items {
+        lassign $cap units top bottom
+        lappend pins {*}[mim_pins $units $top $bottom bottom bottom]
+    }
+    return $pins
+}
+
+proc right_edge {names} {
+    set right {}
+    foreach name $names {
+        lappend right [lindex [lib::bbox $name] 2]
+    }
+    return [tcl::mathfunc::max {*}$right]
+}
+
+# label on a track, clear of the via pads
+proc track_label {channel net} {
+    lassign [dict get $lib::tracks $channel $net] y low high
+    set pins [lib::channel_pins $channel]
+    for {set x [expr {$low + 0.4}]} {$x < $high} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach pin $pins {
+            if {abs([lindex $pin 1] - $x) < 0.45} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            lib::label $net met2 $x $y
+            return
+        }
+    }
+    error "no room for the $net label"
 }
 
 # ==============================================================================
@@ -156,8 +283,8 @@ array set array_bulk {M5 BA M1 BA M3 BB M4 BB M2 BA M6 BB}
 # devices
 set x 0.0
 foreach name $array {
-    set width [mos $pfet $name $x 0.0 $input_width $input_length $input_fingers]
-    set x [expr {$x + $width + $well_gap}]
+    mos $pfet $name $x 0.0 $input_width $input_length $input_fingers
+    set x [expr {[right_edge $name] + $well_gap}]
 }
 lassign [lib::bbox dummy_right] - - pair_width pair_height
 
@@ -218,53 +345,60 @@ foreach name $array {
 
 load ddcc
 
+set pair_x [expr {$ring_width + $ring_margin}]
+set ring_x1 0.0
+set ring_x2 [expr {$pair_x + $pair_width + $ring_margin + $ring_width}]
+set pair_avoid [lmap value $pair_avoid {expr {$pair_x + $value}}]
+
 # ------------------------------------------------------------------------------
-# Resistors and capacitors
+# Resistors and Miller capacitor
 # ------------------------------------------------------------------------------
 
-# Snakes as tall as the Miller capacitor, with an even finger count so that
-# both ends sit at the bottom.
+# The snakes share the row with the Miller units.  They take the width
+# that is left, and an even finger count puts both ends at the bottom.
 set row_c_y 1.0
-set row_c_height [lindex [bank_size $size(compensation.capacitor)] 1]
-foreach side [list $size(mibd.capacitor)] {
-    set row_c_height [expr {max($row_c_height, [lindex [bank_size $side] 1])}]
+lassign [mim_units $size(compensation.capacitor)] miller_columns miller_w miller_l
+set miller_width [expr {$miller_columns * ($miller_w + 1.86 + $cap_gap) - $cap_gap}]
+set row_c_height [expr {$miller_l + 0.4}]
+set snake_room [expr {($ring_x2 - 2.0 - $miller_width - 4 * $cap_gap) / 4.0}]
+set snake_fingers [expr {max(2, 2 * int(($snake_room - 1.18) / 1.66))}]
+while {$snake_fingers > 2 && [lib::snake_length $size(mibd.resistor_l) \
+        [expr {$snake_fingers - 2}]] + 4.34 <= $row_c_height} {
+    incr snake_fingers -2
 }
-set finger_target [expr {$row_c_height - 4.34}]
-set snake_fingers [expr {2 * int(ceil($size(mibd.resistor_l) / (2.0 * $finger_target)))}]
 set snake_length [lib::snake_length $size(mibd.resistor_l) $snake_fingers]
 set snake_total [lib::snake_extracted $snake_length $snake_fingers]
-set snake_error [expr {abs($snake_total / $size(mibd.resistor_l) - 1.0)}]
-if {$snake_error > 0.001} {
+if {abs($snake_total / $size(mibd.resistor_l) - 1.0) > 0.001} {
     error "snake length $snake_total misses $size(mibd.resistor_l)"
 }
+set row_c_height [expr {max($row_c_height, $snake_length + 4.34)}]
 
 set x 2.0
-set row_c [list \
-    R1 resistor $size(mibd.resistor_l)      Y1 BA \
-    C1 capacitor $size(mibd.capacitor)      BA Y1 \
-    R3 resistor $size(mibd.resistor_l)      Y3 BA \
-    C3 capacitor $size(mibd.capacitor)      BA Y3 \
-    CC capacitor $size(compensation.capacitor) GN X \
-    C4 capacitor $size(mibd.capacitor)      BB X  \
-    R4 resistor $size(mibd.resistor_l)      X  BB \
-    C2 capacitor $size(mibd.capacitor)      BB Y2 \
-    R2 resistor $size(mibd.resistor_l)      Y2 BB \
-]
-foreach {name kind value first second} $row_c {
-    if {$kind eq "resistor"} {
-        lib::place $resistor $name $x $row_c_y \
-            l $snake_length nx $snake_fingers snake 1 guard 1
-        lib::ring_contacts $name bottom
-        foreach term {R0 R1} net [list $first $second] {
-            lassign [lib::center [lib::terminal $name $term]] pin_x pin_y
-            lib::pin bottom $net $pin_x $pin_y li1
+foreach {name first second} {
+    R1 Y1 BA
+    R3 Y3 BA
+    CC GN X
+    R4 X  BB
+    R2 Y2 BB
+} {
+    if {$name eq "CC"} {
+        set units [place_mim CC $size(compensation.capacitor) $x $row_c_y]
+        foreach pin [mim_pins $units $first $second bottom top] {
+            lib::pin {*}$pin
         }
-        set x [expr {[right_edge $name] + $row_gap}]
-    } else {
-        set x [expr {[capacitor_bank $name $value $x $row_c_y $first $second] + $row_gap}]
+        set x [expr {[right_edge $units] + $cap_gap}]
+        continue
     }
+    lib::place $resistor $name $x $row_c_y \
+        l $snake_length nx $snake_fingers snake 1 guard 1
+    lib::ring_contacts $name bottom
+    foreach term {R0 R1} net [list $first $second] {
+        lassign [lib::center [lib::terminal $name $term]] pin_x pin_y
+        lib::pin bottom $net $pin_x $pin_y li1
+    }
+    set x [expr {[right_edge $name] + $cap_gap}]
 }
-set row_c_right [expr {$x - $row_gap}]
+set row_c_right [expr {$x - $cap_gap}]
 set row_c_top [expr {$row_c_y + $row_c_height}]
 
 # substrate rail
@@ -275,70 +409,127 @@ lib::paint_box metal1 0.0 [expr {$row_c_y - $rail_below}] \
 # Transistor row
 # ------------------------------------------------------------------------------
 
-# The lower channel holds one track for each of its nets.
-set bottom_nets {Y1 Y2 Y3 X BA BB GN}
-set bottom_channel [expr {$row_c_top + 2.0}]
-set row_b_y [expr {$bottom_channel + ([llength $bottom_nets] - 1) * $pitch + 1.2}]
+# Drawn first at a trial height and moved down once the lower channel is
+# routed.  Stacks slide their upper device clear of the lower one's pins.
+set source_total [expr {$size(source.w) * $size(source.nf)}]
 
-set nmos_row [list \
-    M9  $size(load.w)  $size(load.l)  $size(load.nf)  DB   top    DB   \
-    M10 $size(load.w)  $size(load.l)  $size(load.nf)  GN   top    DB   \
-    M16 $size(xstage.w) $size(xstage.l) $size(xstage.nf) Z top   GN   \
-    MN0 [expr {4 * $size(nbias.w)}] $size(nbias.l) 4 IREF top     IREF \
-    MN1 $size(nbias.w) $size(nbias.l) 1               VPD  top    IREF \
-    MNP $size(nbias.w) $size(nbias.l) 1               NP   top    IREF \
-    MA1 $size(nbias.w) $size(nbias.l) 1               PA   top    IB   \
-    MB1 $size(nbias.w) $size(nbias.l) 1               PB   top    NP   \
-    MA3 $size(driver.w) $size(driver.l) 1             VG   top    PA   \
-    MB3 $size(driver.w) $size(driver.l) 1             VGP  top    PB   \
-    M15 $size(xstage.w) $size(xstage.l) $size(xstage.nf) X bottom GN   \
-]
-set pmos_row [list \
-    M17 [expr {$size(source.w) * $size(source.nf)}] $size(source.l) $size(source.nf) X bottom VGP \
-    MA4 $size(pullup.w) $size(pullup.l) 1             VG   top    VG   \
-    MP0 $size(source.w) $size(source.l) 1             VPD  top    VPD  \
-    MA2 $size(source.w) $size(source.l) 1             PA   top    VPD  \
-    MB2 $size(source.w) $size(source.l) 1             PB   top    VPD  \
-    MBP $size(source.w) $size(source.l) 1             NP   top    VGP  \
-    MB4 $size(source.w) $size(source.l) 1             VGP  top    VGP  \
-    M18 [expr {$size(source.w) * $size(source.nf)}] $size(source.l) $size(source.nf) Z top VGP \
+# MN0 is four nbias fingers, as in the device list.
+set row_b [list \
+    mim   C1 BA Y1 \
+    mim   C3 BA Y3 \
+    nmos  [spec M9  load   DB   top    DB   {} $size(load.nf)] \
+    nmos  [spec M10 load   GN   top    DB   {} $size(load.nf)] \
+    nstack [spec M15 xstage X   bottom GN   {} $size(xstage.nf)] \
+           [spec M16 xstage Z   top    GN   {} $size(xstage.nf)] \
+    nmos  [spec MN0 nbias  IREF top    IREF [expr {4 * $size(nbias.w)}] 4] \
+    nstack [spec MNP nbias NP   top    IREF] [spec MN1 nbias VPD top IREF] \
+    nstack [spec MB1 nbias PB   top    NP]   [spec MA1 nbias PA  top IB] \
+    nstack [spec MB3 driver VGP top    PB]   [spec MA3 driver VG top PA] \
+    pstack [spec MA2 source PA  top    VPD]  [spec MP0 source VPD top VPD] \
+    pstack [spec MBP source NP  top    VGP]  [spec MB2 source PB top VPD] \
+    pstack [spec MB4 source VGP top    VGP]  [spec MA4 pullup VG top VG] \
+    pstack [spec M17 source X   bottom VGP $source_total $size(source.nf)] \
+           [spec M18 source Z   top    VGP $source_total $size(source.nf)] \
+    mim   C4 BB X \
+    mim   C2 BB Y2 \
 ]
 
+set trial_y [expr {$row_c_top + 40.0}]
 set x 2.0
-set row_b_height 0.0
-foreach {device devices} [list $nfet $nmos_row $pfet $pmos_row] {
-    set first_x $x
-    foreach {name width length fingers drain channel gate} $devices {
-        set width [mos $device $name $x $row_b_y $width $length $fingers]
-        wire_mos $name $drain $channel $gate top
-        set row_b_height [expr {max($row_b_height, [lindex [lib::size $name] 1])}]
-        set x [expr {$x + $width + $well_gap}]
+set row_b_names {}
+set row_b_mos {}
+set row_b_caps {}
+set row_b_joins {}
+set blocked {}
+set previous ""
+for {set index 0} {$index < [llength $row_b]} {incr index} {
+    set kind [lindex $row_b $index]
+
+    # wider gap between MIM units and transistors
+    if {$previous ne "" && "mim" in [list $previous $kind] && $previous ne $kind} {
+        set x [expr {$x + 2.0 * $cap_gap - $well_gap}]
     }
-    set last_x [expr {$x - $well_gap}]
-    if {$device eq $nfet} {
-        set nmos_right $last_x
-        lib::paint_box metal1 0.0 [expr {$row_b_y - $rail_below}] \
-            $last_x [expr {$row_b_y + $rail_above}]
-    } else {
-        set pmos_left $first_x
-        set pmos_right $last_x
-        lib::paint_box metal1 $first_x [expr {$row_b_y - $rail_below}] \
-            [expr {$last_x + 2.0}] [expr {$row_b_y + $rail_above}]
+    set previous $kind
+    set mos_items {}
+    set cap_items {}
+    switch $kind {
+        mim {
+            lassign [lrange $row_b $index+1 $index+3] name top bottom
+            incr index 3
+            set units [place_mim $name $size(mibd.capacitor) $x $trial_y]
+            set cap_items [list [list $units $top $bottom]]
+            set names $units
+            set gap $cap_gap
+        }
+        nmos - pmos {
+            set device [expr {$kind eq "nmos" ? $nfet : $pfet}]
+            set item [lindex $row_b [incr index]]
+            lassign $item name width length fingers
+            mos $device $name $x $trial_y $width $length $fingers
+            set mos_items [list $item]
+            set names [list $name]
+            set gap $well_gap
+        }
+        nstack - pstack {
+            set device [expr {$kind eq "nstack" ? $nfet : $pfet}]
+            set lower [lindex $row_b [incr index]]
+            set upper [lindex $row_b [incr index]]
+            place_stack $device $lower $upper $x $trial_y
+            set mos_items [list $lower $upper]
+            lappend row_b_joins [list [lindex $lower 0] [lindex $upper 0]]
+            set names [list [lindex $lower 0] [lindex $upper 0]]
+            set gap $well_gap
+        }
     }
+
+    # slide clear of the resistor and Miller pins below
+    set below [lmap pin [lib::channel_pins bottom] {lindex $pin 1}]
+    for {set step 0} {$step < 40} {incr step} {
+        set clear 1
+        foreach pin [item_pins $mos_items $cap_items] {
+            lassign $pin channel - pin_x
+            foreach other $below {
+                if {$channel eq "bottom" && abs($pin_x - $other) < 1.0} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            break
+        }
+        foreach name $names {
+            lib::shift $name 0.5 0.0
+        }
+    }
+    set left [tcl::mathfunc::min {*}[lmap name $names {lindex [lib::bbox $name] 0}]]
+    if {$kind eq "mim"} {
+        lappend blocked [list $left [right_edge $names]]
+    }
+    lappend row_b_mos {*}$mos_items
+    lappend row_b_caps {*}$cap_items
+    if {$kind in {nmos nstack}} {
+        set nmos_right [right_edge $names]
+    } elseif {$kind in {pmos pstack}} {
+        if {![info exists pmos_left]} {
+            set pmos_left $left
+        }
+        set pmos_right [right_edge $names]
+    }
+    lappend row_b_names {*}$names
+    set x [expr {[right_edge $names] + $gap}]
 }
-set row_b_top [expr {$row_b_y + $row_b_height}]
+set vdd_x [expr {$pmos_right + 2.0}]
 
-# supply rail up to the upper channel
-lib::pin top VDD [expr {$pmos_right + 1.2}] [expr {$row_b_y - 0.1}] met1
+set planned [item_pins $row_b_mos $row_b_caps]
+lappend planned [list top VDD $vdd_x 0.0 met1]
 
 # ------------------------------------------------------------------------------
-# Channels
+# Bus drops and channels
 # ------------------------------------------------------------------------------
 
-# Bus drops from the array: met3 into the upper channel, met4 straight
-# down to the lower one.
-set pair_x [expr {$ring_width + $ring_margin}]
-set pair_avoid [lmap value $pair_avoid {expr {$pair_x + $value}}]
+# Bus drops from the array run on met3 into the upper channel, or on met4
+# straight down to the lower one, past the MIM units of the row.
+set avoid [concat $pair_avoid [lmap pin $planned {lindex $pin 2}]]
 set drops {}
 foreach {net channel layer} {
     DB  top    met3
@@ -350,37 +541,73 @@ foreach {net channel layer} {
     BB  bottom met4
     GN  bottom met4
 } {
-    set xs [lmap pin [lib::channel_pins $channel] {
-        if {[lindex $pin 0] ne $net} continue
-        lindex $pin 1
-    }]
+    set xs {}
+    foreach pin [lib::channel_pins $channel] {
+        if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}
+    }
+    foreach pin $planned {
+        if {[lrange $pin 0 1] eq [list $channel $net]} {lappend xs [lindex $pin 2]}
+    }
     set wanted [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     set wanted [expr {min(max($wanted, $pair_x + 2.0), $pair_x + $pair_width - 2.0)}]
-    set drop_x [lib::free_x {top bottom} $wanted $pair_avoid]
-    lappend pair_avoid $drop_x
+    if {$layer eq "met4"} {
+        set drop_x [lib::free_x {top bottom} $wanted $avoid $blocked]
+    } else {
+        set drop_x [lib::free_x {top bottom} $wanted $avoid]
+    }
+    lappend avoid $drop_x
     lappend drops [list $net $channel $layer $drop_x]
 }
 
 set extra(top) {}
 set extra(bottom) {}
+foreach pin $planned {
+    lassign $pin channel net x
+    lappend extra($channel) [list $net $x]
+}
 foreach drop $drops {
     lassign $drop net channel layer drop_x
     lappend extra($channel) [list $net $drop_x]
 }
+set bottom_channel [expr {$row_c_top + $cap_clearance}]
 set bottom_top [lib::assign_tracks bottom $bottom_channel $extra(bottom) $pitch]
-if {$bottom_top > $row_b_y - 1.2 + 0.001} {
-    error "lower channel needs more tracks than reserved"
+
+# move the row down onto the channel
+set row_b_y [expr {$bottom_top + $cap_clearance}]
+foreach name $row_b_names {
+    lib::shift $name 0.0 [expr {$row_b_y - $trial_y}]
 }
-set top_channel [expr {$row_b_top + 1.0}]
+set row_b_top [tcl::mathfunc::max {*}[lmap name $row_b_names {lindex [lib::bbox $name] 3}]]
+
+# ------------------------------------------------------------------------------
+# Transistor row wiring
+# ------------------------------------------------------------------------------
+
+foreach item $row_b_mos {
+    wire_mos [lindex $item 0]
+}
+foreach join $row_b_joins {
+    lib::join_rings {*}$join
+}
+foreach pin [item_pins $row_b_mos $row_b_caps] {
+    lib::pin {*}$pin
+}
+
+# supply rails
+lib::paint_box metal1 0.0 [expr {$row_b_y - $rail_below}] \
+    $nmos_right [expr {$row_b_y + $rail_above}]
+lib::paint_box metal1 $pmos_left [expr {$row_b_y - $rail_below}] \
+    [expr {$vdd_x + 0.3}] [expr {$row_b_y + $rail_above}]
+lib::pin top VDD $vdd_x [expr {$row_b_y - 0.1}] met1
+
+set top_channel [expr {$row_b_top + $cap_clearance}]
 set top_top [lib::assign_tracks top $top_channel $extra(top) $pitch]
 
 # ------------------------------------------------------------------------------
 # Input array and its guard ring
 # ------------------------------------------------------------------------------
 
-set ring_x1 0.0
 set ring_y1 [expr {$top_top + 1.0}]
-set ring_x2 [expr {$pair_x + $pair_width + $ring_margin + $ring_width}]
 set pair_y [expr {$ring_y1 + $ring_width + $ring_margin}]
 set ring_y2 [expr {$pair_y + $pair_height + $ring_margin + $ring_width}]
 
@@ -413,26 +640,6 @@ lib::paint_box metal1 0.0 [expr {$row_c_y - $rail_below}] 1.0 [expr {$ring_y1 + 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-
-# label on a track, clear of the via pads
-proc track_label {channel net} {
-    lassign [dict get $lib::tracks $channel $net] y low high
-    set pins [lib::channel_pins $channel]
-    for {set x [expr {$low + 0.4}]} {$x < $high} {set x [expr {$x + 0.05}]} {
-        set clear 1
-        foreach pin $pins {
-            if {abs([lindex $pin 1] - $x) < 0.45} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
-            lib::label $net met2 $x $y
-            return
-        }
-    }
-    error "no room for the $net label"
-}
 
 track_label top VDD
 lib::label VSS met1 0.5 [expr {$row_c_y + 5.0}]

@@ -14,7 +14,7 @@ namespace eval lib {
 
 # Magic 8.3 extracts a guarded snake of nx > 1 fingers as
 # nx*l + 0.13*(nx-1) + 1.2, not with the 0.43 per bend that lib.tcl gives
-# (measured for nx from 2 to 50).  The finger length is solved from it.
+# (measured for nx from 2 to 78).  The finger length is solved from it.
 proc lib::snake_length {total fingers} {
     if {$fingers < 2} {
         return [format %.2f $total]
@@ -28,6 +28,38 @@ proc lib::snake_extracted {length fingers} {
         return $length
     }
     return [expr {$fingers * $length + 0.13 * ($fingers - 1) + 1.2}]
+}
+
+# ==============================================================================
+# Moving a device
+# ==============================================================================
+
+# Moves a placed device by dx dy, before anything else is drawn on it.
+# The met1 that lib::place paints across the gate contacts of a
+# multi-finger MOS is erased and painted again at the new place.
+proc lib::shift {name dx dy} {
+    variable devices
+    set joined [expr {[kind $name] eq "mos" && [parameter $name nf] > 1}]
+    if {$joined} {
+        foreach row {bottom top} {
+            lassign [terminal $name G $row] - gx1 gy1 gx2 gy2
+            box values ${gx1}um ${gy1}um ${gx2}um ${gy2}um
+            erase metal1
+        }
+    }
+    lassign [bbox $name] x1 y1
+    select cell $name
+    move to [grid [expr {$x1 + $dx}]]um [grid [expr {$y1 + $dy}]]um
+    select clear
+    foreach key {x y} delta [list $dx $dy] {
+        dict set devices $name $key [grid [expr {[dict get $devices $name $key] + $delta}]]
+    }
+    if {$joined} {
+        foreach row {bottom top} {
+            lassign [terminal $name G $row] - gx1 gy1 gx2 gy2
+            paint_box metal1 $gx1 $gy1 $gx2 $gy2
+        }
+    }
 }
 
 # ==============================================================================
@@ -102,6 +134,17 @@ proc lib::ring_contacts {name side {pitch 1.0}} {
     }
 }
 
+# Joins the top ring side of LOWER to the bottom ring side of UPPER, one
+# device stacked over the other, with a met1 strip across the gap.
+proc lib::join_rings {lower upper} {
+    ring_contacts $lower top
+    ring_contacts $upper bottom
+    lassign [bbox $lower] lower_x1 - lower_x2 lower_y2
+    lassign [bbox $upper] upper_x1 upper_y1 upper_x2 -
+    paint_box metal1 [expr {min($lower_x1, $upper_x1) + 0.18}] [expr {$lower_y2 - 0.41}] \
+        [expr {max($lower_x2, $upper_x2) - 0.18}] [expr {$upper_y1 + 0.41}]
+}
+
 # ==============================================================================
 # Channel router
 # ==============================================================================
@@ -122,9 +165,9 @@ proc lib::channel_pins {channel} {
     return [dict get $pins $channel]
 }
 
-# nearest x to WANTED that keeps CLEARANCE from every pin of the channels
-# and from the listed x values
-proc lib::free_x {channels wanted {avoid {}} {clearance 1.0}} {
+# nearest x to WANTED that keeps CLEARANCE from every pin of the channels,
+# from the listed x values and out of the BLOCKED {x1 x2} ranges
+proc lib::free_x {channels wanted {avoid {}} {blocked {}} {clearance 1.0}} {
     set taken $avoid
     foreach channel $channels {
         foreach pin [channel_pins $channel] {
@@ -139,6 +182,12 @@ proc lib::free_x {channels wanted {avoid {}} {clearance 1.0}} {
                 if {abs($x - $other) < $clearance} {
                     set clear 0
                     break
+                }
+            }
+            foreach range $blocked {
+                lassign $range low high
+                if {$x > $low - $clearance && $x < $high + $clearance} {
+                    set clear 0
                 }
             }
             if {$clear} {
@@ -194,42 +243,97 @@ proc lib::track_y {channel net} {
     return [lindex [dict get $tracks $channel $net] 0]
 }
 
-# draws the stubs and tracks of a channel
+# Draws the stubs and tracks of a channel.  Track pads of one net closer
+# than a pad spacing are bridged on met3.
 proc lib::route {channel {width 0.4}} {
     variable tracks
     variable verticals
+    set landings [dict create]
     foreach pin [channel_pins $channel] {
         lassign $pin net x y from stub
         set track [track_y $channel $net]
         via $from $stub $x $y
         wire $stub $x $y $x $track 0.3
         via $stub met2 $x $track
-        lappend verticals [list $stub $net $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+        dict lappend landings $net $x
+        lappend verticals [list $net $from $stub $x $y $track]
     }
     dict for {net span} [dict get $tracks $channel] {
         lassign $span y low high
         wire met2 $low $y $high $y $width
+        if {![dict exists $landings $net]} {
+            continue
+        }
+        set xs [lsort -real [dict get $landings $net]]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left < 0.8} {
+                paint_box metal3 [expr {$left - 0.25}] [expr {$y - 0.25}] \
+                    [expr {$right + 0.25}] [expr {$y + 0.25}]
+            }
+        }
     }
 }
 
-# Stops on two stubs of different nets on one layer that come closer than
-# their via pads allow, which DRC would flag as spacing or LVS as a short.
+# met3 and met4 rectangles of one stub and its via pads, as
+# {layer kind x1 y1 x2 y2}
+proc lib::stub_shapes {from stub x y track} {
+    variable stack
+    set shapes [list [list $stub body [expr {$x - 0.15}] [expr {min($y, $track)}] \
+        [expr {$x + 0.15}] [expr {max($y, $track)}]]]
+    set low [lsearch $stack $from]
+    set high [lsearch $stack $stub]
+    foreach layer {met3 met4} {
+        set level [lsearch $stack $layer]
+        if {$level <= $high} {
+            lappend shapes [list $layer track [expr {$x - 0.25}] [expr {$track - 0.25}] \
+                [expr {$x + 0.25}] [expr {$track + 0.25}]]
+        }
+        if {$low < $high && $low <= $level && $level <= $high} {
+            lappend shapes [list $layer pin [expr {$x - 0.25}] [expr {$y - 0.25}] \
+                [expr {$x + 0.25}] [expr {$y + 0.25}]]
+        }
+    }
+    return $shapes
+}
+
+# Stops on stubs that come closer than 0.3 um on one layer, which DRC
+# would flag as spacing or LVS as a short.  Track pads of one net are
+# bridged and pass.
 proc lib::check_verticals {} {
     variable verticals
-    set count [llength $verticals]
+    set shapes {}
+    set index 0
+    foreach vertical $verticals {
+        lassign $vertical net from stub x y track
+        foreach shape [stub_shapes $from $stub $x $y $track] {
+            lappend shapes [list $index $net $track {*}$shape]
+        }
+        incr index
+    }
+    set count [llength $shapes]
     for {set first 0} {$first < $count} {incr first} {
-        lassign [lindex $verticals $first] layer net x low high
+        lassign [lindex $shapes $first] owner net track layer kind x1 y1 x2 y2
         for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            lassign [lindex $verticals $second] other_layer other_net other_x other_low other_high
-            if {$layer ne $other_layer || $net eq $other_net} {
+            lassign [lindex $shapes $second] other_owner other_net other_track \
+                other_layer other_kind other_x1 other_y1 other_x2 other_y2
+            if {$owner == $other_owner || $layer ne $other_layer} {
                 continue
             }
-            if {abs($x - $other_x) >= 0.8} {
+            set gap_x [expr {max($x1, $other_x1) - min($x2, $other_x2)}]
+            set gap_y [expr {max($y1, $other_y1) - min($y2, $other_y2)}]
+            if {$gap_x >= 0.3 - 1e-6 || $gap_y >= 0.3 - 1e-6} {
                 continue
             }
-            if {$low - 0.55 < $other_high && $other_low - 0.55 < $high} {
-                error "$layer stubs of $net and $other_net meet at x $x and $other_x"
+            if {$net eq $other_net} {
+                if {$gap_x < 0 && $gap_y < 0} {
+                    continue
+                }
+                if {$kind eq "track" && $other_kind eq "track" && $track == $other_track} {
+                    continue
+                }
             }
+            error "$layer of $net at ($x1, $y1) and of $other_net at\
+                ($other_x1, $other_y1) are too close"
         }
     }
 }

@@ -24,7 +24,8 @@ op
 let ut4 = 4*v(ut)
 let idd_na = -i(vdd)*1e9
 
-* source-drain voltage of every device whose current is a copy or a signal
+* source-drain voltage of every device whose current is a copy or a signal;
+* the diodes and the pull-ups MA4 MAF MB4 MBF sit at VSD = VSG by design
 let vsd_in_a  = v(vdd) - v(xd.gn)
 let vsd_in_b  = v(vdd) - v(xd.db)
 let vsd_rep   = v(vdd) - v(ib)
@@ -35,19 +36,16 @@ let vsd_xsrc  = v(vdd) - v(x)
 let vds_z     = v(z)
 let vsd_zsrc  = v(vdd) - v(z)
 let vds_ref   = v(iref)
-let vds_vpd   = v(xd.vpd)
-let vds_pa    = v(xd.pa)
-let vsd_pa    = v(vdd) - v(xd.pa)
+let vds_ib    = v(ib)
+let vds_ea    = v(xd.ea)
 let vds_vg    = v(xd.vg)
 let vds_np    = v(xd.np)
 let vsd_np    = v(vdd) - v(xd.np)
-let vds_pb    = v(xd.pb)
-let vsd_pb    = v(vdd) - v(xd.pb)
+let vds_eb    = v(xd.eb)
 let vds_vgp   = v(xd.vgp)
-let vds_ib    = v(ib)
 
 let margin = vsd_in_a
-foreach name vsd_in_b vsd_rep vds_load vds_gain vds_x vsd_xsrc vds_z vsd_zsrc vds_ref vds_vpd vds_pa vsd_pa vds_vg vds_np vsd_np vds_pb vsd_pb vds_vgp vds_ib
+foreach name vsd_in_b vsd_rep vds_load vds_gain vds_x vsd_xsrc vds_z vsd_zsrc vds_ref vds_ib vds_ea vds_vg vds_np vsd_np vds_eb vds_vgp
   if $name < margin
     let margin = $name
   end

@@ -39,7 +39,8 @@ def inner_sources(device):
 
 def core(sizes):
     inp, load, xst = sizes["input"], sizes["load"], sizes["xstage"]
-    src, nb, drv, pull = sizes["source"], sizes["nbias"], sizes["driver"], sizes["pullup"]
+    src, nbias, sink = sizes["source"], sizes["nbias"], sizes["sink"]
+    loop, excess = sizes["loop"], sizes["excess"]
     devices = []
 
     # input halves, side A (Y1, Y3) on bulk BA, side B (Y2, X) on bulk BB
@@ -71,22 +72,24 @@ def core(sizes):
     devices.append(Device("CC", "cap_mim_m3_1", {"c0": "GN", "c1": "X"}, {"W": side, "L": side}))
 
     # reference from IREF
-    devices.append(nfet("MN0", "IREF", "IREF", "VSS", 4 * nb["w"], nb["l"], 4))
-    devices.append(nfet("MN1", "VPD", "IREF", "VSS", nb["w"], nb["l"]))
-    devices.append(pfet("MP0", "VPD", "VPD", "VDD", "VDD", src["w"], src["l"]))
+    devices.append(nfet("MN0", "IREF", "IREF", "VSS", 4 * nbias["w"], nbias["l"], 4))
 
-    # regulated replica for VG
-    devices.append(nfet("MA1", "PA", "IB", "VSS", nb["w"], nb["l"]))
-    devices.append(pfet("MA2", "PA", "VPD", "VDD", "VDD", src["w"], src["l"]))
-    devices.append(nfet("MA3", "VG", "PA", "VSS", drv["w"], drv["l"]))
-    devices.append(pfet("MA4", "VG", "VG", "VDD", "VDD", pull["w"], pull["l"]))
+    # replica loop for VG: the excess of M5 and M6 over IB pulls VG up through MAE and MAF
+    devices.append(nfet("MA1", "IB", "IB", "VSS", 2 * loop["w"], loop["l"], 2))
+    devices.append(nfet("MA1C", "EA", "IB", "VSS", loop["w"], loop["l"]))
+    devices.append(pfet("MAE", "EA", "EA", "VDD", "VDD", excess["w"], excess["l"]))
+    devices.append(pfet("MAF", "VG", "EA", "VDD", "VDD", excess["w"], excess["l"]))
+    devices.append(nfet("MA3", "VG", "IREF", "VSS", sink["w"], sink["l"]))
+    devices.append(pfet("MA4", "VG", "VG", "VDD", "VDD", sizes["pullup_a"]["w"], sizes["pullup_a"]["l"]))
 
-    # regulated replica for VGP
-    devices.append(nfet("MNP", "NP", "IREF", "VSS", nb["w"], nb["l"]))
-    devices.append(pfet("MBP", "NP", "VGP", "VDD", "VDD", src["w"], src["l"]))
-    devices.append(nfet("MB1", "PB", "NP", "VSS", nb["w"], nb["l"]))
-    devices.append(pfet("MB2", "PB", "VPD", "VDD", "VDD", src["w"], src["l"]))
-    devices.append(nfet("MB3", "VGP", "PB", "VSS", drv["w"], drv["l"]))
-    devices.append(pfet("MB4", "VGP", "VGP", "VDD", "VDD", src["w"], src["l"]))
+    # replica loop for VGP
+    devices.append(nfet("MNP", "NP", "IREF", "VSS", 2 * nbias["w"], nbias["l"], 2))
+    devices.append(pfet("MBP", "NP", "VGP", "VDD", "VDD", 2 * src["w"], src["l"], 2))
+    devices.append(nfet("MB1", "NP", "NP", "VSS", 2 * loop["w"], loop["l"], 2))
+    devices.append(nfet("MB1C", "EB", "NP", "VSS", loop["w"], loop["l"]))
+    devices.append(pfet("MBE", "EB", "EB", "VDD", "VDD", excess["w"], excess["l"]))
+    devices.append(pfet("MBF", "VGP", "EB", "VDD", "VDD", excess["w"], excess["l"]))
+    devices.append(nfet("MB3", "VGP", "IREF", "VSS", sink["w"], sink["l"]))
+    devices.append(pfet("MB4", "VGP", "VGP", "VDD", "VDD", sizes["pullup_b"]["w"], sizes["pullup_b"]["l"]))
 
     return Cell("ddcc", PORTS, devices)

@@ -11,8 +11,11 @@ GROUPS = {
     "xstage":       ("w", "l", "nf"),
     "source":       ("w", "l", "nf"),
     "nbias":        ("w", "l"),
-    "driver":       ("w", "l"),
-    "pullup":       ("w", "l"),
+    "sink":         ("w", "l"),
+    "loop":         ("w", "l"),
+    "excess":       ("w", "l"),
+    "pullup_a":     ("w", "l"),
+    "pullup_b":     ("w", "l"),
     "mibd":         ("resistor_l", "capacitor"),
     "compensation": ("capacitor",),
 }

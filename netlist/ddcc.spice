@@ -20,10 +20,10 @@ XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=2
 + sa=0 sb=0 sd=0 mult=1 m=1
 XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0.00302083333
-+ nrs=0.00302083333 sa=0 sb=0 sd=0 mult=1 m=1
-XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0.00302083333
-+ nrs=0.00302083333 sa=0 sb=0 sd=0 mult=1 m=1
+XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0.003625 nrs=0.003625 sa=0
++ sb=0 sd=0 mult=1 m=1
+XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0.003625 nrs=0.003625 sa=0
++ sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
@@ -32,31 +32,35 @@ XR3 BA Y3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XR4 BB X VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-XCC GN X sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
+XCC GN X sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0
 + sd=0 mult=1 m=1
-XMN1 VPD IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMA1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMP0 VPD VPD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMA1 PA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMA1C EA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMA2 PA VPD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMA3 VG PA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMAE EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMA4 VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+XMAF VG EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMA3 VG IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMB1 PB NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMA4 VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMB2 PB VPD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMB3 VGP PB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMB4 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
+XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0
++ sb=0 sd=0 mult=1 m=1
+XMB1 NP NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMB1C EB NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMBE EB EB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMBF VGP EB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMB3 VGP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMB4 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0
 + sd=0 mult=1 m=1
 .ends

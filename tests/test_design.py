@@ -41,9 +41,9 @@ class SizesTest(unittest.TestCase):
                 read_sizes(write(folder, "[input\nw = = 3\n"))
 
     def test_missing_group_fails(self):
-        text = re.sub(r"(?ms)^\[driver\].*?(?=^\[)", "", SIZES.read_text())
+        text = re.sub(r"(?ms)^\[sink\].*?(?=^\[)", "", SIZES.read_text())
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(SizesError, r"\[driver\]"):
+            with self.assertRaisesRegex(SizesError, r"\[sink\]"):
                 read_sizes(write(folder, text))
 
     def test_zero_and_negative_sizes_fail(self):

@@ -305,16 +305,16 @@ C {lab_pin.sym} 460 320 0 1 {name=l40
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 320 0 0 {name=M17
-W=96
+W=80
 L=2
-nf=12
+nf=10
 mult=1
-ad=13.92
-pd=99.48
-as=16.24
-ps=116.06
-nrd=0.00302083333
-nrs=0.00302083333
+ad=11.6
+pd=82.9
+as=13.92
+ps=99.48
+nrd=0.003625
+nrs=0.003625
 sa=0
 sb=0
 sd=0
@@ -333,16 +333,16 @@ C {lab_pin.sym} 700 320 0 1 {name=l44
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 320 0 0 {name=M18
-W=96
+W=80
 L=2
-nf=12
+nf=10
 mult=1
-ad=13.92
-pd=99.48
-as=16.24
-ps=116.06
-nrd=0.00302083333
-nrs=0.00302083333
+ad=11.6
+pd=82.9
+as=13.92
+ps=99.48
+nrd=0.003625
+nrs=0.003625
 sa=0
 sb=0
 sd=0
@@ -466,8 +466,8 @@ sig_type=std_logic
 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CC
 model=cap_mim_m3_1
-W=45
-L=45
+W=50
+L=50
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l69
@@ -504,15 +504,15 @@ lab=VSS}
 C {lab_pin.sym} 460 800 0 1 {name=l74
 sig_type=std_logic
 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 800 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 800 0 0 {name=MA1
 W=2
-L=4
-nf=1
+L=8
+nf=2
 mult=1
-ad=0.58
-pd=4.58
+ad=0.29
+pd=2.58
 as=0.58
-ps=4.58
+ps=5.16
 nrd=0.145
 nrs=0.145
 sa=0
@@ -522,101 +522,17 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 700 770 0 1 {name=l75
 sig_type=std_logic
-lab=VPD}
+lab=IB}
 C {lab_pin.sym} 660 800 0 0 {name=l76
 sig_type=std_logic
-lab=IREF}
+lab=IB}
 C {lab_pin.sym} 700 830 0 1 {name=l77
 sig_type=std_logic
 lab=VSS}
 C {lab_pin.sym} 700 800 0 1 {name=l78
 sig_type=std_logic
 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 800 0 0 {name=MP0
-W=8
-L=2
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 940 830 0 1 {name=l79
-sig_type=std_logic
-lab=VPD}
-C {lab_pin.sym} 900 800 0 0 {name=l80
-sig_type=std_logic
-lab=VPD}
-C {lab_pin.sym} 940 770 0 1 {name=l81
-sig_type=std_logic
-lab=VDD}
-C {lab_pin.sym} 940 800 0 1 {name=l82
-sig_type=std_logic
-lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=MA1
-W=2
-L=4
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
-sa=0
-sb=0
-sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 220 930 0 1 {name=l83
-sig_type=std_logic
-lab=PA}
-C {lab_pin.sym} 180 960 0 0 {name=l84
-sig_type=std_logic
-lab=IB}
-C {lab_pin.sym} 220 990 0 1 {name=l85
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 220 960 0 1 {name=l86
-sig_type=std_logic
-lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 960 0 0 {name=MA2
-W=8
-L=2
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 460 990 0 1 {name=l87
-sig_type=std_logic
-lab=PA}
-C {lab_pin.sym} 420 960 0 0 {name=l88
-sig_type=std_logic
-lab=VPD}
-C {lab_pin.sym} 460 930 0 1 {name=l89
-sig_type=std_logic
-lab=VDD}
-C {lab_pin.sym} 460 960 0 1 {name=l90
-sig_type=std_logic
-lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 960 0 0 {name=MA3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 800 0 0 {name=MA1C
 W=1
 L=8
 nf=1
@@ -632,12 +548,96 @@ sb=0
 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
+C {lab_pin.sym} 940 770 0 1 {name=l79
+sig_type=std_logic
+lab=EA}
+C {lab_pin.sym} 900 800 0 0 {name=l80
+sig_type=std_logic
+lab=IB}
+C {lab_pin.sym} 940 830 0 1 {name=l81
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 940 800 0 1 {name=l82
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=MAE
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 990 0 1 {name=l83
+sig_type=std_logic
+lab=EA}
+C {lab_pin.sym} 180 960 0 0 {name=l84
+sig_type=std_logic
+lab=EA}
+C {lab_pin.sym} 220 930 0 1 {name=l85
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 220 960 0 1 {name=l86
+sig_type=std_logic
+lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 960 0 0 {name=MAF
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 460 990 0 1 {name=l87
+sig_type=std_logic
+lab=VG}
+C {lab_pin.sym} 420 960 0 0 {name=l88
+sig_type=std_logic
+lab=EA}
+C {lab_pin.sym} 460 930 0 1 {name=l89
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 460 960 0 1 {name=l90
+sig_type=std_logic
+lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 960 0 0 {name=MA3
+W=2
+L=20
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
 C {lab_pin.sym} 700 930 0 1 {name=l91
 sig_type=std_logic
 lab=VG}
 C {lab_pin.sym} 660 960 0 0 {name=l92
 sig_type=std_logic
-lab=PA}
+lab=IREF}
 C {lab_pin.sym} 700 990 0 1 {name=l93
 sig_type=std_logic
 lab=VSS}
@@ -645,16 +645,16 @@ C {lab_pin.sym} 700 960 0 1 {name=l94
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 960 0 0 {name=MA4
-W=5
-L=4
+W=1
+L=12
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058
-nrs=0.058
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -673,16 +673,16 @@ C {lab_pin.sym} 940 960 0 1 {name=l98
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1120 0 0 {name=MNP
-W=2
+W=4
 L=4
-nf=1
+nf=2
 mult=1
 ad=0.58
 pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+as=1.16
+ps=9.16
+nrd=0.0725
+nrs=0.0725
 sa=0
 sb=0
 sd=0
@@ -701,16 +701,16 @@ C {lab_pin.sym} 220 1120 0 1 {name=l102
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1120 0 0 {name=MBP
-W=8
+W=16
 L=2
-nf=1
+nf=2
 mult=1
 ad=2.32
 pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
+as=4.64
+ps=33.16
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -730,13 +730,13 @@ sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1120 0 0 {name=MB1
 W=2
-L=4
-nf=1
+L=8
+nf=2
 mult=1
-ad=0.58
-pd=4.58
+ad=0.29
+pd=2.58
 as=0.58
-ps=4.58
+ps=5.16
 nrd=0.145
 nrs=0.145
 sa=0
@@ -746,7 +746,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 700 1090 0 1 {name=l107
 sig_type=std_logic
-lab=PB}
+lab=NP}
 C {lab_pin.sym} 660 1120 0 0 {name=l108
 sig_type=std_logic
 lab=NP}
@@ -756,35 +756,7 @@ lab=VSS}
 C {lab_pin.sym} 700 1120 0 1 {name=l110
 sig_type=std_logic
 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1120 0 0 {name=MB2
-W=8
-L=2
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 940 1150 0 1 {name=l111
-sig_type=std_logic
-lab=PB}
-C {lab_pin.sym} 900 1120 0 0 {name=l112
-sig_type=std_logic
-lab=VPD}
-C {lab_pin.sym} 940 1090 0 1 {name=l113
-sig_type=std_logic
-lab=VDD}
-C {lab_pin.sym} 940 1120 0 1 {name=l114
-sig_type=std_logic
-lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1280 0 0 {name=MB3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1120 0 0 {name=MB1C
 W=1
 L=8
 nf=1
@@ -800,29 +772,57 @@ sb=0
 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 220 1250 0 1 {name=l115
+C {lab_pin.sym} 940 1090 0 1 {name=l111
 sig_type=std_logic
-lab=VGP}
-C {lab_pin.sym} 180 1280 0 0 {name=l116
+lab=EB}
+C {lab_pin.sym} 900 1120 0 0 {name=l112
 sig_type=std_logic
-lab=PB}
-C {lab_pin.sym} 220 1310 0 1 {name=l117
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 220 1280 0 1 {name=l118
+lab=NP}
+C {lab_pin.sym} 940 1150 0 1 {name=l113
 sig_type=std_logic
 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1280 0 0 {name=MB4
-W=8
-L=2
+C {lab_pin.sym} 940 1120 0 1 {name=l114
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=MBE
+W=4
+L=8
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 1310 0 1 {name=l115
+sig_type=std_logic
+lab=EB}
+C {lab_pin.sym} 180 1280 0 0 {name=l116
+sig_type=std_logic
+lab=EB}
+C {lab_pin.sym} 220 1250 0 1 {name=l117
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 220 1280 0 1 {name=l118
+sig_type=std_logic
+lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1280 0 0 {name=MBF
+W=4
+L=8
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0
 sb=0
 sd=0
@@ -833,10 +833,66 @@ sig_type=std_logic
 lab=VGP}
 C {lab_pin.sym} 420 1280 0 0 {name=l120
 sig_type=std_logic
-lab=VGP}
+lab=EB}
 C {lab_pin.sym} 460 1250 0 1 {name=l121
 sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 460 1280 0 1 {name=l122
+sig_type=std_logic
+lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1280 0 0 {name=MB3
+W=2
+L=20
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 700 1250 0 1 {name=l123
+sig_type=std_logic
+lab=VGP}
+C {lab_pin.sym} 660 1280 0 0 {name=l124
+sig_type=std_logic
+lab=IREF}
+C {lab_pin.sym} 700 1310 0 1 {name=l125
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 700 1280 0 1 {name=l126
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1280 0 0 {name=MB4
+W=4
+L=16
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 940 1310 0 1 {name=l127
+sig_type=std_logic
+lab=VGP}
+C {lab_pin.sym} 900 1280 0 0 {name=l128
+sig_type=std_logic
+lab=VGP}
+C {lab_pin.sym} 940 1250 0 1 {name=l129
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 940 1280 0 1 {name=l130
 sig_type=std_logic
 lab=VDD}

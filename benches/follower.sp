@@ -14,21 +14,34 @@ IREF  0     iref  8n
 XD    vdd 0 y1 y2 y3 x z iref ib ddcc
 
 .control
-* each input alone from 0.20 V to 0.30 V, signs +1, -1, +1
-dc VY1 0.20 0.30 0.05
-let slope = (v(x)[2] - v(x)[0])/0.1
-set slope_y1 = "$&slope"
-dc VY2 0.20 0.30 0.05
-let slope = (v(x)[2] - v(x)[0])/0.1
-set slope_y2 = "$&slope"
-dc VY3 0.20 0.30 0.05
-let slope = (v(x)[2] - v(x)[0])/0.1
-set slope_y3 = "$&slope"
+* each input alone from 0.20 V to 0.30 V, signs +1, -1, +1; Iz and every Iy
+* are read on the same sweeps, with Ix = 0
+set iz_max = 0
+set iy_max = 0
+foreach input VY1 VY2 VY3
+  dc $input 0.20 0.30 0.05
+  let slope = (v(x)[2] - v(x)[0])/0.1
+  set slope_$input = "$&slope"
+  let iz = vecmax(abs(i(vz)))
+  let iy = vecmax(abs(i(vy1)))
+  if vecmax(abs(i(vy2))) > iy
+    let iy = vecmax(abs(i(vy2)))
+  end
+  if vecmax(abs(i(vy3))) > iy
+    let iy = vecmax(abs(i(vy3)))
+  end
+  if iz > $iz_max
+    set iz_max = "$&iz"
+  end
+  if iy > $iy_max
+    set iy_max = "$&iy"
+  end
+end
 
-* shell variables carry the slopes across the three plots
-let gain_y1 = $slope_y1
-let gain_y2 = $slope_y2
-let gain_y3 = $slope_y3
+* shell variables carry the figures across the three plots
+let gain_y1 = $slope_VY1
+let gain_y2 = $slope_VY2
+let gain_y3 = $slope_VY3
 let error_y1_pct = 100*abs(1 - gain_y1)
 let error_y2_pct = 100*abs(1 + gain_y2)
 let error_y3_pct = 100*abs(1 - gain_y3)
@@ -39,6 +52,8 @@ end
 if error_y3_pct > gain_error_pct
   let gain_error_pct = error_y3_pct
 end
-print gain_y1 gain_y2 gain_y3 gain_error_pct
+let iz_max_na = $iz_max*1e9
+let iy_max_na = $iy_max*1e9
+print gain_y1 gain_y2 gain_y3 gain_error_pct iz_max_na iy_max_na
 .endc
 .end

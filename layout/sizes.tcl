@@ -19,10 +19,12 @@ set size(nbias.w) 2
 set size(nbias.l) 4
 set size(sink.w) 2
 set size(sink.l) 20
+set size(sink.nf) 4
 set size(loop.w) 1
 set size(loop.l) 8
 set size(excess.w) 4
 set size(excess.l) 8
+set size(excess.nf) 4
 set size(pullup_a.w) 1
 set size(pullup_a.l) 12
 set size(pullup_b.w) 4

@@ -78,8 +78,8 @@ def core(sizes):
     devices.append(nfet("MA1", "IB", "IB", "VSS", 2 * loop["w"], loop["l"], 2))
     devices.append(nfet("MA1C", "EA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MAE", "EA", "EA", "VDD", "VDD", excess["w"], excess["l"]))
-    devices.append(pfet("MAF", "VG", "EA", "VDD", "VDD", excess["w"], excess["l"]))
-    devices.append(nfet("MA3", "VG", "IREF", "VSS", sink["w"], sink["l"]))
+    devices.append(pfet("MAF", "VG", "EA", "VDD", "VDD", excess["nf"] * excess["w"], excess["l"], excess["nf"]))
+    devices.append(nfet("MA3", "VG", "IREF", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
     devices.append(pfet("MA4", "VG", "VG", "VDD", "VDD", sizes["pullup_a"]["w"], sizes["pullup_a"]["l"]))
 
     # replica loop for VGP

@@ -41,10 +41,10 @@ XMA1C EA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=
 + mult=1 m=1
 XMAE EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMAF VG EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-+ mult=1 m=1
-XMA3 VG IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-+ mult=1 m=1
+XMAF VG EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0
++ sd=0 mult=1 m=1
+XMA3 VG IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0
++ sd=0 mult=1 m=1
 XMA4 VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
 XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0

@@ -589,16 +589,16 @@ C {lab_pin.sym} 220 960 0 1 {name=l86
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 960 0 0 {name=MAF
-W=4
+W=16
 L=8
-nf=1
+nf=4
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=2.32
+pd=17.16
+as=3.48
+ps=25.74
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -617,16 +617,16 @@ C {lab_pin.sym} 460 960 0 1 {name=l90
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 960 0 0 {name=MA3
-W=2
+W=8
 L=20
-nf=1
+nf=4
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=1.16
+pd=9.16
+as=1.74
+ps=13.74
+nrd=0.03625
+nrs=0.03625
 sa=0
 sb=0
 sd=0

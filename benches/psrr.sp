@@ -37,6 +37,9 @@ XA8   a7 vgnd vnb vpwr vpwr a8 sky130_fd_sc_hd__inv_2
 BSIN  xsin  0     V={v(x)*sin(2*3.14159265358979*100*time)}
 BCOS  xcos  0     V={v(x)*cos(2*3.14159265358979*100*time)}
 
+* Gear integration halves the run time against trapezoidal at the same figure
+.option method=gear
+
 .control
 tran 1u 15m
 meas tran sum_sin integ v(xsin) from=5m to=15m

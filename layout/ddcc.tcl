@@ -113,7 +113,7 @@ proc mos_pins {name drain drain_channel gate} {
     return $pins
 }
 
-# ties, straps and bottom ring contacts of a MOS
+# ties and straps of a MOS
 proc wire_mos {name} {
     lassign [source_strips $name] tied strapped drains
     lassign [strap_heights $name] source_y drain_y
@@ -133,32 +133,49 @@ proc wire_mos {name} {
         lib::via met1 met2 $drain_x $drain_y
         lib::wire met2 $drain_x $drain_y $jog_x $drain_y 0.3
     }
-    lib::ring_contacts $name bottom
 }
 
-# MIM capacitor of side SIDE as one row of equal units in parallel, since
-# the kit's generator stops at 30 um a side.  Returns {columns w l}.
+# MIM capacitor of side SIDE as units in parallel, since the kit's
+# generator stops at 30 um a side.  Returns {w l} of each unit.
+# Full 30 um units take what they can, and the rest goes to one unit whose
+# sides give its area exactly on the 10 nm grid, because LVS compares the
+# summed area.
 proc mim_units {side} {
     if {$side <= 30.0} {
-        return [list 1 $side $side]
+        return [list [list $side $side]]
     }
-    set columns [expr {int(ceil($side * $side / 900.0))}]
-    set width [lib::grid [expr {$side * $side / (30.0 * $columns)}]]
-    return [list $columns $width 30.0]
+
+    # areas counted in 10 nm by 10 nm squares
+    set full_area 9000000
+    set area [expr {round($side * 100) ** 2}]
+    set units [lrepeat [expr {$area / $full_area}] {30.0 30.0}]
+    set rest [expr {$area % $full_area}]
+    if {$rest == 0} {
+        return $units
+    }
+    for {set length 3000} {$length * $length >= $rest} {incr length -1} {
+        if {$rest % $length == 0 && $rest / $length <= 3000} {
+            lappend units [list [expr {$rest / $length / 100.0}] [expr {$length / 100.0}]]
+            return $units
+        }
+    }
+    error "no MIM unit of exactly [expr {$rest / 1e4}] um2"
 }
 
 proc place_mim {name side x y} {
     global mim cap_gap
-    lassign [mim_units $side] columns width length
+    set units [mim_units $side]
     set names {}
-    for {set column 0} {$column < $columns} {incr column} {
-        set unit $name
-        if {$columns > 1} {
-            set unit ${name}_[expr {$column + 1}]
+    set index 0
+    foreach unit $units {
+        lassign $unit width length
+        set unit_name $name
+        if {[llength $units] > 1} {
+            set unit_name ${name}_[incr index]
         }
-        lib::place $mim $unit $x $y w $width l $length
-        lappend names $unit
-        set x [expr {[lindex [lib::bbox $unit] 2] + $cap_gap}]
+        lib::place $mim $unit_name $x $y w $width l $length
+        lappend names $unit_name
+        set x [expr {[lindex [lib::bbox $unit_name] 2] + $cap_gap}]
     }
     return $names
 }
@@ -183,45 +200,75 @@ proc mim_pins {units top bottom channel edge} {
     return $pins
 }
 
-# Stacks UPPER over LOWER and slides it right until no pin of one comes
-# within 1 um of a pin of the other, as the lower pins run up across it.
-proc place_stack {device lower upper x y} {
-    global stack_gap
-    lassign $lower name width length fingers drain channel gate
-    mos $device $name $x $y $width $length $fingers
-    set lower_pins [mos_pins $name $drain $channel $gate]
-    set upper_y [expr {[lindex [lib::bbox $name] 3] + $stack_gap}]
-
-    lassign $upper name width length fingers drain channel gate
-    mos $device $name $x $upper_y $width $length $fingers
-    set upper_pins [mos_pins $name $drain $channel $gate]
-
-    for {set slide 0.0} {$slide < 20.0} {set slide [expr {$slide + 0.5}]} {
-        set clear 1
-        foreach upper_pin $upper_pins {
-            foreach lower_pin $lower_pins {
-                if {[lindex $lower_pin 0] eq "top" &&
-                    abs([lindex $upper_pin 2] + $slide - [lindex $lower_pin 2]) < 1.0} {
-                    set clear 0
+# Stacks tiers of devices from the bottom up, each tier a row at the well
+# gap.  Every device slides right until its pins keep 1 um from the pins
+# in the tiers below wherever a stub of one runs across the other, which
+# is a lower pin taken up or an upper pin taken down.  Returns the
+# {lower upper} pairs whose rings are to be joined.
+proc place_stack {device tiers x y} {
+    global stack_gap well_gap
+    set below {}
+    set lower {}
+    set joins {}
+    foreach tier $tiers {
+        set cursor $x
+        set placed {}
+        set tier_pins {}
+        foreach item $tier {
+            lassign $item name width length fingers drain channel gate
+            mos $device $name $cursor $y $width $length $fingers
+            set pins [mos_pins $name $drain $channel $gate]
+            for {set slide 0.0} {$slide < 20.0} {set slide [expr {$slide + 0.5}]} {
+                set clear 1
+                foreach pin $pins {
+                    foreach other $below {
+                        if {[lindex $other 0] ne "top" && [lindex $pin 0] ne "bottom"} {
+                            continue
+                        }
+                        if {abs([lindex $pin 2] + $slide - [lindex $other 2]) < 1.0} {
+                            set clear 0
+                        }
+                    }
+                }
+                if {$clear} {
+                    break
                 }
             }
+            if {$slide > 0} {
+                lib::shift $name $slide 0.0
+            }
+            lappend tier_pins {*}[mos_pins $name $drain $channel $gate]
+            lappend placed $name
+            set cursor [expr {[lindex [lib::bbox $name] 2] + $well_gap}]
         }
-        if {$clear} {
-            break
+
+        # each device rests on the ones below that it overlaps
+        foreach upper $placed {
+            lassign [lib::bbox $upper] upper_x1 - upper_x2 -
+            set rests 0
+            foreach name $lower {
+                lassign [lib::bbox $name] lower_x1 - lower_x2 -
+                if {min($upper_x2, $lower_x2) - max($upper_x1, $lower_x1) >= 1.0} {
+                    lappend joins [list $name $upper]
+                    incr rests
+                }
+            }
+            if {$lower ne "" && $rests == 0} {
+                error "$upper overhangs the tier below it"
+            }
         }
+        lappend below {*}$tier_pins
+        set lower $placed
+        set y [expr {[top_edge $placed] + $stack_gap}]
     }
-    if {$slide > 0} {
-        lib::shift $name $slide 0.0
-    }
+    return $joins
 }
 
-# transistor row entry {name W L nf drain channel gate}, W of the group
-# unless given
-proc spec {name group drain channel gate {width ""} {fingers 1}} {
+# transistor row entry {name W L nf drain channel gate}.  W is the group's
+# width per finger, or the total when given.
+proc spec {name group drain channel gate {fingers 1} {total ""}} {
     global size
-    if {$width eq ""} {
-        set width $size($group.w)
-    }
+    set width [expr {$total eq "" ? $fingers * $size($group.w) : $total}]
     return [list $name $width $size($group.l) $fingers $drain $channel $gate]
 }
 
@@ -245,6 +292,14 @@ proc right_edge {names} {
         lappend right [lindex [lib::bbox $name] 2]
     }
     return [tcl::mathfunc::max {*}$right]
+}
+
+proc top_edge {names} {
+    set top {}
+    foreach name $names {
+        lappend top [lindex [lib::bbox $name] 3]
+    }
+    return [tcl::mathfunc::max {*}$top]
 }
 
 # label on a track, clear of the via pads
@@ -357,9 +412,14 @@ set pair_avoid [lmap value $pair_avoid {expr {$pair_x + $value}}]
 # The snakes share the row with the Miller units.  They take the width
 # that is left, and an even finger count puts both ends at the bottom.
 set row_c_y 1.0
-lassign [mim_units $size(compensation.capacitor)] miller_columns miller_w miller_l
-set miller_width [expr {$miller_columns * ($miller_w + 1.86 + $cap_gap) - $cap_gap}]
-set row_c_height [expr {$miller_l + 0.4}]
+set miller_width [expr {-$cap_gap}]
+set miller_length 0.0
+foreach unit [mim_units $size(compensation.capacitor)] {
+    lassign $unit width length
+    set miller_width [expr {$miller_width + $width + 1.86 + $cap_gap}]
+    set miller_length [expr {max($miller_length, $length)}]
+}
+set row_c_height [expr {$miller_length + 0.4}]
 set snake_room [expr {($ring_x2 - 2.0 - $miller_width - 4 * $cap_gap) / 4.0}]
 set snake_fingers [expr {max(2, 2 * int(($snake_room - 1.18) / 1.66))}]
 while {$snake_fingers > 2 && [lib::snake_length $size(mibd.resistor_l) \
@@ -410,28 +470,36 @@ lib::paint_box metal1 0.0 [expr {$row_c_y - $rail_below}] \
 # ------------------------------------------------------------------------------
 
 # Drawn first at a trial height and moved down once the lower channel is
-# routed.  Stacks slide their upper device clear of the lower one's pins.
-set source_total [expr {$size(source.w) * $size(source.nf)}]
-
-# MN0 is four nbias fingers, as in the device list.
+# routed.  A stack takes the entries after it, in tiers from the bottom
+# up, with "under" between one tier and the next.
+#
+# MN0, MNP, MA1, MB1 and MBP have the finger counts of the device list.
 set row_b [list \
-    mim   C1 BA Y1 \
-    mim   C3 BA Y3 \
-    nmos  [spec M9  load   DB   top    DB   {} $size(load.nf)] \
-    nmos  [spec M10 load   GN   top    DB   {} $size(load.nf)] \
-    nstack [spec M15 xstage X   bottom GN   {} $size(xstage.nf)] \
-           [spec M16 xstage Z   top    GN   {} $size(xstage.nf)] \
-    nmos  [spec MN0 nbias  IREF top    IREF [expr {4 * $size(nbias.w)}] 4] \
-    nstack [spec MNP nbias NP   top    IREF] [spec MN1 nbias VPD top IREF] \
-    nstack [spec MB1 nbias PB   top    NP]   [spec MA1 nbias PA  top IB] \
-    nstack [spec MB3 driver VGP top    PB]   [spec MA3 driver VG top PA] \
-    pstack [spec MA2 source PA  top    VPD]  [spec MP0 source VPD top VPD] \
-    pstack [spec MBP source NP  top    VGP]  [spec MB2 source PB top VPD] \
-    pstack [spec MB4 source VGP top    VGP]  [spec MA4 pullup VG top VG] \
-    pstack [spec M17 source X   bottom VGP $source_total $size(source.nf)] \
-           [spec M18 source Z   top    VGP $source_total $size(source.nf)] \
-    mim   C4 BB X \
-    mim   C2 BB Y2 \
+    mim    C1 BA Y1 \
+    mim    C3 BA Y3 \
+    nmos   [spec M9   load     DB   top    DB   $size(load.nf) $size(load.w)] \
+    nmos   [spec M10  load     GN   top    DB   $size(load.nf) $size(load.w)] \
+    nstack [spec MA3  sink     VG   top    IREF $size(sink.nf)] \
+    under  [spec M15  xstage   X    bottom GN   $size(xstage.nf) $size(xstage.w)] \
+           [spec M16  xstage   Z    top    GN   $size(xstage.nf) $size(xstage.w)] \
+           [spec MB3  sink     VGP  top    IREF] \
+    under  [spec MA1  loop     IB   top    IB   2] \
+           [spec MA1C loop     EA   top    IB] \
+           [spec MB1  loop     NP   top    NP   2] \
+           [spec MB1C loop     EB   top    NP] \
+    under  [spec MN0  nbias    IREF top    IREF 4] \
+           [spec MNP  nbias    NP   top    IREF 2] \
+    pstack [spec MAF  excess   VG   top    EA   $size(excess.nf)] \
+    under  [spec MAE  excess   EA   top    EA] \
+           [spec MBE  excess   EB   top    EB] \
+           [spec MBF  excess   VGP  top    EB] \
+    under  [spec MA4  pullup_a VG   top    VG] \
+           [spec MB4  pullup_b VGP  top    VGP] \
+    pmos   [spec MBP  source   NP   top    VGP  2] \
+    pstack [spec M17  source   X    bottom VGP  $size(source.nf)] \
+    under  [spec M18  source   Z    top    VGP  $size(source.nf)] \
+    mim    C4 BB X \
+    mim    C2 BB Y2 \
 ]
 
 set trial_y [expr {$row_c_top + 40.0}]
@@ -472,12 +540,22 @@ for {set index 0} {$index < [llength $row_b]} {incr index} {
         }
         nstack - pstack {
             set device [expr {$kind eq "nstack" ? $nfet : $pfet}]
-            set lower [lindex $row_b [incr index]]
-            set upper [lindex $row_b [incr index]]
-            place_stack $device $lower $upper $x $trial_y
-            set mos_items [list $lower $upper]
-            lappend row_b_joins [list [lindex $lower 0] [lindex $upper 0]]
-            set names [list [lindex $lower 0] [lindex $upper 0]]
+            set tiers {}
+            set tier {}
+            while {[lindex $row_b $index+1] eq "under" ||
+                   [llength [lindex $row_b $index+1]] == 7} {
+                set entry [lindex $row_b [incr index]]
+                if {$entry eq "under"} {
+                    lappend tiers $tier
+                    set tier {}
+                } else {
+                    lappend tier $entry
+                }
+            }
+            lappend tiers $tier
+            lappend row_b_joins {*}[place_stack $device $tiers $x $trial_y]
+            set mos_items [concat {*}$tiers]
+            set names [lmap item $mos_items {lindex $item 0}]
             set gap $well_gap
         }
     }
@@ -583,8 +661,14 @@ set row_b_top [tcl::mathfunc::max {*}[lmap name $row_b_names {lindex [lib::bbox 
 # Transistor row wiring
 # ------------------------------------------------------------------------------
 
+# Devices in a tier above take the substrate or well through their joins.
+set uppers [lmap join $row_b_joins {lindex $join 1}]
 foreach item $row_b_mos {
-    wire_mos [lindex $item 0]
+    set name [lindex $item 0]
+    wire_mos $name
+    if {$name ni $uppers} {
+        lib::ring_contacts $name bottom
+    }
 }
 foreach join $row_b_joins {
     lib::join_rings {*}$join

@@ -116,10 +116,15 @@ proc lib::strap {name strips y {width 0.3}} {
     wire met2 [lindex $xs 0] $y [lindex $xs end] $y $width
 }
 
-# mcon row along one side of a tap ring, for a met1 rail laid over it
-proc lib::ring_contacts {name side {pitch 1.0}} {
+# mcon row along one side of a tap ring, for a met1 rail laid over it,
+# or only along the span from LOW to HIGH when given
+proc lib::ring_contacts {name side {pitch 1.0} {low ""} {high ""}} {
     lassign [terminal $name B $side] - x1 y1 x2 y2
     if {$side in {bottom top}} {
+        if {$low ne ""} {
+            set x1 [expr {max($x1, $low)}]
+            set x2 [expr {min($x2, $high)}]
+        }
         set y [expr {($y1 + $y2) / 2.0}]
         set count [expr {int(($x2 - $x1 - 0.6) / $pitch)}]
         for {set index 0} {$index <= $count} {incr index} {
@@ -135,14 +140,26 @@ proc lib::ring_contacts {name side {pitch 1.0}} {
 }
 
 # Joins the top ring side of LOWER to the bottom ring side of UPPER, one
-# device stacked over the other, with a met1 strip across the gap.
+# device stacked over the other, with a met1 strip across the gap.  The
+# strip covers only the span the two share, which keeps it off their
+# neighbours in a tier.  A strip over 2.8 um tall narrows to a 2 um bar,
+# because met1 wider than 3 um each way must keep 0.28 um from the gate
+# rows (met1.3b).
 proc lib::join_rings {lower upper} {
-    ring_contacts $lower top
-    ring_contacts $upper bottom
     lassign [bbox $lower] lower_x1 - lower_x2 lower_y2
     lassign [bbox $upper] upper_x1 upper_y1 upper_x2 -
-    paint_box metal1 [expr {min($lower_x1, $upper_x1) + 0.18}] [expr {$lower_y2 - 0.41}] \
-        [expr {max($lower_x2, $upper_x2) - 0.18}] [expr {$upper_y1 + 0.41}]
+    set left [expr {max($lower_x1, $upper_x1) + 0.18}]
+    set right [expr {min($lower_x2, $upper_x2) - 0.18}]
+    set bottom [expr {$lower_y2 - 0.41}]
+    set top [expr {$upper_y1 + 0.41}]
+    if {$top - $bottom > 2.8 && $right - $left > 2.0} {
+        set middle [expr {($left + $right) / 2.0}]
+        set left [expr {$middle - 1.0}]
+        set right [expr {$middle + 1.0}]
+    }
+    ring_contacts $lower top 1.0 $left $right
+    ring_contacts $upper bottom 1.0 $left $right
+    paint_box metal1 $left $bottom $right $top
 }
 
 # ==============================================================================

@@ -25,7 +25,7 @@ build/xschem/ddcc.sch build/layout/sizes.tcl: design/ddcc.sizes.toml $(PACKAGE)
 build/netlist/ddcc.spice: build/xschem/ddcc.sch
 	$(PYTHON) -m mikbody netlist build/xschem/ddcc.sch --out build/netlist
 
-build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl build/layout/sizes.tcl
+build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl layout/lib_extra.tcl build/layout/sizes.tcl
 	mkdir -p build/gds
 	MIKBODY_SIZES=build/layout/sizes.tcl $(MAGIC) layout/ddcc.tcl > build/gds/magic.log 2>&1 || (tail -30 build/gds/magic.log; exit 1)
 	test -s build/gds/ddcc.gds

@@ -1,0 +1,143 @@
+.. =============================================================================
+.. design_review.rst    Review findings of the plan and their runs
+.. =============================================================================
+
+==================================
+DDCC core: design review findings
+==================================
+
+1 Findings of the plan
+======================
+
+The plan of the conveyor was reviewed once before any design work. The table below holds each finding with its failing case, its severity, the fix that the design carries, and the test or run that shows the fix. The last column gives the result where a run of the core has been made, with the run named in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 20 14 13
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix in the design
+     - test or run
+     - result
+   * - R1
+     - A PMOS x stage with a Miller capacitor limits PSRR.
+     - The gain node follows VDD, so C_C carries the ripple current, which gives about 26 dB at 100 Hz.
+     - blocking
+     - NMOS driver M15 referenced to VSS, PMOS sources M17 and M18 gated from VGP, which its own replica loop holds at a fixed VSG.
+     - psrr bench on the schematic at tt and ff_hot, then after extraction at three corners, and a hand calculation at tt
+     - see section 3.3
+   * - R2
+     - The MIBD DC path cannot hold the bulk at ff_hot.
+     - Cut-off pseudo-resistors let the forward-biased source-bulk junction lift the bulk by tens of mV, which multiplies the offset and fails the Y2 sweep.
+     - blocking
+     - Poly resistors R1 to R4 (xhigh_po, 2000 um, about 15 MOhm), and the VDD strips of every bulk-driven device drawn inside, which halves the source junction.
+     - op bench prints V_B - V_Y of both bulk nodes at three corners
+     - see section 3.1
+   * - R3
+     - A diode-connected bias replica leaves its copies unsaturated.
+     - At ff_hot a diode replica sits near 20 mV of VSD, so its copies carry about twice IB.
+     - blocking
+     - Replica loops: M5 and M6 sink IB at the IB node, their excess over IB runs in the diode MA1, and the mirror MA1C, MAE, MAF pulls VG up against the fixed sink MA3. The IB node then sits one NMOS VGS above VSS at every corner. VGP has the same loop around MBP.
+     - op bench prints the smallest saturation margin at three corners
+     - see section 3.1
+   * - R4
+     - A PMOS M15 overruns the gain-node headroom.
+     - At sf and 0 C the follower loses its loop gain.
+     - serious
+     - Covered by the NMOS x stage of R1.
+     - follower bench at three corners; the crossings are not run yet
+     - see section 3.2
+   * - R5
+     - x_stage_undersized may never fail the gain row.
+     - In weak inversion gm15 hardly depends on W15.
+     - blocking
+     - The sizing tool computes the cut of M15; the fault waits for it.
+     - tool test and the fault run
+     - not built (pending)
+   * - R6
+     - The gain-error measure ignores the sign.
+     - abs(1 - abs(slope)) scores Y2 and Y3 exchanged as 0 %.
+     - serious
+     - The follower bench scores abs(1 - s_i slope) with s = +1, -1, +1, and the fault y_inputs_swapped exchanges Y2 and Y3 on its instance line.
+     - the fault must fail spec:voltage_gain_error
+     - see section 3.2
+   * - R7
+     - Offset, the internal pole and area do not close together.
+     - Large loads match well but load the mirror pole.
+     - serious
+     - Inputs of 2000 um2 a side and loads of 800 um2 each, C_C of 5 pF, and the follower_peaking row.
+     - offset with 40 samples at each corner, peaking_db at three corners
+     - see section 3.2
+   * - R8
+     - The supply current passes 100 nA at high codes.
+     - The branches scale with IB.
+     - serious
+     - Only the pair scales with the code; the x stage is biased from IREF. The op bench runs code 16 and code 31.
+     - op at codes 16 and 31
+     - see section 3.1
+   * - R9
+     - The PSRR bench alone fills the sign-off time.
+     - 25 ms with a 100 kHz aggressor takes about 10 minutes a corner.
+     - serious
+     - 15 ms, the 100 Hz part over one period after 5 ms, and Gear integration.
+     - timed psrr runs
+     - see section 3.3
+   * - R10
+     - The comparison has no schematic figures.
+     - signoff run simulates only extracted netlists.
+     - serious
+     - The prediction comparison runs signoff sim --schematic.
+     - compare tests
+     - not built (pending)
+   * - R11
+     - The noise goal is out of reach at 8 nA a side.
+     - The input pair alone gives about 140 uVrms.
+     - minor
+     - None; the goal stays.
+     - noise bench
+     - not built (pending)
+
+2 Cases of the second review
+============================
+
+Two cases were raised by reading the plan. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - case
+     - what the plan missed
+     - what is done
+     - status
+   * - S1
+     - The DC path R4, R2 joins X to Y2, so Iz differs from Ix and the y inputs draw current whenever X and Y2 differ. The mirror bench holds X at Y2 and cannot see it.
+     - The follower bench prints the largest Iz (Ix = 0) and the largest y input current over its three sweeps, and two stretch rows of the project hold them.
+     - open: about 4 nA of Iz at tt on the schematic (section 3.2), listed in signoff/pending
+   * - S2
+     - The crossing study ran only the op bench, which cannot see bandwidth, gain or peaking misses that the crossings cause.
+     - The study, when run, takes op, follower, mirror and ac at every crossing and compares each figure with its binding limit.
+     - not built yet, listed in signoff/pending under crossings
+
+3 Runs
+======
+
+The figures below were printed by ``signoff sim signoff/ddcc.toml BENCH --schematic --corner C`` on the schematic and by ``signoff run signoff/ddcc.toml`` on the extracted layout. The datasheet gives the commit of each run.
+
+3.1 Operating point
+-------------------
+
+See the datasheet, section 5.
+
+3.2 Follower, mirror, ac and offset
+-----------------------------------
+
+See the datasheet, section 5.
+
+3.3 Supply rejection
+--------------------
+
+See the datasheet, section 6.

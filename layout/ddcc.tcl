@@ -482,7 +482,7 @@ set row_b [list \
     nstack [spec MA3  sink     VG   top    IREF $size(sink.nf)] \
     under  [spec M15  xstage   X    bottom GN   $size(xstage.nf) $size(xstage.w)] \
            [spec M16  xstage   Z    top    GN   $size(xstage.nf) $size(xstage.w)] \
-           [spec MB3  sink     VGP  top    IREF] \
+           [spec MB3  sink_b   VGP  top    IREF] \
     under  [spec MA1  loop     IB   top    IB   2] \
            [spec MA1C loop     EA   top    IB] \
            [spec MB1  loop     NP   top    NP   2] \

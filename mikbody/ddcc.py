@@ -89,7 +89,7 @@ def core(sizes):
     devices.append(nfet("MB1C", "EB", "NP", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MBE", "EB", "EB", "VDD", "VDD", excess["w"], excess["l"]))
     devices.append(pfet("MBF", "VGP", "EB", "VDD", "VDD", excess["w"], excess["l"]))
-    devices.append(nfet("MB3", "VGP", "IREF", "VSS", sink["w"], sink["l"]))
+    devices.append(nfet("MB3", "VGP", "IREF", "VSS", sizes["sink_b"]["w"], sizes["sink_b"]["l"]))
     devices.append(pfet("MB4", "VGP", "VGP", "VDD", "VDD", sizes["pullup_b"]["w"], sizes["pullup_b"]["l"]))
 
     return Cell("ddcc", PORTS, devices)

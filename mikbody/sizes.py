@@ -12,6 +12,7 @@ GROUPS = {
     "source":       ("w", "l", "nf"),
     "nbias":        ("w", "l"),
     "sink":         ("w", "l", "nf"),
+    "sink_b":       ("w", "l"),
     "loop":         ("w", "l"),
     "excess":       ("w", "l", "nf"),
     "pullup_a":     ("w", "l"),

@@ -561,16 +561,16 @@ C {lab_pin.sym} 940 800 0 1 {name=l82
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=MAE
-W=4
-L=8
+W=8
+L=6
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625
+nrs=0.03625
 sa=0
 sb=0
 sd=0
@@ -589,16 +589,16 @@ C {lab_pin.sym} 220 960 0 1 {name=l86
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 960 0 0 {name=MAF
-W=16
-L=8
+W=32
+L=6
 nf=4
 mult=1
-ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
-nrd=0.018125
-nrs=0.018125
+ad=4.64
+pd=33.16
+as=6.96
+ps=49.74
+nrd=0.0090625
+nrs=0.0090625
 sa=0
 sb=0
 sd=0
@@ -617,16 +617,16 @@ C {lab_pin.sym} 460 960 0 1 {name=l90
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 960 0 0 {name=MA3
-W=8
+W=20
 L=20
-nf=4
+nf=5
 mult=1
-ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
-nrd=0.03625
-nrs=0.03625
+ad=3.48
+pd=25.74
+as=3.48
+ps=25.74
+nrd=0.0145
+nrs=0.0145
 sa=0
 sb=0
 sd=0
@@ -785,16 +785,16 @@ C {lab_pin.sym} 940 1120 0 1 {name=l114
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=MBE
-W=4
-L=8
+W=8
+L=6
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625
+nrs=0.03625
 sa=0
 sb=0
 sd=0
@@ -813,16 +813,16 @@ C {lab_pin.sym} 220 1280 0 1 {name=l118
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1280 0 0 {name=MBF
-W=4
-L=8
+W=8
+L=6
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625
+nrs=0.03625
 sa=0
 sb=0
 sd=0

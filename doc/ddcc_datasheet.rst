@@ -115,11 +115,11 @@ The devices are listed below by group. Widths are totals over all fingers. Every
      - take the excess of M5 and M6 over IB
    * - MAE, MAF
      - PMOS mirror from EA into VG
-     - 4/8, 1 and 16/8, 4
+     - 8/6, 1 and 32/6, 4
      - pull VG up by the excess
    * - MA3, MA4
      - NMOS sink from IREF and PMOS diode at VG
-     - 8/20, 4 and 1/12, 1
+     - 20/20, 5 and 1/12, 1
      - pull VG down, hold VG near VDD at ff_hot
    * - MNP, MBP
      - NMOS sink from IREF at NP, PMOS replica at VGP
@@ -127,8 +127,8 @@ The devices are listed below by group. Widths are totals over all fingers. Every
      - replica of M17 and M18, about 4 nA
    * - MB1, MB1C, MBE, MBF, MB3, MB4
      - as MA1 to MA4, around MBP
-     - as the A set, one finger each, MB4 4/16
-     - replica loop of VGP
+     - 2/8, 1/8, 8/6, 8/6, 2/20 and 4/16, one finger each but MB1
+     - replica loop of VGP, with k = 1/2
 
 4 Hand calculation
 ==================
@@ -136,23 +136,23 @@ The devices are listed below by group. Widths are totals over all fingers. Every
 4.1 Bias
 --------
 
-At 0.5 V the source-gate voltage of an lvt PMOS at a few nA spans about 0.01 V (ff, 75 C, bulk at 0.25 V) to 0.34 V (ss, 0 C) over the corners. A diode-connected replica would leave its copies unsaturated at ff_hot, and a replica sized for ff_hot would leave the IB sink without headroom at ss_cold. The replica loop therefore holds the replica's drain at one NMOS VGS (0.2 V to 0.35 V): the current of M5 and M6 above IB runs in the diode MA1, and its copy, mirrored by MAE and MAF, raises VG until the excess balances the fixed sink MA3 against MAF and MA4. The excess is (I_MA3 - I_MA4)/k with k = 2 (MA1C is half of MA1, MAF four times MAE), about 1 nA at tt, so M5 and M6 carry about IB + 1 nA.
+At 0.5 V the source-gate voltage of an lvt PMOS at a few nA spans about 0.01 V (ff, 75 C, bulk at 0.25 V) to 0.34 V (ss, 0 C) over the corners. A diode-connected replica would leave its copies unsaturated at ff_hot, and a replica sized for ff_hot would leave the IB sink without headroom at ss_cold. The replica loop therefore holds the replica's drain at one NMOS VGS (0.2 V to 0.35 V): the current of M5 and M6 above IB runs in the diode MA1, and its copy, mirrored by MAE and MAF, raises VG until the excess balances the fixed sink MA3 against MAF and MA4. The excess is (I_MA3 - I_MA4)/k with k = 2 (MA1C is half of MA1, MAF four times MAE). MA3 carries 5.9 nA at tt, so the excess is about 3 nA and M5 and M6 carry about 11 nA at code 16. A strong MA3 was chosen for supply rejection (section 6), at the cost of this excess.
 
-The VG node carries the gates of six large PMOS, about 14 pF, and is the dominant pole of the loop. Its unity-gain frequency is k gm_r / (2 pi C_VG) with gm_r of M5 and M6 (about 190 nS at tt), about 4 kHz, and the IB node (about 1/gm_MA1 with 0.3 pF) stays above it. The loop was a two-stage amplifier in an earlier draft, which relaxed in a transient run at every corner; the present loop holds a constant X over 30 ms at all three corners.
+The VG node carries the gates of six large PMOS, about 14 pF, and is the dominant pole of the loop. Its unity-gain frequency is k gm_r / (2 pi C_VG) with gm_r of M5 and M6 (233 nS at tt), about 5.3 kHz, and the pole of the IB node (gm_MA1 = 80 nS on about 0.3 pF, 42 kHz) stays far above it. The loop was a two-stage amplifier in an earlier draft, which relaxed in a transient run at every corner; the present loop holds a constant X over 30 ms at all three corners.
 
 4.2 Gain
 --------
 
-At tt each input half carries 4.5 nA with gm = 97 nS, gmb = 33.5 nS and gds = 0.50 nS; M10 has gds = 1.70 nS, and M15 carries 23 nA with gm = 697 nS. R_L of 2000 um at 2000 ohm per square over an effective width of 0.27 um is 14.8 MOhm.
+At tt each input half carries 5.5 nA with gm = 117 nS, gmb = 40.2 nS and gds = 0.61 nS; M10 has gds = 2.07 nS, and M15 carries 23 nA with gm = 696 nS (ngspice operating point of the schematic). R_L of 2000 um at 2000 ohm per square over an effective width of 0.27 um is 14.8 MOhm.
 
-* First stage from Y1: gm = 2 x 33.5 nS x 1/2 (DC weight) = 33.5 nS into g_GN = 2 x 0.50 + 1.70 = 2.70 nS, a gain of 12.4.
-* Second stage for a Y1 step: X sees gds15 + gds17 = 13.9 nS and, through R4 to a bulk that moves by half of X, 1/(2 R_L) = 33.8 nS, a gain of 697/47.7 = 14.6.
-* Loop gain 181, so the gain error from Y1 is 1/182 = 0.55 %. For a Y2 step the bulk BB stays still, X sees 1/R_L = 67.6 nS and the error is 0.94 %.
+* First stage from Y1: gm = 2 x 40.2 nS x 1/2 (DC weight) = 40.2 nS into g_GN = 2 x 0.61 + 2.07 = 3.28 nS, a gain of 12.2.
+* Second stage for a Y1 step: X sees gds15 + gds17 = 13.9 nS and, through R4 to a bulk that moves by half of X, 1/(2 R_L) = 33.8 nS, a gain of 696/47.7 = 14.6.
+* Loop gain 178, so the gain error from Y1 is 1/179 = 0.56 % (0.54 % in ngspice). For a Y2 step the bulk BB stays still, X sees 1/R_L = 67.6 nS, the loop gain is 104 and the error 0.95 % (0.97 % in ngspice).
 
 4.3 Bandwidth
 -------------
 
-C_B (0.97 pF) and the gate-to-bulk capacitance of the three devices on each bulk (about 6.3 pF) set the high-frequency weight of an input to 0.12 against 0.5 at DC, with the transition near 2.6 kHz. Near 1.4 kHz the weight is about 0.44, so the loop transconductance is 67 nS x 0.44 = 29.5 nS, and with C_C = 5 pF the loop crosses unity near 0.94 kHz. The X pole (gm15/C_L = 11 kHz) stays far above it.
+C_B (0.97 pF) and the gate-to-bulk capacitance of the three devices on each bulk (about 6.3 pF) set the high-frequency weight of an input to 0.12 against 0.5 at DC, with the transition near 2.6 kHz. Near 1.4 kHz the weight is about 0.44, so the loop transconductance is 80 nS x 0.44 = 35 nS, and with C_C = 5 pF the loop crosses unity near 1.1 kHz. The X pole (gm15/C_L = 11 kHz) stays far above it. ngspice gives a -3 dB frequency of 1.75 kHz at tt, so this estimate is low by a third.
 
 4.4 Offset
 ----------
@@ -160,8 +160,8 @@ C_B (0.97 pF) and the gate-to-bulk capacitance of the three devices on each bulk
 The kit's mismatch coefficients are 10.89 mV um for the lvt PMOS and 5.456 mV um for the lvt NMOS, per device.
 
 * Input sides of 2000 um2: sigma(dVth) = 10.89 x sqrt(2)/sqrt(2000) = 0.344 mV, referred to the bulk by gm/gmb = 2.90 and to X by the DC weight of 2: 2.0 mV.
-* Loads of 800 um2: sigma(dVth) = 0.273 mV, a current error of 269 nS x 0.273 mV = 73 pA, referred to the bulk by 67 nS and to X by 2: 2.2 mV.
-* Together 3.0 mV sigma, so 9 mV at 3 sigma against 15 mV.
+* Loads of 800 um2: sigma(dVth) = 0.273 mV, a current error of 325 nS x 0.273 mV = 89 pA, referred to the bulk by 80 nS and to X by 2: 2.2 mV.
+* Together 3.0 mV sigma, so 9 mV at 3 sigma against 15 mV. The 40-sample runs give 2.2 mV sigma, so this estimate is high by a third.
 
 4.5 MIBD path
 -------------
@@ -171,9 +171,110 @@ The source-bulk junction of each bulk-driven device is forward biased by about 0
 5 Results
 =========
 
-To be filled from the extracted run.
+The figures below are from commit f0fada8. The extracted figures were printed by ``signoff run signoff/ddcc.toml`` (verdict SIGNOFF OPEN, with drc, lvs and pex passing and every binding row met), the schematic figures by ``signoff sim signoff/ddcc.toml BENCH --schematic --corner C``. Supply current is at code 16 unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - netlist
+   * - supply current (nA)
+     - at most 100
+     - 92.8
+     - 95.2
+     - 94.0
+     - extracted
+   * - supply current at code 31 (nA)
+     - stretch, 100
+     - 115.1
+     - 117.5
+     - 112.7
+     - extracted
+   * - voltage gain error (%)
+     - at most 2
+     - 0.970
+     - 0.929
+     - 1.287
+     - extracted
+   * - current gain error (%)
+     - at most 3
+     - 0.580
+     - 0.580
+     - 0.728
+     - extracted
+   * - follower bandwidth (Hz)
+     - at least 1000
+     - 1665
+     - 1594
+     - 1880
+     - extracted
+   * - follower peaking (dB)
+     - at most 1.5
+     - 0.070
+     - 0.145
+     - 0.176
+     - extracted
+   * - PSRR at 100 Hz (dB)
+     - at least 40
+     - 58.7
+     - 51.7
+     - 41.4
+     - extracted
+   * - offset, mean -3 sigma and +3 sigma (mV)
+     - within 15
+     - -9.7, 9.3
+     - -9.6, 9.6
+     - -10.3, 8.6
+     - extracted, 40 samples
+   * - smallest saturation margin (mV)
+     - none
+     - 74.8
+     - 5.3
+     - 69.8
+     - extracted
+   * - bulk shift BA and BB (mV)
+     - plan: 5
+     - 0.018, 0.018
+     - 0.018, 0.018
+     - 0.269, 0.270
+     - extracted
+   * - Iz at Ix = 0 over the y sweeps (nA)
+     - own stretch, 0.3
+     - 4.09
+     - 3.70
+     - 4.64
+     - extracted
+   * - y input current over the y sweeps (nA)
+     - own stretch, 0.3
+     - 3.39
+     - 2.96
+     - 3.98
+     - extracted
+   * - area (um2)
+     - stretch, 10000
+     - 39763
+     -
+     -
+     - layout
+
+The schematic gives within a few percent the same figures (supply current 92.8, 95.0 and 94.1 nA, voltage gain error 0.969, 0.926 and 1.284 %, bandwidth 1752, 1675 and 1986 Hz), except the offset, whose sigma is 2.2 mV on the schematic and about 3.2 mV after extraction.
+
+The saturation margin is VDS - 4 UT over every device whose current is a copy or a signal. The diodes and the pull-ups MA4, MAF, MB4 and MBF of the VG and VGP nodes are left out, because they sit at VSD = VSG by design and reach about 20 mV at ff_hot. Its smallest value at ss_cold (5.3 mV) is at the drain of MA1C, one PMOS VSG below VDD.
+
+Rows that this core does not meet are the stretch rows above and the rows whose benches are not built yet (thd, noise, input_range, dac_dnl). They stand in ``signoff/pending``.
 
 6 Supply rejection
 ==================
 
-To be filled from the extracted run.
+With the NMOS x stage the gain node is referenced to VSS, so the compensation capacitor no longer carries the supply ripple. In ngspice the gain node moves by less than 0.5 % of the ripple at 100 Hz, and the current that C_C (5 pF) then carries is below 2 pA per volt of ripple. The ripple reaches X instead through the input devices themselves: their sources move with VDD while their bulks stay at the inputs. A split-supply AC run at tt, with the ripple on one group of devices at a time, gives 0.117 V/V at X from the input pair alone, 0.116 V/V from the replica halves alone, and 0.101 V/V each from M17, M18 and from their bias loop, which cancel in pairs to 1.08 mV/V.
+
+The hand calculation at tt takes the pair path of 0.117 V/V as the error that the VG loop must remove. Its loop gain at 100 Hz is the unity-gain frequency over 100 Hz, 5.3 kHz / 100 Hz = 53, so Vx/VDD = 0.117/54 = 2.2 mV/V, or 53 dB. The transient bench gives 59.3 dB on the schematic and 58.7 dB after extraction, so the hand calculation is 6 dB (a factor of 2) pessimistic, and the pair path itself comes from the split-supply run, not from hand. The AC analysis at 100 Hz gives the same figure as the transient bench to within 0.05 dB on the schematic at tt and ff_hot.
+
+At ff_hot the replica sits at about 20 mV of VSG, so MAF, which pulls VG up, works in triode with an output conductance of about 80 nS and lowers the loop gain. The sink MA3 was made stronger (five fingers) to raise it, which moved the extracted PSRR at ff_hot from 38.8 dB (MA3 of 8/20 in four fingers, commit 02b875c) to 41.4 dB (20/20 in five fingers), at the cost of about 3 nA more replica current.
+
+The psrr bench takes 250 s (tt), 400 s (ff_hot) and 670 s (ss_cold) for 15 ms on the extracted netlist on this machine, one thread a run, with Gear integration, which halved the time against the trapezoidal rule at the same figure.

@@ -125,19 +125,19 @@ Two cases were raised by reading the plan. Both held for the plan.
 3 Runs
 ======
 
-The figures below were printed by ``signoff sim signoff/ddcc.toml BENCH --schematic --corner C`` on the schematic and by ``signoff run signoff/ddcc.toml`` on the extracted layout. The datasheet gives the commit of each run.
+The figures below are from commit f0fada8, printed by ``signoff sim signoff/ddcc.toml BENCH --schematic --corner C`` on the schematic and by ``signoff run signoff/ddcc.toml`` on the extracted layout. The datasheet, sections 5 and 6, holds the full table.
 
 3.1 Operating point
 -------------------
 
-See the datasheet, section 5.
+The op bench after extraction gives a bulk shift of 0.018 mV (tt and ss_cold) and 0.27 mV (ff_hot) on both bulk nodes, against the 5 mV of the plan (R2). The smallest saturation margin is 74.8 mV (tt), 5.3 mV (ss_cold) and 69.8 mV (ff_hot), so every copy and signal device holds 4 UT (R3). The supply current is 92.8 to 95.2 nA at code 16 and 112.7 to 117.5 nA at code 31 (R8).
 
 3.2 Follower, mirror, ac and offset
 -----------------------------------
 
-See the datasheet, section 5.
+After extraction the voltage gain error is 0.93 to 1.29 %, the current gain error 0.58 to 0.73 %, the bandwidth 1594 to 1880 Hz and the peaking 0.07 to 0.18 dB over the three corners (R4, R7). The offset with 40 samples at each corner lies within -10.3 mV and 9.6 mV at 3 sigma (R7). A copy of the follower bench with Y2 and Y3 exchanged gives 199.5 % at tt on the schematic, and the y_inputs_swapped fault fails spec:voltage_gain_error in the sign-off run (R6). Iz at Ix = 0 reaches 3.7 to 4.6 nA and the y input current 3.0 to 4.0 nA over the follower sweeps (S1).
 
 3.3 Supply rejection
 --------------------
 
-See the datasheet, section 6.
+The psrr bench gives 59.3 dB at tt and 40.9 dB at ff_hot on the schematic (the AC analysis agrees within 0.05 dB), and 58.7 dB (tt), 51.7 dB (ss_cold) and 41.4 dB (ff_hot) after extraction (R1). The hand calculation at tt gives 53 dB, 6 dB below the bench, from the residual of the VG loop (datasheet, section 6). The extracted psrr runs took 250 s, 670 s and 400 s on this machine (R9). CI prints the run time of every bench and its own total.

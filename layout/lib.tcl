@@ -1,7 +1,6 @@
-# ----------------------------------------------------------------------
-# lib.tcl
-# Placement and routing procedures for scripted Magic layout
-# ----------------------------------------------------------------------
+# ==============================================================================
+# lib.tcl    Placement and routing procedures for Magic layout
+# ==============================================================================
 
 namespace eval lib {
     variable devices [dict create]
@@ -222,8 +221,8 @@ proc lib::mim_terminal {name term} {
 #   R1          li1 at x 0.83 + 0.83*(nx-1), at the bottom like R0 for
 #               even nx, at height - 2.99 to height - 0.83 for odd nx
 #   B           li1 ring like a MOS, the p tap for the substrate
-# Magic extracts a snake as one device of length nx*l + 0.43*(nx-1),
-# which is the L that the schematic must give.
+# Magic extracts a guarded snake as one device of length
+# nx*l + 0.13*(nx-1) + 1.2 (lib::snake_length in lib_extra.tcl).
 proc lib::resistor_terminal {name term which} {
     set fingers [resistor_fingers $name]
     lassign [size $name] cell_width cell_height

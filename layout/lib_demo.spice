@@ -1,7 +1,6 @@
-* ----------------------------------------------------------------------
-* lib_demo.spice
-* Schematic of the lib.tcl test cell
-* ----------------------------------------------------------------------
+* ==============================================================================
+* lib_demo.spice    Schematic of the lib.tcl test cell
+* ==============================================================================
 
 .subckt lib_demo VDD VSS A B C
 

@@ -1,7 +1,6 @@
-# ----------------------------------------------------------------------
-# lib_demo.tcl
-# Test cell drawn with every procedure of lib.tcl
-# ----------------------------------------------------------------------
+# ==============================================================================
+# lib_demo.tcl    Test cell drawn with every procedure of lib.tcl
+# ==============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout lib.tcl]

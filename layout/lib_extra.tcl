@@ -13,7 +13,8 @@ namespace eval lib {
 # ==============================================================================
 
 # Magic 8.3 extracts a guarded snake of nx > 1 fingers as
-# nx*l + 0.13*(nx-1) + 1.2 (measured for nx from 2 to 78).  The finger length is solved from it.
+# nx*l + 0.13*(nx-1) + 1.2 (measured for nx from 2 to 78).
+# The finger length is solved from it.
 proc lib::snake_length {total fingers} {
     if {$fingers < 2} {
         return [format %.2f $total]

@@ -140,4 +140,4 @@ After extraction the voltage gain error is 0.93 to 1.29 %, the current gain erro
 3.3 Supply rejection
 --------------------
 
-The psrr bench gives 59.3 dB at tt and 40.9 dB at ff_hot on the schematic (the AC analysis agrees within 0.05 dB), and 58.7 dB (tt), 51.7 dB (ss_cold) and 41.4 dB (ff_hot) after extraction (R1). The hand calculation at tt gives 53 dB, 6 dB below the bench, from the residual of the VG loop (datasheet, section 6). The extracted psrr runs took 250 s, 670 s and 400 s on this machine (R9). CI prints the run time of every bench and its own total.
+The psrr bench gives 59.3 dB at tt and 41.6 dB at ff_hot on the schematic (the AC analysis agrees within 0.05 dB), and 58.7 dB (tt), 51.7 dB (ss_cold) and 41.4 dB (ff_hot) after extraction (R1). The hand calculation at tt gives 53 dB, 6 dB below the bench, from the residual of the VG loop (datasheet, section 6). The extracted psrr runs took 250 s, 670 s and 400 s on this machine (R9). CI prints the run time of every bench and its own total.

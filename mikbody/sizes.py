@@ -33,6 +33,11 @@ def read_sizes(path: str | Path) -> dict:
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizesError(f"{path}: {error}") from None
 
+    # no group that the device list does not read
+    unknown = sorted(name for name, value in sizes.items() if isinstance(value, dict) and name not in GROUPS)
+    if unknown:
+        raise SizesError(f"{path}: unknown groups {unknown}")
+
     # every group and key, each a positive number
     for group, keys in GROUPS.items():
         if group not in sizes:

@@ -46,6 +46,12 @@ class SizesTest(unittest.TestCase):
             with self.assertRaisesRegex(SizesError, r"\[sink\]"):
                 read_sizes(write(folder, text))
 
+    def test_unknown_group_fails(self):
+        text = SIZES.read_text() + "\n[driver]\nw = 1.0\nl = 8.0\n"
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(SizesError, "unknown groups"):
+                read_sizes(write(folder, text))
+
     def test_zero_and_negative_sizes_fail(self):
         for value in ("0.0", "-1.0"):
             text = SIZES.read_text().replace("w  = 1.0", f"w  = {value}", 1)

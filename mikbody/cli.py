@@ -5,12 +5,36 @@
 import argparse
 import sys
 
-from mikbody import emit
+from mikbody import emit, kit, predict, tables
+
+LIMITS = "signoff/ddcc.limits.toml"
+TABLES = "build/tables"
+PREDICTIONS = "build/predict/predictions.json"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mikbody")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("tables", help="sweep the kit's lvt devices and passives into tables")
+    command.add_argument("--kit", help="kit under PDK_ROOT, default $PDK or sky130A")
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--out", default=TABLES)
+    command.add_argument("--jobs", type=int, help="ngspice runs at once, default the usable cores")
+
+    command = commands.add_parser("predict", help="predict the conveyor's figures at every corner")
+    command.add_argument("--sizes", default="design/ddcc.sizes.toml")
+    command.add_argument("--kit")
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--tables", default=TABLES)
+    command.add_argument("--json", default=PREDICTIONS, help="where the predictions are written for compare")
+
+    command = commands.add_parser("compare", help="compare the predictions with ngspice before and after extraction")
+    command.add_argument("--predictions", default=PREDICTIONS)
+    command.add_argument("--config", default="signoff/ddcc.toml")
+    command.add_argument("--report", default="reports/predictions.md")
+    command.add_argument("--pending", help="fail unless every miss, and nothing else, is listed here")
+    command.add_argument("--no-simulate", action="store_true", help="read the schematic runs already made")
 
     command = commands.add_parser("emit", help="write the schematic and layout sizes from the sizes file")
     command.add_argument("--sizes", default="design/ddcc.sizes.toml")
@@ -23,13 +47,35 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "emit":
-            cell = emit.emit(arguments.sizes, arguments.schematic_dir, arguments.layout_dir)
-            print(f"emit: {cell.name} with {len(cell.devices)} devices")
-        elif arguments.command == "netlist":
-            path = emit.write_netlist(arguments.schematic, arguments.out)
-            print(f"netlist: {path}")
+        return run(arguments)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"mikbody {arguments.command}: {error}", file=sys.stderr)
         return 1
+
+
+def run(arguments):
+    if arguments.command == "tables":
+        kit_path = kit.kit_path(arguments.kit)
+        corners = kit.read_corners(arguments.limits)
+        written = tables.sweep(kit_path, corners, arguments.out, jobs=arguments.jobs)
+        written_passives = tables.sweep_passives(kit_path, corners, arguments.out)
+        cached = 2 * len(corners) - len(written) + len(corners) - len(written_passives)
+        print(f"tables: {len(written) + len(written_passives)} written, {cached} cached in {arguments.out}")
+    elif arguments.command == "predict":
+        results = predict.predict(arguments.sizes, arguments.limits, arguments.tables, arguments.kit)
+        print(predict.format_results(results))
+        path = predict.write_json(results, arguments.sizes, arguments.json)
+        print(f"predict: {path}")
+    elif arguments.command == "compare":
+        from mikbody import compare
+        misses = compare.compare(arguments.predictions, config=arguments.config, report=arguments.report,
+                                 pending=arguments.pending, simulate=not arguments.no_simulate)
+        compare.print_misses(misses)
+        print(f"compare: {arguments.report}")
+    elif arguments.command == "emit":
+        cell = emit.emit(arguments.sizes, arguments.schematic_dir, arguments.layout_dir)
+        print(f"emit: {cell.name} with {len(cell.devices)} devices")
+    elif arguments.command == "netlist":
+        path = emit.write_netlist(arguments.schematic, arguments.out)
+        print(f"netlist: {path}")
     return 0

@@ -1,0 +1,147 @@
+# ==============================================================================
+# kit.py    Kit paths, corners and ngspice model headers
+# ==============================================================================
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "nom"
+    cap: str = "nom"
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def kit_path(name: str | None = None) -> Path:
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    name = name or os.environ.get("PDK") or "sky130A"
+    path = root / name
+    models = path / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    if not models.is_file():
+        raise KitError(f"kit {name}: no combined ngspice models at {models}")
+    return path.resolve()
+
+
+def combined(path: Path) -> Path:
+    return path / "libs.tech" / "combined"
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def read_corners(limits_path: str | Path) -> list[Corner]:
+    limits_path = Path(limits_path)
+    try:
+        limits = tomllib.loads(limits_path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{limits_path}: {error}") from None
+    corners = []
+    for entry in limits.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                            entry.get("res", "nom"), entry.get("cap", "nom"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"{limits_path}: corner {entry!r} is incomplete: {error}") from None
+        if corner.process not in PROCESSES:
+            raise KitError(f"{limits_path}: corner {corner.name} has unknown process {corner.process!r}")
+        if corner.res not in PASSIVES or corner.cap not in PASSIVES:
+            raise KitError(f"{limits_path}: corner {corner.name} has unknown passives {corner.res!r}, {corner.cap!r}")
+        corners.append(corner)
+    if not corners:
+        raise KitError(f"{limits_path}: no [[corner]] entries")
+    return corners
+
+
+def find_corner(corners: list[Corner], name: str) -> Corner:
+    for corner in corners:
+        if corner.name == name:
+            return corner
+    raise KitError(f"no corner {name!r}, the limits name {[corner.name for corner in corners]}")
+
+
+# ------------------------------------------------------------------------------
+# Model header
+# ------------------------------------------------------------------------------
+
+def model_header(path: Path, corner: Corner) -> str:
+    base = combined(path)
+    continuous = base / "continuous"
+    res, cap = PASSIVES[corner.res], PASSIVES[corner.cap]
+    rescap = f"res_{res}__cap_{cap}"
+    files = [
+        continuous / f"parameters_fet_{corner.process}.spice",
+        continuous / f"parameters_res_{corner.res}.spice",
+        continuous / f"parameters_cap_{corner.cap}.spice",
+        continuous / "models_global.spice",
+        continuous / "models_fet.spice",
+        continuous / "models_bjt.spice",
+        continuous / "models_diodes.spice",
+        continuous / "models_resistors.spice",
+        continuous / "models_capacitors.spice",
+        base / "corners" / f"{corner.process}.spice",
+        base / "corners" / corner.process / "specialized_cells.spice",
+        base / "rescap" / f"{rescap}.spice",
+        base / "rescap" / f"{rescap}__lin.spice",
+    ]
+    missing = [str(file) for file in files if not file.is_file()]
+    if missing:
+        raise KitError(f"kit {path.name} lacks model files for corner {corner.name}: {', '.join(missing)}")
+
+    # nominal devices, no mismatch
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    lines += [f".include {file}" for file in files]
+    lines.append(f".temp {corner.temp:g}")
+    return "\n".join(lines) + "\n"
+
+
+# The kit's small nfet bins stop ngspice at ff and 75 C without these
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+def mismatch_coefficient(path: Path, model: str) -> float:
+    # Threshold mismatch of one device is this coefficient over sqrt(W L), in V um
+    source = combined(path) / "continuous" / "models_global.spice"
+    name = f"sw_mm_vth0_{model}"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise KitError(f"kit {path.name}: {error}") from None
+    match = re.search(rf"^\+?\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise KitError(f"{source} has no {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise KitError(f"{source}: cannot read {name} = {match.group(1)!r}") from None
+    if not value > 0:
+        raise KitError(f"{source}: {name} = {value} is not positive")
+    return value

@@ -11,9 +11,9 @@ export PDK_ROOT
 
 PACKAGE  = $(wildcard mikbody/*.py)
 
-.PHONY: all views signoff test clean
+.PHONY: all views tables predict signoff compare test clean
 
-all: signoff
+all: compare
 
 # ------------------------------------------------------------------------------
 # Views
@@ -33,11 +33,26 @@ build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl layout/lib_extra.tcl build/la
 views: build/netlist/ddcc.spice build/gds/ddcc.gds
 
 # ------------------------------------------------------------------------------
+# Tables and predictions
+# ------------------------------------------------------------------------------
+
+# The tables command keeps its own cache, keyed by kit, corner and grid
+tables:
+	$(PYTHON) -m mikbody tables
+
+predict: tables
+	$(PYTHON) -m mikbody predict
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
 signoff: views
 	signoff run signoff/ddcc.toml
+
+# Runs the schematic benches and reads the extracted figures of the last sign-off
+compare: predict signoff
+	$(PYTHON) -m mikbody compare --pending signoff/pending
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -54,8 +54,11 @@ def read_corners(limits_path: str | Path) -> list[Corner]:
         limits = tomllib.loads(limits_path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"{limits_path}: {error}") from None
+    entries = limits.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise KitError(f"{limits_path}: corner must be a list of [[corner]] tables, not {entries!r}")
     corners = []
-    for entry in limits.get("corner", []):
+    for entry in entries:
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
                             entry.get("res", "nom"), entry.get("cap", "nom"))
@@ -135,7 +138,7 @@ def mismatch_coefficient(path: Path, model: str) -> float:
         text = source.read_text()
     except OSError as error:
         raise KitError(f"kit {path.name}: {error}") from None
-    match = re.search(rf"^\+?\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    match = re.search(rf"^(?:\.param\s+|\+)?\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
         raise KitError(f"{source} has no {name}")
     try:

@@ -336,6 +336,13 @@ def operating_point(bias, resistor, ib):
 # Figures
 # ------------------------------------------------------------------------------
 
+def smallest(values):
+    # name of the least value, the first of equals
+    if not values:
+        raise PredictError("no values to pick the least of")
+    return min(values, key=lambda name: values[name])
+
+
 def saturation_nodes(op):
     # the devices whose current is a copy or a signal, as the op bench lists them
     nodes, vdd = op.nodes, op.nodes["VDD"]
@@ -475,7 +482,7 @@ def corner_figures(models, cell, sizes_path=None):
         loop["gmb_b"], weight)
 
     margins = {name: eq.saturation_margin(value, temp) for name, value in saturation_nodes(op).items()}
-    worst_node = min(margins, key=margins.get)
+    worst_node = smallest(margins)
     figures = {
         "supply_current": op.currents["supply"] * 1e9,
         "supply_current_top": top.currents["supply"] * 1e9,

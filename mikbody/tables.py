@@ -8,6 +8,7 @@ import os
 import shutil
 import subprocess
 import sys
+import zipfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -472,7 +473,7 @@ def load(path):
         with np.load(path) as data:
             meta = json.loads(str(data["meta"]))
             arrays = {quantity: data[quantity].astype(np.float64) for quantity in QUANTITIES}
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
         raise TableError(f"table {path} cannot be read: {error}") from None
     grid_data = meta["grid"]
     grid = Grid(*(tuple(grid_data[name]) for name in ("widths", "lengths", "vgs", "vds", "vsb")))

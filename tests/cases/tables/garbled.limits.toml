@@ -1,0 +1,7 @@
+# ==============================================================================
+# garbled.limits.toml    A corner table left unclosed
+# ==============================================================================
+
+[[corner]
+name    = "tt"
+process =

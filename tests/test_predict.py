@@ -1,0 +1,165 @@
+# ==============================================================================
+# test_predict.py    Operating point and figures predicted from tables
+# ==============================================================================
+
+import json
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from mikbody import ddcc, kit, predict, tables
+from mikbody.sizes import read_sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "ddcc.sizes.toml"
+LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
+TABLES = ROOT / "build" / "tables"
+
+
+def kit_tables():
+    # the sweep is cached, so only the first test run pays for it
+    corners = kit.read_corners(LIMITS)
+    tables.sweep(kit.kit_path(), corners, TABLES, progress=None)
+    tables.sweep_passives(kit.kit_path(), corners, TABLES)
+    return corners
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+class HelperTest(unittest.TestCase):
+
+    def test_smallest_in_both_orders(self):
+        self.assertEqual(predict.smallest({"vds_ea": 0.006, "vsd_rep": 0.075}), "vds_ea")
+        self.assertEqual(predict.smallest({"vsd_rep": 0.075, "vds_ea": 0.006}), "vds_ea")
+        self.assertEqual(predict.smallest({"vds_ea": -0.02, "vsd_rep": -0.01}), "vds_ea")
+
+    def test_smallest_of_nothing_fails(self):
+        with self.assertRaises(predict.PredictError):
+            predict.smallest({})
+
+    def test_root(self):
+        self.assertAlmostEqual(predict.root(lambda v: v - 0.3, 0.0, 0.5, "a line"), 0.3, places=6)
+        self.assertAlmostEqual(predict.root(lambda v: 0.3 - v, 0.0, 0.5, "a line"), 0.3, places=6)
+
+    def test_root_without_sign_change_fails(self):
+        with self.assertRaisesRegex(predict.PredictError, "no solution for a line"):
+            predict.root(lambda v: v + 1.0, 0.0, 0.5, "a line")
+
+    def test_every_figure_has_a_tolerance(self):
+        for name, *_ in predict.FIGURES:
+            tolerance = predict.TOLERANCES[name]
+            self.assertTrue({"relative", "absolute"} & set(tolerance), name)
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+class InputTest(unittest.TestCase):
+
+    def test_missing_tables_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(tables.TableError, "run mikbody tables"):
+                predict.predict(SIZES, LIMITS, folder)
+
+    def test_wrong_kit_fails(self):
+        with self.assertRaisesRegex(kit.KitError, "nokit"):
+            predict.predict(SIZES, LIMITS, TABLES, kit_name="nokit")
+
+    def test_garbled_sizes_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "sizes.toml"
+            path.write_text("[input\nw = \n")
+            with self.assertRaises(ValueError):
+                predict.predict(path, LIMITS, TABLES)
+
+
+# ------------------------------------------------------------------------------
+# Landed core
+# ------------------------------------------------------------------------------
+
+class CoreTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.corners = kit_tables()
+        cls.cell = ddcc.core(read_sizes(SIZES))
+        cls.models = predict.load_models(kit.kit_path(), cls.corners[0], TABLES)
+        cls.figures, cls.extras, cls.op = predict.corner_figures(cls.models, cls.cell)
+
+    def test_width_off_the_grid_fails(self):
+        sizes = read_sizes(SIZES)
+        sizes["xstage"]["w"] = 18.0
+        with self.assertRaisesRegex(tables.TableError, "not on the table grid"):
+            predict.corner_figures(self.models, ddcc.core(sizes))
+
+    def test_operating_point_against_ngspice(self):
+        # second simulation: the schematic netlist's operating point at tt
+        expected = schematic_operating_point(self.corners[0])
+        for node in ("VG", "GN", "DB", "IB", "EA", "VGP", "NP", "EB", "IREF"):
+            self.assertAlmostEqual(self.op.nodes[node], expected[node.lower()], delta=0.002, msg=node)
+        self.assertAlmostEqual(self.op.currents["supply"] / expected["idd"], 1.0, delta=0.005)
+
+    def test_supply_is_the_sum_of_the_branches(self):
+        currents = self.op.currents
+        # pair 2 x 11 nA, replica 11 nA, x stage and z copy 2 x 23 nA, loops about 12 nA
+        self.assertAlmostEqual(currents["side_a"] + currents["side_b"], 2 * currents["replica"], delta=1e-9)
+        self.assertAlmostEqual(currents["M17"], currents["M18"], delta=0.2e-9)
+        self.assertGreater(currents["supply"], currents["side_a"] + currents["side_b"] + 2 * currents["M17"])
+
+    def test_top_code_draws_more(self):
+        self.assertGreater(self.figures["supply_current_top"], self.figures["supply_current"] + 10)
+
+    def test_records_cover_every_figure_and_corner(self):
+        results = {"tt": (self.figures, self.extras), "ss_cold": (self.figures, self.extras)}
+        data = predict.records(results, "design/ddcc.sizes.toml")
+        self.assertEqual(len(data["figures"]), 2 * len(predict.FIGURES))
+        statistics = {entry["statistic"] for entry in data["figures"] if "statistic" in entry}
+        self.assertEqual(statistics, {"low", "high"})
+        with tempfile.TemporaryDirectory() as folder:
+            path = predict.write_json(results, "design/ddcc.sizes.toml", Path(folder) / "out" / "p.json")
+            self.assertEqual(json.loads(path.read_text())["figures"][0]["name"], "supply_current")
+
+
+def schematic_operating_point(corner):
+    if shutil.which("ngspice") is None:
+        raise AssertionError("ngspice is not on PATH")
+    header = kit.model_header(kit.kit_path(), corner)
+    deck = f"""* operating point of the committed netlist
+{header}
+.include {ROOT / 'netlist' / 'ddcc.spice'}
+VDD vdd 0 0.5
+VY1 y1 0 0.25
+VY2 y2 0 0.25
+VY3 y3 0 0.25
+VZ z 0 0.25
+CL x 0 10p
+IB ib 0 8n
+IREF 0 iref 8n
+XD vdd 0 y1 y2 y3 x z iref ib ddcc
+.control
+op
+let idd = -i(vdd)
+print v(xd.vg) v(xd.gn) v(xd.db) v(ib) v(xd.ea) v(xd.vgp) v(xd.np) v(xd.eb) v(iref) idd
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "op.sp").write_text(deck)
+        (Path(folder) / ".spiceinit").write_text(kit.SPICEINIT)
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    values = {}
+    for match in re.finditer(r"^(?:v\((?:xd\.)?(\w+)\)|(idd))\s*=\s*(\S+)", result.stdout, re.MULTILINE):
+        values[match.group(1) or match.group(2)] = float(match.group(3))
+    if len(values) != 10:
+        raise AssertionError(f"ngspice printed {sorted(values)}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return values
+
+
+if __name__ == "__main__":
+    unittest.main()

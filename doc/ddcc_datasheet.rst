@@ -278,3 +278,81 @@ The hand calculation at tt takes the pair path of 0.117 V/V as the error that th
 At ff_hot the replica sits at about 20 mV of VSG, so MAF, which pulls VG up, works in triode with an output conductance of about 80 nS and lowers the loop gain. The sink MA3 was made stronger (five fingers) to raise it, which moved the extracted PSRR at ff_hot from 38.8 dB (MA3 of 8/20 in four fingers, commit 02b875c) to 41.4 dB (20/20 in five fingers), at the cost of about 3 nA more replica current.
 
 The psrr bench takes 250 s (tt), 400 s (ff_hot) and 670 s (ss_cold) for 15 ms on the extracted netlist on this machine, one thread a run, with Gear integration, which halved the time against the trapezoidal rule at the same figure.
+
+7 Tables and predictions
+========================
+
+7.1 Tables
+----------
+
+``python3 -m mikbody tables`` sweeps ``sky130_fd_pr__pfet_01v8_lvt`` and ``sky130_fd_pr__nfet_01v8_lvt`` in ngspice with the kit's continuous models at tt, ss_cold and ff_hot, each as two fingers with the source strip inside and drawn source and drain areas, as the layout draws an input half. The grid is |VGS| from 0 to 0.6 V in 10 mV steps, 18 values of |VDS| from 5 mV to 0.6 V, VSB from -0.3 V (forward bias) to 0.3 V in 25 mV steps, six finger widths from 1 to 25 um and ten lengths from 0.35 um (PMOS) or 0.15 um (NMOS) to 20 um. Each point holds ID, gm, gmb, gds, the gate, drain and bulk capacitances, the junction capacitances and the source and drain junction currents. One ngspice run a length and corner, one thread a run, 60 runs in 49 s on the 8 cores of this machine (this session, commit a38f292); the tables are cached in build/tables under a key of kit path, corner, device and grid. The resistor and MIM capacitor of the kit are fitted from two lengths and two sides at each corner.
+
+A table value is checked against a separate op run of the same device at three points off the middle of each axis, in forward and reverse bulk bias, to 1e-5 of the value (tests/test_tables.py), and the current's own slope over the gate step against the table's gm/ID to 15 %.
+
+.. image:: figures/pfet_gm_gmb_id.png
+   :width: 480
+
+.. image:: figures/nfet_gm_id.png
+   :width: 480
+
+The plots come from ``PYTHONPATH=. python3 doc/figures/tables_plot.py`` on the tables of commit a38f292. An input half (25 um fingers, L = 20 um, 5.5 nA) works at gm/ID of 21.1, 22.4 and 19.1 /V and gmb/ID of 7.27, 7.69 and 6.61 /V (tt, ss_cold, ff_hot), at |VGS| of 0.211, 0.354 and 0.024 V. M15 at 23 nA works at gm/ID of 29.8, 32.2 and 26.1 /V.
+
+7.2 Design equations
+--------------------
+
+``mikbody/equations.py`` holds one function for each equation of the DDCC paper, section 2, and for each figure the design review added. tests/test_equations.py checks each against a hand calculation written in the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - equation
+     - function
+     - what it gives
+   * - (1), (9)
+     - input_transconductance, hf_weight, dc_weight, input_weight
+     - the weight C_Bi/C_TOT of an input at high frequency and R_TOT/R_i at DC, and gm_i
+   * - (2)
+     - total_capacitance
+     - C_TOT with the channel-to-bulk and junction capacitance of every device on the bulk node
+   * - (3)
+     - bulk_voltage
+     - the bulk voltage from the weighted inputs
+   * - (4)
+     - noise_scaling
+     - the input-referred noise power over that of a plain bulk input
+   * - (6) to (8)
+     - open_loop_gain, voltage_transfer, side_coefficients, gain_errors, x_conductance
+     - the loop gain and the DC error of each y input, with the DC path R_L from X into bulk BB
+   * - (10)
+     - current_transfer
+     - Iz/Ix with the share of Ix that the finite loop gain leaves in the conductances of X
+   * - (11) to (13)
+     - mirror_pole, miller_pole, output_pole
+     - the three poles
+   * - (14)
+     - follower_bandwidth
+     - the unity-gain frequency of the loop
+   * - (15)
+     - thermal_noise_density, shot_noise
+     - the input-referred thermal noise in weak inversion; flicker noise is not modelled
+   * - (16)
+     - x_resistance
+     - the resistance at X raised by the loop
+   * - pole budget with peaking (R7)
+     - loop_response, closed_loop_figures
+     - Vx/Vy1 of a six-node nodal model (both bulk nodes, VG, the mirror diode, the gain node and X), its -3 dB frequency and peaking
+   * - PSRR at 100 Hz (R1)
+     - replica_loop_gain, replica_residual, copy_ripple, psrr_db
+     - the ripple at X through the input pair and the copies, less what the VG and VGP loops remove
+   * - bulk shift (R2)
+     - bulk_shift
+     - the forward junction current through every R_L on a bulk node
+   * - saturation margin (R3, R4)
+     - saturation_margin
+     - VDS - 4 UT of every device whose current is a copy or a signal
+   * - offset budget (R7)
+     - pelgrom_sigma, pair_sigma, offset_sigma, systematic_offset
+     - one sigma over the input halves, replica halves and mirror, and the systematic offset of the mirror
+
+``python3 -m mikbody predict`` solves the operating point of the conveyor from the tables at codes 16 and 31 (the node voltages of the op bench to within 2 mV, tests/test_predict.py) and evaluates these functions at each corner.

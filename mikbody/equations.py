@@ -90,7 +90,7 @@ def side_coefficients(gmb_a, gmb_b, gm_a, gm_b, gmb_replica_a, gmb_replica_b, gm
 
 
 def gain_errors(gm_driver, a_side_a, a_side_b, weight, g_stage, r_load):
-    # Signed DC errors of Y1 (and Y3) and Y2 in percent. a_side is the bulk
+    # DC error magnitudes of Y1 (and Y3) and Y2 in percent. a_side is the bulk
     # transconductance of a side into the gain node over its conductance; the
     # feedback runs through side B and the mirror, the Y1 input through side A.
     g_x = x_conductance(g_stage, r_load, weight)

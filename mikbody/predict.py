@@ -343,6 +343,13 @@ def smallest(values):
     return min(values, key=lambda name: values[name])
 
 
+def largest(values):
+    # name of the greatest value, the first of equals
+    if not values:
+        raise PredictError("no values to pick the greatest of")
+    return max(values, key=lambda name: values[name])
+
+
 def saturation_nodes(op):
     # the devices whose current is a copy or a signal, as the op bench lists them
     nodes, vdd = op.nodes, op.nodes["VDD"]
@@ -465,6 +472,7 @@ def corner_figures(models, cell, sizes_path=None):
         loop["gmb_a"], loop["gmb_b"], loop["gm_a"], loop["gm_b"], loop["gmb_replica_a"], loop["gmb_replica_b"],
         loop["gm_replica"], replica_gain, mirror, loop["g_gn"])
     error_y1, error_y2 = eq.gain_errors(loop["gm15"], a_side_a, a_side_b, weight, loop["g_stage"], resistor)
+    errors = {"y1": error_y1, "y2": error_y2, "y3": error_y1}
     g_x = eq.x_conductance(loop["g_stage"], resistor, weight)
     loop_gain = loop["gm15"] * a_side_b * weight / g_x
     current_gain = eq.current_transfer(loop["gm16"], loop["gm15"], loop_gain)
@@ -486,7 +494,7 @@ def corner_figures(models, cell, sizes_path=None):
     figures = {
         "supply_current": op.currents["supply"] * 1e9,
         "supply_current_top": top.currents["supply"] * 1e9,
-        "voltage_gain_error": max(error_y1, error_y2),
+        "voltage_gain_error": errors[largest(errors)],
         "current_gain_error": 100 * abs(1 - current_gain),
         "follower_bandwidth": f3db,
         "follower_peaking": peaking,

@@ -12,7 +12,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from mikbody import compare
+from mikbody import compare, predict
 from mikbody.compare import CompareError, PendingError, Tolerance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -486,9 +486,13 @@ class MissTest(FixtureCase):
         with self.assertRaisesRegex(PendingError, "with no miss: prediction:all"):
             self.fixture.run(pending=pending)
 
-    def test_committed_pending_row_all_is_stale(self):
-        with self.assertRaisesRegex(PendingError, "prediction:all"):
-            self.fixture.run(pending=ROOT / "signoff" / "pending")
+    def test_committed_prediction_rows_name_predicted_figures(self):
+        keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().split("\n")
+                if line.strip() and not line.startswith("#")]
+        names = {name for name, *_ in predict.FIGURES}
+        for key in keys:
+            if key.startswith("prediction:"):
+                self.assertIn(key.removeprefix("prediction:"), names)
 
     def test_missing_pending_list_fails(self):
         with self.assertFails("pending"):

@@ -38,6 +38,12 @@ class HelperTest(unittest.TestCase):
         self.assertEqual(predict.smallest({"vsd_rep": 0.075, "vds_ea": 0.006}), "vds_ea")
         self.assertEqual(predict.smallest({"vds_ea": -0.02, "vsd_rep": -0.01}), "vds_ea")
 
+    def test_largest_in_both_orders(self):
+        self.assertEqual(predict.largest({"y1": 0.56, "y2": 0.97}), "y2")
+        self.assertEqual(predict.largest({"y2": 0.97, "y1": 0.56}), "y2")
+        with self.assertRaises(predict.PredictError):
+            predict.largest({})
+
     def test_smallest_of_nothing_fails(self):
         with self.assertRaises(predict.PredictError):
             predict.smallest({})

@@ -6,7 +6,7 @@ mikbody sizes bulk-driven, subthreshold analog cells on SKY130. Its first block 
 
 The project needs the tools of the `chip` machine on PATH: ngspice 45, xschem, Magic 8.3, Netgen, KLayout (the `klayout` Python module in `python3`), Python 3.11, GNU make, the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`.
 
-Run the main job, which builds the schematic, netlist and layout from source and runs the sign-off:
+Run the main job, which sweeps the kit's tables, predicts the conveyor's figures, builds the schematic, netlist and layout from source, runs the sign-off and compares the predictions with ngspice:
 
     make
 
@@ -20,7 +20,7 @@ Run the tests:
 
 | path | contents |
 |---|---|
-| mikbody/ | the Python package: sizes reader, device list, schematic and netlist writer |
+| mikbody/ | the Python package: sizes reader, device list, schematic and netlist writer, tables, design equations, predictions and their comparison |
 | design/ | the sizes file that schematic and layout both read |
 | xschem/ | the generated schematic and symbol of the conveyor |
 | netlist/ | the netlist written by xschem from the schematic |
@@ -28,7 +28,21 @@ Run the tests:
 | rules/ | the guard-ring rule |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configuration, the copied limits and the pending list |
-| doc/ | datasheet and design review table |
+| doc/ | datasheet, design review table, and the gm/ID plots with their generator (doc/figures) |
+| reports/ | the predictions against ngspice, written by `mikbody compare` |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 
 After a change to `design/ddcc.sizes.toml` or to the package, `python3 -m mikbody emit` and `python3 -m mikbody netlist xschem/ddcc.sch --out netlist` write the committed views again. The sign-off compares them with the ones it builds.
+
+## Sizing tool
+
+The package runs as `python3 -m mikbody COMMAND`:
+
+| command | what it does |
+|---|---|
+| `tables` | sweeps the lvt PMOS and NMOS and the passives of the kit in ngspice at every corner of the limits into build/tables, cached by kit, corner and grid |
+| `predict` | predicts every binding figure, peaking, bulk shift, saturation margin and noise at each corner from design/ddcc.sizes.toml and the tables |
+| `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
+| `emit`, `netlist` | write the schematic, layout sizes and netlist from the sizes file |
+
+The tool needs numpy. The plots in doc/figures come from `PYTHONPATH=. python3 doc/figures/tables_plot.py`, which also needs matplotlib; CI does not run it.

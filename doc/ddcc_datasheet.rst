@@ -356,3 +356,86 @@ The plots come from ``PYTHONPATH=. python3 doc/figures/tables_plot.py`` on the t
      - one sigma over the input halves, replica halves and mirror, and the systematic offset of the mirror
 
 ``python3 -m mikbody predict`` solves the operating point of the conveyor from the tables at codes 16 and 31 (the node voltages of the op bench to within 2 mV, tests/test_predict.py) and evaluates these functions at each corner.
+
+7.3 Predictions against ngspice
+-------------------------------
+
+``python3 -m mikbody compare`` runs the six benches on the schematic with ``signoff sim signoff/ddcc.toml BENCH --schematic``, reads the extracted figures of the last ``signoff run``, and writes reports/predictions.md with the predicted, schematic and extracted value of every figure at every corner. The figures below are from that report, made at commit 7f5a9ca (predict 25 s, compare 7.5 min on 8 cores). The error is the prediction less the ngspice value; the median and worst are over the three corners and both netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 14 14 26
+
+   * - figure
+     - tolerance
+     - median error
+     - worst error
+     - worst at
+   * - supply current, code 16
+     - 5 %
+     - 0.09 %
+     - 0.25 %
+     - ss_cold, extracted
+   * - supply current, code 31
+     - 5 %
+     - 0.04 %
+     - 0.21 %
+     - ss_cold, extracted
+   * - voltage gain error
+     - 30 %
+     - 0.97 %
+     - 2.0 %
+     - ff_hot, extracted
+   * - current gain error
+     - 30 %
+     - 2.3 %
+     - 2.8 %
+     - ss_cold, extracted
+   * - follower bandwidth
+     - 25 %
+     - 2.8 %
+     - 6.1 %
+     - ff_hot, extracted
+   * - follower peaking
+     - 0.5 dB
+     - 0.04 dB
+     - 0.07 dB
+     - ff_hot, extracted
+   * - PSRR at 100 Hz
+     - 6 dB
+     - 0.8 dB
+     - 3.5 dB
+     - tt, extracted
+   * - offset, mean - 3 sigma
+     - 35 %
+     - 17 %
+     - 22 %
+     - tt, schematic
+   * - offset, mean + 3 sigma
+     - 35 %
+     - 26 %
+     - 56 %
+     - ff_hot, schematic (miss)
+   * - smallest saturation margin
+     - 10 mV
+     - 0.25 mV
+     - 1.3 mV
+     - ff_hot, extracted
+   * - bulk shift BA
+     - 50 % or 5 uV
+     - 1.0 %
+     - 50 % (8.9 uV)
+     - ss_cold, extracted
+   * - bulk shift BB
+     - 50 % or 5 uV
+     - 0.8 %
+     - 50 % (8.7 uV)
+     - ss_cold, extracted
+
+The tolerances are set by what each model leaves out: the supply current and the operating point come from the same tables as the benches' devices, so 5 %; the gain errors and the bandwidth rest on a small-signal model without the layout's wiring capacitance, so 25 to 30 %; the peaking is a difference of two large numbers and the PSRR a residual of two loops, so they are held in dB.
+
+The one miss is the upper offset bound on the schematic. The prediction sums the kit's Pelgrom coefficients over every matched pair to a sigma of 2.98 mV (tt), while the 40 fixed-seed samples of the offset row give 2.2 mV on the schematic and 3.2 mV after extraction. The same bench with 300 samples (``signoff sim signoff/ddcc.toml offset --schematic --samples 300 --corner C``, this session) gives a sigma of 2.95, 2.99 and 2.91 mV and bounds of -8.17 and +9.54 mV (tt), -8.08 and +9.88 mV (ss_cold) and -8.64 and +8.84 mV (ff_hot), within 5 % of the predicted -8.48 and +9.41, -8.33 and +9.78, -9.00 and +8.68 mV. The 40-sample schematic draw lies low by about 2.3 standard errors of a sigma estimate. The comparison stays against the rows' own 40 samples, so the miss stays in signoff/pending as prediction:offset_high.
+
+The bulk shift after extraction at tt and ss_cold is about 18 uV against a predicted 9 to 11 uV and a schematic 9 to 11 uV. The extracted netlist holds junctions and well devices that the schematic and the tables do not; which of them carries the extra 7 to 9 uV was not traced. At 75 C, where the shift is largest, the prediction is within 1 % of both netlists.
+
+What is not compared: the noise figure (93.7, 87.4 and 100.2 uVrms from 1 Hz to 1 kHz, thermal noise only, no flicker noise) has no bench yet; the thd, input range and DAC rows have no prediction; the poles and loop gains that predict prints besides the binding figures are not compared one by one, only through the bandwidth, peaking and gain errors that they set.

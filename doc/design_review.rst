@@ -91,7 +91,7 @@ The plan of the conveyor was reviewed once before any design work. The table bel
      - serious
      - The prediction comparison runs signoff sim --schematic.
      - compare tests
-     - not built (pending)
+     - see section 3.4
    * - R11
      - The noise goal is out of reach at 8 nA a side.
      - The input pair alone gives about 140 uVrms.
@@ -141,3 +141,10 @@ After extraction the voltage gain error is 0.93 to 1.29 %, the current gain erro
 --------------------
 
 The psrr bench gives 59.3 dB at tt and 41.6 dB at ff_hot on the schematic (the AC analysis agrees within 0.05 dB), and 58.7 dB (tt), 51.7 dB (ss_cold) and 41.4 dB (ff_hot) after extraction (R1). The hand calculation at tt gives 53 dB, 6 dB below the bench, from the residual of the VG loop (datasheet, section 6). The extracted psrr runs took 250 s, 670 s and 400 s on this machine (R9). CI prints the run time of every bench and its own total.
+
+3.4 Predictions
+---------------
+
+``python3 -m mikbody compare`` at commit 7f5a9ca ran the six benches on the schematic with ``signoff sim signoff/ddcc.toml BENCH --schematic`` and read the extracted figures of the ``signoff run`` made just before it (R10). reports/predictions.md holds 12 figures at three corners with predicted, schematic and extracted values; 35 of the 36 points fall within their tolerance on both netlists. The miss is the upper offset bound on the schematic, where the 40 samples give a sigma of 2.2 mV against the predicted 2.98 mV; 300 samples of the same bench give 2.91 to 2.99 mV (datasheet, section 7.3). tests/test_compare.py fails a comparison whose schematic run log or values file is missing, and one whose extracted report is missing or unfinished.
+
+The offset budget over every matched pair (R7) is built into ``mikbody predict``; the frontier of offset, pole and area that R7 asks the tool to print comes with the sizing command, which is not built yet; the locked pending list has no key for it, so it is named here and not in signoff/pending.

@@ -3,7 +3,7 @@
 * op.sp    Operating point of the conveyor at nominal conditions
 * ==============================================================================
 
-* bias code, IB = code x IREF / 16 as the DAC will give it
+* bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16
 
 VDD   vdd   0  {vdd}
@@ -12,8 +12,9 @@ VY2   y2    0  0.25
 VY3   y3    0  0.25
 VZ    z     0  0.25
 CL    x     0  10p
-IB    ib    0  {code*8n/16}
+IB    ib    0  {(16+code)*8n/32}
 IREF  0     iref  8n
+IREFV vdd   iref  0
 XD    vdd 0 y1 y2 y3 x z iref ib ddcc
 
 * thermal voltage at the corner's temperature
@@ -25,7 +26,7 @@ let ut4 = 4*v(ut)
 let idd_na = -i(vdd)*1e9
 
 * source-drain voltage of every device whose current is a copy or a signal;
-* the diodes and the pull-ups MA4 MAF MB4 MBF sit at VSD = VSG by design
+* the diodes sit at VSD = VSG, and the loops set the currents of MAF, MA3 and MBF
 let vsd_in_a  = v(vdd) - v(xd.gn)
 let vsd_in_b  = v(vdd) - v(xd.db)
 let vsd_rep   = v(vdd) - v(ib)
@@ -38,14 +39,15 @@ let vsd_zsrc  = v(vdd) - v(z)
 let vds_ref   = v(iref)
 let vds_ib    = v(ib)
 let vds_ea    = v(xd.ea)
-let vds_vg    = v(xd.vg)
+let vds_na    = v(xd.na)
+let vsd_na    = v(vdd) - v(xd.na)
 let vds_np    = v(xd.np)
 let vsd_np    = v(vdd) - v(xd.np)
 let vds_eb    = v(xd.eb)
 let vds_vgp   = v(xd.vgp)
 
 let margin = vsd_in_a
-foreach name vsd_in_b vsd_rep vds_load vds_gain vds_x vsd_xsrc vds_z vsd_zsrc vds_ref vds_ib vds_ea vds_vg vds_np vsd_np vds_eb vds_vgp
+foreach name vsd_in_b vsd_rep vds_load vds_gain vds_x vsd_xsrc vds_z vsd_zsrc vds_ref vds_ib vds_ea vds_na vsd_na vds_np vsd_np vds_eb vds_vgp
   if $name < margin
     let margin = $name
   end
@@ -56,5 +58,12 @@ let bulk_shift_a_mv = (v(xd.ba) - (v(y1) + v(y3))/2)*1000
 let bulk_shift_b_mv = (v(xd.bb) - (v(y2) + v(x))/2)*1000
 
 print idd_na sat_margin_mv bulk_shift_a_mv bulk_shift_b_mv
+
+* the same with IREF drawn from VDD, as a reference on the same supply would
+alter iref dc = 0
+alter irefv dc = 8n
+op
+let idd_ref_na = -i(vdd)*1e9
+print idd_ref_na
 .endc
 .end

@@ -328,27 +328,32 @@ proc track_label {channel net} {
 
 load ddcc_inpair
 
-set input_width $size(input.w)
 set input_length $size(input.l)
 set input_fingers $size(input.nf)
 set array {dummy_left M5 M1 M3 M4 M2 M6 dummy_right}
 array set array_drain {M5 IB M1 GN M3 DB M4 DB M2 GN M6 IB}
 array set array_bulk {M5 BA M1 BA M3 BB M4 BB M2 BA M6 BB}
+array set array_width [list M5 $size(replica.w) M6 $size(replica.w)]
+if {$size(replica.nf) != $input_fingers || $size(replica.l) != $input_length} {
+    error "the array draws the replica halves at the input halves' length and fingers"
+}
 
-# devices
+# devices, all drawn from the same bottom edge
 set x 0.0
 foreach name $array {
-    mos $pfet $name $x 0.0 $input_width $input_length $input_fingers
+    set width [expr {[info exists array_width($name)] ? $array_width($name) : $size(input.w)}]
+    mos $pfet $name $x 0.0 $width $input_length $input_fingers
     set x [expr {[right_edge $name] + $well_gap}]
 }
 lassign [lib::bbox dummy_right] - - pair_width pair_height
 
 # buses
-# VG runs along the bottom gate rows, the rest spread over the strips with
-# VDD highest, under the dummy gates.
+# VG runs along the bottom gate rows, the rest spread over the strips of the
+# narrowest half with VDD highest, under the dummy gates.
 lassign [lib::center [lib::terminal M1 G bottom]] - vg_y
 set bus(VG) $vg_y
-lassign [lib::strip M1 0] - - strip_bottom - strip_top
+set narrowest [expr {$size(replica.w) < $size(input.w) ? "M5" : "M1"}]
+lassign [lib::strip $narrowest 0] - - strip_bottom - strip_top
 set index 0
 foreach net {IB GN DB BA BB VDD} {
     set bus($net) [lib::grid [expr {$strip_bottom + \
@@ -479,22 +484,23 @@ set row_b [list \
     mim    C3 BA Y3 \
     nmos   [spec M9   load     DB   top    DB   $size(load.nf) $size(load.w)] \
     nmos   [spec M10  load     GN   top    DB   $size(load.nf) $size(load.w)] \
-    nstack [spec MA3  sink     VG   top    IREF $size(sink.nf)] \
-    under  [spec M15  xstage   X    bottom GN   $size(xstage.nf) $size(xstage.w)] \
+    nstack [spec M15  xstage   X    bottom GN   $size(xstage.nf) $size(xstage.w)] \
            [spec M16  xstage   Z    top    GN   $size(xstage.nf) $size(xstage.w)] \
            [spec MB3  sink_b   VGP  top    IREF] \
     under  [spec MA1  loop     IB   top    IB   2] \
            [spec MA1C loop     EA   top    IB] \
+           [spec MAD  loop     NA   top    IB] \
            [spec MB1  loop     NP   top    NP   2] \
            [spec MB1C loop     EB   top    NP] \
+    under  [spec MA3  sink     VG   top    NA   $size(sink.nf)] \
+           [spec MNA  sink     NA   top    NA   $size(sink.nf)] \
     under  [spec MN0  nbias    IREF top    IREF 4] \
            [spec MNP  nbias    NP   top    IREF 2] \
-    pstack [spec MAF  excess   VG   top    EA   $size(excess.nf)] \
-    under  [spec MAE  excess   EA   top    EA] \
+    pstack [spec MAE  excess   EA   top    EA] \
            [spec MBE  excess   EB   top    EB] \
            [spec MBF  excess   VGP  top    EB] \
-    under  [spec MA4  pullup_a VG   top    VG] \
-           [spec MB4  pullup_b VGP  top    VGP] \
+    under  [spec MAF  excess   VG   top    EA   $size(excess.nf)] \
+           [spec MFP  fixed    NA   top    VGP] \
     pmos   [spec MBP  source   NP   top    VGP  2] \
     pstack [spec M17  source   X    bottom VGP  $size(source.nf)] \
     under  [spec M18  source   Z    top    VGP  $size(source.nf)] \

@@ -3,9 +3,12 @@
 # ==============================================================================
 # Generated from design/ddcc.sizes.toml by: python3 -m mikbody emit
 
-set size(input.w) 50
+set size(input.w) 24
 set size(input.l) 20
 set size(input.nf) 2
+set size(replica.w) 16
+set size(replica.l) 20
+set size(replica.nf) 2
 set size(load.w) 40
 set size(load.l) 20
 set size(load.nf) 2
@@ -13,24 +16,22 @@ set size(xstage.w) 24
 set size(xstage.l) 4
 set size(xstage.nf) 6
 set size(source.w) 8
-set size(source.l) 2
-set size(source.nf) 10
+set size(source.l) 4
+set size(source.nf) 9
 set size(nbias.w) 2
 set size(nbias.l) 4
-set size(sink.w) 4
+set size(sink.w) 2
 set size(sink.l) 20
-set size(sink.nf) 5
-set size(sink_b.w) 2
+set size(sink.nf) 1
+set size(sink_b.w) 1
 set size(sink_b.l) 20
+set size(fixed.w) 4
+set size(fixed.l) 4
 set size(loop.w) 1
 set size(loop.l) 8
-set size(excess.w) 8
+set size(excess.w) 2
 set size(excess.l) 6
-set size(excess.nf) 4
-set size(pullup_a.w) 1
-set size(pullup_a.l) 12
-set size(pullup_b.w) 4
-set size(pullup_b.l) 16
+set size(excess.nf) 2
 set size(mibd.resistor_l) 2000
 set size(mibd.capacitor) 22
 set size(compensation.capacitor) 50

@@ -40,14 +40,15 @@ def inner_sources(device):
 def core(sizes):
     inp, load, xst = sizes["input"], sizes["load"], sizes["xstage"]
     src, nbias, sink = sizes["source"], sizes["nbias"], sizes["sink"]
-    loop, excess = sizes["loop"], sizes["excess"]
+    loop, excess, rep = sizes["loop"], sizes["excess"], sizes["replica"]
     devices = []
 
-    # input halves, side A (Y1, Y3) on bulk BA, side B (Y2, X) on bulk BB
-    for name, drain, bulk in [("M1", "GN", "BA"), ("M2", "GN", "BA"),
-                              ("M3", "DB", "BB"), ("M4", "DB", "BB"),
-                              ("M5", "IB", "BA"), ("M6", "IB", "BB")]:
-        devices.append(inner_sources(pfet(name, drain, "VG", "VDD", bulk, inp["w"], inp["l"], inp["nf"])))
+    # input halves, side A (Y1, Y3) on bulk BA, side B (Y2, X) on bulk BB; the
+    # replica halves carry IB at the density that sets VG, the inputs a multiple
+    for name, drain, bulk, group in [("M1", "GN", "BA", inp), ("M2", "GN", "BA", inp),
+                                     ("M3", "DB", "BB", inp), ("M4", "DB", "BB", inp),
+                                     ("M5", "IB", "BA", rep), ("M6", "IB", "BB", rep)]:
+        devices.append(inner_sources(pfet(name, drain, "VG", "VDD", bulk, group["w"], group["l"], group["nf"])))
 
     # mirror load and gain node
     devices.append(nfet("M9", "DB", "DB", "VSS", load["w"], load["l"], load["nf"]))
@@ -74,13 +75,16 @@ def core(sizes):
     # reference from IREF
     devices.append(nfet("MN0", "IREF", "IREF", "VSS", 4 * nbias["w"], nbias["l"], 4))
 
-    # replica loop for VG: the excess of M5 and M6 over IB pulls VG up through MAE and MAF
+    # replica loop for VG: the excess of M5 and M6 over IB pulls VG up through
+    # MAE and MAF, and pulls it down through MA3 by a fixed current less the excess
     devices.append(nfet("MA1", "IB", "IB", "VSS", 2 * loop["w"], loop["l"], 2))
     devices.append(nfet("MA1C", "EA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MAE", "EA", "EA", "VDD", "VDD", excess["w"], excess["l"]))
     devices.append(pfet("MAF", "VG", "EA", "VDD", "VDD", excess["nf"] * excess["w"], excess["l"], excess["nf"]))
-    devices.append(nfet("MA3", "VG", "IREF", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
-    devices.append(pfet("MA4", "VG", "VG", "VDD", "VDD", sizes["pullup_a"]["w"], sizes["pullup_a"]["l"]))
+    devices.append(pfet("MFP", "NA", "VGP", "VDD", "VDD", sizes["fixed"]["w"], sizes["fixed"]["l"]))
+    devices.append(nfet("MAD", "NA", "IB", "VSS", loop["w"], loop["l"]))
+    devices.append(nfet("MNA", "NA", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
+    devices.append(nfet("MA3", "VG", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
 
     # replica loop for VGP
     devices.append(nfet("MNP", "NP", "IREF", "VSS", 2 * nbias["w"], nbias["l"], 2))
@@ -90,6 +94,5 @@ def core(sizes):
     devices.append(pfet("MBE", "EB", "EB", "VDD", "VDD", excess["w"], excess["l"]))
     devices.append(pfet("MBF", "VGP", "EB", "VDD", "VDD", excess["w"], excess["l"]))
     devices.append(nfet("MB3", "VGP", "IREF", "VSS", sizes["sink_b"]["w"], sizes["sink_b"]["l"]))
-    devices.append(pfet("MB4", "VGP", "VGP", "VDD", "VDD", sizes["pullup_b"]["w"], sizes["pullup_b"]["l"]))
 
     return Cell("ddcc", PORTS, devices)

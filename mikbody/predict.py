@@ -54,6 +54,11 @@ class PredictError(ValueError):
     pass
 
 
+def bias_current(code):
+    # IB = (16 + code) x IREF / 32, as the DAC gives it
+    return (16 + code) * IREF / 32
+
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -183,8 +188,22 @@ class OperatingPoint:
     details: dict = field(default_factory=dict)
 
 
-def replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b):
-    """VG from the balance of MAF and MA4 against MA3, for a replica current of IB plus its excess."""
+def pull_down_gate(bias, vgp, v_ib):
+    """NA, where MFP's fixed current less MAD's copy of the excess runs in the diode MNA."""
+    vdd = bias.vdd
+
+    def balance(v_na):
+        copy = bias.current("MAD", v_ib, v_na) if v_ib is not None else 0.0
+        return bias.current("MFP", vdd - vgp, vdd - v_na) - copy - bias.current("MNA", v_na, v_na)
+
+    # a copy larger than the fixed current pulls NA to VSS, far from the loop's balance
+    if balance(0.0) <= 0.0:
+        return 0.0
+    return root(balance, 0.0, vdd, "the pull-down gate NA")
+
+
+def replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b, vgp):
+    """VG from the balance of MAF against MA3, for a replica current of IB plus its excess."""
     vdd = bias.vdd
     floor = bias.current("MA1", 0.0, 0.2)
 
@@ -195,16 +214,18 @@ def replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b):
                        + bias.current("M6", vdd - vg, vdd - v_ib, v_bulk_b - vdd))
             excess = replica - ib
             if excess <= floor:
-                return {"vg": vg, "replica": replica, "excess": excess, "v_ib": None, "balance":
-                        bias.current("MA4", vdd - vg, vdd - vg) - bias.current("MA3", v_ref, vg)}
+                v_na = pull_down_gate(bias, vgp, None)
+                return {"vg": vg, "replica": replica, "excess": excess, "v_ib": None,
+                        "balance": -bias.current("MA3", v_na, vg)}
             v_ib = bias.diode_clamped("MA1", excess)
         v_ea = vdd - 0.2
         for _ in range(6):
             copy = bias.current("MA1C", v_ib, v_ea)
             v_ea = max(vdd - bias.diode_clamped("MAE", copy), 0.0)
-        pull_up = bias.current("MAF", vdd - v_ea, vdd - vg) + bias.current("MA4", vdd - vg, vdd - vg)
-        sink = bias.current("MA3", v_ref, vg)
-        return {"vg": vg, "replica": replica, "excess": excess, "v_ib": v_ib, "v_ea": v_ea,
+        pull_up = bias.current("MAF", vdd - v_ea, vdd - vg)
+        v_na = pull_down_gate(bias, vgp, v_ib)
+        sink = bias.current("MA3", v_na, vg)
+        return {"vg": vg, "replica": replica, "excess": excess, "v_ib": v_ib, "v_ea": v_ea, "v_na": v_na,
                 "copy": copy, "balance": pull_up - sink}
 
     vg = root(lambda v: state(v)["balance"], 0.0, vdd, "the VG replica loop")
@@ -215,7 +236,7 @@ def replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b):
 
 
 def source_loop(bias, v_ref):
-    """VGP from the balance of MBF and MB4 against MB3, around the replica MBP."""
+    """VGP from the balance of MBF against MB3, around the replica MBP."""
     vdd = bias.vdd
     floor = bias.current("MB1", 0.0, 0.2)
 
@@ -226,14 +247,13 @@ def source_loop(bias, v_ref):
             replica = bias.current("MBP", vdd - vgp, vdd - v_np)
             excess = replica - sink
             if excess <= floor:
-                return {"vgp": vgp, "v_np": None, "balance":
-                        bias.current("MB4", vdd - vgp, vdd - vgp) - bias.current("MB3", v_ref, vgp)}
+                return {"vgp": vgp, "v_np": None, "balance": -bias.current("MB3", v_ref, vgp)}
             v_np = bias.diode_clamped("MB1", excess)
         v_eb = vdd - 0.2
         for _ in range(6):
             copy = bias.current("MB1C", v_np, v_eb)
             v_eb = max(vdd - bias.diode_clamped("MBE", copy), 0.0)
-        pull_up = bias.current("MBF", vdd - v_eb, vdd - vgp) + bias.current("MB4", vdd - vgp, vdd - vgp)
+        pull_up = bias.current("MBF", vdd - v_eb, vdd - vgp)
         pull_down = bias.current("MB3", v_ref, vgp)
         return {"vgp": vgp, "v_np": v_np, "v_eb": v_eb, "replica": replica, "sink": sink, "excess": excess,
                 "copy": copy, "balance": pull_up - pull_down}
@@ -254,11 +274,11 @@ def operating_point(bias, resistor, ib):
 
     # bulk nodes start at the inputs, then take the junction current through R_L
     v_bulk_a = v_bulk_b = v_in
+    loop_b = source_loop(bias, v_ref)
+    vgp = loop_b["vgp"]
     for _ in range(3):
-        loop_a = replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b)
+        loop_a = replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b, vgp)
         vg = loop_a["vg"]
-        loop_b = source_loop(bias, v_ref)
-        vgp = loop_b["vgp"]
 
         # x stage and z copy
         i17 = bias.current("M17", vdd - vgp, vdd - v_x)
@@ -288,19 +308,21 @@ def operating_point(bias, resistor, ib):
         v_bulk_a = v_in + eq.bulk_shift(junction_a, [resistor, resistor])
         v_bulk_b = v_in + eq.bulk_shift(junction_b, [resistor, resistor])
 
-    op.nodes = {"VDD": vdd, "X": v_x, "Z": v_z, "IREF": v_ref, "VG": vg, "IB": v_ib, "EA": loop_a["v_ea"],
+    v_na = loop_a["v_na"]
+    op.nodes = {"VDD": vdd, "X": v_x, "Z": v_z, "IREF": v_ref, "VG": vg, "IB": v_ib, "EA": loop_a["v_ea"], "NA": v_na,
                 "VGP": vgp, "NP": loop_b["v_np"], "EB": loop_b["v_eb"], "GN": v_gn, "DB": v_db,
                 "BA": v_bulk_a, "BB": v_bulk_b}
     op.currents = {
         "side_a": i_a, "side_b": i_b, "mirror": i_10, "replica": loop_a["replica"], "excess": loop_a["excess"],
         "MAE": loop_a["copy"], "MAF": bias.current("MAF", vdd - loop_a["v_ea"], vdd - vg),
-        "MA4": bias.current("MA4", vdd - vg, vdd - vg), "MA3": bias.current("MA3", v_ref, vg),
+        "MA3": bias.current("MA3", v_na, vg), "MFP": bias.current("MFP", vdd - vgp, vdd - v_na),
+        "MAD": bias.current("MAD", v_ib, v_na), "MNA": bias.current("MNA", v_na, v_na),
         "MBP": loop_b["replica"], "MNP": loop_b["sink"], "MBE": loop_b["copy"],
         "MBF": bias.current("MBF", vdd - loop_b["v_eb"], vdd - vgp),
-        "MB4": bias.current("MB4", vdd - vgp, vdd - vgp), "MB3": bias.current("MB3", v_ref, vgp),
+        "MB3": bias.current("MB3", v_ref, vgp),
         "M17": i17, "M18": i18, "junction_a": junction_a, "junction_b": junction_b,
     }
-    supply = ("side_a", "side_b", "replica", "MAE", "MAF", "MA4", "MBP", "MBE", "MBF", "MB4", "M17", "M18",
+    supply = ("side_a", "side_b", "replica", "MAE", "MAF", "MFP", "MBP", "MBE", "MBF", "M17", "M18",
               "junction_a", "junction_b")
     op.currents["supply"] = sum(op.currents[name] for name in supply)
 
@@ -314,12 +336,12 @@ def operating_point(bias, resistor, ib):
         "M17": (vdd - vgp, vdd - v_x, 0.0), "M18": (vdd - vgp, vdd - v_z, 0.0),
         "MN0": (v_ref, v_ref, 0.0), "MA1": (v_ib, v_ib, 0.0), "MA1C": (v_ib, loop_a["v_ea"], 0.0),
         "MAE": (vdd - loop_a["v_ea"], vdd - loop_a["v_ea"], 0.0),
-        "MAF": (vdd - loop_a["v_ea"], vdd - vg, 0.0), "MA3": (v_ref, vg, 0.0), "MA4": (vdd - vg, vdd - vg, 0.0),
+        "MAF": (vdd - loop_a["v_ea"], vdd - vg, 0.0), "MA3": (v_na, vg, 0.0),
+        "MFP": (vdd - vgp, vdd - v_na, 0.0), "MAD": (v_ib, v_na, 0.0), "MNA": (v_na, v_na, 0.0),
         "MNP": (v_ref, loop_b["v_np"], 0.0), "MBP": (vdd - vgp, vdd - loop_b["v_np"], 0.0),
         "MB1": (loop_b["v_np"], loop_b["v_np"], 0.0), "MB1C": (loop_b["v_np"], loop_b["v_eb"], 0.0),
         "MBE": (vdd - loop_b["v_eb"], vdd - loop_b["v_eb"], 0.0),
         "MBF": (vdd - loop_b["v_eb"], vdd - vgp, 0.0), "MB3": (v_ref, vgp, 0.0),
-        "MB4": (vdd - vgp, vdd - vgp, 0.0),
     }
     missing = sorted(set(bias.devices) - set(terminals))
     if missing:
@@ -357,9 +379,16 @@ def saturation_nodes(op):
         "vsd_in_a": vdd - nodes["GN"], "vsd_in_b": vdd - nodes["DB"], "vsd_rep": vdd - nodes["IB"],
         "vds_load": nodes["DB"], "vds_gain": nodes["GN"], "vds_x": nodes["X"], "vsd_xsrc": vdd - nodes["X"],
         "vds_z": nodes["Z"], "vsd_zsrc": vdd - nodes["Z"], "vds_ref": nodes["IREF"], "vds_ib": nodes["IB"],
-        "vds_ea": nodes["EA"], "vds_vg": nodes["VG"], "vds_np": nodes["NP"], "vsd_np": vdd - nodes["NP"],
+        "vds_ea": nodes["EA"], "vds_na": nodes["NA"], "vsd_na": vdd - nodes["NA"],
+        "vds_np": nodes["NP"], "vsd_np": vdd - nodes["NP"],
         "vds_eb": nodes["EB"], "vds_vgp": nodes["VGP"],
     }
+
+
+def excess_gain(op):
+    # current into VG per ampere of excess: MAF's copy up, and MA3's copy of MAD down
+    currents = op.currents
+    return (currents["MAF"] + currents["MAD"] * currents["MA3"] / currents["MNA"]) / currents["excess"]
 
 
 def loop_parameters(op, resistor, c_input, c_miller):
@@ -373,7 +402,7 @@ def loop_parameters(op, resistor, c_input, c_miller):
     gate_bulk = -total(("M1", "M2", "M5"), "cgb")
     c_bulk = total(("M1", "M2", "M5"), "cbb") - gate_bulk + total(("M1", "M2", "M5"), "capbs") \
         + total(("M1", "M2", "M5"), "capbd")
-    c_vg = total(halves, "cgg") + total(halves, "cgb") + d["MA4"]["cgg"] + d["MAF"]["cdd"] + d["MA3"]["cdd"] \
+    c_vg = total(halves, "cgg") + total(halves, "cgb") + d["MAF"]["cdd"] + d["MA3"]["cdd"] \
         + d["MAF"]["capbd"] + d["MA3"]["capbd"]
     c_gn = total(("M15", "M16"), "cgg") + total(("M1", "M2", "M10"), "cdd") + total(("M1", "M2", "M10"), "capbd")
     c_db = total(("M9", "M10"), "cgg") + total(("M3", "M4", "M9"), "cdd") + total(("M3", "M4", "M9"), "capbd")
@@ -382,8 +411,8 @@ def loop_parameters(op, resistor, c_input, c_miller):
         "gmb_a": total(("M1", "M2"), "gmbs"), "gmb_b": total(("M3", "M4"), "gmbs"),
         "gm_a": total(("M1", "M2"), "gm"), "gm_b": total(("M3", "M4"), "gm"),
         "gmb_replica_a": d["M5"]["gmbs"], "gmb_replica_b": d["M6"]["gmbs"], "gm_replica": total(("M5", "M6"), "gm"),
-        "excess_gain": op.currents["MAF"] / op.currents["excess"],
-        "g_vg": d["MA4"]["gm"] + d["MA4"]["gds"] + d["MAF"]["gds"] + d["MA3"]["gds"], "c_vg": c_vg,
+        "excess_gain": excess_gain(op),
+        "g_vg": d["MAF"]["gds"] + d["MA3"]["gds"], "c_vg": c_vg,
         "c_gate_bulk": gate_bulk, "c_bulk": c_bulk,
         "g_junction": 0.5 * (op.details["junction_conductance_a"] + op.details["junction_conductance_b"]),
         "r_load": resistor, "c_input": c_input,
@@ -400,11 +429,11 @@ def supply_ripple(op, loop, frequency=PSRR_FREQUENCY):
 
     # VG loop around the replica halves M5 and M6
     replica = {key: d["M5"][key] + d["M6"][key] for key in ("gm", "gmbs", "gds", "cgg")}
-    excess_gain = op.currents["MAF"] / op.currents["excess"]
-    g_up = d["MA4"]["gm"] + d["MA4"]["gds"] + d["MAF"]["gds"]
+    gain_excess = excess_gain(op)
+    g_up = d["MAF"]["gds"]
     g_vg = g_up + d["MA3"]["gds"]
-    c_vg = sum(d[name]["cgg"] for name in ("M1", "M2", "M3", "M4", "M5", "M6", "MA4")) + d["MAF"]["cdd"] + d["MA3"]["cdd"]
-    gain_vg = eq.replica_loop_gain(frequency, excess_gain * replica["gm"] / g_vg, g_vg / (2 * math.pi * c_vg))
+    c_vg = sum(d[name]["cgg"] for name in ("M1", "M2", "M3", "M4", "M5", "M6")) + d["MAF"]["cdd"] + d["MA3"]["cdd"]
+    gain_vg = eq.replica_loop_gain(frequency, gain_excess * replica["gm"] / g_vg, g_vg / (2 * math.pi * c_vg))
     follow_vg = g_up / g_vg
     disturbance = replica["gm"] * (1 - follow_vg) + replica["gmbs"] + replica["gds"]
     residual = eq.replica_residual(disturbance, gain_vg)
@@ -418,9 +447,9 @@ def supply_ripple(op, loop, frequency=PSRR_FREQUENCY):
 
     # VGP loop around MBP, copied by M17 into X
     excess_gain_b = op.currents["MBF"] / (op.currents["MBP"] - op.currents["MNP"])
-    g_up_b = d["MB4"]["gm"] + d["MB4"]["gds"] + d["MBF"]["gds"]
+    g_up_b = d["MBF"]["gds"]
     g_vgp = g_up_b + d["MB3"]["gds"]
-    c_vgp = sum(d[name]["cgg"] for name in ("M17", "M18", "MBP", "MB4")) + d["MBF"]["cdd"] + d["MB3"]["cdd"]
+    c_vgp = sum(d[name]["cgg"] for name in ("M17", "M18", "MBP")) + d["MBF"]["cdd"] + d["MB3"]["cdd"]
     gain_vgp = eq.replica_loop_gain(frequency, excess_gain_b * d["MBP"]["gm"] / g_vgp, g_vgp / (2 * math.pi * c_vgp))
     disturbance_b = d["MBP"]["gm"] * (1 - g_up_b / g_vgp) + d["MBP"]["gds"]
     residual_b = eq.replica_residual(disturbance_b, gain_vgp)
@@ -429,7 +458,7 @@ def supply_ripple(op, loop, frequency=PSRR_FREQUENCY):
 
     return pair_part + source_part, {
         "pair_part": abs(pair_part), "source_part": abs(source_part),
-        "vg_loop_gain_dc": excess_gain * replica["gm"] / g_vg, "vg_loop_gain": abs(gain_vg),
+        "vg_loop_gain_dc": gain_excess * replica["gm"] / g_vg, "vg_loop_gain": abs(gain_vg),
         "vgp_loop_gain_dc": excess_gain_b * d["MBP"]["gm"] / g_vgp, "vgp_loop_gain": abs(gain_vgp),
         "vg_capacitance": c_vg,
     }
@@ -459,8 +488,8 @@ def corner_figures(models, cell, sizes_path=None):
     devices = transistors(cell)
     bias = Bias(models, devices)
     resistor, c_input, c_miller = passive_values(cell, models.passives)
-    op = operating_point(bias, resistor, CODE * IREF / 16)
-    top = operating_point(bias, resistor, TOP_CODE * IREF / 16)
+    op = operating_point(bias, resistor, bias_current(CODE))
+    top = operating_point(bias, resistor, bias_current(TOP_CODE))
     loop = loop_parameters(op, resistor, c_input, c_miller)
     temp = models.corner.temp
 

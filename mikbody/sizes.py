@@ -7,16 +7,16 @@ from pathlib import Path
 
 GROUPS = {
     "input":        ("w", "l", "nf"),
+    "replica":      ("w", "l", "nf"),
     "load":         ("w", "l", "nf"),
     "xstage":       ("w", "l", "nf"),
     "source":       ("w", "l", "nf"),
     "nbias":        ("w", "l"),
     "sink":         ("w", "l", "nf"),
     "sink_b":       ("w", "l"),
+    "fixed":        ("w", "l"),
     "loop":         ("w", "l"),
     "excess":       ("w", "l", "nf"),
-    "pullup_a":     ("w", "l"),
-    "pullup_b":     ("w", "l"),
     "mibd":         ("resistor_l", "capacitor"),
     "compensation": ("capacitor",),
 }

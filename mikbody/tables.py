@@ -62,7 +62,7 @@ def steps(start, stop, step):
     return tuple(round(start + index * step, 6) for index in range(count))
 
 
-WIDTHS = (1.0, 2.0, 4.0, 8.0, 20.0, 25.0)
+WIDTHS = (1.0, 2.0, 4.0, 8.0, 12.0, 20.0, 25.0)
 VDS = (0.005, 0.01, 0.02, 0.03, 0.04, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
 GRIDS = {
     "pfet": Grid(WIDTHS, (0.35, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0),

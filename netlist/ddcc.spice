@@ -1,16 +1,16 @@
 .subckt ddcc VDD VSS Y1 Y2 Y3 X Z IREF IB
 *.PININFO VDD:B VSS:B Y1:I Y2:I Y3:I X:B Z:O IREF:I IB:I
-XM1 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
+XM1 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM2 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM3 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM4 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM5 IB VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
 + sd=0 mult=1 m=1
-XM2 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM3 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM4 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM5 IB VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM6 IB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=2 ad=14.5 as=7.25 pd=101.16 ps=50.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0
+XM6 IB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
 + sd=0 mult=1 m=1
 XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
 + sd=0 mult=1 m=1
@@ -20,10 +20,10 @@ XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=2
 + sa=0 sb=0 sd=0 mult=1 m=1
 XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0.003625 nrs=0.003625 sa=0
-+ sb=0 sd=0 mult=1 m=1
-XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0.003625 nrs=0.003625 sa=0
-+ sb=0 sd=0 mult=1 m=1
+XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.00402777778 nrs=0.00402777778
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.00402777778 nrs=0.00402777778
++ sa=0 sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
@@ -39,28 +39,30 @@ XMA1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2
 + mult=1 m=1
 XMA1C EA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMAE EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMAF VG EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0090625 nrs=0.0090625 sa=0
-+ sb=0 sd=0 mult=1 m=1
-XMA3 VG IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMA4 VG VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMAE EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMAF VG EA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMFP NA VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMAD NA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMA3 VG NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
 XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0
+XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0
 + sb=0 sd=0 mult=1 m=1
 XMB1 NP NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
 XMB1C EB NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMBE EB EB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMBF VGP EB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XMB3 VGP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMBE EB EB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMB4 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0
-+ sd=0 mult=1 m=1
+XMBF VGP EB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
++ mult=1 m=1
+XMB3 VGP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
++ mult=1 m=1
 .ends

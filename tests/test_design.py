@@ -95,9 +95,11 @@ class CoreTest(unittest.TestCase):
         self.assertEqual(self.devices["M15"].pins["G"], "GN")
 
     def test_inner_sources_halve_source_area(self):
-        device = self.devices["M1"]
-        self.assertAlmostEqual(device.params["as"], 7.25)
-        self.assertAlmostEqual(device.params["ad"], 14.5)
+        # two fingers of 12 um (inputs) and 8 um (replica), one inner source strip, 0.29 um deep
+        self.assertAlmostEqual(self.devices["M1"].params["as"], 3.48)
+        self.assertAlmostEqual(self.devices["M1"].params["ad"], 6.96)
+        self.assertAlmostEqual(self.devices["M5"].params["as"], 2.32)
+        self.assertAlmostEqual(self.devices["M5"].params["ad"], 4.64)
 
     def test_no_multiplier_on_any_device(self):
         for device in self.cell.devices:
@@ -105,6 +107,18 @@ class CoreTest(unittest.TestCase):
 
     def test_miller_capacitor_top_plate_on_gain_node(self):
         self.assertEqual(self.devices["CC"].pins, {"c0": "GN", "c1": "X"})
+
+    def test_bias_bench_share_follows_the_sizes(self):
+        # the supply rises by the halves' width over the replica's per unit of IB
+        widths = {name: self.devices[name].params["W"] for name in ("M1", "M2", "M3", "M4", "M5", "M6")}
+        share = sum(widths.values()) / (widths["M5"] + widths["M6"])
+        bench = (ROOT / "benches" / "bias.sp").read_text()
+        self.assertAlmostEqual(float(re.search(r"(?m)^let share = (\S+)", bench).group(1)), share)
+
+    def test_pull_down_of_vg_is_driven_by_the_loop(self):
+        self.assertEqual(self.devices["MA3"].pins["G"], "NA")
+        self.assertEqual(self.devices["MAD"].pins, {"D": "NA", "G": "IB", "S": "VSS", "B": "VSS"})
+        self.assertEqual(self.devices["MFP"].pins["G"], "VGP")
 
 
 # ------------------------------------------------------------------------------

@@ -113,8 +113,9 @@ class CoreTest(unittest.TestCase):
 
     def test_supply_is_the_sum_of_the_branches(self):
         currents = self.op.currents
-        # pair 2 x 11 nA, replica 11 nA, x stage and z copy 2 x 23 nA, loops about 12 nA
-        self.assertAlmostEqual(currents["side_a"] + currents["side_b"], 2 * currents["replica"], delta=1e-9)
+        # replica 9 nA; input halves of 24 um against replica halves of 16 um, so the
+        # sides carry 2 x 1.5 times the replica; x stage and z copy 2 x 20 nA
+        self.assertAlmostEqual(currents["side_a"] + currents["side_b"], 3 * currents["replica"], delta=1e-9)
         self.assertAlmostEqual(currents["M17"], currents["M18"], delta=0.2e-9)
         self.assertGreater(currents["supply"], currents["side_a"] + currents["side_b"] + 2 * currents["M17"])
 

@@ -25,16 +25,16 @@ lab=IREF}
 C {ipin.sym} 0 320 0 0 {name=p9
 lab=IB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
-W=50
+W=24
 L=20
 nf=2
 mult=1
-ad=14.5
-pd=101.16
-as=7.25
-ps=50.58
-nrd=0.0058
-nrs=0.0058
+ad=6.96
+pd=49.16
+as=3.48
+ps=24.58
+nrd=0.0120833333
+nrs=0.0120833333
 sa=0
 sb=0
 sd=0
@@ -53,16 +53,16 @@ C {lab_pin.sym} 220 0 0 1 {name=l4
 sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M2
-W=50
+W=24
 L=20
 nf=2
 mult=1
-ad=14.5
-pd=101.16
-as=7.25
-ps=50.58
-nrd=0.0058
-nrs=0.0058
+ad=6.96
+pd=49.16
+as=3.48
+ps=24.58
+nrd=0.0120833333
+nrs=0.0120833333
 sa=0
 sb=0
 sd=0
@@ -81,16 +81,16 @@ C {lab_pin.sym} 460 0 0 1 {name=l8
 sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 0 0 0 {name=M3
-W=50
+W=24
 L=20
 nf=2
 mult=1
-ad=14.5
-pd=101.16
-as=7.25
-ps=50.58
-nrd=0.0058
-nrs=0.0058
+ad=6.96
+pd=49.16
+as=3.48
+ps=24.58
+nrd=0.0120833333
+nrs=0.0120833333
 sa=0
 sb=0
 sd=0
@@ -109,16 +109,16 @@ C {lab_pin.sym} 700 0 0 1 {name=l12
 sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=M4
-W=50
+W=24
 L=20
 nf=2
 mult=1
-ad=14.5
-pd=101.16
-as=7.25
-ps=50.58
-nrd=0.0058
-nrs=0.0058
+ad=6.96
+pd=49.16
+as=3.48
+ps=24.58
+nrd=0.0120833333
+nrs=0.0120833333
 sa=0
 sb=0
 sd=0
@@ -137,16 +137,16 @@ C {lab_pin.sym} 940 0 0 1 {name=l16
 sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 160 0 0 {name=M5
-W=50
+W=16
 L=20
 nf=2
 mult=1
-ad=14.5
-pd=101.16
-as=7.25
-ps=50.58
-nrd=0.0058
-nrs=0.0058
+ad=4.64
+pd=33.16
+as=2.32
+ps=16.58
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -165,16 +165,16 @@ C {lab_pin.sym} 220 160 0 1 {name=l20
 sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 160 0 0 {name=M6
-W=50
+W=16
 L=20
 nf=2
 mult=1
-ad=14.5
-pd=101.16
-as=7.25
-ps=50.58
-nrd=0.0058
-nrs=0.0058
+ad=4.64
+pd=33.16
+as=2.32
+ps=16.58
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -305,16 +305,16 @@ C {lab_pin.sym} 460 320 0 1 {name=l40
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 320 0 0 {name=M17
-W=80
-L=2
-nf=10
+W=72
+L=4
+nf=9
 mult=1
 ad=11.6
 pd=82.9
-as=13.92
-ps=99.48
-nrd=0.003625
-nrs=0.003625
+as=11.6
+ps=82.9
+nrd=0.00402777778
+nrs=0.00402777778
 sa=0
 sb=0
 sd=0
@@ -333,16 +333,16 @@ C {lab_pin.sym} 700 320 0 1 {name=l44
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 320 0 0 {name=M18
-W=80
-L=2
-nf=10
+W=72
+L=4
+nf=9
 mult=1
 ad=11.6
 pd=82.9
-as=13.92
-ps=99.48
-nrd=0.003625
-nrs=0.003625
+as=11.6
+ps=82.9
+nrd=0.00402777778
+nrs=0.00402777778
 sa=0
 sb=0
 sd=0
@@ -561,16 +561,16 @@ C {lab_pin.sym} 940 800 0 1 {name=l82
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=MAE
-W=8
+W=2
 L=6
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0
@@ -589,16 +589,16 @@ C {lab_pin.sym} 220 960 0 1 {name=l86
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 960 0 0 {name=MAF
-W=32
+W=4
 L=6
-nf=4
+nf=2
 mult=1
-ad=4.64
-pd=33.16
-as=6.96
-ps=49.74
-nrd=0.0090625
-nrs=0.0090625
+ad=0.58
+pd=4.58
+as=1.16
+ps=9.16
+nrd=0.0725
+nrs=0.0725
 sa=0
 sb=0
 sd=0
@@ -616,147 +616,35 @@ lab=VDD}
 C {lab_pin.sym} 460 960 0 1 {name=l90
 sig_type=std_logic
 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 960 0 0 {name=MA3
-W=20
-L=20
-nf=5
-mult=1
-ad=3.48
-pd=25.74
-as=3.48
-ps=25.74
-nrd=0.0145
-nrs=0.0145
-sa=0
-sb=0
-sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 700 930 0 1 {name=l91
-sig_type=std_logic
-lab=VG}
-C {lab_pin.sym} 660 960 0 0 {name=l92
-sig_type=std_logic
-lab=IREF}
-C {lab_pin.sym} 700 990 0 1 {name=l93
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 700 960 0 1 {name=l94
-sig_type=std_logic
-lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 960 0 0 {name=MA4
-W=1
-L=12
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 940 990 0 1 {name=l95
-sig_type=std_logic
-lab=VG}
-C {lab_pin.sym} 900 960 0 0 {name=l96
-sig_type=std_logic
-lab=VG}
-C {lab_pin.sym} 940 930 0 1 {name=l97
-sig_type=std_logic
-lab=VDD}
-C {lab_pin.sym} 940 960 0 1 {name=l98
-sig_type=std_logic
-lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1120 0 0 {name=MNP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 960 0 0 {name=MFP
 W=4
 L=4
-nf=2
+nf=1
 mult=1
-ad=0.58
-pd=4.58
+ad=1.16
+pd=8.58
 as=1.16
-ps=9.16
+ps=8.58
 nrd=0.0725
 nrs=0.0725
 sa=0
 sb=0
 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 220 1090 0 1 {name=l99
-sig_type=std_logic
-lab=NP}
-C {lab_pin.sym} 180 1120 0 0 {name=l100
-sig_type=std_logic
-lab=IREF}
-C {lab_pin.sym} 220 1150 0 1 {name=l101
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 220 1120 0 1 {name=l102
-sig_type=std_logic
-lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1120 0 0 {name=MBP
-W=16
-L=2
-nf=2
-mult=1
-ad=2.32
-pd=16.58
-as=4.64
-ps=33.16
-nrd=0.018125
-nrs=0.018125
-sa=0
-sb=0
-sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 460 1150 0 1 {name=l103
+C {lab_pin.sym} 700 990 0 1 {name=l91
 sig_type=std_logic
-lab=NP}
-C {lab_pin.sym} 420 1120 0 0 {name=l104
+lab=NA}
+C {lab_pin.sym} 660 960 0 0 {name=l92
 sig_type=std_logic
 lab=VGP}
-C {lab_pin.sym} 460 1090 0 1 {name=l105
+C {lab_pin.sym} 700 930 0 1 {name=l93
 sig_type=std_logic
 lab=VDD}
-C {lab_pin.sym} 460 1120 0 1 {name=l106
+C {lab_pin.sym} 700 960 0 1 {name=l94
 sig_type=std_logic
 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1120 0 0 {name=MB1
-W=2
-L=8
-nf=2
-mult=1
-ad=0.29
-pd=2.58
-as=0.58
-ps=5.16
-nrd=0.145
-nrs=0.145
-sa=0
-sb=0
-sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 700 1090 0 1 {name=l107
-sig_type=std_logic
-lab=NP}
-C {lab_pin.sym} 660 1120 0 0 {name=l108
-sig_type=std_logic
-lab=NP}
-C {lab_pin.sym} 700 1150 0 1 {name=l109
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 700 1120 0 1 {name=l110
-sig_type=std_logic
-lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1120 0 0 {name=MB1C
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 960 0 0 {name=MAD
 W=1
 L=8
 nf=1
@@ -772,75 +660,19 @@ sb=0
 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 940 1090 0 1 {name=l111
+C {lab_pin.sym} 940 930 0 1 {name=l95
 sig_type=std_logic
-lab=EB}
-C {lab_pin.sym} 900 1120 0 0 {name=l112
+lab=NA}
+C {lab_pin.sym} 900 960 0 0 {name=l96
 sig_type=std_logic
-lab=NP}
-C {lab_pin.sym} 940 1150 0 1 {name=l113
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 940 1120 0 1 {name=l114
+lab=IB}
+C {lab_pin.sym} 940 990 0 1 {name=l97
 sig_type=std_logic
 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1280 0 0 {name=MBE
-W=8
-L=6
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 220 1310 0 1 {name=l115
+C {lab_pin.sym} 940 960 0 1 {name=l98
 sig_type=std_logic
-lab=EB}
-C {lab_pin.sym} 180 1280 0 0 {name=l116
-sig_type=std_logic
-lab=EB}
-C {lab_pin.sym} 220 1250 0 1 {name=l117
-sig_type=std_logic
-lab=VDD}
-C {lab_pin.sym} 220 1280 0 1 {name=l118
-sig_type=std_logic
-lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1280 0 0 {name=MBF
-W=8
-L=6
-nf=1
-mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625
-nrs=0.03625
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 460 1310 0 1 {name=l119
-sig_type=std_logic
-lab=VGP}
-C {lab_pin.sym} 420 1280 0 0 {name=l120
-sig_type=std_logic
-lab=EB}
-C {lab_pin.sym} 460 1250 0 1 {name=l121
-sig_type=std_logic
-lab=VDD}
-C {lab_pin.sym} 460 1280 0 1 {name=l122
-sig_type=std_logic
-lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1280 0 0 {name=MB3
+lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1120 0 0 {name=MNA
 W=2
 L=20
 nf=1
@@ -856,29 +688,197 @@ sb=0
 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 700 1250 0 1 {name=l123
+C {lab_pin.sym} 220 1090 0 1 {name=l99
 sig_type=std_logic
-lab=VGP}
-C {lab_pin.sym} 660 1280 0 0 {name=l124
+lab=NA}
+C {lab_pin.sym} 180 1120 0 0 {name=l100
 sig_type=std_logic
-lab=IREF}
-C {lab_pin.sym} 700 1310 0 1 {name=l125
-sig_type=std_logic
-lab=VSS}
-C {lab_pin.sym} 700 1280 0 1 {name=l126
+lab=NA}
+C {lab_pin.sym} 220 1150 0 1 {name=l101
 sig_type=std_logic
 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1280 0 0 {name=MB4
-W=4
-L=16
+C {lab_pin.sym} 220 1120 0 1 {name=l102
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1120 0 0 {name=MA3
+W=2
+L=20
 nf=1
 mult=1
-ad=1.16
-pd=8.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 460 1090 0 1 {name=l103
+sig_type=std_logic
+lab=VG}
+C {lab_pin.sym} 420 1120 0 0 {name=l104
+sig_type=std_logic
+lab=NA}
+C {lab_pin.sym} 460 1150 0 1 {name=l105
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 460 1120 0 1 {name=l106
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1120 0 0 {name=MNP
+W=4
+L=4
+nf=2
+mult=1
+ad=0.58
+pd=4.58
 as=1.16
-ps=8.58
+ps=9.16
 nrd=0.0725
 nrs=0.0725
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 700 1090 0 1 {name=l107
+sig_type=std_logic
+lab=NP}
+C {lab_pin.sym} 660 1120 0 0 {name=l108
+sig_type=std_logic
+lab=IREF}
+C {lab_pin.sym} 700 1150 0 1 {name=l109
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 700 1120 0 1 {name=l110
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1120 0 0 {name=MBP
+W=16
+L=4
+nf=2
+mult=1
+ad=2.32
+pd=16.58
+as=4.64
+ps=33.16
+nrd=0.018125
+nrs=0.018125
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 940 1150 0 1 {name=l111
+sig_type=std_logic
+lab=NP}
+C {lab_pin.sym} 900 1120 0 0 {name=l112
+sig_type=std_logic
+lab=VGP}
+C {lab_pin.sym} 940 1090 0 1 {name=l113
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 940 1120 0 1 {name=l114
+sig_type=std_logic
+lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1280 0 0 {name=MB1
+W=2
+L=8
+nf=2
+mult=1
+ad=0.29
+pd=2.58
+as=0.58
+ps=5.16
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 1250 0 1 {name=l115
+sig_type=std_logic
+lab=NP}
+C {lab_pin.sym} 180 1280 0 0 {name=l116
+sig_type=std_logic
+lab=NP}
+C {lab_pin.sym} 220 1310 0 1 {name=l117
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 220 1280 0 1 {name=l118
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1280 0 0 {name=MB1C
+W=1
+L=8
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 460 1250 0 1 {name=l119
+sig_type=std_logic
+lab=EB}
+C {lab_pin.sym} 420 1280 0 0 {name=l120
+sig_type=std_logic
+lab=NP}
+C {lab_pin.sym} 460 1310 0 1 {name=l121
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 460 1280 0 1 {name=l122
+sig_type=std_logic
+lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1280 0 0 {name=MBE
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 700 1310 0 1 {name=l123
+sig_type=std_logic
+lab=EB}
+C {lab_pin.sym} 660 1280 0 0 {name=l124
+sig_type=std_logic
+lab=EB}
+C {lab_pin.sym} 700 1250 0 1 {name=l125
+sig_type=std_logic
+lab=VDD}
+C {lab_pin.sym} 700 1280 0 1 {name=l126
+sig_type=std_logic
+lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1280 0 0 {name=MBF
+W=2
+L=6
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0
@@ -889,10 +889,38 @@ sig_type=std_logic
 lab=VGP}
 C {lab_pin.sym} 900 1280 0 0 {name=l128
 sig_type=std_logic
-lab=VGP}
+lab=EB}
 C {lab_pin.sym} 940 1250 0 1 {name=l129
 sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 940 1280 0 1 {name=l130
 sig_type=std_logic
 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1440 0 0 {name=MB3
+W=1
+L=20
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0
+sb=0
+sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 1410 0 1 {name=l131
+sig_type=std_logic
+lab=VGP}
+C {lab_pin.sym} 180 1440 0 0 {name=l132
+sig_type=std_logic
+lab=IREF}
+C {lab_pin.sym} 220 1470 0 1 {name=l133
+sig_type=std_logic
+lab=VSS}
+C {lab_pin.sym} 220 1440 0 1 {name=l134
+sig_type=std_logic
+lab=VSS}

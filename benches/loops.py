@@ -1,0 +1,311 @@
+# ==============================================================================
+# loops.py    Loop gain of the X, VG and VGP loops by double injection
+# ==============================================================================
+
+# Each loop is broken at one net of the conveyor's netlist: the driving devices
+# keep the net, the driven ones move to NET_load, and a voltage source and a
+# current source join the two (Middlebrook's double injection). Run from the
+# repository root:
+#
+#     python3 benches/loops.py [--netlist netlist/ddcc.spice] [--out build/loops]
+
+import argparse
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from mikbody import kit  # noqa: E402
+
+LIMITS = "signoff/ddcc.limits.toml"
+CODES = (1, 16, 31)
+NGSPICE_TIMEOUT = 600
+FREQUENCIES = "ac dec 40 0.01 1meg"
+
+# loop: broken net, and the terminals that move to the load side as
+# (instance, position of the pin on the instance line)
+LOOPS = {
+    "X":   ("X",   [("XR4", 2), ("XC4", 2)]),
+    "VG":  ("VG",  [(name, 2) for name in ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6")]),
+    "VGP": ("VGP", [("XM17", 2), ("XM18", 2), ("XMBP", 2)]),
+}
+
+PORTS = {"VDD", "VSS", "Y1", "Y2", "Y3", "X", "Z", "IREF", "IB"}
+
+# The bias code sets IB as the benches do, IB = (16 + code) x IREF / 32
+IB_EXPRESSION = "{(16+code)*8n/32}"
+
+
+class LoopError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def join_lines(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def break_net(text, net, terminals):
+    # Moves each listed terminal from net to net_load
+    lines = join_lines(text).split("\n")
+    wanted = {name.upper(): pin for name, pin in terminals}
+    found = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].upper() not in wanted:
+            continue
+        pin = wanted[words[0].upper()]
+        if pin >= len(words) or words[pin].upper() != net.upper():
+            raise LoopError(f"{words[0]} has {words[pin] if pin < len(words) else 'no pin'} at pin {pin}, not {net}")
+        words[pin] = f"{net}_load"
+        lines[index] = " ".join(words)
+        found.add(words[0].upper())
+    missing = sorted(set(wanted) - found)
+    if missing:
+        raise LoopError(f"the netlist has no {', '.join(missing)}")
+    text = "\n".join(lines)
+
+    # the two injection sources inside the subcircuit, before its end
+    sources = (f"Vinject {net}_load {net} dc 0 ac 0\n"
+               f"Iinject 0 {net} dc 0 ac 0\n")
+    end = re.search(r"(?im)^\.ends\b", text)
+    if not end:
+        raise LoopError("the netlist has no .ends")
+    return text[:end.start()] + sources + text[end.start():]
+
+
+def node(net):
+    # a port keeps the bench's name of the net, an inner net takes the instance path
+    return net.lower() if net.upper() in PORTS else f"xd.{net.lower()}"
+
+
+def injection(driver, load, voltage, current):
+    """Control lines of the two injection runs and the loop gain they give.
+
+    voltage: the source from the driver to the load side, current: the source
+    into the driver side, both named as ngspice names them; driver and load are
+    the node names of the two sides.
+    """
+    return f"""alter @{voltage}[acmag] = 1
+{FREQUENCIES}
+let voltage_ratio = -v({driver})/v({load})
+alter @{voltage}[acmag] = 0
+alter @{current}[acmag] = 1
+{FREQUENCIES}
+let load_current = -i({voltage})
+let current_ratio = (1 - load_current)/load_current
+let loop_gain = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
+wrdata loop.txt real(loop_gain) imag(loop_gain)
+"""
+
+
+def deck(header, netlist, code, net):
+    driver, load = node(net), f"xd.{net.lower()}_load"
+    return f"""* loop gain by double injection at {net}, code {code}
+{header}
+{netlist}
+.param code={code}
+VDD   vdd   0  0.5
+VY1   y1    0  0.25
+VY2   y2    0  0.25
+VY3   y3    0  0.25
+VZ    z     0  0.25
+CL    x     0  10p
+IB    ib    0  {IB_EXPRESSION}
+IREF  0     iref  8n
+XD    vdd 0 y1 y2 y3 x z iref ib ddcc
+
+.control
+op
+{injection(driver, load, "v.xd.vinject", "i.xd.iinject")}.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(folder, text):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "loop.sp").write_text(text)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise LoopError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LoopError(f"{folder}: ngspice took more than {NGSPICE_TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    (folder / "loop.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise LoopError(f"{folder}: ngspice failed (status {result.returncode}) {' '.join(errors[:3])}")
+    return read_loop(folder / "loop.txt")
+
+
+def read_loop(path):
+    # wrdata writes frequency, real, frequency, imaginary on each line
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} is missing: the run wrote no loop gain")
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise LoopError(f"{path}, line {number}: {line.strip()!r} is not four numbers") from None
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}, line {number}: {line.strip()!r} is not four finite numbers")
+        points.append((values[0], complex(values[1], values[3])))
+    if len(points) < 2:
+        raise LoopError(f"{path}: fewer than two frequencies")
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(points):
+    """DC gain in dB, unity-gain frequency in Hz and phase margin in degrees."""
+    dc = points[0][1]
+    if dc.real <= 0:
+        return {"dc_db": 20 * math.log10(abs(dc)) if dc != 0 else -math.inf, "ugf_hz": None, "pm_deg": None,
+                "sense": "positive"}
+    result = {"dc_db": 20 * math.log10(abs(dc)), "ugf_hz": None, "pm_deg": None, "sense": "negative"}
+    for (f_low, low), (f_high, high) in zip(points, points[1:]):
+        if abs(low) >= 1.0 > abs(high):
+            # log-linear between the two points
+            fraction = math.log(abs(low)) / (math.log(abs(low)) - math.log(abs(high)))
+            frequency = math.exp(math.log(f_low) + fraction * (math.log(f_high) - math.log(f_low)))
+            phase_low = cmath.phase(low)
+            step = (cmath.phase(high) - phase_low + math.pi) % (2 * math.pi) - math.pi
+            phase = phase_low + fraction * step
+            result["ugf_hz"] = frequency
+            result["pm_deg"] = 180.0 - accumulated_lag(points, f_low, phase, dc)
+            return result
+    return result
+
+
+def accumulated_lag(points, stop, phase_at_crossing, dc):
+    # phase lag from DC to the crossing, followed point by point so that a lag
+    # past 180 degrees is not folded back
+    lag, previous = 0.0, cmath.phase(dc)
+    for frequency, value in points[1:]:
+        if frequency > stop:
+            break
+        step = cmath.phase(value) - previous
+        step = (step + math.pi) % (2 * math.pi) - math.pi
+        lag -= step
+        previous = cmath.phase(value)
+    step = phase_at_crossing - previous
+    step = (step + math.pi) % (2 * math.pi) - math.pi
+    lag -= step
+    return math.degrees(lag)
+
+
+def shortfalls(results, min_gain_db, min_phase_deg):
+    """Text of each loop point below either limit; a loop that cannot be judged is one."""
+    found = []
+    for (loop, code, corner), value in sorted(results.items()):
+        where = f"{loop} loop at code {code}, {corner}"
+        if value["sense"] == "positive":
+            found.append(f"{where}: positive feedback at DC")
+        elif value["ugf_hz"] is None:
+            found.append(f"{where}: {value['dc_db']:.1f} dB and no unity-gain crossing in the sweep")
+        else:
+            if value["dc_db"] < min_gain_db:
+                found.append(f"{where}: {value['dc_db']:.1f} dB of DC gain, below {min_gain_db:g} dB")
+            if value["pm_deg"] < min_phase_deg:
+                found.append(f"{where}: {value['pm_deg']:.1f} degrees of phase margin, below {min_phase_deg:g}")
+    return found
+
+
+def table(results, corners, codes=CODES):
+    lines = ["| loop | code | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for loop in LOOPS:
+        for code in codes:
+            cells = []
+            for corner in corners:
+                value = results[(loop, code, corner)]
+                if value["sense"] == "positive":
+                    cells.append(f"{value['dc_db']:.1f} dB, positive feedback")
+                elif value["ugf_hz"] is None:
+                    cells.append(f"{value['dc_db']:.1f} dB, no crossing")
+                else:
+                    cells.append(f"{value['dc_db']:.1f} dB, {value['ugf_hz']:.3g} Hz, {value['pm_deg']:.0f} deg")
+            lines.append(f"| {loop} | {code} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop gain of the conveyor's loops by double injection")
+    parser.add_argument("--netlist", default="netlist/ddcc.spice")
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--out", default="build/loops")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--codes", default=",".join(str(code) for code in CODES), help="bias codes, with commas")
+    parser.add_argument("--min-gain-db", type=float, help="fail below this DC loop gain")
+    parser.add_argument("--min-phase-deg", type=float, help="fail below this phase margin")
+    arguments = parser.parse_args(argv)
+    codes = [int(code) for code in arguments.codes.split(",")]
+
+    try:
+        netlist = Path(arguments.netlist).read_text()
+        corners = kit.read_corners(arguments.limits)
+        kit_path = kit.kit_path()
+        jobs = {}
+        for corner in corners:
+            header = kit.model_header(kit_path, corner)
+            for loop, (net, terminals) in LOOPS.items():
+                broken = break_net(netlist, net, terminals)
+                for code in codes:
+                    folder = Path(arguments.out) / f"{loop}_{code}_{corner.name}"
+                    jobs[(loop, code, corner.name)] = (folder, deck(header, broken, code, net))
+        with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            futures = {key: pool.submit(run, *job) for key, job in jobs.items()}
+            results = {key: figures(future.result()) for key, future in futures.items()}
+    except (OSError, ValueError) as error:
+        print(f"loops: {error}", file=sys.stderr)
+        return 1
+
+    text = table(results, [corner.name for corner in corners], codes)
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    (Path(arguments.out) / "loops.md").write_text(text)
+    print(text, end="")
+    if arguments.min_gain_db is not None or arguments.min_phase_deg is not None:
+        found = shortfalls(results, arguments.min_gain_db if arguments.min_gain_db is not None else -math.inf,
+                           arguments.min_phase_deg if arguments.min_phase_deg is not None else -math.inf)
+        for line in found:
+            print(f"loops: {line}", file=sys.stderr)
+        if found:
+            return 1
+        print(f"loops: every loop holds {arguments.min_gain_db} dB and {arguments.min_phase_deg} degrees")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -42,7 +42,7 @@ The plan of the conveyor was reviewed once before any design work. The table bel
      - blocking
      - Replica loops: M5 and M6 sink IB at the IB node, their excess over IB runs in the diode MA1, and the mirror MA1C, MAE, MAF pulls VG up against the fixed sink MA3. The IB node then sits one NMOS VGS above VSS at every corner. VGP has the same loop around MBP.
      - op bench prints the smallest saturation margin at three corners
-     - see section 3.1
+     - see sections 3.1 and 3.5
    * - R4
      - A PMOS M15 overruns the gain-node headroom.
      - At sf and 0 C the follower loses its loop gain.
@@ -77,7 +77,7 @@ The plan of the conveyor was reviewed once before any design work. The table bel
      - serious
      - Only the pair scales with the code; the x stage is biased from IREF. The op bench runs code 16 and code 31.
      - op at codes 16 and 31
-     - see section 3.1
+     - see sections 3.1 and 3.5
    * - R9
      - The PSRR bench alone fills the sign-off time.
      - 25 ms with a 100 kHz aggressor takes about 10 minutes a corner.
@@ -125,7 +125,7 @@ Two cases were raised by reading the plan. Both held for the plan.
 3 Runs
 ======
 
-The figures below are from commit f0fada8, printed by ``signoff sim signoff/ddcc.toml BENCH --schematic --corner C`` on the schematic and by ``signoff run signoff/ddcc.toml`` on the extracted layout. The datasheet, sections 5 and 6, holds the full table.
+The figures of sections 3.1 to 3.3 are from commit f0fada8, printed by ``signoff sim signoff/ddcc.toml BENCH --schematic --corner C`` on the schematic and by ``signoff run signoff/ddcc.toml`` on the extracted layout. The datasheet, sections 5 and 6, holds the full table.
 
 3.1 Operating point
 -------------------
@@ -145,6 +145,86 @@ The psrr bench gives 59.3 dB at tt and 41.6 dB at ff_hot on the schematic (the A
 3.4 Predictions
 ---------------
 
-``python3 -m mikbody compare`` at commit 7f5a9ca ran the six benches on the schematic with ``signoff sim signoff/ddcc.toml BENCH --schematic`` and read the extracted figures of the ``signoff run`` made just before it (R10). reports/predictions.md holds 12 figures at three corners with predicted, schematic and extracted values; 35 of the 36 points fall within their tolerance on both netlists. The miss is the upper offset bound on the schematic, where the 40 samples give a sigma of 2.2 mV against the predicted 2.98 mV; 300 samples of the same bench give 2.91 to 2.99 mV (datasheet, section 7.3). tests/test_compare.py fails a comparison whose schematic run log or values file is missing, and one whose extracted report is missing or unfinished.
+``python3 -m mikbody compare`` at commit 7f5a9ca ran the six benches on the schematic with ``signoff sim signoff/ddcc.toml BENCH --schematic`` and read the extracted figures of the ``signoff run`` made just before it (R10). reports/predictions.md holds 12 figures at three corners with predicted, schematic and extracted values; 35 of the 36 points fall within their tolerance on both netlists. The miss is the upper offset bound on the schematic, where the 40 samples give a sigma of 2.2 mV against the predicted 2.98 mV; 300 samples of the same bench at that commit gave 2.91 to 2.99 mV. tests/test_compare.py fails a comparison whose schematic run log or values file is missing, and one whose extracted report is missing or unfinished.
 
 The offset budget over every matched pair (R7) is built into ``mikbody predict``; the frontier of offset, pole and area that R7 asks the tool to print comes with the sizing command, which is not built yet; the locked pending list has no key for it, so it is named here and not in signoff/pending.
+
+3.5 Bias over the codes
+-----------------------
+
+``signoff run signoff/ddcc.toml`` at commit be9b1b6 ended SIGNOFF OPEN with drc, lvs and pex passing, the 12 spec items passing and only the fault x_stage_undersized open. After extraction every binding row holds at code 16: supply 81.8 to 84.4 nA, voltage gain error 1.06 to 1.51 %, current gain error 0.60 to 0.80 %, bandwidth 1784 to 1911 Hz, peaking 0 dB, PSRR 51.0 to 51.5 dB and offset -13.2 to 13.2 mV at 3 sigma over 40 samples. The own rows hold: peaking at codes 1 to 31 at most 0.13 dB, bias tracking 94.0 % or more, supply with IREF 92.4 nA at most and saturation margin 12.3 mV or more at codes 1, 16 and 31 (B2, B12). The stretch row of the supply at code 31 is met at 99.5 nA. ``python3 -m mikbody compare`` on the same run lists four prediction misses (datasheet, section 7.3).
+
+4 Review of the bias over the codes
+===================================
+
+The bias was redesigned so that the pair current follows the code from 1 to 31 at every corner (datasheet, sections 4.1 and 8). One reviewer read only the specification's limits, the project's own rows and the changed plan with its schematic results, and ran nothing. The table holds each finding with what was done and the run that answers it. The runs are from the working tree that became the commit of this section, named in section 3 and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - finding
+     - severity
+     - what was done
+     - run and status
+   * - B1
+     - The saturation rule leaves out MAF, MA3 and MBF, and the loop table that guards them is not a row.
+     - blocking
+     - A row cannot break a loop inside the extracted cell, so CI runs benches/loops.py at codes 0, 1, 16 and 31 on the schematic and fails below 20 dB or 45 degrees. The VG loop is also held on the extracted netlist by bias_tracking.
+     - CI step; least figures 21.9 dB (VG, code 0, ff_hot) and 47 degrees (VG, code 31, ss_cold). The extracted loops are not measured.
+   * - B2
+     - PSRR and the own rows had no extracted result.
+     - blocking
+     - The full sign-off run after the change.
+     - see section 3.5
+   * - B3
+     - 0.85 mV of saturation margin at ss_cold leaves nothing for a low supply or swing.
+     - serious
+     - The excess mirror was widened to 2/6 and 4/6, which raises EA: the extracted margin at ss_cold is 12.3 mV. The low-supply crossing (0.475 V) is not run.
+     - open under crossings:study
+   * - B4
+     - bias_tracking passes a loop gain of 9 (19.1 dB), reads above 100 %, and will read 75 % once the DAC is in the netlist.
+     - serious
+     - The row's text now says a gain below 9. The bench runs at reltol 1e-6, which gives the same figures, so the 100.4 % is the input halves' current ratio of 1.52 against the nominal 1.5. The DAC's bench will have to take the DAC's steered current out.
+     - signoff sim bias; open for the DAC
+   * - B5
+     - With IREF and the DAC the supply passes 100 nA from code 22 up.
+     - serious
+     - Stated in the datasheet, section 8.6. The rows hold code 16 as the specification defines them.
+     - no run; stated
+   * - B6
+     - Peaking at code 31 is lower than the X loop's phase margin implies for two poles.
+     - serious
+     - The ac bench was run at code 31 (0.10 to 0.13 dB after extraction). Vx/Vy1 also holds the input network's weight transition, so the two-pole relation does not apply.
+     - signoff sim ac --at code=1,2,4,8,16,31
+   * - B7
+     - Without MA4 and MB4 a zero-current state may exist.
+     - serious
+     - Supply ramps of 10 us and 10 ms and a start with VG and VGP at VDD, codes 0, 1 and 31, three corners.
+     - benches/study/startup.py; every run settles to the operating point
+   * - B8
+     - The loops were measured one at a time and no code step was run.
+     - serious
+     - Each injection breaks one net and leaves the other two loops closed. Code steps and a supply step in the time domain were not run.
+     - open
+   * - B9
+     - Junction currents of the forward-biased sources may move the bulks and the inputs.
+     - serious
+     - The schematic carries drawn junction areas, and the op bench prints the bulk shift (0.17 mV at ff_hot after extraction). The input range bench is not built.
+     - open under stretch:input_range
+   * - B10
+     - Code 0 and the crossings were not run.
+     - minor
+     - The loop script runs code 0 in CI (VG 21.9 dB at ff_hot). The crossings are not run.
+     - open under crossings:study
+   * - B11
+     - Resistor mismatch of R2 and R4 moves the gain error, which is 1.48 % at ff_hot.
+     - minor
+     - Not run.
+     - open
+   * - B12
+     - Several rows had no results, and the plan's results were all on the schematic.
+     - minor
+     - The sign-off run gives every own row after extraction.
+     - see section 3.5

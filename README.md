@@ -45,4 +45,6 @@ The package runs as `python3 -m mikbody COMMAND`:
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
 | `emit`, `netlist` | write the schematic, layout sizes and netlist from the sizes file |
 
+`python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic, and CI fails it below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
+
 The tool needs numpy. The plots in doc/figures come from `PYTHONPATH=. python3 doc/figures/tables_plot.py`, which also needs matplotlib; CI does not run it.

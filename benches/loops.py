@@ -14,8 +14,6 @@ import cmath
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -137,26 +135,14 @@ op
 # ------------------------------------------------------------------------------
 
 def run(folder, text):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "loop.sp").write_text(text)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     try:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise LoopError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"{folder}: ngspice took more than {NGSPICE_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    (folder / "loop.log").write_text(output)
+        status, output = kit.run_ngspice(folder, "loop", text, NGSPICE_TIMEOUT)
+    except kit.KitError as error:
+        raise LoopError(str(error)) from None
     errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise LoopError(f"{folder}: ngspice failed (status {result.returncode}) {' '.join(errors[:3])}")
-    return read_loop(folder / "loop.txt")
+    if status != 0 or errors:
+        raise LoopError(f"{folder}: ngspice failed (status {status}) {' '.join(errors[:3])}")
+    return read_loop(Path(folder) / "loop.txt")
 
 
 def read_loop(path):

@@ -4,6 +4,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -148,3 +150,27 @@ def mismatch_coefficient(path: Path, model: str) -> float:
     if not value > 0:
         raise KitError(f"{source}: {name} = {value} is not positive")
     return value
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+def run_ngspice(folder: str | Path, name: str, text: str, timeout: float) -> tuple[int, str]:
+    """Runs one deck in a fresh folder of its own, one thread; returns the status and the output."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if shutil.which("ngspice") is None:
+        raise KitError("ngspice is not on PATH")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise KitError(f"{folder}: ngspice took more than {timeout:g} s") from None
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    return result.returncode, output

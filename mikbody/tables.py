@@ -6,7 +6,6 @@ import hashlib
 import json
 import os
 import shutil
-import subprocess
 import sys
 import zipfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -211,26 +210,15 @@ def table_path(folder, kit_path, corner, device, grid):
 
 
 def run_ngspice(folder, text):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text(text)
-    (folder / ".spiceinit").write_text(kits.SPICEINIT)
-    if shutil.which("ngspice") is None:
-        raise TableError("ngspice is not on PATH")
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise TableError(f"{folder}: ngspice timed out after {NGSPICE_TIMEOUT} s") from None
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
+        status, output = kits.run_ngspice(folder, "sweep", text, NGSPICE_TIMEOUT)
+    except kits.KitError as error:
+        raise TableError(str(error)) from None
+    errors = [line for line in output.splitlines()
               if line.lower().startswith("error") or "could not find a valid modelname" in line]
-    if result.returncode != 0 or errors:
-        detail = "\n".join(errors[:5]) or (result.stdout + result.stderr)[-800:]
-        raise TableError(f"{folder}: ngspice failed (status {result.returncode})\n{detail}")
+    if status != 0 or errors:
+        detail = "\n".join(errors[:5]) or output[-800:]
+        raise TableError(f"{folder}: ngspice failed (status {status})\n{detail}")
 
 
 def report(progress, done, total):

@@ -726,3 +726,5 @@ With the clamps MA4 and MB4 removed, each loop starts from its fixed pull-down: 
 -----------------
 
 The supply_current row counts the DAC's own current, and the supply_with_reference row also IREF. At code 16 after extraction the core draws 84.0, 84.4 and 81.8 nA (tt, ss_cold, ff_hot). With the DAC's 3.75 nA it is 88.2 nA at most against 100 nA, and with IREF drawn from VDD 96.2 nA at most. The core rises by about 1 nA a code and the DAC falls by 0.25 nA, so with IREF the total passes 100 nA from code 22 up at ss_cold. The rows hold code 16, and the top code stays a stretch row (99.5 nA at ss_cold, IREF excluded, with no DAC current at code 31).
+
+At a low supply the headroom runs out at ss_cold. After extraction the smallest saturation margin there is -13.0 mV with VDD at 0.475 V and -38.3 mV at 0.45 V, at every code (``signoff sim signoff/ddcc.toml op --corner ss_cold --at vdd=0.45,0.475``). The crossing study, which holds VDD at 0.475 V, is not run yet and stands in signoff/pending.

@@ -181,8 +181,8 @@ The bias was redesigned so that the pair current follows the code from 1 to 31 a
    * - B3
      - 0.85 mV of saturation margin at ss_cold leaves nothing for a low supply or swing.
      - serious
-     - The excess mirror was widened to 2/6 and 4/6, which raises EA: the extracted margin at ss_cold is 12.3 mV. The low-supply crossing (0.475 V) is not run.
-     - open under crossings:study
+     - The excess mirror was widened to 2/6 and 4/6, which raises EA: the extracted margin at ss_cold is 12.3 mV. At ss_cold after extraction the margin is -13.0 mV with VDD at 0.475 V and -38.3 mV at 0.45 V (signoff sim signoff/ddcc.toml op --corner ss_cold --at vdd=0.45,0.475).
+     - open under crossings:study, missed at 0.475 V
    * - B4
      - bias_tracking passes a loop gain of 9 (19.1 dB), reads above 100 %, and will read 75 % once the DAC is in the netlist.
      - serious

@@ -728,3 +728,45 @@ With the clamps MA4 and MB4 removed, each loop starts from its fixed pull-down: 
 The supply_current row counts the DAC's own current, and the supply_with_reference row also IREF. At code 16 after extraction the core draws 84.0, 84.4 and 81.8 nA (tt, ss_cold, ff_hot). With the DAC's 3.75 nA it is 88.2 nA at most against 100 nA, and with IREF drawn from VDD 96.2 nA at most. The core rises by about 1 nA a code and the DAC falls by 0.25 nA, so with IREF the total passes 100 nA from code 22 up at ss_cold. The rows hold code 16, and the top code stays a stretch row (99.5 nA at ss_cold, IREF excluded, with no DAC current at code 31).
 
 At a low supply the headroom runs out at ss_cold. After extraction the smallest saturation margin there is -13.0 mV with VDD at 0.475 V and -38.3 mV at 0.45 V, at every code (``signoff sim signoff/ddcc.toml op --corner ss_cold --at vdd=0.45,0.475``). The crossing study, which holds VDD at 0.475 V, is not run yet and stands in signoff/pending.
+
+9 Ports under swing
+===================
+
+In a filter Z drives a capacitor node that swings with the signal, and X drives a resistor. The ports bench holds Z at 0.15 V and at 0.35 V while Ix steps from -5 nA to +5 nA, drives Ix from -10 nA to +10 nA in steps of 2.5 nA with Z at 0.25 V, and prints Rx and the resistance into Y1. The table below gives the figures after extraction for the design of commit be9b1b6, from ``signoff sim signoff/ddcc.toml ports``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - current gain error, Z at 0.15 V (%)
+     - own, 3
+     - 3.46
+     - 3.64
+     - 3.38
+   * - current gain error, Z at 0.35 V (%)
+     - own, 3
+     - 1.89
+     - 2.12
+     - 1.40
+   * - worst current gain error over 2.5 nA steps, Ix from -10 nA to +10 nA (%)
+     - own, 3
+     - 0.94
+     - 0.85
+     - 1.40
+   * - Rx (kOhm)
+     - none
+     - 143.9
+     - 152.7
+     - 168.8
+   * - resistance into Y1 (MOhm)
+     - none
+     - 29.5
+     - 33.9
+     - 25.0
+
+The x_drive row is met and binding. The z_compliance row is not met: the output conductance of M16 and M18 moves Iz with Vz, and it stands in signoff/pending until the copy is repaired. ``mikbody predict`` gives Rx of 145, 155 and 168 kOhm, within 2 % of the bench. The resistance into Y1 is about 2 R_L, the path through R1 and R3 to Y3, which the bench holds.

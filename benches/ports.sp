@@ -1,0 +1,64 @@
+* ports bench of the ddcc conveyor
+* ==============================================================================
+* ports.sp    Z compliance, X drive, Rx and the y input resistance
+* ==============================================================================
+
+VDD   vdd   0  {vdd}
+VY1   y1    0  0.25
+VY2   y2    0  0.25
+VY3   y3    0  0.25
+VZ    z     0  0.25
+CL    x     0  10p
+IB    ib    0  8n
+IREF  0     iref  8n
+IX    0     x  0
+XD    vdd 0 y1 y2 y3 x z iref ib ddcc
+
+.control
+* Each analysis makes a plot of its own, so shell variables carry the figures.
+
+* current gain for Ix from -5 nA to +5 nA with Z held at 0.15 V and 0.35 V
+alter vz dc = 0.15
+dc IX -5n 5n 5n
+let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
+set z_low = "$&error"
+alter vz dc = 0.35
+dc IX -5n 5n 5n
+let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
+set z_high = "$&error"
+
+* X driven from -10 nA to +10 nA with Z at 0.25 V, the worst step of 2.5 nA
+alter vz dc = 0.25
+dc IX -10n 10n 2.5n
+let iz = -i(vz)
+let step_gain = (iz[1,8] - iz[0,7])/2.5n
+let error = 100*vecmax(abs(1 - step_gain))
+set x_drive = "$&error"
+let vx = v(x)[0]
+set vx_low = "$&vx"
+let vx = v(x)[8]
+set vx_high = "$&vx"
+
+* Rx from Ix of -1 nA to +1 nA
+dc IX -1n 1n 1n
+let rx = (v(x)[2] - v(x)[0])/2n/1000
+set rx_kohm = "$&rx"
+
+* y input resistance from a step of Y1 with Ix = 0
+alter ix dc = 0
+dc VY1 0.20 0.30 0.05
+let ry_mohm = 0.1/abs(i(vy1)[2] - i(vy1)[0])/1e6
+
+let z_low_pct = $z_low
+let z_high_pct = $z_high
+let z_compliance_pct = z_low_pct
+if z_high_pct > z_compliance_pct
+  let z_compliance_pct = z_high_pct
+end
+let x_drive_pct = $x_drive
+let vx_low = $vx_low
+let vx_high = $vx_high
+let rx_kohm = $rx_kohm
+print z_low_pct z_high_pct z_compliance_pct x_drive_pct vx_low vx_high rx_kohm ry_mohm
+.endc
+.end

@@ -202,7 +202,7 @@ def pull_down_gate(bias, vgp, v_ib):
     return root(balance, 0.0, vdd, "the pull-down gate NA")
 
 
-def replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b, vgp):
+def replica_loop(bias, ib, v_bulk_a, v_bulk_b, vgp):
     """VG from the balance of MAF against MA3, for a replica current of IB plus its excess."""
     vdd = bias.vdd
     floor = bias.current("MA1", 0.0, 0.2)
@@ -277,7 +277,7 @@ def operating_point(bias, resistor, ib):
     loop_b = source_loop(bias, v_ref)
     vgp = loop_b["vgp"]
     for _ in range(3):
-        loop_a = replica_loop(bias, v_ref, ib, v_bulk_a, v_bulk_b, vgp)
+        loop_a = replica_loop(bias, ib, v_bulk_a, v_bulk_b, vgp)
         vg = loop_a["vg"]
 
         # x stage and z copy

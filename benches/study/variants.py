@@ -10,19 +10,16 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
-from mikbody import ddcc, kit, xschem
+from mikbody import ddcc, emit, kit, xschem
 from mikbody.ddcc import nfet
 from mikbody.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "design" / "ddcc.sizes.toml"
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
-MODELS = {"pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt", "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
-          "res_xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35", "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
-PINS = {"pfet_01v8_lvt": ("D", "G", "S", "B"), "nfet_01v8_lvt": ("D", "G", "S", "B"),
-        "res_xhigh_po_0p35": ("M", "P", "B"), "cap_mim_m3_1": ("c0", "c1")}
 
 
 # ------------------------------------------------------------------------------
@@ -46,23 +43,11 @@ def cell(changes=(), single_pull_down=False, sink=None):
 
 
 def spice(core):
-    # the same lines as xschem writes, drawn junction areas included
-    lines = [".subckt ddcc " + " ".join(port for port, _ in core.ports)]
-    for device in core.devices:
-        params = dict(device.params)
-        if device.kind.endswith("lvt"):
-            geometry = xschem.mos_geometry(params["W"], params["nf"])
-            for key in ("ad", "as", "pd", "ps"):
-                params.setdefault(key, geometry[key])
-            values = " ".join(f"{key}={params[key]:g}" for key in ("L", "W", "nf", "ad", "as", "pd", "ps"))
-        elif device.kind.startswith("res"):
-            values = f"L={params['L']:g}"
-        else:
-            values = f"W={params['W']:g} L={params['L']:g} MF=1"
-        pins = " ".join(device.pins[pin] for pin in PINS[device.kind])
-        lines.append(f"X{device.name} {pins} {MODELS[device.kind]} {values}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    # netlisted by xschem from the emitted schematic, as the committed netlist is
+    with tempfile.TemporaryDirectory() as folder:
+        xschem.write_symbol(core, Path(folder) / f"{core.name}.sym")
+        xschem.write_schematic(core, Path(folder) / f"{core.name}.sch", command="benches/study/variants.py")
+        return emit.write_netlist(Path(folder) / f"{core.name}.sch", folder).read_text()
 
 
 # ------------------------------------------------------------------------------

@@ -57,7 +57,10 @@ let sat_margin_mv = (margin - ut4)*1000
 let bulk_shift_a_mv = (v(xd.ba) - (v(y1) + v(y3))/2)*1000
 let bulk_shift_b_mv = (v(xd.bb) - (v(y2) + v(x))/2)*1000
 
-print idd_na sat_margin_mv bulk_shift_a_mv bulk_shift_b_mv
+* balance of the fold: the gain node against the diode of the mirror load
+let mirror_balance_mv = (v(xd.gn) - v(xd.db))*1000
+
+print idd_na sat_margin_mv bulk_shift_a_mv bulk_shift_b_mv mirror_balance_mv
 
 * the same with IREF drawn from VDD, as a reference on the same supply would
 alter iref dc = 0

@@ -39,6 +39,30 @@ set vx_low = "$&vx"
 let vx = v(x)[8]
 set vx_high = "$&vx"
 
+* Ix range: the span about Ix = 0 over which each 1 nA step keeps its
+* current gain within 3 %; sourcing ends where M15 runs out of current
+dc IX -40n 80n 1n
+let iz = -i(vz)
+let step_error = abs(1 - (iz[1,120] - iz[0,119])/1n)
+let low = 40
+while low > 0
+  if step_error[low - 1] > 0.03
+    break
+  end
+  let low = low - 1
+end
+let high = 40
+while high < 120
+  if step_error[high] > 0.03
+    break
+  end
+  let high = high + 1
+end
+let ix_low = (low - 40)*1
+let ix_high = (high - 40)*1
+set ix_low = "$&ix_low"
+set ix_high = "$&ix_high"
+
 * Rx from Ix of -1 nA to +1 nA
 dc IX -1n 1n 1n
 let rx = (v(x)[2] - v(x)[0])/2n/1000
@@ -59,6 +83,8 @@ let x_drive_pct = $x_drive
 let vx_low = $vx_low
 let vx_high = $vx_high
 let rx_kohm = $rx_kohm
-print z_low_pct z_high_pct z_compliance_pct x_drive_pct vx_low vx_high rx_kohm ry_mohm
+let ix_low_na = $ix_low
+let ix_high_na = $ix_high
+print z_low_pct z_high_pct z_compliance_pct x_drive_pct vx_low vx_high rx_kohm ry_mohm ix_low_na ix_high_na
 .endc
 .end

@@ -333,7 +333,9 @@ set input_fingers $size(input.nf)
 set array {dummy_left M5 M1 M3 M4 M2 M6 dummy_right}
 array set array_drain {M5 IB M1 GN M3 DB M4 DB M2 GN M6 IB}
 array set array_bulk {M5 BA M1 BA M3 BB M4 BB M2 BA M6 BB}
-array set array_width [list M5 $size(replica.w) M6 $size(replica.w)]
+set input_width [expr {$input_fingers * $size(input.w)}]
+set replica_width [expr {$input_fingers * $size(replica.w)}]
+array set array_width [list M5 $replica_width M6 $replica_width]
 if {$size(replica.nf) != $input_fingers || $size(replica.l) != $input_length} {
     error "the array draws the replica halves at the input halves' length and fingers"
 }
@@ -341,7 +343,7 @@ if {$size(replica.nf) != $input_fingers || $size(replica.l) != $input_length} {
 # devices, all drawn from the same bottom edge
 set x 0.0
 foreach name $array {
-    set width [expr {[info exists array_width($name)] ? $array_width($name) : $size(input.w)}]
+    set width [expr {[info exists array_width($name)] ? $array_width($name) : $input_width}]
     mos $pfet $name $x 0.0 $width $input_length $input_fingers
     set x [expr {[right_edge $name] + $well_gap}]
 }
@@ -352,7 +354,7 @@ lassign [lib::bbox dummy_right] - - pair_width pair_height
 # narrowest half with VDD highest, under the dummy gates.
 lassign [lib::center [lib::terminal M1 G bottom]] - vg_y
 set bus(VG) $vg_y
-set narrowest [expr {$size(replica.w) < $size(input.w) ? "M5" : "M1"}]
+set narrowest [expr {$replica_width < $input_width ? "M5" : "M1"}]
 lassign [lib::strip $narrowest 0] - - strip_bottom - strip_top
 set index 0
 foreach net {IB GN DB BA BB VDD} {
@@ -482,10 +484,10 @@ lib::paint_box metal1 0.0 [expr {$row_c_y - $rail_below}] \
 set row_b [list \
     mim    C1 BA Y1 \
     mim    C3 BA Y3 \
-    nmos   [spec M9   load     DB   top    DB   $size(load.nf) $size(load.w)] \
-    nmos   [spec M10  load     GN   top    DB   $size(load.nf) $size(load.w)] \
-    nstack [spec M15  xstage   X    bottom GN   $size(xstage.nf) $size(xstage.w)] \
-           [spec M16  xstage   Z    top    GN   $size(xstage.nf) $size(xstage.w)] \
+    nmos   [spec M9   load     DB   top    DB   $size(load.nf)] \
+    nmos   [spec M10  load     GN   top    DB   $size(load.nf)] \
+    nstack [spec M15  xstage   X    bottom GN   $size(xstage.nf)] \
+           [spec M16  xstage   Z    top    GN   $size(xstage.nf) [expr {$size(xstage.nf) * $size(xstage.w_z)}]] \
            [spec MB3  sink_b   VGP  top    IREF] \
     under  [spec MA1  loop     IB   top    IB   2] \
            [spec MA1C loop     EA   top    IB] \
@@ -503,7 +505,7 @@ set row_b [list \
            [spec MFP  fixed    NA   top    VGP] \
     pmos   [spec MBP  source   NP   top    VGP  2] \
     pstack [spec M17  source   X    bottom VGP  $size(source.nf)] \
-    under  [spec M18  source   Z    top    VGP  $size(source.nf)] \
+    under  [spec M18  source   Z    top    VGP  $size(source.nf) [expr {$size(source.nf) * $size(source.w_z)}]] \
     mim    C4 BB X \
     mim    C2 BB Y2 \
 ]

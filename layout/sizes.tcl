@@ -3,19 +3,21 @@
 # ==============================================================================
 # Generated from design/ddcc.sizes.toml by: python3 -m mikbody emit
 
-set size(input.w) 24
+set size(input.w) 12
 set size(input.l) 20
 set size(input.nf) 2
-set size(replica.w) 16
+set size(replica.w) 8
 set size(replica.l) 20
 set size(replica.nf) 2
-set size(load.w) 40
+set size(load.w) 20
 set size(load.l) 20
 set size(load.nf) 2
-set size(xstage.w) 24
-set size(xstage.l) 4
-set size(xstage.nf) 6
+set size(xstage.w) 8
+set size(xstage.w_z) 8.06
+set size(xstage.l) 8
+set size(xstage.nf) 3
 set size(source.w) 8
+set size(source.w_z) 8.06
 set size(source.l) 4
 set size(source.nf) 9
 set size(nbias.w) 2

@@ -48,17 +48,19 @@ def core(sizes):
     for name, drain, bulk, group in [("M1", "GN", "BA", inp), ("M2", "GN", "BA", inp),
                                      ("M3", "DB", "BB", inp), ("M4", "DB", "BB", inp),
                                      ("M5", "IB", "BA", rep), ("M6", "IB", "BB", rep)]:
-        devices.append(inner_sources(pfet(name, drain, "VG", "VDD", bulk, group["w"], group["l"], group["nf"])))
+        devices.append(inner_sources(pfet(name, drain, "VG", "VDD", bulk, group["nf"] * group["w"], group["l"],
+                                          group["nf"])))
 
     # mirror load and gain node
-    devices.append(nfet("M9", "DB", "DB", "VSS", load["w"], load["l"], load["nf"]))
-    devices.append(nfet("M10", "GN", "DB", "VSS", load["w"], load["l"], load["nf"]))
+    devices.append(nfet("M9", "DB", "DB", "VSS", load["nf"] * load["w"], load["l"], load["nf"]))
+    devices.append(nfet("M10", "GN", "DB", "VSS", load["nf"] * load["w"], load["l"], load["nf"]))
 
-    # x stage and z copy
-    devices.append(nfet("M15", "X", "GN", "VSS", xst["w"], xst["l"], xst["nf"]))
-    devices.append(nfet("M16", "Z", "GN", "VSS", xst["w"], xst["l"], xst["nf"]))
-    devices.append(pfet("M17", "X", "VGP", "VDD", "VDD", src["w"] * src["nf"], src["l"], src["nf"]))
-    devices.append(pfet("M18", "Z", "VGP", "VDD", "VDD", src["w"] * src["nf"], src["l"], src["nf"]))
+    # x stage and z copy; the z side is w_z wide, which centres the current
+    # gain over the Z swing against the drain-voltage dependence of M16
+    devices.append(nfet("M15", "X", "GN", "VSS", xst["nf"] * xst["w"], xst["l"], xst["nf"]))
+    devices.append(nfet("M16", "Z", "GN", "VSS", xst["nf"] * xst["w_z"], xst["l"], xst["nf"]))
+    devices.append(pfet("M17", "X", "VGP", "VDD", "VDD", src["nf"] * src["w"], src["l"], src["nf"]))
+    devices.append(pfet("M18", "Z", "VGP", "VDD", "VDD", src["nf"] * src["w_z"], src["l"], src["nf"]))
 
     # MIBD network: top plate on the bulk node
     resistor, capacitor = sizes["mibd"]["resistor_l"], sizes["mibd"]["capacitor"]

@@ -15,6 +15,7 @@ IREF = 8e-9
 CODE = 16
 TOP_CODE = 31
 LOAD_CAPACITANCE = 10e-12
+TRIM = 0.02                     # largest finger width off the table grid, as a fraction
 PSRR_FREQUENCY = 100.0
 
 # Tolerance of each predicted figure against ngspice
@@ -85,9 +86,18 @@ class Transistor:
         return self.width / self.fingers
 
     @property
+    def table_width(self):
+        # A finger within 2 % of a table width, as a ratio trim draws it, is
+        # looked up at that width; its currents and charges scale with the width.
+        for width in tables.WIDTHS:
+            if abs(self.finger_width / width - 1.0) <= TRIM:
+                return width
+        return self.finger_width
+
+    @property
     def scale(self):
-        # the table device has two fingers of the same width
-        return self.width / (tables.FINGERS * self.finger_width)
+        # the table device has two fingers of the table width
+        return self.width / (tables.FINGERS * self.table_width)
 
 
 def transistors(cell):
@@ -120,7 +130,7 @@ class Bias:
 
     def value(self, quantity, name, vgs, vds, vsb=0.0):
         device = self.devices[name]
-        raw = self.table(device).at(quantity, device.finger_width, device.length, vgs, max(vds, 0.005), vsb)
+        raw = self.table(device).at(quantity, device.table_width, device.length, vgs, max(vds, 0.005), vsb)
         if quantity in ("vth",):
             return raw
         return raw * device.scale

@@ -16,14 +16,14 @@ XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=4
 + sd=0 mult=1 m=1
 XM10 GN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
 + sd=0 mult=1 m=1
-XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0120833333 nrs=0.0120833333
+XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0120833333 nrs=0.0120833333
+XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24.18 nf=3 ad=4.6748 as=4.6748 pd=33.4 ps=33.4 nrd=0.011993383 nrs=0.011993383
 + sa=0 sb=0 sd=0 mult=1 m=1
 XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.00402777778 nrs=0.00402777778
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.00402777778 nrs=0.00402777778
-+ sa=0 sb=0 sd=0 mult=1 m=1
+XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72.54 nf=9 ad=11.687 as=11.687 pd=83.5 ps=83.5 nrd=0.00399779432
++ nrs=0.00399779432 sa=0 sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1

@@ -55,12 +55,14 @@ class SizesTest(unittest.TestCase):
     def test_zero_and_negative_sizes_fail(self):
         for value in ("0.0", "-1.0"):
             text = SIZES.read_text().replace("w  = 1.0", f"w  = {value}", 1)
+            self.assertNotEqual(text, SIZES.read_text())
             with tempfile.TemporaryDirectory() as folder:
                 with self.assertRaisesRegex(SizesError, "positive"):
                     read_sizes(write(folder, text))
 
     def test_fractional_finger_count_fails(self):
-        text = SIZES.read_text().replace("nf = 6", "nf = 6.5", 1)
+        text, count = re.subn(r"(?m)^(nf\s*=\s*)6$", r"\g<1>6.5", SIZES.read_text(), count=1)
+        self.assertEqual(count, 1)
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(SizesError, "whole"):
                 read_sizes(write(folder, text))

@@ -100,9 +100,21 @@ class CoreTest(unittest.TestCase):
 
     def test_width_off_the_grid_fails(self):
         sizes = read_sizes(SIZES)
-        sizes["xstage"]["w"] = 18.0
+        sizes["xstage"]["w"] = 3.0
         with self.assertRaisesRegex(tables.TableError, "not on the table grid"):
             predict.corner_figures(self.models, ddcc.core(sizes))
+
+    def test_trimmed_finger_scales_the_table_current(self):
+        # 1.9 % off the 8 um grid width is looked up there and scaled; 2.1 % is off the grid
+        bias = predict.Bias(self.models, {})
+        for fraction in (0.019, -0.019):
+            bias.devices = {"A": predict.Transistor("A", "nfet", 6 * 8.0, 8.0, 6),
+                            "B": predict.Transistor("B", "nfet", 6 * 8.0 * (1 + fraction), 8.0, 6)}
+            ratio = bias.current("B", 0.2, 0.25) / bias.current("A", 0.2, 0.25)
+            self.assertAlmostEqual(ratio, 1 + fraction, places=9)
+        bias.devices = {"C": predict.Transistor("C", "nfet", 6 * 8.0 * 1.021, 8.0, 6)}
+        with self.assertRaisesRegex(tables.TableError, "not on the table grid"):
+            bias.current("C", 0.2, 0.25)
 
     def test_operating_point_against_ngspice(self):
         # second simulation: the schematic netlist's operating point at tt

@@ -250,13 +250,13 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=M15
 W=24
-L=4
-nf=6
+L=8
+nf=3
 mult=1
-ad=3.48
-pd=25.74
+ad=4.64
+pd=33.16
 as=4.64
-ps=34.32
+ps=33.16
 nrd=0.0120833333
 nrs=0.0120833333
 sa=0
@@ -277,16 +277,16 @@ C {lab_pin.sym} 220 320 0 1 {name=l36
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 320 0 0 {name=M16
-W=24
-L=4
-nf=6
+W=24.18
+L=8
+nf=3
 mult=1
-ad=3.48
-pd=25.74
-as=4.64
-ps=34.32
-nrd=0.0120833333
-nrs=0.0120833333
+ad=4.6748
+pd=33.4
+as=4.6748
+ps=33.4
+nrd=0.011993383
+nrs=0.011993383
 sa=0
 sb=0
 sd=0
@@ -333,16 +333,16 @@ C {lab_pin.sym} 700 320 0 1 {name=l44
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 320 0 0 {name=M18
-W=72
+W=72.54
 L=4
 nf=9
 mult=1
-ad=11.6
-pd=82.9
-as=11.6
-ps=82.9
-nrd=0.00402777778
-nrs=0.00402777778
+ad=11.687
+pd=83.5
+as=11.687
+ps=83.5
+nrd=0.00399779432
+nrs=0.00399779432
 sa=0
 sb=0
 sd=0

@@ -61,7 +61,7 @@ class SizesTest(unittest.TestCase):
                     read_sizes(write(folder, text))
 
     def test_fractional_finger_count_fails(self):
-        text, count = re.subn(r"(?m)^(nf\s*=\s*)6$", r"\g<1>6.5", SIZES.read_text(), count=1)
+        text, count = re.subn(r"(?m)^(nf\s*=\s*)(\d+)$", r"\g<1>\g<2>.5", SIZES.read_text(), count=1)
         self.assertEqual(count, 1)
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(SizesError, "whole"):

@@ -3,13 +3,16 @@
 * ports.sp    Z compliance, X drive, Rx and the y input resistance
 * ==============================================================================
 
+* bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
+.param code=16
+
 VDD   vdd   0  {vdd}
 VY1   y1    0  0.25
 VY2   y2    0  0.25
 VY3   y3    0  0.25
 VZ    z     0  0.25
 CL    x     0  10p
-IB    ib    0  8n
+IB    ib    0  {(16+code)*8n/32}
 IREF  0     iref  8n
 IX    0     x  0
 XD    vdd 0 y1 y2 y3 x z iref ib ddcc
@@ -26,6 +29,34 @@ alter vz dc = 0.35
 dc IX -5n 5n 5n
 let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
 set z_high = "$&error"
+
+* the same at the ends of a filter's swing, 0.13 V and 0.37 V
+alter vz dc = 0.13
+dc IX -5n 5n 5n
+let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
+set z_low_wide = "$&error"
+alter vz dc = 0.37
+dc IX -5n 5n 5n
+let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
+set z_high_wide = "$&error"
+
+* X and Z at opposite ends of the swing, X set through Y1
+alter vy1 dc = 0.13
+alter vz dc = 0.37
+dc IX -5n 5n 5n
+let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
+set z_cross_up = "$&error"
+alter vy1 dc = 0.37
+alter vz dc = 0.13
+dc IX -5n 5n 5n
+let error = 100*abs(1 - (i(vz)[0] - i(vz)[2])/10n)
+set z_cross_down = "$&error"
+alter vy1 dc = 0.25
+
+* output resistance of Z from Vz of 0.15 V to 0.35 V with Ix = 0
+dc VZ 0.15 0.35 0.1
+let rz = 0.2/abs(i(vz)[2] - i(vz)[0])/1e6
+set rz_mohm = "$&rz"
 
 * X driven from -10 nA to +10 nA with Z at 0.25 V, the worst step of 2.5 nA
 alter vz dc = 0.25
@@ -85,6 +116,12 @@ let vx_high = $vx_high
 let rx_kohm = $rx_kohm
 let ix_low_na = $ix_low
 let ix_high_na = $ix_high
+let z_low_wide_pct = $z_low_wide
+let z_high_wide_pct = $z_high_wide
+let z_cross_up_pct = $z_cross_up
+let z_cross_down_pct = $z_cross_down
+let rz_mohm = $rz_mohm
 print z_low_pct z_high_pct z_compliance_pct x_drive_pct vx_low vx_high rx_kohm ry_mohm ix_low_na ix_high_na
+print z_low_wide_pct z_high_wide_pct z_cross_up_pct z_cross_down_pct rz_mohm
 .endc
 .end

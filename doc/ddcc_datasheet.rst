@@ -59,7 +59,7 @@ The core has the following ports, all labelled on metal in the top cell ``ddcc``
 3 Circuit
 =========
 
-The devices are listed below by group. Widths are totals over all fingers. Every MOS is ``sky130_fd_pr__pfet_01v8_lvt`` or ``sky130_fd_pr__nfet_01v8_lvt``, the resistors are ``sky130_fd_pr__res_xhigh_po_0p35`` and the capacitors ``sky130_fd_pr__cap_mim_m3_1``.
+The devices are listed below by group. The table gives each device's width summed over its fingers, while ``design/ddcc.sizes.toml`` gives the width of one finger. Every MOS is ``sky130_fd_pr__pfet_01v8_lvt`` or ``sky130_fd_pr__nfet_01v8_lvt``, the resistors are ``sky130_fd_pr__res_xhigh_po_0p35`` and the capacitors ``sky130_fd_pr__cap_mim_m3_1``.
 
 .. list-table::
    :header-rows: 1
@@ -87,12 +87,12 @@ The devices are listed below by group. Widths are totals over all fingers. Every
      - load and fold to the gain node
    * - M15, M16
      - NMOS, gate GN, drains X and Z
-     - 24/4, 6
-     - follower and Z copy
+     - 24/8 and 24.18/8, 3
+     - follower and Z copy, the copy 0.75 % wider (section 9.2)
    * - M17, M18
      - PMOS, gate VGP, drains X and Z
-     - 72/4, 9
-     - current sources of X and Z, about 20 nA
+     - 72/4 and 72.54/4, 9
+     - current sources of X and Z, about 20 nA, the Z side 0.75 % wider
    * - R1 to R4
      - Y1-BA, Y2-BB, Y3-BA, X-BB
      - L = 2000
@@ -145,7 +145,7 @@ The VGP loop is the landed one without its clamp diode MB4. MBP carries the 4 nA
 4.2 Gain
 --------
 
-At tt and code 16 each input half carries 6.8 nA with gm = 136 nS, gmb = 45.7 nS and gds = 0.70 nS; M10 has gds = 2.54 nS, and M15 carries 20 nA with gm = 600 nS and gds = 5.26 nS, M17 gds = 3.97 nS (ngspice operating point of the schematic). R_L of 2000 um at 2000 ohm per square over an effective width of 0.27 um is 14.8 MOhm.
+On the schematic of commit be9b1b6, at tt and code 16, each input half carries 6.8 nA with gm = 136 nS, gmb = 45.7 nS and gds = 0.70 nS; M10 has gds = 2.54 nS, and M15 carries 20 nA with gm = 600 nS and gds = 5.26 nS, M17 gds = 3.97 nS (ngspice operating point of the schematic). R_L of 2000 um at 2000 ohm per square over an effective width of 0.27 um is 14.8 MOhm.
 
 * First stage from Y1: gm = 2 x 45.7 nS x 1/2 (DC weight) = 45.7 nS into g_GN = 2 x 0.70 + 2.54 = 3.94 nS, a gain of 11.6.
 * Second stage for a Y1 step: X sees gds15 + gds17 = 9.2 nS and, through R4 to a bulk that moves by half of X, 1/(2 R_L) = 33.8 nS, a gain of 600/43.0 = 14.0.
@@ -173,7 +173,9 @@ The source-bulk junction of each bulk-driven device is forward biased by about 0
 5 Results
 =========
 
-The figures below are from commit be9b1b6. The extracted figures were printed by ``signoff run signoff/ddcc.toml`` (verdict SIGNOFF OPEN, with drc, lvs and pex passing, every binding and own row met, and the fault x_stage_undersized open), the schematic figures by ``signoff sim signoff/ddcc.toml BENCH --schematic``. Figures are at code 16 unless marked.
+The figures below are from commit 465ac6e. The extracted figures were printed by ``signoff run signoff/ddcc.toml`` (verdict SIGNOFF OPEN once the z_compliance row left signoff/pending, with drc, lvs and pex passing, every binding and own row met, and the fault x_stage_undersized open), the schematic figures by ``signoff sim signoff/ddcc.toml BENCH --schematic``. Figures are at code 16 unless marked.
+
+The table gives the figures after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -187,39 +189,39 @@ The figures below are from commit be9b1b6. The extracted figures were printed by
      - netlist
    * - supply current (nA)
      - at most 100
-     - 84.0
-     - 84.4
-     - 81.8
+     - 84.2
+     - 84.6
+     - 82.0
      - extracted
    * - supply current with IREF from VDD (nA)
      - own, 100
-     - 92.0
-     - 92.4
-     - 89.8
+     - 92.2
+     - 92.6
+     - 90.0
      - extracted
    * - supply current at code 31 (nA)
      - stretch, 100
-     - 99.1
-     - 99.5
-     - 96.7
+     - 99.2
+     - 99.7
+     - 96.8
      - extracted
    * - voltage gain error (%)
      - at most 2
-     - 1.12
-     - 1.06
-     - 1.51
+     - 1.15
+     - 1.11
+     - 1.50
      - extracted
    * - current gain error (%)
      - at most 3
-     - 0.615
-     - 0.602
-     - 0.804
+     - 0.118
+     - 0.138
+     - 0.065
      - extracted
    * - follower bandwidth (Hz)
      - at least 1000
-     - 1907
-     - 1784
-     - 1911
+     - 1941
+     - 1817
+     - 1939
      - extracted
    * - follower peaking (dB)
      - at most 1.5
@@ -229,22 +231,22 @@ The figures below are from commit be9b1b6. The extracted figures were printed by
      - extracted
    * - peaking at codes 1, 2, 4, 8, 31 (dB)
      - own, 1.5
-     - 0.13
-     - 0.10
-     - 0.13
+     - 0.31
+     - 0.23
+     - 0.34
      - extracted
    * - PSRR at 100 Hz (dB)
      - at least 40
-     - 51.2
-     - 51.5
-     - 51.0
+     - 58.6
+     - 50.8
+     - 57.1
      - extracted
    * - offset, mean -3 sigma and +3 sigma (mV)
      - within 15
-     - -12.9, 12.8
-     - -12.7, 13.2
-     - -13.2, 12.0
-     - extracted, 40 samples
+     - -11.6, 11.4
+     - -11.6, 11.7
+     - -11.6, 11.1
+     - extracted
    * - bias tracking, codes 1 to 31 (%)
      - own, at least 90
      - 100.4
@@ -261,28 +263,40 @@ The figures below are from commit be9b1b6. The extracted figures were printed by
      - plan: 5
      - 0.015, 0.015
      - 0.017, 0.017
-     - 0.169, 0.173
+     - 0.171, 0.170
+     - extracted
+   * - current gain error, Z at 0.15 V and 0.35 V (%)
+     - own, 3
+     - 2.06, 1.96
+     - 2.18, 2.14
+     - 2.07, 1.56
+     - extracted
+   * - current gain error, Ix from -10 nA to +10 nA (%)
+     - own, 3
+     - 0.26
+     - 0.24
+     - 0.64
      - extracted
    * - Iz at Ix = 0 over the y sweeps (nA)
      - own stretch, 0.3
-     - 3.90
-     - 3.48
-     - 4.47
+     - 3.81
+     - 3.39
+     - 4.38
      - extracted
    * - y input current over the y sweeps (nA)
      - own stretch, 0.3
-     - 3.39
-     - 2.94
-     - 3.99
+     - 3.38
+     - 2.95
+     - 3.97
      - extracted
    * - area (um2)
      - stretch, 10000
-     - 31477
+     - 32318
      - 
      - 
      - layout
 
-The schematic gives within a few percent the same figures (supply current 84.0, 84.2 and 82.1 nA, voltage gain error 1.12, 1.06 and 1.50 %, bandwidth 2008, 1865 and 2034 Hz, PSRR 51.5, 51.2 and 51.5 dB, reports/predictions.md). The offset of the 40 fixed-seed samples is -12.9 to 13.2 mV after extraction and about 7 mV on the schematic, while 300 schematic samples give 3.63 to 3.70 mV sigma and bounds within -11.6 and 11.1 mV (section 4.4).
+The schematic gives within a few percent the same figures (supply current 84.2, 84.4 and 82.2 nA, voltage gain error 1.15, 1.11 and 1.49 %, bandwidth 2048, 1904 and 2066 Hz, PSRR 59.8, 51.3 and 58.2 dB, reports/predictions.md). The offset of the 40 fixed-seed samples is -11.6 to 11.7 mV after extraction and about 8 mV on the schematic. On the core of commit be9b1b6, 300 schematic samples gave 3.63 to 3.70 mV sigma (section 4.4).
 
 The saturation margin is VDS - 4 UT over every device whose current is a copy or a signal. The diodes and the devices whose current the loops set (MAF, MA3 and MBF) are left out, and CI holds those loops at 20 dB and 45 degrees instead (section 8.3). Its smallest value at ss_cold (12.3 mV) is at the drain of MA1C, one PMOS VSG below VDD.
 
@@ -293,9 +307,9 @@ Rows that this core does not meet are the stretch rows above and the rows whose 
 
 With the NMOS x stage the gain node is referenced to VSS, so the compensation capacitor does not carry the supply ripple. The ripple reaches X through the input devices themselves: their sources move with VDD while their bulks stay at the inputs, and the VG loop removes what the replica halves see of it. On the core of commit f0fada8 a split-supply AC run at tt, with the ripple on one group of devices at a time, gave 0.117 V/V at X from the input pair alone and 0.116 V/V from the replica halves alone, and 0.101 V/V each from M17, M18 and from their bias loop, which cancelled in pairs to 1.08 mV/V. That run was not repeated on this core.
 
-The psrr bench of commit be9b1b6 gives 51.5, 51.2 and 51.5 dB (tt, ss_cold, ff_hot) on the schematic and 51.2, 51.5 and 51.0 dB after extraction, against 40 dB. At ff_hot the landed core gave 41.4 dB, because MAF worked in triode at 28 mV of VSD and the VG loop had 7.7 dB of DC gain; here MAF keeps about 75 mV and the loop 37 dB at code 16. At tt the figure is 8 dB below the landed core's 59.3 dB (schematic). The cause was not traced. ``mikbody predict`` gives 56.8 to 57.0 dB, 5.3 to 6.1 dB above the benches (section 7.3).
+The psrr bench of commit 465ac6e gives 59.8, 51.3 and 58.2 dB (tt, ss_cold, ff_hot) on the schematic and 58.6, 50.8 and 57.1 dB after extraction, against 40 dB. PSRR depends on the balance of the fold. When the gain node GN sits away from the mirror diode DB, the input halves of the two sides work at different VSD and see the ripple differently. The x stage of commit be9b1b6 (24/4 in six fingers) left GN 3 to 12 mV below DB and gave 51.0 to 51.5 dB, a 48/8 x stage left it 17 to 25 mV below and gave 40.7 dB at ss_cold, and the kept 24/8 in three fingers holds it within 5 mV at code 16 (section 9.2). At ff_hot the landed core gave 41.4 dB, because MAF worked in triode at 28 mV of VSD and the VG loop had 7.7 dB of DC gain; here MAF keeps about 75 mV and the loop 37 dB at code 16. ``mikbody predict`` gives 62.9, 51.1 and 68.3 dB. The model does not carry the balance, and at ff_hot it is 10 dB above the bench (section 7.3).
 
-The psrr bench takes 367 s (tt), 549 s (ff_hot) and 624 s (ss_cold) for 15 ms on the extracted netlist in the sign-off run of commit be9b1b6 on this machine, one thread a run, with Gear integration.
+The psrr bench took 367 s (tt), 549 s (ff_hot) and 624 s (ss_cold) for 15 ms on the extracted netlist in the sign-off run of commit be9b1b6 on this machine, one thread a run, with Gear integration.
 
 7 Tables and predictions
 ========================
@@ -732,7 +746,12 @@ At a low supply the headroom runs out at ss_cold. After extraction the smallest 
 9 Ports under swing
 ===================
 
-In a filter Z drives a capacitor node that swings with the signal, and X drives a resistor. The ports bench holds Z at 0.15 V and at 0.35 V while Ix steps from -5 nA to +5 nA, drives Ix from -10 nA to +10 nA in steps of 2.5 nA with Z at 0.25 V, and prints Rx and the resistance into Y1. The table below gives the figures after extraction for the design of commit be9b1b6, from ``signoff sim signoff/ddcc.toml ports``.
+In a filter Z drives a capacitor node that swings with the signal, X drives a resistor, and each y input hangs on a high-impedance node. The ports bench holds Z at 0.15 V and at 0.35 V while Ix steps from -5 nA to +5 nA, drives Ix from -10 nA to +10 nA in steps of 2.5 nA with Z at 0.25 V, sweeps Ix from -40 nA to +80 nA in steps of 1 nA for the range of the x stage, and prints Rx and the resistance into Y1. The follower bench prints the Iz and the y input current of the y sweeps.
+
+9.1 Port figures
+----------------
+
+The table gives the port figures after extraction, from ``signoff run signoff/ddcc.toml`` at commit 465ac6e.
 
 .. list-table::
    :header-rows: 1
@@ -745,28 +764,192 @@ In a filter Z drives a capacitor node that swings with the signal, and X drives 
      - ff_hot
    * - current gain error, Z at 0.15 V (%)
      - own, 3
-     - 3.46
-     - 3.64
-     - 3.38
+     - 2.06
+     - 2.18
+     - 2.07
    * - current gain error, Z at 0.35 V (%)
      - own, 3
-     - 1.89
-     - 2.12
-     - 1.40
+     - 1.96
+     - 2.14
+     - 1.56
    * - worst current gain error over 2.5 nA steps, Ix from -10 nA to +10 nA (%)
      - own, 3
-     - 0.94
-     - 0.85
-     - 1.40
+     - 0.26
+     - 0.24
+     - 0.64
+   * - Ix range with every 1 nA step within 3 % (nA)
+     - none
+     - -18 to 80
+     - -18 to 80
+     - -15 to 80
    * - Rx (kOhm)
      - none
-     - 143.9
-     - 152.7
-     - 168.8
+     - 150.6
+     - 163.4
+     - 169.8
    * - resistance into Y1 (MOhm)
      - none
      - 29.5
      - 33.9
      - 25.0
+   * - Iz at Ix = 0 over the y sweeps (nA)
+     - own stretch, 0.3
+     - 3.81
+     - 3.39
+     - 4.38
+   * - y input current over the y sweeps (nA)
+     - own stretch, 0.3
+     - 3.38
+     - 2.95
+     - 3.97
 
-The x_drive row is met and binding. The z_compliance row is not met: the output conductance of M16 and M18 moves Iz with Vz, and it stands in signoff/pending until the copy is repaired. ``mikbody predict`` gives Rx of 145, 155 and 168 kOhm, within 2 % of the bench. The resistance into Y1 is about 2 R_L, the path through R1 and R3 to Y3, which the bench holds.
+The Z compliance range is therefore 0.15 V to 0.35 V with the current gain error within 3 %, and 2.18 % at worst. On the schematic (``signoff sim signoff/ddcc.toml ports --schematic`` on the benches of the commit that carries this section and the core of commit 465ac6e) the error is 2.66 to 2.79 % with Z at 0.13 V and 1.89 to 2.52 % at 0.37 V, so the range holds over a filter's swing of 0.13 V to 0.37 V while X stays at 0.25 V. The error is set by Vz - Vx, not by Vz alone. With X at 0.13 V and Z at 0.37 V, or the reverse, it is 4.7 to 5.6 %, so the copy keeps 3 % only while Z stays within about 0.12 V of X. The output resistance of Z at Ix = 0 is 115, 108 and 128 MOhm (tt, ss_cold, ff_hot, schematic). The x stage is class A. It sinks to beyond +80 nA, the end of the sweep, and sources up to 15 nA at ff_hot and 18 nA at tt and ss_cold, where M15 runs out of the 20 nA of M17. A filter must draw no more than 15 nA out of X. Rx is within 1.6 % of the 152, 166 and 170 kOhm of ``mikbody predict``. The resistance into Y1 is about 2 R_L, the path through R1 and R3 to Y3, which the bench holds.
+
+The z_compliance and x_drive rows are met and binding. The two stretch rows are not met and stand in ``signoff/pending`` (section 9.4).
+
+The rows are defined at nominal. Under mismatch the copy is far wider than its systematic error. Forty fixed-seed samples of the mirror bench on the schematic give a current gain sigma of 1.73, 1.85 and 1.55 % (tt, ss_cold, ff_hot), a gain error of up to 4.6 % and Iz at Ix = 0 of sigma 0.52, 0.56 and 0.46 nA. The same samples of the ports bench give z_compliance up to 6.4, 6.8 and 5.9 % (``signoff sim signoff/ddcc.toml ports mirror --schematic --samples 40`` on the core of commit 465ac6e). The ratio of M16 to M15 carries the threshold mismatch of two 24/8 NMOS devices, 0.56 mV sigma, about 1.7 % of current. Holding the mean plus 3 sigma within 3 % beside the 2.2 % of drain dependence would need a sigma of about 0.27 %, about 40 times the gate area of M15 and M16. That was not tried, because the gate capacitance on GN grows with it. No row covers it, and it is open in doc/design_review.rst (finding C4).
+
+9.2 Z copy
+----------
+
+Iz follows Ix through the ratio of M16 to M15, and this ratio moves with the drain voltage of M16. The lvt NMOS in weak inversion carries 2.2 % to 2.3 % less current at a VDS of 0.15 V than at 0.25 V, and almost the same for every length from 4 um to 20 um (one finger, VGS of 0.2 V, tt, a separate ngspice run), so longer devices alone leave a floor near 2.8 %. Narrow fingers add to it. A cascode does not fit, because two devices need 8 UT, 188 mV at 0 C, and Z must reach 0.15 V.
+
+The kept copy therefore centres the error over the Z range. M16 and M18 are drawn 0.75 % wider than M15 and M17 (fingers of 8.06 um against 8 um), and the gain is within 0.14 % of 1 with Z at 0.25 V (mirror bench) and about 0.979 at 0.15 V and 1.020 at 0.35 V (tt). Without the trim the copy's gain with Z at 0.25 V was about 0.994 (0.52 to 0.79 % of error in the mirror bench of attempt 1), and the wider copy moves it by the 0.75 % to about 1.001. The source of that 0.6 % at equal drains was not traced. It adds to the 2.2 % of drain dependence, which is why attempts 1 and 2 stop near 2.8 %. M18 is trimmed with M16 so that Iz at Ix = 0 does not move. The x stage is 24/8 in three fingers, at the density that puts the gain node within 5 mV of the mirror diode DB at code 16 (op bench, mirror_balance_mv of 3.6, 4.4 and 1.7 mV on the schematic). This balance matters for PSRR. Attempt 4 below, with M15 at 48/8, left GN 17 to 25 mV below DB and gave only 40.7 dB at ss_cold.
+
+The attempts below were run on the schematic by ``PYTHONPATH=. python3 benches/study/ports_attempts.py`` on the benches of the commit that carries this section, with the cores named in the table. PSRR was run at ss_cold only. Attempts 1 to 3 show the floor of the drain dependence, attempt 4 the trim, and attempt 5 that fingers of 4 um widen the spread again.
+
+The table gives each attempt's worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 10 10 10 10 8 8
+
+   * - attempt
+     - x stage and source
+     - error, Z at 0.15 V (%)
+     - error, Z at 0.35 V (%)
+     - GN - DB (mV)
+     - peaking at code 31 (dB)
+     - PSRR, ss_cold (dB)
+     - Ix range from (nA)
+   * - landed
+     - M15 and M16 24/4 in 6 fingers, no trim, commit be9b1b6
+     - 3.63
+     - 2.12
+     - -12.2
+     - 0.11
+     - 51.3
+     - -14
+   * - 1
+     - M15 and M16 48/8 in 6 fingers
+     - 2.85
+     - 1.51
+     - -24.8
+     - 0.61
+     - 40.7
+     - -14
+   * - 2
+     - M15 and M16 72/12 in 6 fingers
+     - 2.82
+     - 1.51
+     - -26.8
+     - 1.41
+     - 39.9
+     - -14
+   * - 3
+     - M15 and M16 48/8, M17 and M18 144/8 in 9 fingers
+     - 2.83
+     - 1.54
+     - -25.9
+     - 0.74
+     - 40.1
+     - -14
+   * - 4
+     - M15 48/8 in 6 fingers, M16 and M18 0.75 % wider
+     - 2.10
+     - 2.30
+     - -24.8
+     - 0.62
+     - 40.7
+     - -15
+   * - 5
+     - M15 32/8 in 8 fingers of 4 um, M16 and M18 0.75 % wider
+     - 2.67
+     - 3.02
+     - 3.4
+     - 0.40
+     - 53.1
+     - -15
+   * - 6
+     - M15 24/8 in 3 fingers, M16 and M18 0.75 % wider, kept
+     - 2.18
+     - 2.13
+     - 4.4
+     - 0.33
+     - 51.3
+     - -15
+
+9.3 X drive
+-----------
+
+The x stage is a class A follower. M17 sources a fixed 20 nA into X, and M15 takes that current plus Ix. Sinking is limited only by the gain node, past +80 nA. Sourcing ends when M15 runs out of current, so the range of section 9.1 stops at -15 nA (ff_hot), where the 1 nA step loses more than 3 % of its gain. A class AB stage was not drawn. The x_drive row covers -10 nA to +10 nA.
+
+9.4 DC path of the MIBD network
+-------------------------------
+
+R2 and R4 in series join X to Y2, and R1 and R3 join Y1 to Y3, so a current of (X - Y2)/(2 R_L) flows whenever X and Y2 differ. This current is the y input current of 3.0 to 4.0 nA, and it appears again in Iz. A current of 0.3 nA or less needs R_L of about 14 times the present 2000 um. Three DC paths were tried on the schematic of commit 465ac6e by ``PYTHONPATH=. python3 benches/study/dc_path.py``. The table below gives the worst corner of each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - DC path
+     - y input current (nA)
+     - Iz at Ix = 0 (nA)
+     - gain error (%)
+     - bulk shift (mV)
+     - bandwidth at code 16 (Hz)
+     - peaking, codes 1 to 31 (dB)
+   * - present: R_L 2000 um, C_B 22 um
+     - 3.97
+     - 4.37
+     - 1.49
+     - 0.17
+     - 1904
+     - 0.33
+   * - 1: PMOS pseudo-resistors biased from IREF, C_B 22 um
+     - 0.26
+     - 309
+     - 174
+     - 3.74
+     - 730
+     - 1.67
+   * - 1b: the same with 2/0.5 pass devices
+     - 0.26
+     - 0.80
+     - 9.21
+     - 4.02
+     - 782
+     - 1.57
+   * - 2: R_L 28,000 um, C_B 22 um
+     - 0.30
+     - 0.66
+     - 0.24
+     - 2.22
+     - 908
+     - 2.26
+   * - 3: R_L 28,000 um, C_B 32 um
+     - 0.30
+     - 0.66
+     - 0.24
+     - 2.22
+     - 1007
+     - 0.83
+
+Each pseudo-resistor of attempt 1 is two 4/1 PMOS pass devices in series, in a well of their own on their middle node. Their gate is held one replica VSG below the middle node, and the replica carries 310 to 384 pA from the VGP line (1/6 PMOS). A bulk-driven pair and an NMOS mirror hold the replica's source on the middle node. The element alone is 293, 1133 and 196 MOhm about 0.25 V (tt, ss_cold, ff_hot), but 18 GOhm at 0.13 V at ss_cold. At ss_cold the gate would have to go below 0 V and stops at 0.03 V, the pass current then follows the middle node exponentially, and X runs to the rail. The PMOS VSG at 250 pA moves by 0.35 V to 0.40 V between ss_cold and ff_hot, which is about as far as a gate can move about a 0.25 V node on 0.5 V. The shorter pass pair of attempt 1b runs into the upper end of the gate instead, at ff_hot. Both add 32 devices, eight wells and about 6 nA of supply.
+
+Attempt 2 meets the y input current, but the weight transition moves down and the bandwidth at code 16 falls to 908 Hz while the peaking rises to 2.26 dB. Attempt 3 repays it with C_B of 32 um (2,160 um2 more MIM) and meets every binding figure on the schematic, with 1007 Hz at ss_cold. It needs 104,000 um more poly, about 170,000 um2 at the present snake pitch of 1.66 um, and leaves the bandwidth at code 1 near 640 Hz. It was not kept.
+
+A replica junction that removes the well current was not built. With the long poly of attempt 2 the bulk shift is only 2.2 mV at ff_hot, so the well current does not limit R_L, and the bandwidth and the area do. A replica would also need a copy of the well voltage held at picoamps.
+
+Where the y input current is within 0.3 nA, Iz at Ix = 0 still stays at 0.54 to 0.80 nA (attempts 1b, 2 and 3, and attempt 1 apart from ss_cold). The remainder was not traced. It agrees in size with the output conductance of M15 and M17 carrying (gds15 + gds17)(Vx - Vz) while the y sweeps move X, but no run separated it. The z_current_at_zero_x and y_input_current rows therefore stay pending with the figures of section 9.1.

@@ -228,3 +228,73 @@ The bias was redesigned so that the pair current follows the code from 1 to 31 a
      - minor
      - The sign-off run gives every own row after extraction.
      - see section 3.5
+
+5 Review of the port repair
+===========================
+
+The Z copy was repaired with a 0.75 % wider Z side and a 24/8 x stage, the x stage stays class A with a stated Ix range, and the MIBD DC path stays the 2000 um poly resistor after three recorded attempts (datasheet, section 9). One reviewer read only the specification's limits, the project's own rows and sections 1, 2, 3 and 9 of the datasheet, and ran nothing. The runs below are on the schematic of commit 465ac6e with the benches of the commit of this section, unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - finding
+     - severity
+     - what was done
+     - run and status
+   * - C1
+     - The rows hold Z at 0.15 V and 0.35 V, while a filter node swings from 0.13 V to 0.37 V.
+     - blocking
+     - The ports bench also prints the error with Z at 0.13 V and 0.37 V. The row keeps its points.
+     - 2.66 to 2.79 % at 0.13 V and 1.89 to 2.52 % at 0.37 V; met on the schematic, not run after extraction
+   * - C2
+     - The error depends on Vz - Vx, and every bench holds X at 0.25 V.
+     - blocking
+     - The ports bench prints the error with X at 0.13 V and Z at 0.37 V and the reverse, X set through Y1.
+     - 4.7 to 5.6 %, missed. The datasheet states that the copy holds 3 % only while Z stays within about 0.12 V of X. Open.
+   * - C3
+     - The gain figures of section 9.2 looked inconsistent with a 0.75 % wider copy.
+     - serious
+     - The text now gives the untrimmed gain of about 0.994 at equal drains, which the trim moves to about 1.001.
+     - The source of the 0.6 % at equal drains was not traced. Open.
+   * - C4
+     - Mismatch is larger than the trim and the margin, and the rows run at nominal.
+     - serious
+     - Forty fixed-seed samples of the mirror and ports benches were run and the figures written in the datasheet, section 9.1.
+     - Current gain sigma 1.55 to 1.85 %, z_compliance up to 6.8 %. No row covers it. Missed and open.
+   * - C5
+     - No row bounds Iz at Ix = 0 under mismatch.
+     - serious
+     - The mirror bench's iz_at_zero_na under the same 40 samples.
+     - Sigma 0.46 to 0.56 nA. No row. Open.
+   * - C6
+     - No figure gives the output resistance of Z.
+     - serious
+     - The ports bench prints Rz from Vz of 0.15 V to 0.35 V at Ix = 0.
+     - 115, 108 and 128 MOhm. The remainder of Iz in section 9.4 was not tested with ideal sources. Open.
+   * - C7
+     - The resistance into Y1 and the X to Y2 path have no limit that a filter can rely on.
+     - blocking
+     - The filter is not drawn, so no limit was derived. The figures are printed (Ry 25 to 34 MOhm).
+     - Open until the filter's capacitors and resistors are chosen.
+   * - C8
+     - The balance of GN against DB, which sets PSRR, is shown at code 16 only.
+     - serious
+     - The op bench prints mirror_balance_mv at codes 1, 16 and 31, and the psrr bench takes the code.
+     - Balance 21.2 to 21.7 mV at code 1 and -6.7 to -11.8 mV at code 31 (schematic). PSRR 41.2 dB (code 1) and 46.0 dB (code 31) at ss_cold, 49.5 and 50.1 dB at tt; the psrr row holds code 16 only. Open, the low end of the codes has 1.2 dB of margin.
+   * - C9
+     - The stated Ix range has no margin for mismatch or for X and Z at the swing ends.
+     - serious
+     - The range under the 40 samples was printed. The filter's peak Ix is not known.
+     - Under mismatch the 3 % step rule fails near Ix = 0 on some samples, because the copy's gain error itself passes 3 %. Open.
+   * - C10
+     - Rx has no limit.
+     - minor
+     - Rx is printed at code 16 and under mismatch (140 to 184 kOhm).
+     - Open until the filter's resistors are chosen.
+   * - C11
+     - z_compliance and x_drive run at code 16 only.
+     - minor
+     - The ports bench takes the code.
+     - z_compliance 2.05 to 2.19 % and x_drive 0.23 to 0.64 % at codes 1 and 31, met on the schematic; the rows themselves stay at code 16

@@ -6,8 +6,8 @@
 #
 #     PYTHONPATH=. python3 benches/study/dc_path.py [--out build/study/dc_path]
 #
-# The sizes file is copied into the run folder first, so every attempt is built
-# on the same core while design/ is being edited.
+# The sizes file is copied into the run folder first, so the run records the
+# core that every attempt was built on.
 
 import argparse
 import math

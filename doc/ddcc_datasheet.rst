@@ -807,7 +807,7 @@ The Z compliance range is therefore 0.15 V to 0.35 V with the current gain error
 
 The z_compliance and x_drive rows are met and binding. The two stretch rows are not met and stand in ``signoff/pending`` (section 9.4).
 
-The rows are defined at nominal. Under mismatch the copy is far wider than its systematic error. Forty fixed-seed samples of the mirror bench on the schematic give a current gain sigma of 1.73, 1.85 and 1.55 % (tt, ss_cold, ff_hot), a gain error of up to 4.6 % and Iz at Ix = 0 of sigma 0.52, 0.56 and 0.46 nA. The same samples of the ports bench give z_compliance up to 6.4, 6.8 and 5.9 % (``signoff sim signoff/ddcc.toml ports mirror --schematic --samples 40`` on the core of commit 465ac6e). The ratio of M16 to M15 carries the threshold mismatch of two 24/8 NMOS devices, 0.56 mV sigma, about 1.7 % of current. Holding the mean plus 3 sigma within 3 % beside the 2.2 % of drain dependence would need a sigma of about 0.27 %, about 40 times the gate area of M15 and M16. That was not tried, because the gate capacitance on GN grows with it. No row covers it, and it is open in doc/design_review.rst (finding C4).
+The rows are defined at nominal. Under mismatch the spread of the copy is far larger than its systematic error. Forty fixed-seed samples of the mirror bench on the schematic give a current gain sigma of 1.73, 1.85 and 1.55 % (tt, ss_cold, ff_hot), a gain error of up to 4.6 % and Iz at Ix = 0 of sigma 0.52, 0.56 and 0.46 nA. The same samples of the ports bench give z_compliance up to 6.4, 6.8 and 5.9 % (``signoff sim signoff/ddcc.toml ports mirror --schematic --samples 40`` on the core of commit 465ac6e). The ratio of M16 to M15 carries the threshold mismatch of two 24/8 NMOS devices, 0.56 mV sigma, about 1.7 % of current. Holding the mean plus 3 sigma within 3 % beside the 2.2 % of drain dependence would need a sigma of about 0.27 %, about 40 times the gate area of M15 and M16. That was not tried, because the gate capacitance on GN grows with it. No row covers it, and it is open in doc/design_review.rst (finding C4).
 
 9.2 Z copy
 ----------

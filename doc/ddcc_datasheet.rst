@@ -707,7 +707,7 @@ The peaking of the closed follower at code 31 (0.10 to 0.13 dB) is lower than a 
 8.4 Attempts
 ------------
 
-Three designs were simulated on the schematic after the landed core, each judged by the benches and the loop script as they are now. ``PYTHONPATH=. python3 benches/study/attempts.py`` rebuilds each from the committed device list, netlists it through xschem and prints the loop, margin, tracking and supply figures below. The offsets come from 300 samples of the offset bench on each attempt's schematic (``signoff sim CONFIG offset --schematic --samples 300``).
+Three designs were simulated on the schematic after the landed core, each judged by the benches and the loop script as they are now. ``PYTHONPATH=. python3 benches/study/attempts.py`` rebuilds each from the committed device list, netlists it through xschem and prints the loop, margin, tracking and supply figures below. The figures below were printed at commit be9b1b6. The attempts take the x stage from the committed sizes, so a run at a later commit gives slightly different X-loop figures. The offsets come from 300 samples of the offset bench on each attempt's schematic (``signoff sim CONFIG offset --schematic --samples 300``).
 
 .. list-table::
    :header-rows: 1

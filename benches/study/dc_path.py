@@ -159,15 +159,19 @@ def figures(folder, netlist):
             found.update(future.result())
     table = {}
     for (bench, point), values in found.items():
-        corner, _, code = point.partition(" code=")
-        row = table.setdefault(corner, {})
-        if bench == "ac":
-            code = int(float(code))
-            row[f"f3db_{code}"] = values.get("f3db_hz", float("nan"))
-            row[f"peak_{code}"] = values.get("peaking_db", float("nan"))
-        else:
-            row.update(values)
+        corner, row = by_corner(point, bench, values)
+        table.setdefault(corner, {}).update(row)
     return table
+
+
+def by_corner(point, bench, values):
+    # an ac point is keyed by its code; a missing figure is nan, which fails ac_passes
+    corner, _, code = point.partition(" code=")
+    if bench != "ac":
+        return corner, values
+    code = int(float(code))
+    return corner, {f"f3db_{code}": values.get("f3db_hz", math.nan),
+                    f"peak_{code}": values.get("peaking_db", math.nan)}
 
 
 def ac_passes(table):
@@ -241,11 +245,9 @@ def larger_capacitor(folder, length, present):
         found = variants.bench(Path(folder) / f"search_{side:.0f}", netlist, ["ac"],
                                OPTIONS + ["--at", "code=1,16,31"])
         table = {}
-        for (_, point), values in found.items():
-            corner, _, code = point.partition(" code=")
-            code = int(float(code))
-            table.setdefault(corner, {}).update({f"f3db_{code}": values.get("f3db_hz", 0.0),
-                                                 f"peak_{code}": values.get("peaking_db", 99.0)})
+        for (bench, point), values in found.items():
+            corner, row = by_corner(point, bench, values)
+            table.setdefault(corner, {}).update(row)
         bandwidth = min(table[corner]["f3db_16"] for corner in CORNERS)
         peaking = max(table[corner][f"peak_{code}"] for corner in CORNERS for code in CODES)
         print(f"  search: C1 to C4 {side:.0f} um, least f3db at code 16 {bandwidth:.0f} Hz, "

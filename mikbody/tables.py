@@ -2,8 +2,10 @@
 # tables.py    gm/ID and gmb/ID tables swept from the kit models
 # ==============================================================================
 
+import bisect
 import hashlib
 import json
+import math
 import os
 import shutil
 import sys
@@ -398,12 +400,11 @@ def capacitance(passives, width, length):
 # ------------------------------------------------------------------------------
 
 def bracket(axis, value, name):
-    axis = np.asarray(axis)
     if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
         raise TableError(f"{name} = {value:.4g} lies outside the table, {axis[0]:g} to {axis[-1]:g}")
-    upper = int(np.clip(np.searchsorted(axis, value), 1, len(axis) - 1))
+    upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
     fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-    return upper - 1, float(np.clip(fraction, 0.0, 1.0))
+    return upper - 1, min(max(fraction, 0.0), 1.0)
 
 
 def exact(axis, value, name):
@@ -419,6 +420,7 @@ class Table:
     corner: str
     grid: Grid
     arrays: dict = field(repr=False)
+    cubes: dict = field(default_factory=dict, repr=False)
 
     def slice(self, quantity, width, length):
         if quantity not in self.arrays:
@@ -426,19 +428,35 @@ class Table:
         return self.arrays[quantity][exact(self.grid.widths, width, "width per finger"),
                                      exact(self.grid.lengths, length, "length")]
 
+    def cube(self, quantity, width, length):
+        # flat slice and the offsets of its eight neighbours, kept per device shape
+        key = (quantity, width, length)
+        if key not in self.cubes:
+            cube = self.slice(quantity, width, length)
+            _, rows, columns = cube.shape
+            offsets = np.array([a * rows * columns + b * columns + c
+                                for a in (0, 1) for b in (0, 1) for c in (0, 1)])
+            self.cubes[key] = (np.ascontiguousarray(cube).ravel(), offsets, rows * columns, columns)
+        return self.cubes[key]
+
     def at(self, quantity, width, length, vgs, vds, vsb):
         # Trilinear in vds, vsb and vgs, on the logarithm where the quantity is exponential
-        cube = self.slice(quantity, width, length)
-        points = [bracket(self.grid.vds, vds, "vds"), bracket(self.grid.vsb, vsb, "vsb"),
-                  bracket(self.grid.vgs, vgs, "vgs")]
-        corner_values = cube[points[0][0]:points[0][0] + 2, points[1][0]:points[1][0] + 2,
-                             points[2][0]:points[2][0] + 2]
-        logarithmic = quantity in EXPONENTIAL or (quantity in CURRENTS and np.all(corner_values > 0))
-        values = np.log(corner_values) if logarithmic and np.all(corner_values > 0) else corner_values
-        for axis in range(3):
-            fraction = points[axis][1]
-            values = values[0] * (1 - fraction) + values[1] * fraction
-        return float(np.exp(values)) if logarithmic and np.all(corner_values > 0) else float(values)
+        flat, offsets, plane, row = self.cube(quantity, width, length)
+        grid = self.grid
+        (i, fi), (j, fj), (k, fk) = (bracket(grid.vds, vds, "vds"), bracket(grid.vsb, vsb, "vsb"),
+                                     bracket(grid.vgs, vgs, "vgs"))
+        values = flat.take(offsets + (i * plane + j * row + k)).tolist()
+        logarithmic = (quantity in EXPONENTIAL or quantity in CURRENTS) and min(values) > 0
+        if logarithmic:
+            values = [math.log(value) for value in values]
+        v00 = values[0] * (1 - fi) + values[4] * fi
+        v01 = values[1] * (1 - fi) + values[5] * fi
+        v10 = values[2] * (1 - fi) + values[6] * fi
+        v11 = values[3] * (1 - fi) + values[7] * fi
+        v0 = v00 * (1 - fj) + v10 * fj
+        v1 = v01 * (1 - fj) + v11 * fj
+        value = v0 * (1 - fk) + v1 * fk
+        return math.exp(value) if logarithmic else value
 
     def vgs_for(self, current, width, length, vds, vsb):
         # Gate voltage that carries the current, on the logarithm of the current

@@ -29,6 +29,15 @@ def main(argv=None):
     command.add_argument("--tables", default=TABLES)
     command.add_argument("--json", default=PREDICTIONS, help="where the predictions are written for compare")
 
+    command = commands.add_parser("size", help="size the conveyor from its limits and the tables")
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--config", default="signoff/ddcc.toml", help="the own rows of the sign-off")
+    command.add_argument("--design", default="design/ddcc.toml", help="targets, ladders and fixed choices")
+    command.add_argument("--tables", default=TABLES)
+    command.add_argument("--out", default="design/ddcc.sizes.toml")
+    command.add_argument("--kit")
+    command.add_argument("--jobs", type=int, help="points evaluated at once, default 2")
+
     command = commands.add_parser("compare", help="compare the predictions with ngspice before and after extraction")
     command.add_argument("--predictions", default=PREDICTIONS)
     command.add_argument("--config", default="signoff/ddcc.toml")
@@ -66,6 +75,14 @@ def run(arguments):
         print(predict.format_results(results))
         path = predict.write_json(results, arguments.sizes, arguments.json)
         print(f"predict: {path}")
+    elif arguments.command == "size":
+        from mikbody import size
+        result = size.size(arguments.limits, arguments.config, arguments.design, arguments.tables,
+                           arguments.out, arguments.kit, arguments.jobs)
+        print(size.report(result))
+        print(f"size: {arguments.out}")
+        if result.out_of_reach():
+            return 3
     elif arguments.command == "compare":
         from mikbody import compare
         misses = compare.compare(arguments.predictions, config=arguments.config, report=arguments.report,

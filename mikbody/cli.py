@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from mikbody import emit, kit, predict, tables
 
@@ -37,6 +38,13 @@ def main(argv=None):
     command.add_argument("--out", default="design/ddcc.sizes.toml")
     command.add_argument("--kit")
     command.add_argument("--jobs", type=int, help="points evaluated at once, default 2")
+
+    command = commands.add_parser("cut", help="the least cut of the x stage that fails the voltage gain error")
+    command.add_argument("--sizes", default="design/ddcc.sizes.toml")
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--tables", default=TABLES)
+    command.add_argument("--kit")
+    command.add_argument("--patch", help="write the fault patch that plants the cut here")
 
     command = commands.add_parser("compare", help="compare the predictions with ngspice before and after extraction")
     command.add_argument("--predictions", default=PREDICTIONS)
@@ -83,6 +91,24 @@ def run(arguments):
         print(f"size: {arguments.out}")
         if result.out_of_reach():
             return 3
+    elif arguments.command == "cut":
+        from mikbody import size
+        sizes, cuts = size.x_stage_cuts(arguments.sizes, arguments.limits, arguments.tables, arguments.kit)
+        limit = next(row["max"] for row in size.read_toml(arguments.limits, "limits file")["spec"]
+                     if row["name"] == "voltage_gain_error")
+        tolerance = predict.TOLERANCES["voltage_gain_error"]["relative"]
+        for cut in sorted(cuts, key=lambda cut: -cut.gate_area):
+            print(f"cut: x stage {cut.text():<22} {cut.error:7.3f} %  saturation margin {cut.margin:6.1f} mV")
+        chosen = size.choose_cut(cuts, limit, tolerance)
+        if chosen is None:
+            print(f"cut: no cut within the tables' bins passes {limit:g} % by the tolerance of {tolerance:.0%}")
+            return 3
+        print(f"cut: the least cut past {limit:g} % with {tolerance:.0%} to spare is {chosen.text()}, "
+              f"{chosen.error:.3f} % at tt")
+        if arguments.patch:
+            ratio = sizes["xstage"]["w_z"] / sizes["xstage"]["w"]
+            Path(arguments.patch).write_text(size.cut_patch(arguments.sizes, chosen, ratio))
+            print(f"cut: {arguments.patch}")
     elif arguments.command == "compare":
         from mikbody import compare
         misses = compare.compare(arguments.predictions, config=arguments.config, report=arguments.report,

@@ -690,3 +690,89 @@ def describe(candidate):
         if name in point:
             parts.append(f"{name.split('.')[0]} {point[name]:g}")
     return ", ".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Cut of the x stage
+# ------------------------------------------------------------------------------
+
+PATCH_HEAD = """Deliberate test bug: cuts the x stage of the sizing output to the {cut}
+that mikbody cut names, so M15, and M16 with it, drive X with a lower loop gain.
+The voltage gain error must then fail; the tables predict {error:.2f} % at tt.
+
+"""
+
+
+@dataclass
+class Cut:
+    w: float
+    nf: int
+    l: float
+    error: float
+    margin: float
+
+    @property
+    def gate_area(self):
+        return self.w * self.nf * self.l
+
+    def text(self):
+        return f"{self.w * self.nf:g}/{self.l:g} in {self.nf} finger{'s' if self.nf > 1 else ''}"
+
+
+def least_cut(cuts):
+    # the cut that keeps the most gate area, the first of equals
+    if not cuts:
+        raise SizeError("no cut to pick the least of")
+    return max(cuts, key=lambda cut: cut.gate_area)
+
+
+def x_stage_cuts(sizes_path, limits_path, folder, kit_name=None, corner_name="tt"):
+    """Voltage gain error and saturation margin of every cut of the x stage within the tables' bins."""
+    sizes = read_sizes(sizes_path)
+    corners = [corner for corner in kits.read_corners(limits_path) if corner.name == corner_name]
+    if not corners:
+        raise SizeError(f"{limits_path} has no corner {corner_name}")
+    try:
+        models = predict.load_models(kits.kit_path(kit_name), corners[0], folder)
+    except tables.TableError as error:
+        raise SizeError(str(error)) from None
+    stage = sizes["xstage"]
+    ratio = stage["w_z"] / stage["w"]
+    cuts = []
+    for width in [value for value in tables.WIDTHS if value <= stage["w"]]:
+        for fingers in range(1, int(stage["nf"]) + 1):
+            for length in [value for value in tables.GRIDS["nfet"].lengths if value <= stage["l"]]:
+                if (width, fingers, length) == (stage["w"], stage["nf"], stage["l"]):
+                    continue
+                trial = {group: dict(values) for group, values in sizes.items() if isinstance(values, dict)}
+                trial["xstage"].update(w=width, w_z=round(width * ratio, 2), nf=fingers, l=length)
+                try:
+                    figures, _, _ = predict.corner_figures(models, ddcc.core(trial))
+                except (predict.PredictError, tables.TableError, ValueError):
+                    continue
+                cuts.append(Cut(width, fingers, length, figures["voltage_gain_error"], figures["saturation_margin"]))
+    return sizes, cuts
+
+
+def choose_cut(cuts, limit, tolerance):
+    # past the limit at the low edge of the prediction's tolerance, every device saturated
+    failing = [cut for cut in cuts if cut.error * (1 - tolerance) > limit and cut.margin >= 0]
+    return least_cut(failing) if failing else None
+
+
+def cut_patch(sizes_path, cut, ratio):
+    import difflib
+    text = Path(sizes_path).read_text()
+    lines = text.splitlines(keepends=True)
+    start = lines.index("[xstage]\n")
+    changed = list(lines)
+    values = {"w": cut.w, "w_z": round(cut.w * ratio, 2), "l": cut.l, "nf": cut.nf}
+    for index in range(start + 1, len(lines)):
+        key = lines[index].split("=")[0].strip()
+        if not lines[index].strip():
+            break
+        if key in values:
+            changed[index] = f"{key:<10} = {toml_value(values[key])}\n"
+    name = Path(sizes_path).as_posix()
+    diff = difflib.unified_diff(lines, changed, f"a/{name}", f"b/{name}")
+    return PATCH_HEAD.format(cut=cut.text(), error=cut.error) + "".join(diff)

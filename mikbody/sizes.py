@@ -22,6 +22,10 @@ GROUPS = {
 }
 
 
+# what mikbody size records beside the sizes
+RECORDS = ("inputs", "binding", "out_of_reach", "predicted")
+
+
 class SizesError(ValueError):
     pass
 
@@ -34,7 +38,8 @@ def read_sizes(path: str | Path) -> dict:
         raise SizesError(f"{path}: {error}") from None
 
     # no group that the device list does not read
-    unknown = sorted(name for name, value in sizes.items() if isinstance(value, dict) and name not in GROUPS)
+    unknown = sorted(name for name, value in sizes.items()
+                     if isinstance(value, dict) and name not in GROUPS and name not in RECORDS)
     if unknown:
         raise SizesError(f"{path}: unknown groups {unknown}")
 
@@ -51,4 +56,4 @@ def read_sizes(path: str | Path) -> dict:
             raise SizesError(f"{path}: [{group}] has unknown keys {sorted(unknown)}")
         if "nf" in keys and sizes[group]["nf"] != int(sizes[group]["nf"]):
             raise SizesError(f"{path}: [{group}] nf must be a whole number")
-    return sizes
+    return {name: value for name, value in sizes.items() if name not in RECORDS}

@@ -19,16 +19,18 @@ all: compare
 # Views
 # ------------------------------------------------------------------------------
 
-build/xschem/ddcc.sch build/layout/sizes.tcl: design/ddcc.sizes.toml $(PACKAGE)
+build/xschem/ddcc.sch build/layout/devices.tcl: design/ddcc.sizes.toml $(PACKAGE)
 	$(PYTHON) -m mikbody emit --schematic-dir build/xschem --layout-dir build/layout
 
 build/netlist/ddcc.spice: build/xschem/ddcc.sch
 	$(PYTHON) -m mikbody netlist build/xschem/ddcc.sch --out build/netlist
 
-build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl layout/lib_extra.tcl build/layout/sizes.tcl
+# Magic ends with status 0 after a Tcl error, so only a fresh GDS tells a finished run
+build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl layout/lib_extra.tcl build/layout/devices.tcl
 	mkdir -p build/gds
-	MIKBODY_SIZES=build/layout/sizes.tcl $(MAGIC) layout/ddcc.tcl > build/gds/magic.log 2>&1 || (tail -30 build/gds/magic.log; exit 1)
-	test -s build/gds/ddcc.gds
+	rm -f build/gds/ddcc.gds
+	MIKBODY_DEVICES=build/layout/devices.tcl $(MAGIC) layout/ddcc.tcl < /dev/null > build/gds/magic.log 2>&1 \
+		&& test -s build/gds/ddcc.gds || (tail -30 build/gds/magic.log; exit 1)
 
 views: build/netlist/ddcc.spice build/gds/ddcc.gds
 

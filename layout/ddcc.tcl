@@ -5,10 +5,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout lib.tcl]
 source [file join $root layout lib_extra.tcl]
-if {[info exists env(MIKBODY_SIZES)]} {
-    source $env(MIKBODY_SIZES)
+if {[info exists env(MIKBODY_DEVICES)]} {
+    source $env(MIKBODY_DEVICES)
 } else {
-    source [file join $root layout sizes.tcl]
+    source [file join $root layout devices.tcl]
 }
 set out [file join $root build gds]
 file mkdir $out
@@ -40,10 +40,10 @@ set cap_clearance 1.6
 # Procedures
 # ==============================================================================
 
-# MOS of total width W over nf fingers
-proc mos {device name x y width length fingers} {
+# MOS of nf fingers of width FINGER
+proc mos {device name x y finger length fingers} {
     lib::place $device $name $x $y \
-        w [expr {double($width) / $fingers}] l $length nf $fingers
+        w [expr {double($finger)}] l $length nf $fingers
 }
 
 # Even strips are sources on the bulk, odd strips drains.  The outer
@@ -215,8 +215,8 @@ proc place_stack {device tiers x y} {
         set placed {}
         set tier_pins {}
         foreach item $tier {
-            lassign $item name width length fingers drain channel gate
-            mos $device $name $cursor $y $width $length $fingers
+            lassign $item name finger length fingers drain channel gate
+            mos $device $name $cursor $y $finger $length $fingers
             set pins [mos_pins $name $drain $channel $gate]
             for {set slide 0.0} {$slide < 20.0} {set slide [expr {$slide + 0.5}]} {
                 set clear 1
@@ -264,12 +264,12 @@ proc place_stack {device tiers x y} {
     return $joins
 }
 
-# transistor row entry {name W L nf drain channel gate}.  W is the group's
-# width per finger, or the total when given.
-proc spec {name group drain channel gate {fingers 1} {total ""}} {
-    global size
-    set width [expr {$total eq "" ? $fingers * $size($group.w) : $total}]
-    return [list $name $width $size($group.l) $fingers $drain $channel $gate]
+# transistor row item {name finger L nf drain channel gate} from a row entry
+# {name channel}, the channel being where the drain is taken
+proc row_item {entry} {
+    lassign $entry name channel
+    return [list $name [table $name finger] [table $name l] [table $name nf] \
+        [net $name D] $channel [net $name G]]
 }
 
 # pins of transistor row items; MIM units there are taken off downward
@@ -323,28 +323,171 @@ proc track_label {channel net} {
 }
 
 # ==============================================================================
+# Device table
+# ==============================================================================
+
+proc table {name key} {
+    global devices
+    return [dict get $devices $name $key]
+}
+
+proc net {name pin} {
+    global devices
+    return [dict get $devices $name pins $pin]
+}
+
+# a net that the layout draws itself, held against the table
+proc expect {name pin net} {
+    if {[net $name $pin] ne $net} {
+        error "the layout ties $pin of $name to $net, the device table to [net $name $pin]"
+    }
+}
+
+proc expect_kind {name kind} {
+    if {[table $name kind] ne $kind} {
+        error "the layout draws $name as $kind, the device table as [table $name kind]"
+    }
+}
+
+# ==============================================================================
+# Placement
+# ==============================================================================
+
+# input array, left to right; the dummies take the sizes of M1
+set array {dummy_left M5 M1 M3 M4 M2 M6 dummy_right}
+
+# resistors and Miller capacitor, left to right
+set row_c {R1 R3 CC R4 R2}
+
+# Transistor row, left to right.  A stack takes the entries after it, in
+# tiers from the bottom up, with "under" between one tier and the next.  A
+# transistor entry is {name channel}, the channel its drain is taken to.
+set row_b {
+    mim    C1
+    mim    C3
+    nmos   {M9   top}
+    nmos   {M10  top}
+    nstack {M15  bottom}
+           {M16  top}
+           {MB3  top}
+    under  {MA1  top}
+           {MA1C top}
+           {MAD  top}
+           {MB1  top}
+           {MB1C top}
+    under  {MA3  top}
+           {MNA  top}
+    under  {MN0  top}
+           {MNP  top}
+    pstack {MAE  top}
+           {MBE  top}
+           {MBF  top}
+    under  {MAF  top}
+           {MFP  top}
+    pmos   {MBP  top}
+    pstack {M17  bottom}
+    under  {M18  top}
+    mim    C4
+    mim    C2
+}
+
+# ------------------------------------------------------------------------------
+# Placement against the device table
+# ------------------------------------------------------------------------------
+
+# every device of the table placed once, and nothing else
+set array_devices [lsearch -all -inline -not -glob $array dummy*]
+set placed [concat $array_devices $row_c]
+foreach entry $row_b {
+    if {$entry ni {mim nmos pmos nstack pstack under}} {
+        lappend placed [lindex $entry 0]
+    }
+}
+set missing [lmap name $placed {if {[dict exists $devices $name]} continue; set name}]
+if {[llength $missing] > 0} {
+    error "placed by the layout but missing from the device table: [join $missing {, }]"
+}
+set unplaced [lmap name [dict keys $devices] {if {$name in $placed} continue; set name}]
+if {[llength $unplaced] > 0} {
+    error "in the device table but never placed by the layout: [join $unplaced {, }]"
+}
+set twice [lmap name [lsort -unique $placed] {
+    if {[llength [lsearch -all -exact $placed $name]] == 1} continue
+    set name
+}]
+if {[llength $twice] > 0} {
+    error "placed more than once by the layout: [join $twice {, }]"
+}
+
+# The array draws its gates on VG and its sources on VDD, at the length and
+# fingers of M1.
+foreach name $array_devices {
+    expect_kind $name pfet_01v8_lvt
+    expect $name G VG
+    expect $name S VDD
+    if {[table $name l] != [table M1 l] || [table $name nf] != [table M1 nf]} {
+        error "the array draws $name at the length and fingers of M1"
+    }
+}
+
+# The snakes share one finger length, the MIM units are square, and the row
+# ties every source and bulk to its ring.
+foreach name $row_c {
+    if {$name eq "CC"} {
+        expect_kind $name cap_mim_m3_1
+    } else {
+        expect_kind $name res_xhigh_po_0p35
+        expect $name B VSS
+        if {[table $name l] != [table [lindex $row_c 0] l]} {
+            error "the snakes are drawn alike, but $name is [table $name l] um long"
+        }
+    }
+}
+foreach entry $row_b {
+    if {$entry in {mim nmos pmos nstack pstack}} {
+        set kind $entry
+        continue
+    }
+    if {$entry eq "under"} {
+        continue
+    }
+    set name [lindex $entry 0]
+    switch $kind {
+        mim {
+            expect_kind $name cap_mim_m3_1
+        }
+        nmos - nstack {
+            expect_kind $name nfet_01v8_lvt
+            expect $name S VSS
+            expect $name B VSS
+        }
+        pmos - pstack {
+            expect_kind $name pfet_01v8_lvt
+            expect $name S VDD
+            expect $name B VDD
+        }
+    }
+}
+foreach name [dict keys $devices] {
+    if {[table $name kind] eq "cap_mim_m3_1" && [table $name w] != [table $name l]} {
+        error "the MIM units of $name are drawn square, not [table $name w] by [table $name l] um"
+    }
+}
+
+# ==============================================================================
 # Input array cell
 # ==============================================================================
 
 load ddcc_inpair
 
-set input_length $size(input.l)
-set input_fingers $size(input.nf)
-set array {dummy_left M5 M1 M3 M4 M2 M6 dummy_right}
-array set array_drain {M5 IB M1 GN M3 DB M4 DB M2 GN M6 IB}
-array set array_bulk {M5 BA M1 BA M3 BB M4 BB M2 BA M6 BB}
-set input_width [expr {$input_fingers * $size(input.w)}]
-set replica_width [expr {$input_fingers * $size(replica.w)}]
-array set array_width [list M5 $replica_width M6 $replica_width]
-if {$size(replica.nf) != $input_fingers || $size(replica.l) != $input_length} {
-    error "the array draws the replica halves at the input halves' length and fingers"
-}
+set input_length [table M1 l]
+set input_fingers [table M1 nf]
 
 # devices, all drawn from the same bottom edge
 set x 0.0
 foreach name $array {
-    set width [expr {[info exists array_width($name)] ? $array_width($name) : $input_width}]
-    mos $pfet $name $x 0.0 $width $input_length $input_fingers
+    set sized [expr {[string match dummy* $name] ? "M1" : $name}]
+    mos $pfet $name $x 0.0 [table $sized finger] $input_length $input_fingers
     set x [expr {[right_edge $name] + $well_gap}]
 }
 lassign [lib::bbox dummy_right] - - pair_width pair_height
@@ -354,7 +497,7 @@ lassign [lib::bbox dummy_right] - - pair_width pair_height
 # narrowest half with VDD highest, under the dummy gates.
 lassign [lib::center [lib::terminal M1 G bottom]] - vg_y
 set bus(VG) $vg_y
-set narrowest [expr {$replica_width < $input_width ? "M5" : "M1"}]
+set narrowest [expr {[table M5 w] < [table M1 w] ? "M5" : "M1"}]
 lassign [lib::strip $narrowest 0] - - strip_bottom - strip_top
 set index 0
 foreach net {IB GN DB BA BB VDD} {
@@ -376,7 +519,7 @@ foreach name $array {
         if {$dummy || $j % 2 == 1} {
             lib::via met1 met2 $x $bus(VDD)
         } else {
-            lib::via met1 met2 $x $bus($array_drain($name))
+            lib::via met1 met2 $x $bus([net $name D])
         }
     }
     foreach side {left right} {
@@ -385,7 +528,7 @@ foreach name $array {
         if {$dummy} {
             lib::via li1 met2 $x $bus(VDD)
         } else {
-            lib::via li1 met2 $x $bus($array_bulk($name))
+            lib::via li1 met2 $x $bus([net $name B])
         }
     }
     for {set finger 0} {$finger < $input_fingers} {incr finger} {
@@ -421,36 +564,31 @@ set pair_avoid [lmap value $pair_avoid {expr {$pair_x + $value}}]
 set row_c_y 1.0
 set miller_width [expr {-$cap_gap}]
 set miller_length 0.0
-foreach unit [mim_units $size(compensation.capacitor)] {
+foreach unit [mim_units [table CC w]] {
     lassign $unit width length
     set miller_width [expr {$miller_width + $width + 1.86 + $cap_gap}]
     set miller_length [expr {max($miller_length, $length)}]
 }
 set row_c_height [expr {$miller_length + 0.4}]
 set snake_room [expr {($ring_x2 - 2.0 - $miller_width - 4 * $cap_gap) / 4.0}]
+set resistor_length [table [lindex $row_c 0] l]
 set snake_fingers [expr {max(2, 2 * int(($snake_room - 1.18) / 1.66))}]
-while {$snake_fingers > 2 && [lib::snake_length $size(mibd.resistor_l) \
+while {$snake_fingers > 2 && [lib::snake_length $resistor_length \
         [expr {$snake_fingers - 2}]] + 4.34 <= $row_c_height} {
     incr snake_fingers -2
 }
-set snake_length [lib::snake_length $size(mibd.resistor_l) $snake_fingers]
+set snake_length [lib::snake_length $resistor_length $snake_fingers]
 set snake_total [lib::snake_extracted $snake_length $snake_fingers]
-if {abs($snake_total / $size(mibd.resistor_l) - 1.0) > 0.001} {
-    error "snake length $snake_total misses $size(mibd.resistor_l)"
+if {abs($snake_total / $resistor_length - 1.0) > 0.001} {
+    error "snake length $snake_total misses $resistor_length"
 }
 set row_c_height [expr {max($row_c_height, $snake_length + 4.34)}]
 
 set x 2.0
-foreach {name first second} {
-    R1 Y1 BA
-    R3 Y3 BA
-    CC GN X
-    R4 X  BB
-    R2 Y2 BB
-} {
+foreach name $row_c {
     if {$name eq "CC"} {
-        set units [place_mim CC $size(compensation.capacitor) $x $row_c_y]
-        foreach pin [mim_pins $units $first $second bottom top] {
+        set units [place_mim CC [table CC w] $x $row_c_y]
+        foreach pin [mim_pins $units [net CC c0] [net CC c1] bottom top] {
             lib::pin {*}$pin
         }
         set x [expr {[right_edge $units] + $cap_gap}]
@@ -459,7 +597,7 @@ foreach {name first second} {
     lib::place $resistor $name $x $row_c_y \
         l $snake_length nx $snake_fingers snake 1 guard 1
     lib::ring_contacts $name bottom
-    foreach term {R0 R1} net [list $first $second] {
+    foreach term {R0 R1} net [list [net $name P] [net $name M]] {
         lassign [lib::center [lib::terminal $name $term]] pin_x pin_y
         lib::pin bottom $net $pin_x $pin_y li1
     }
@@ -477,39 +615,7 @@ lib::paint_box metal1 0.0 [expr {$row_c_y - $rail_below}] \
 # ------------------------------------------------------------------------------
 
 # Drawn first at a trial height and moved down once the lower channel is
-# routed.  A stack takes the entries after it, in tiers from the bottom
-# up, with "under" between one tier and the next.
-#
-# MN0, MNP, MA1, MB1 and MBP have the finger counts of the device list.
-set row_b [list \
-    mim    C1 BA Y1 \
-    mim    C3 BA Y3 \
-    nmos   [spec M9   load     DB   top    DB   $size(load.nf)] \
-    nmos   [spec M10  load     GN   top    DB   $size(load.nf)] \
-    nstack [spec M15  xstage   X    bottom GN   $size(xstage.nf)] \
-           [spec M16  xstage   Z    top    GN   $size(xstage.nf) [expr {$size(xstage.nf) * $size(xstage.w_z)}]] \
-           [spec MB3  sink_b   VGP  top    IREF] \
-    under  [spec MA1  loop     IB   top    IB   2] \
-           [spec MA1C loop     EA   top    IB] \
-           [spec MAD  loop     NA   top    IB] \
-           [spec MB1  loop     NP   top    NP   2] \
-           [spec MB1C loop     EB   top    NP] \
-    under  [spec MA3  sink     VG   top    NA   $size(sink.nf)] \
-           [spec MNA  sink     NA   top    NA   $size(sink.nf)] \
-    under  [spec MN0  nbias    IREF top    IREF 4] \
-           [spec MNP  nbias    NP   top    IREF 2] \
-    pstack [spec MAE  excess   EA   top    EA] \
-           [spec MBE  excess   EB   top    EB] \
-           [spec MBF  excess   VGP  top    EB] \
-    under  [spec MAF  excess   VG   top    EA   $size(excess.nf)] \
-           [spec MFP  fixed    NA   top    VGP] \
-    pmos   [spec MBP  source   NP   top    VGP  2] \
-    pstack [spec M17  source   X    bottom VGP  $size(source.nf)] \
-    under  [spec M18  source   Z    top    VGP  $size(source.nf) [expr {$size(source.nf) * $size(source.w_z)}]] \
-    mim    C4 BB X \
-    mim    C2 BB Y2 \
-]
-
+# routed.
 set trial_y [expr {$row_c_top + 40.0}]
 set x 2.0
 set row_b_names {}
@@ -530,18 +636,19 @@ for {set index 0} {$index < [llength $row_b]} {incr index} {
     set cap_items {}
     switch $kind {
         mim {
-            lassign [lrange $row_b $index+1 $index+3] name top bottom
-            incr index 3
-            set units [place_mim $name $size(mibd.capacitor) $x $trial_y]
+            set name [lindex $row_b [incr index]]
+            set top [net $name c0]
+            set bottom [net $name c1]
+            set units [place_mim $name [table $name w] $x $trial_y]
             set cap_items [list [list $units $top $bottom]]
             set names $units
             set gap $cap_gap
         }
         nmos - pmos {
             set device [expr {$kind eq "nmos" ? $nfet : $pfet}]
-            set item [lindex $row_b [incr index]]
-            lassign $item name width length fingers
-            mos $device $name $x $trial_y $width $length $fingers
+            set item [row_item [lindex $row_b [incr index]]]
+            lassign $item name finger length fingers
+            mos $device $name $x $trial_y $finger $length $fingers
             set mos_items [list $item]
             set names [list $name]
             set gap $well_gap
@@ -551,13 +658,13 @@ for {set index 0} {$index < [llength $row_b]} {incr index} {
             set tiers {}
             set tier {}
             while {[lindex $row_b $index+1] eq "under" ||
-                   [llength [lindex $row_b $index+1]] == 7} {
+                   [llength [lindex $row_b $index+1]] == 2} {
                 set entry [lindex $row_b [incr index]]
                 if {$entry eq "under"} {
                     lappend tiers $tier
                     set tier {}
                 } else {
-                    lappend tier $entry
+                    lappend tier [row_item $entry]
                 }
             }
             lappend tiers $tier

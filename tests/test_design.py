@@ -3,7 +3,10 @@
 # ==============================================================================
 
 import re
+import subprocess
+import sys
 import tempfile
+import tkinter
 import unittest
 from pathlib import Path
 
@@ -132,12 +135,66 @@ class EmitTest(unittest.TestCase):
     def test_committed_views_are_current(self):
         with tempfile.TemporaryDirectory() as folder:
             emit.emit(SIZES, Path(folder) / "xschem", Path(folder) / "layout")
-            for built, committed in (("xschem/ddcc.sch", "xschem/ddcc.sch"), ("xschem/ddcc.sym", "xschem/ddcc.sym"),
-                                     ("layout/sizes.tcl", "layout/sizes.tcl")):
-                self.assertEqual((Path(folder) / built).read_text(), (ROOT / committed).read_text(), committed)
+            for view in ("xschem/ddcc.sch", "xschem/ddcc.sym", "layout/devices.tcl"):
+                self.assertEqual((Path(folder) / view).read_text(), (ROOT / view).read_text(), view)
 
-    def test_tcl_sizes_name_every_size(self):
-        text = emit.tcl_sizes(read_sizes(SIZES), "design/ddcc.sizes.toml")
-        self.assertIn("set size(mibd.resistor_l) 2000", text)
-        self.assertIn("set size(input.nf) 2", text)
-        self.assertNotIn("origin", text)
+    def test_missing_or_garbled_sizes_stop_emit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            garbled = write(folder, "[input\nw = = 3\n")
+            for sizes in (Path(folder) / "absent.toml", garbled):
+                out = Path(folder) / "views"
+                result = subprocess.run([sys.executable, "-m", "mikbody", "emit", "--sizes", str(sizes),
+                                         "--schematic-dir", str(out), "--layout-dir", str(out)],
+                                        cwd=ROOT, capture_output=True, text=True, timeout=60)
+                self.assertEqual(result.returncode, 1, result.stderr)
+                self.assertRegex(result.stderr, rf"^mikbody emit: {re.escape(str(sizes))}: ")
+                self.assertFalse(out.exists())
+
+
+# ------------------------------------------------------------------------------
+# Layout device table
+# ------------------------------------------------------------------------------
+
+def read_table(text):
+    # the table is sourced as the layout script sources it
+    interpreter = tkinter.Tcl()
+    interpreter.eval(text)
+    devices = {}
+    for name in interpreter.splitlist(interpreter.eval("dict keys $devices")):
+        fields = interpreter.splitlist(interpreter.eval(f"dict get $devices {name}"))
+        entry = dict(zip(fields[::2], fields[1::2]))
+        pins = interpreter.splitlist(entry.pop("pins"))
+        entry["pins"] = dict(zip(pins[::2], pins[1::2]))
+        devices[name] = entry
+    return devices
+
+
+class DeviceTableTest(unittest.TestCase):
+
+    def setUp(self):
+        self.cell = ddcc.core(read_sizes(SIZES))
+        self.text = emit.tcl_devices(self.cell, "design/ddcc.sizes.toml")
+        self.table = read_table(self.text)
+
+    def test_every_device_in_list_order(self):
+        self.assertEqual(list(self.table), [device.name for device in self.cell.devices])
+
+    def test_kinds_nets_and_sizes_read_back(self):
+        for device in self.cell.devices:
+            entry, params = self.table[device.name], device.params
+            self.assertEqual(entry["kind"], device.kind, device.name)
+            self.assertEqual(entry["pins"], device.pins, device.name)
+            if "nf" in params:
+                read = (float(entry["w"]), float(entry["finger"]), float(entry["l"]), int(entry["nf"]))
+                self.assertEqual(read, (params["W"], params["W"] / params["nf"], params["L"], params["nf"]),
+                                 device.name)
+            else:
+                read = {key: float(entry[key.lower()]) for key in ("W", "L") if key.lower() in entry}
+                self.assertEqual(read, {key: params[key] for key in ("W", "L") if key in params}, device.name)
+
+    def test_z_side_keeps_its_trim(self):
+        self.assertEqual(self.table["M16"]["finger"], "8.06")
+        self.assertEqual(self.table["M18"]["w"], "72.54")
+
+    def test_header_names_the_command(self):
+        self.assertIn("# Generated from design/ddcc.sizes.toml by: python3 -m mikbody emit", self.text)

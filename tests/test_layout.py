@@ -1,0 +1,68 @@
+# ==============================================================================
+# test_layout.py    Layout script against the device table
+# ==============================================================================
+
+import os
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from mikbody import ddcc, emit
+from mikbody.circuit import Device
+from mikbody.sizes import read_sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "ddcc.sizes.toml"
+SCRIPTS = ("ddcc.tcl", "lib.tcl", "lib_extra.tcl")
+
+
+def draw(cell):
+    """Output of the layout script on the table of cell, and whether it wrote a GDS."""
+    if shutil.which("magic") is None:
+        raise AssertionError("magic is not on PATH")
+    rcfile = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+    # a copy of the scripts, so that the GDS lands in the copy's build folder
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "layout").mkdir()
+        for script in SCRIPTS:
+            shutil.copy(ROOT / "layout" / script, Path(folder) / "layout" / script)
+        table = Path(folder) / "devices.tcl"
+        table.write_text(emit.tcl_devices(cell, "design/ddcc.sizes.toml"))
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/ddcc.tcl"],
+                                cwd=folder, env={**os.environ, "MIKBODY_DEVICES": str(table)},
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+        return result.stdout + result.stderr, (Path(folder) / "build" / "gds" / "ddcc.gds").is_file()
+
+
+class LayoutTableTest(unittest.TestCase):
+
+    def setUp(self):
+        self.cell = ddcc.core(read_sizes(SIZES))
+
+    def test_committed_core_is_drawn(self):
+        output, written = draw(self.cell)
+        self.assertTrue(written, output[-2000:])
+        self.assertIn("ddcc: Magic DRC errors 0", output)
+
+    def test_device_the_layout_leaves_out_fails(self):
+        self.cell.devices.append(Device("MX1", "nfet_01v8_lvt", {"D": "X", "G": "GN", "S": "VSS", "B": "VSS"},
+                                        {"W": 1.0, "L": 8.0, "nf": 1}))
+        output, written = draw(self.cell)
+        self.assertIn("in the device table but never placed by the layout: MX1", output)
+        self.assertFalse(written)
+
+    def test_device_missing_from_the_table_fails(self):
+        self.cell.devices = [device for device in self.cell.devices if device.name != "MBE"]
+        output, written = draw(self.cell)
+        self.assertIn("placed by the layout but missing from the device table: MBE", output)
+        self.assertFalse(written)
+
+    def test_net_the_layout_cannot_draw_fails(self):
+        # the array's gates run on the VG bus
+        next(device for device in self.cell.devices if device.name == "M3").pins["G"] = "VGP"
+        output, written = draw(self.cell)
+        self.assertIn("the layout ties G of M3 to VG, the device table to VGP", output)
+        self.assertFalse(written)

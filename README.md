@@ -24,7 +24,7 @@ Run the tests:
 | design/ | the sizes file that schematic and layout both read |
 | xschem/ | the generated schematic and symbol of the conveyor |
 | netlist/ | the netlist written by xschem from the schematic |
-| layout/ | Magic Tcl scripts and the generated layout sizes |
+| layout/ | Magic Tcl scripts and the generated device table that they place |
 | rules/ | the guard-ring rule |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configuration, the copied limits and the pending list |
@@ -43,7 +43,7 @@ The package runs as `python3 -m mikbody COMMAND`:
 | `tables` | sweeps the lvt PMOS and NMOS and the passives of the kit in ngspice at every corner of the limits into build/tables, cached by kit, corner and grid |
 | `predict` | predicts every binding figure, peaking, bulk shift, saturation margin and noise at each corner from design/ddcc.sizes.toml and the tables |
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
-| `emit`, `netlist` | write the schematic, layout sizes and netlist from the sizes file |
+| `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file |
 
 `python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic, and CI fails it below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
 

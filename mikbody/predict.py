@@ -494,16 +494,8 @@ def offset_figures(op, loop, mismatch, devices):
     return mean, sigma
 
 
-def corner_figures(models, cell, sizes_path=None):
-    devices = transistors(cell)
-    bias = Bias(models, devices)
-    resistor, c_input, c_miller = passive_values(cell, models.passives)
-    op = operating_point(bias, resistor, bias_current(CODE))
-    top = operating_point(bias, resistor, bias_current(TOP_CODE))
-    loop = loop_parameters(op, resistor, c_input, c_miller)
-    temp = models.corner.temp
-
-    # DC transfer
+def dc_transfer(loop, resistor):
+    # gain errors, X conductance and loop gain of the follower at DC
     weight = eq.dc_weight(resistor, [resistor, resistor], loop["g_junction"])
     mirror = loop["gm10"] / (loop["gm9"] + loop["g_db"])
     replica_gain = loop["excess_gain"] * loop["gm_replica"] / loop["g_vg"]
@@ -511,9 +503,28 @@ def corner_figures(models, cell, sizes_path=None):
         loop["gmb_a"], loop["gmb_b"], loop["gm_a"], loop["gm_b"], loop["gmb_replica_a"], loop["gmb_replica_b"],
         loop["gm_replica"], replica_gain, mirror, loop["g_gn"])
     error_y1, error_y2 = eq.gain_errors(loop["gm15"], a_side_a, a_side_b, weight, loop["g_stage"], resistor)
-    errors = {"y1": error_y1, "y2": error_y2, "y3": error_y1}
     g_x = eq.x_conductance(loop["g_stage"], resistor, weight)
-    loop_gain = loop["gm15"] * a_side_b * weight / g_x
+    return {"weight": weight, "replica_gain": replica_gain, "error_y1": error_y1, "error_y2": error_y2,
+            "g_x": g_x, "loop_gain": loop["gm15"] * a_side_b * weight / g_x}
+
+
+def corner_figures(models, cell, points=None):
+    # points, when given, receives the operating point of each code
+    devices = transistors(cell)
+    bias = Bias(models, devices)
+    resistor, c_input, c_miller = passive_values(cell, models.passives)
+    op = operating_point(bias, resistor, bias_current(CODE))
+    top = operating_point(bias, resistor, bias_current(TOP_CODE))
+    if points is not None:
+        points.update({CODE: op, TOP_CODE: top})
+    loop = loop_parameters(op, resistor, c_input, c_miller)
+    temp = models.corner.temp
+
+    # DC transfer
+    transfer = dc_transfer(loop, resistor)
+    weight, replica_gain, g_x, loop_gain = (transfer[key] for key in ("weight", "replica_gain", "g_x", "loop_gain"))
+    error_y1, error_y2 = transfer["error_y1"], transfer["error_y2"]
+    errors = {"y1": error_y1, "y2": error_y2, "y3": error_y1}
     current_gain = eq.current_transfer(loop["gm16"], loop["gm15"], loop_gain)
 
     # closed loop, poles and supply rejection

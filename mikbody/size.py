@@ -5,6 +5,7 @@
 import hashlib
 import math
 import os
+import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -287,11 +288,12 @@ class Evaluator:
         for group in ("xstage", "source"):
             trimmed[group]["w_z"] = trimmed[group]["w"]
         cell = ddcc.core(trimmed)
-        _, extras, op = predict.corner_figures(models, cell)
         bias = predict.Bias(models, predict.transistors(cell))
+        resistor, c_input, c_miller = predict.passive_values(cell, models.passives)
+        op = predict.operating_point(bias, resistor, predict.bias_current(predict.CODE))
+        loop_gain = predict.dc_transfer(predict.loop_parameters(op, resistor, c_input, c_miller), resistor)["loop_gain"]
         v_gn, gm15 = op.nodes["GN"], op.devices["M15"]["gm"]
-        ends = [eq.current_transfer(bias.value("gm", "M16", v_gn, vds), gm15, extras["loop_gain_dc"])
-                for vds in Z_SWING]
+        ends = [eq.current_transfer(bias.value("gm", "M16", v_gn, vds), gm15, loop_gain) for vds in Z_SWING]
         ratio = 2.0 / sum(ends)
         for group in ("xstage", "source"):
             width = trimmed[group]["w"]
@@ -301,7 +303,8 @@ class Evaluator:
     def corner(self, sizes, corner):
         models = self.models[corner.name]
         cell = ddcc.core(sizes)
-        figures, extras, op = predict.corner_figures(models, cell)
+        points = {}
+        figures, extras, op = predict.corner_figures(models, cell, points)
         devices = predict.transistors(cell)
         bias = predict.Bias(models, devices)
         resistor, c_input, c_miller = predict.passive_values(cell, models.passives)
@@ -309,7 +312,7 @@ class Evaluator:
         # every code: peaking and the saturation margin
         peaking, margins = {}, {}
         for code in self.codes:
-            point = op if code == predict.CODE else predict.operating_point(bias, resistor, predict.bias_current(code))
+            point = points.get(code) or predict.operating_point(bias, resistor, predict.bias_current(code))
             loop = predict.loop_parameters(point, resistor, c_input, c_miller)
             _, peaking[code] = eq.closed_loop_figures(loop)
             margins[code] = min(eq.saturation_margin(value, corner.temp)
@@ -447,7 +450,8 @@ def choose(candidates, rows):
 
 
 class Search:
-    def __init__(self, design, rows, evaluate_many, build=None, measure=None):
+    def __init__(self, design, rows, evaluate_many, build=None, measure=None, progress=None):
+        self.progress = progress
         self.design = design
         self.rows = rows
         self.evaluate_many = evaluate_many
@@ -465,21 +469,41 @@ class Search:
                 self.cache[key] = Candidate(dict(point), sizes, figures, failure, self.measure(sizes))
         return [self.cache[key] for key in keys]
 
-    def run(self):
+    def descend(self, point, phase):
+        """Coordinate passes: the least shortfall first, then the least area that stays feasible."""
         design = self.design
-        point = {name: values[len(values) // 2] for name, values in design.ladders.items()}
-        passes = 0
         for passes in range(1, design.passes + 1):
             changed = False
             for name in design.order:
                 points = [dict(point, **{name: value}) for value in design.ladders[name]]
-                chosen = choose(self.candidates(points), self.rows)
+                candidates = self.candidates(points)
+                if phase == "feasible":
+                    chosen = candidates[min(range(len(candidates)),
+                                            key=lambda index: violations(candidates[index], self.rows)[0])]
+                else:
+                    chosen = choose(candidates, self.rows)
                 if chosen.point[name] != point[name]:
                     point, changed = dict(chosen.point), True
+                if self.progress:
+                    _, failed = violations(chosen, self.rows)
+                    print(f"size: {phase} pass {passes} {name} = {point[name]:g}, {chosen.area:.0f} um2, "
+                          f"{len(self.cache)} points" + (f", short of {'; '.join(failed)}" if failed else ""),
+                          file=self.progress, flush=True)
+                if phase == "feasible" and violations(chosen, self.rows)[0] == 0.0:
+                    return point, passes
             if not changed:
                 break
-        best = self.candidates([point])[0]
-        return best, passes
+        return point, passes
+
+    def run(self):
+        # from the middle of every ladder to a point that meets every target,
+        # then down in area without leaving the targets
+        point = {name: values[len(values) // 2] for name, values in self.design.ladders.items()}
+        point, first = self.descend(point, "feasible")
+        if violations(self.candidates([point])[0], self.rows)[0] > 0.0:
+            return self.candidates([point])[0], first
+        point, second = self.descend(point, "area")
+        return self.candidates([point])[0], first + second
 
     def binding(self, best):
         # the rows that stop each size at its next value of less area
@@ -528,7 +552,8 @@ def digest(path):
 
 
 def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
-         folder="build/tables", out="design/ddcc.sizes.toml", kit_name=None, jobs=None, sweep=True):
+         folder="build/tables", out="design/ddcc.sizes.toml", kit_name=None, jobs=None, sweep=True,
+         progress=None):
     started = time.monotonic()
     design = read_design(design_path)
     rows, unmodelled = read_rows(limits_path, config_path, design)
@@ -560,7 +585,7 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
         pool = None
         evaluate_many = lambda many: [evaluator.evaluate(sizes) for sizes in many]
     try:
-        search = Search(design, rows, evaluate_many)
+        search = Search(design, rows, evaluate_many, progress=progress)
         best, passes = search.run()
         binding = search.binding(best)
     finally:

@@ -10,6 +10,8 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PDK_ROOT
 
 PACKAGE  = $(wildcard mikbody/*.py)
+BENCHES  = $(wildcard benches/src/*.sp)
+DECKS    = $(patsubst benches/src/%,build/benches/%,$(BENCHES))
 
 .PHONY: all views tables predict signoff compare test clean
 
@@ -19,8 +21,8 @@ all: compare
 # Views
 # ------------------------------------------------------------------------------
 
-build/xschem/ddcc.sch build/layout/devices.tcl: design/ddcc.sizes.toml $(PACKAGE)
-	$(PYTHON) -m mikbody emit --schematic-dir build/xschem --layout-dir build/layout
+build/xschem/ddcc.sch build/layout/devices.tcl $(DECKS): design/ddcc.sizes.toml $(PACKAGE) $(BENCHES)
+	$(PYTHON) -m mikbody emit --schematic-dir build/xschem --layout-dir build/layout --bench-dir build/benches
 
 build/netlist/ddcc.spice: build/xschem/ddcc.sch
 	$(PYTHON) -m mikbody netlist build/xschem/ddcc.sch --out build/netlist
@@ -32,7 +34,7 @@ build/gds/ddcc.gds: layout/ddcc.tcl layout/lib.tcl layout/lib_extra.tcl build/la
 	MIKBODY_DEVICES=build/layout/devices.tcl $(MAGIC) layout/ddcc.tcl < /dev/null > build/gds/magic.log 2>&1 \
 		&& test -s build/gds/ddcc.gds || (tail -30 build/gds/magic.log; exit 1)
 
-views: build/netlist/ddcc.spice build/gds/ddcc.gds
+views: build/netlist/ddcc.spice build/gds/ddcc.gds $(DECKS)
 
 # ------------------------------------------------------------------------------
 # Tables and predictions

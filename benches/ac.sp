@@ -2,8 +2,9 @@
 * ==============================================================================
 * ac.sp    Follower bandwidth and peaking from Y1 into 10 pF
 * ==============================================================================
+* Generated from benches/src/ac.sp by: python3 -m mikbody emit
 
-* bias code, IB = (16 + code) x IREF / 32
+* bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16
 
 VDD   vdd   0  {vdd}

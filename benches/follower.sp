@@ -2,8 +2,9 @@
 * ==============================================================================
 * follower.sp    Signed voltage gain from each y input to X
 * ==============================================================================
+* Generated from benches/src/follower.sp by: python3 -m mikbody emit
 
-* bias code, IB = (16 + code) x IREF / 32
+* bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16
 
 VDD   vdd   0  {vdd}

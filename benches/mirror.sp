@@ -2,6 +2,10 @@
 * ==============================================================================
 * mirror.sp    Current gain from X to Z
 * ==============================================================================
+* Generated from benches/src/mirror.sp by: python3 -m mikbody emit
+
+* bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
+.param code=16
 
 VDD   vdd   0  {vdd}
 VY1   y1    0  0.25
@@ -9,7 +13,7 @@ VY2   y2    0  0.25
 VY3   y3    0  0.25
 VZ    z     0  0.25
 CL    x     0  10p
-IB    ib    0  8n
+IB    ib    0  {(16+code)*8n/32}
 IREF  0     iref  8n
 IX    0     x  0
 XD    vdd 0 y1 y2 y3 x z iref ib ddcc

@@ -2,6 +2,7 @@
 * ==============================================================================
 * op.sp    Operating point of the conveyor at nominal conditions
 * ==============================================================================
+* Generated from benches/src/op.sp by: python3 -m mikbody emit
 
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16

@@ -2,6 +2,7 @@
 * ==============================================================================
 * ports.sp    Z compliance, X drive, Rx and the y input resistance
 * ==============================================================================
+* Generated from benches/src/ports.sp by: python3 -m mikbody emit
 
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16
@@ -58,7 +59,7 @@ dc VZ 0.15 0.35 0.1
 let rz = 0.2/abs(i(vz)[2] - i(vz)[0])/1e6
 set rz_mohm = "$&rz"
 
-* X driven from -10 nA to +10 nA with Z at 0.25 V, the worst step of 2.5 nA
+* X driven from -10 nA to +10 nA with Z back at its nominal, the worst step of 2.5 nA
 alter vz dc = 0.25
 dc IX -10n 10n 2.5n
 let iz = -i(vz)

@@ -2,18 +2,20 @@
 * ==============================================================================
 * psrr.sp    Supply ripple rejection at 100 Hz beside a digital aggressor
 * ==============================================================================
+* Generated from benches/src/psrr.sp by: python3 -m mikbody emit
 
+* supply with 10 mV of 100 Hz ripple; IB, IREF and the conveyor's VSS on
+* vss, which returns to ground through RGA and LGA
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16
 
-* conveyor supply with 10 mV of 100 Hz ripple
-VDD   vdd   0     sin({vdd} 10m 100)
-VY1   y1    0     0.25
-VY2   y2    0     0.25
-VY3   y3    0     0.25
-VZ    z     0     0.25
-CL    x     0     10p
-IB    ib    vss   {(16+code)*8n/32}
+VDD   vdd   0  sin({vdd} 10m 100)
+VY1   y1    0  0.25
+VY2   y2    0  0.25
+VY3   y3    0  0.25
+VZ    z     0  0.25
+CL    x     0  10p
+IB    ib    vss  {(16+code)*8n/32}
 IREF  vss   iref  8n
 XD    vdd vss y1 y2 y3 x z iref ib ddcc
 

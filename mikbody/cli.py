@@ -53,10 +53,11 @@ def main(argv=None):
     command.add_argument("--pending", help="fail unless every miss, and nothing else, is listed here")
     command.add_argument("--no-simulate", action="store_true", help="read the schematic runs already made")
 
-    command = commands.add_parser("emit", help="write the schematic and layout sizes from the sizes file")
+    command = commands.add_parser("emit", help="write the schematic, layout device table and bench decks")
     command.add_argument("--sizes", default="design/ddcc.sizes.toml")
     command.add_argument("--schematic-dir", default="xschem")
     command.add_argument("--layout-dir", default="layout")
+    command.add_argument("--bench-dir", default="benches", help="where the decks of benches/src are written")
 
     command = commands.add_parser("netlist", help="write the SPICE netlist of a schematic through xschem")
     command.add_argument("schematic")
@@ -116,7 +117,7 @@ def run(arguments):
         compare.print_misses(misses)
         print(f"compare: {arguments.report}")
     elif arguments.command == "emit":
-        cell = emit.emit(arguments.sizes, arguments.schematic_dir, arguments.layout_dir)
+        cell = emit.emit(arguments.sizes, arguments.schematic_dir, arguments.layout_dir, arguments.bench_dir)
         print(f"emit: {cell.name} with {len(cell.devices)} devices")
     elif arguments.command == "netlist":
         path = emit.write_netlist(arguments.schematic, arguments.out)

@@ -1,14 +1,26 @@
 # ==============================================================================
-# emit.py    Schematic, netlist and layout parameters from the sizes
+# emit.py    Schematic, netlist, layout table and bench decks
 # ==============================================================================
 
 import re
+import shlex
 from pathlib import Path
 
-from mikbody import ddcc, xschem
+from mikbody import ddcc, stimulus, xschem
 from mikbody.sizes import read_sizes
 
-COMMAND = "python3 -m mikbody emit"
+COMMAND      = "python3 -m mikbody emit"
+ROOT         = Path(__file__).resolve().parents[1]
+BENCH_SOURCE = ROOT / "benches" / "src"
+MARKER       = "*@stimulus"
+
+# options of the marker line: flags, and those that take a value
+FLAGS   = {"reference_from_supply", "drive_x"}
+OPTIONS = {"ripple", "vss", "ac_input"}
+
+
+class EmitError(ValueError):
+    pass
 
 
 # ------------------------------------------------------------------------------
@@ -60,18 +72,78 @@ def tcl_devices(cell, source):
 
 
 # ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+def marker_options(line, source):
+    options = {}
+    try:
+        words = shlex.split(line)[1:]
+    except ValueError as error:
+        raise EmitError(f"{source}: {line!r}: {error}") from None
+    for word in words:
+        key, equals, value = word.partition("=")
+        if key in FLAGS and not equals:
+            options[key] = True
+        elif key in OPTIONS and equals and value:
+            options[key] = value
+        else:
+            raise EmitError(f"{source}: {MARKER} takes {', '.join(sorted(FLAGS))} and "
+                            f"{', '.join(f'{name}=VALUE' for name in sorted(OPTIONS))}, not {word!r}")
+    return options
+
+
+def bench_deck(path):
+    path = Path(path)
+    source = f"benches/src/{path.name}"
+    lines = path.read_text().split("\n")
+    markers = [index for index, line in enumerate(lines) if line.split()[:1] == [MARKER]]
+    if len(markers) != 1:
+        raise EmitError(f"{source}: needs one {MARKER} line where the common stimulus goes, has {len(markers)}")
+
+    # values that the body names
+    known = stimulus.values()
+    body = "\n".join(lines)
+    unknown = sorted(set(re.findall(r"\{\{(\w*)\}\}", body)) - set(known))
+    if unknown:
+        raise EmitError(f"{source}: names no common value {', '.join(unknown)}; "
+                        f"the values are {', '.join(sorted(known))}")
+    lines = [re.sub(r"\{\{(\w+)\}\}", lambda match: known[match.group(1)], line) for line in lines]
+
+    # common stimulus in place of the marker
+    marker = markers[0]
+    common = stimulus.lines(**marker_options(lines[marker], source)).rstrip("\n").split("\n")
+    lines[marker:marker + 1] = common
+
+    # generated line below the title and banner
+    ruled = len(lines) > 3 and all(lines[index].startswith("* ===") for index in (1, 3))
+    lines.insert(4 if ruled else 1, f"* Generated from {source} by: {COMMAND}")
+    return "\n".join(lines)
+
+
+def bench_decks(source_dir=BENCH_SOURCE):
+    sources = sorted(Path(source_dir).glob("*.sp"))
+    if not sources:
+        raise EmitError(f"{source_dir} holds no bench deck")
+    return {path.name: bench_deck(path) for path in sources}
+
+
+# ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-def emit(sizes_path, schematic_dir, layout_dir):
+def emit(sizes_path, schematic_dir, layout_dir, bench_dir):
     sizes = read_sizes(sizes_path)
     cell = ddcc.core(sizes)
-    schematic_dir, layout_dir = Path(schematic_dir), Path(layout_dir)
-    schematic_dir.mkdir(parents=True, exist_ok=True)
-    layout_dir.mkdir(parents=True, exist_ok=True)
+    decks = bench_decks()
+    schematic_dir, layout_dir, bench_dir = Path(schematic_dir), Path(layout_dir), Path(bench_dir)
+    for folder in (schematic_dir, layout_dir, bench_dir):
+        folder.mkdir(parents=True, exist_ok=True)
     xschem.write_symbol(cell, schematic_dir / f"{cell.name}.sym")
     xschem.write_schematic(cell, schematic_dir / f"{cell.name}.sch", command=COMMAND)
     (layout_dir / "devices.tcl").write_text(tcl_devices(cell, f"design/{Path(sizes_path).name}"))
+    for name, text in decks.items():
+        (bench_dir / name).write_text(text)
     return cell
 
 

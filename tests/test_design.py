@@ -134,8 +134,10 @@ class EmitTest(unittest.TestCase):
 
     def test_committed_views_are_current(self):
         with tempfile.TemporaryDirectory() as folder:
-            emit.emit(SIZES, Path(folder) / "xschem", Path(folder) / "layout")
-            for view in ("xschem/ddcc.sch", "xschem/ddcc.sym", "layout/devices.tcl"):
+            emit.emit(SIZES, Path(folder) / "xschem", Path(folder) / "layout", Path(folder) / "benches")
+            decks = [f"benches/{path.name}" for path in sorted((ROOT / "benches" / "src").glob("*.sp"))]
+            self.assertEqual(len(decks), 8)
+            for view in ["xschem/ddcc.sch", "xschem/ddcc.sym", "layout/devices.tcl"] + decks:
                 self.assertEqual((Path(folder) / view).read_text(), (ROOT / view).read_text(), view)
 
     def test_missing_or_garbled_sizes_stop_emit(self):
@@ -144,7 +146,8 @@ class EmitTest(unittest.TestCase):
             for sizes in (Path(folder) / "absent.toml", garbled):
                 out = Path(folder) / "views"
                 result = subprocess.run([sys.executable, "-m", "mikbody", "emit", "--sizes", str(sizes),
-                                         "--schematic-dir", str(out), "--layout-dir", str(out)],
+                                         "--schematic-dir", str(out), "--layout-dir", str(out),
+                                         "--bench-dir", str(out)],
                                         cwd=ROOT, capture_output=True, text=True, timeout=60)
                 self.assertEqual(result.returncode, 1, result.stderr)
                 self.assertRegex(result.stderr, rf"^mikbody emit: {re.escape(str(sizes))}: ")

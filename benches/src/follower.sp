@@ -1,0 +1,51 @@
+* follower bench of the ddcc conveyor
+* ==============================================================================
+* follower.sp    Signed voltage gain from each y input to X
+* ==============================================================================
+
+*@stimulus
+
+.control
+* each input alone from 0.20 V to 0.30 V, signs +1, -1, +1; Iz and every Iy
+* are read on the same sweeps, with Ix = 0
+set iz_max = 0
+set iy_max = 0
+foreach input VY1 VY2 VY3
+  dc $input 0.20 0.30 0.05
+  let slope = (v(x)[2] - v(x)[0])/0.1
+  set slope_$input = "$&slope"
+  let iz = vecmax(abs(i(vz)))
+  let iy = vecmax(abs(i(vy1)))
+  if vecmax(abs(i(vy2))) > iy
+    let iy = vecmax(abs(i(vy2)))
+  end
+  if vecmax(abs(i(vy3))) > iy
+    let iy = vecmax(abs(i(vy3)))
+  end
+  if iz > $iz_max
+    set iz_max = "$&iz"
+  end
+  if iy > $iy_max
+    set iy_max = "$&iy"
+  end
+end
+
+* shell variables carry the figures across the three plots
+let gain_y1 = $slope_VY1
+let gain_y2 = $slope_VY2
+let gain_y3 = $slope_VY3
+let error_y1_pct = 100*abs(1 - gain_y1)
+let error_y2_pct = 100*abs(1 + gain_y2)
+let error_y3_pct = 100*abs(1 - gain_y3)
+let gain_error_pct = error_y1_pct
+if error_y2_pct > gain_error_pct
+  let gain_error_pct = error_y2_pct
+end
+if error_y3_pct > gain_error_pct
+  let gain_error_pct = error_y3_pct
+end
+let iz_max_na = $iz_max*1e9
+let iy_max_na = $iy_max*1e9
+print gain_y1 gain_y2 gain_y3 gain_error_pct iz_max_na iy_max_na
+.endc
+.end

@@ -1,0 +1,159 @@
+# ==============================================================================
+# test_stimulus.py    Common bench stimulus and the decks written from it
+# ==============================================================================
+
+import re
+import tempfile
+import unittest
+from pathlib import Path
+
+from mikbody import ddcc, emit, kit, stimulus
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ROOT / "benches" / "src"
+LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
+
+# element, and its nodes and value in the nominal stimulus
+NOMINAL = {
+    "VDD":  "vdd 0 {vdd}",
+    "VY1":  "y1 0 0.25",
+    "VY2":  "y2 0 0.25",
+    "VY3":  "y3 0 0.25",
+    "VZ":   "z 0 0.25",
+    "CL":   "x 0 10p",
+    "IB":   "ib 0 {(16+code)*8n/32}",
+    "IREF": "0 iref 8n",
+    "XD":   "vdd 0 y1 y2 y3 x z iref ib ddcc",
+}
+
+
+def elements(text):
+    """Each SPICE line of text, comments and blank lines left out, as its words."""
+    return [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def write(folder, text, name="bench.sp"):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+BODY = """* test bench of the ddcc conveyor
+* ==============================================================================
+* bench.sp    Bench for the emit tests
+* ==============================================================================
+
+{marker}
+
+.control
+op
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Common lines
+# ------------------------------------------------------------------------------
+
+class LinesTest(unittest.TestCase):
+
+    def test_each_common_value_once(self):
+        words = elements(stimulus.lines())
+        self.assertEqual([line[0] for line in words], [".param"] + list(NOMINAL))
+        self.assertEqual(words[0], [".param", "code=16"])
+        for line in words[1:]:
+            self.assertEqual(" ".join(line[1:]), NOMINAL[line[0]], line[0])
+
+    def test_instance_follows_the_port_order(self):
+        instance = elements(stimulus.lines())[-1]
+        self.assertEqual(instance[1:-1], [name.lower() if name != "VSS" else "0" for name, _ in ddcc.PORTS])
+
+    def test_variations(self):
+        words = {line[0]: line[1:] for line in elements(stimulus.lines(
+            code=31, supply=0.5, ripple="10m 100", vss="vss", ac_input="y2", reference_from_supply=True,
+            drive_x=True, ports=("t1", "t2")))}
+        self.assertEqual(words[".param"], ["code=31"])
+        self.assertEqual(words["VDD"], ["vdd", "0", "sin(0.5", "10m", "100)"])
+        self.assertEqual(words["VY2"], ["y2", "0", "dc", "0.25", "ac", "1"])
+        self.assertEqual(words["VY1"], ["y1", "0", "0.25"])
+        self.assertEqual(words["IB"][:2], ["ib", "vss"])
+        self.assertEqual(words["IREF"], ["vss", "iref", "8n"])
+        self.assertEqual(words["IREFV"], ["vdd", "iref", "0"])
+        self.assertEqual(words["IX"], ["0", "x", "0"])
+        self.assertEqual(words["XD"], "vdd vss y1 y2 y3 x z iref ib t1 t2 ddcc".split())
+
+    def test_ac_source_only_on_a_y_input(self):
+        with self.assertRaisesRegex(ValueError, "y1, y2 or y3"):
+            stimulus.lines(ac_input="x")
+
+    def test_values_follow_the_dac(self):
+        self.assertEqual(stimulus.values(), {"vy": "0.25", "vz": "0.25", "iref": "8n", "ib_step": "0.25n",
+                                             "ib_lowest": "4.25n", "ib_highest": "11.75n"})
+
+    def test_nominal_supply_is_that_of_every_corner(self):
+        self.assertEqual({corner.vdd for corner in kit.read_corners(LIMITS)}, {stimulus.NOMINAL_SUPPLY})
+
+
+# ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+class DeckTest(unittest.TestCase):
+
+    def test_every_deck_holds_the_common_lines_once(self):
+        for path in sorted(SOURCES.glob("*.sp")):
+            text = (ROOT / "benches" / path.name).read_text()
+            words = elements(text)
+            for name in NOMINAL:
+                self.assertEqual([line[0] for line in words].count(name), 1, f"{path.name}: {name}")
+            self.assertEqual([line[0] for line in words].count(".param"), 1, path.name)
+            self.assertIn(f"* Generated from benches/src/{path.name} by: python3 -m mikbody emit", text)
+
+    def test_no_body_retypes_a_common_value(self):
+        common = [r"\b0\.25\b", r"\b8n\b", r"\b10p\b", r"\.param\s+code", r"\{vdd\}", r"\(16\+code\)"]
+        for path in sorted(SOURCES.glob("*.sp")):
+            for line in elements(path.read_text()):
+                self.assertNotIn(line[0].upper(), NOMINAL, f"{path.name}: {' '.join(line)}")
+                for pattern in common:
+                    self.assertNotRegex(" ".join(line), pattern, path.name)
+
+    def test_deck_is_the_body_with_the_stimulus_spliced_in(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = emit.bench_deck(write(folder, BODY.format(marker="*@stimulus drive_x")))
+        lines = deck.splitlines()
+        self.assertEqual(lines[:4], BODY.splitlines()[:4])
+        self.assertEqual(lines[4], "* Generated from benches/src/bench.sp by: python3 -m mikbody emit")
+        self.assertIn(stimulus.lines(drive_x=True), deck)
+        self.assertTrue(deck.endswith(".control\nop\n.endc\n.end\n"))
+
+    def test_body_names_common_values(self):
+        body = BODY.format(marker="*@stimulus").replace("op\n", "op\nalter iref dc = {{iref}}\n")
+        with tempfile.TemporaryDirectory() as folder:
+            deck = emit.bench_deck(write(folder, body))
+        self.assertIn("alter iref dc = 8n\n", deck)
+
+    def test_marker_options_from_quoted_words(self):
+        marker = '*@stimulus ripple="10m 100" vss=vss reference_from_supply'
+        with tempfile.TemporaryDirectory() as folder:
+            deck = emit.bench_deck(write(folder, BODY.format(marker=marker)))
+        self.assertIn(stimulus.lines(ripple="10m 100", vss="vss", reference_from_supply=True), deck)
+
+    def test_faulty_bodies_fail(self):
+        cases = {
+            "": "needs one",
+            "*@stimulus\n*@stimulus": "has 2",
+            "*@stimulus drive": "not 'drive'",
+            "*@stimulus vss": "not 'vss'",
+            "*@stimulus\n* {{vx}}": "names no common value vx",
+            '*@stimulus ripple="10m': "No closing quotation",
+        }
+        for marker, message in cases.items():
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaisesRegex(emit.EmitError, re.escape(message), msg=marker):
+                    emit.bench_deck(write(folder, BODY.format(marker=marker)))
+
+    def test_empty_source_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(emit.EmitError, "no bench deck"):
+                emit.bench_decks(Path(folder))

@@ -26,13 +26,13 @@ Run the tests:
 | netlist/ | the netlist written by xschem from the schematic |
 | layout/ | Magic Tcl scripts and the generated device table that they place |
 | rules/ | the guard-ring rule |
-| benches/ | ngspice decks that `signoff` runs |
+| benches/ | ngspice decks that `signoff` runs, written by `mikbody emit` from their bodies in benches/src and the common stimulus of mikbody/stimulus.py |
 | signoff/ | configuration, the copied limits and the pending list |
 | doc/ | datasheet, design review table, and the gm/ID plots with their generator (doc/figures) |
 | reports/ | the predictions against ngspice, written by `mikbody compare` |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 
-After a change to `design/ddcc.sizes.toml` or to the package, `python3 -m mikbody emit` and `python3 -m mikbody netlist xschem/ddcc.sch --out netlist` write the committed views again. The sign-off compares them with the ones it builds.
+After a change to `design/ddcc.sizes.toml`, to benches/src or to the package, `python3 -m mikbody emit` and `python3 -m mikbody netlist xschem/ddcc.sch --out netlist` write the committed views again. The sign-off compares them with the ones it builds.
 
 ## Sizing tool
 
@@ -43,7 +43,7 @@ The package runs as `python3 -m mikbody COMMAND`:
 | `tables` | sweeps the lvt PMOS and NMOS and the passives of the kit in ngspice at every corner of the limits into build/tables, cached by kit, corner and grid |
 | `predict` | predicts every binding figure, peaking, bulk shift, saturation margin and noise at each corner from design/ddcc.sizes.toml and the tables |
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
-| `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file |
+| `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file, and the bench decks |
 
 `python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic, and CI fails it below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
 

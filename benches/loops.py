@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from mikbody import kit  # noqa: E402
+from mikbody import ddcc, kit, stimulus  # noqa: E402
 
 LIMITS = "signoff/ddcc.limits.toml"
 CODES = (1, 16, 31)
@@ -35,10 +35,10 @@ LOOPS = {
     "VGP": ("VGP", [("XM17", 2), ("XM18", 2), ("XMBP", 2)]),
 }
 
-PORTS = {"VDD", "VSS", "Y1", "Y2", "Y3", "X", "Z", "IREF", "IB"}
+PORTS = {name for name, _ in ddcc.PORTS}
 
-# The bias code sets IB as the benches do, IB = (16 + code) x IREF / 32
-IB_EXPRESSION = "{(16+code)*8n/32}"
+# The bias code sets IB as the benches do; the attempts script swaps in others
+IB_EXPRESSION = stimulus.IB
 
 
 class LoopError(ValueError):
@@ -112,17 +112,7 @@ def deck(header, netlist, code, net):
     return f"""* loop gain by double injection at {net}, code {code}
 {header}
 {netlist}
-.param code={code}
-VDD   vdd   0  0.5
-VY1   y1    0  0.25
-VY2   y2    0  0.25
-VY3   y3    0  0.25
-VZ    z     0  0.25
-CL    x     0  10p
-IB    ib    0  {IB_EXPRESSION}
-IREF  0     iref  8n
-XD    vdd 0 y1 y2 y3 x z iref ib ddcc
-
+{stimulus.lines(code=code, supply=stimulus.NOMINAL_SUPPLY, ib=IB_EXPRESSION)}
 .control
 op
 {injection(driver, load, "v.xd.vinject", "i.xd.iinject")}.endc

@@ -11,7 +11,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from mikbody import kit
+from mikbody import kit, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -150,9 +150,7 @@ class InjectionTest(unittest.TestCase):
 
             deck = "\n".join([
                 "* follower step from Y1", header, NETLIST.read_text(),
-                "VDD vdd 0 0.5", "VY1 y1 0 0.25", "VY2 y2 0 0.25", "VY3 y3 0 0.25", "VZ z 0 0.25",
-                "CL x 0 10p", "IB ib 0 8n", "IREF 0 iref 8n", "XD vdd 0 y1 y2 y3 x z iref ib ddcc",
-                ".control", "dc VY1 0.245 0.255 0.005",
+                stimulus.lines(supply=stimulus.NOMINAL_SUPPLY), ".control", "dc VY1 0.245 0.255 0.005",
                 "let slope = (v(x)[2] - v(x)[0])/0.01", "print slope", ".endc", ".end", ""])
             run = Path(folder) / "follower"
             run.mkdir()

@@ -10,7 +10,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from mikbody import ddcc, kit, predict, tables
+from mikbody import ddcc, kit, predict, stimulus, tables
 from mikbody.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,16 +152,7 @@ def schematic_operating_point(corner):
     deck = f"""* operating point of the committed netlist
 {header}
 .include {ROOT / 'netlist' / 'ddcc.spice'}
-VDD vdd 0 0.5
-VY1 y1 0 0.25
-VY2 y2 0 0.25
-VY3 y3 0 0.25
-VZ z 0 0.25
-CL x 0 10p
-IB ib 0 8n
-IREF 0 iref 8n
-XD vdd 0 y1 y2 y3 x z iref ib ddcc
-.control
+{stimulus.lines(supply=stimulus.NOMINAL_SUPPLY)}.control
 op
 let idd = -i(vdd)
 print v(xd.vg) v(xd.gn) v(xd.db) v(ib) v(xd.ea) v(xd.vgp) v(xd.np) v(xd.eb) v(iref) idd

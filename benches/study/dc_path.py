@@ -20,7 +20,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import variants  # noqa: E402
-from mikbody import kit  # noqa: E402
+from mikbody import kit, stimulus  # noqa: E402
 from mikbody.ddcc import nfet, pfet  # noqa: E402
 from mikbody.sizes import read_sizes  # noqa: E402
 
@@ -95,17 +95,9 @@ def element_deck(header, netlist, centre):
     return f"""* pseudo-resistor across T1 and T2 about {centre:g} V
 {header}
 {netlist}
-VDD   vdd   0  0.5
-VY1   y1    0  0.25
-VY2   y2    0  0.25
-VY3   y3    0  0.25
-VZ    z     0  0.25
-CL    x     0  10p
-IB    ib    0  8n
-IREF  0     iref  8n
+{stimulus.lines(supply=stimulus.NOMINAL_SUPPLY, ports=("t1", "t2"))}
 VT1   t1    0  {centre:g}
 VT2   t2    0  {centre:g}
-XD    vdd 0 y1 y2 y3 x z iref ib t1 t2 ddcc
 
 .control
 op

@@ -19,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import variants  # noqa: E402
-from mikbody import kit  # noqa: E402
+from mikbody import kit, stimulus  # noqa: E402
 
 CODES = (0, 1, 31)
 
@@ -28,26 +28,18 @@ CASES = ((10e-6, 20e-3), (10e-3, 40e-3), (0.0, 20e-3))
 
 
 def deck(header, netlist, code, ramp, stop):
-    supply = f"pwl(0 0 {ramp:g} 0.5)" if ramp else "0.5"
-    start = "" if ramp else ".ic v(xd.vg)=0.5 v(xd.vgp)=0.5\n"
+    vdd = f"{stimulus.NOMINAL_SUPPLY:g}"
+    supply = f"pwl(0 0 {ramp:g} {vdd})" if ramp else vdd
+    start = "" if ramp else f".ic v(xd.vg)={vdd} v(xd.vgp)={vdd}\n"
     return f"""* start-up at code {code}
 {header}
 {netlist}
-VDD   vdd   0  {supply}
-VY1   y1    0  0.25
-VY2   y2    0  0.25
-VY3   y3    0  0.25
-VZ    z     0  0.25
-CL    x     0  10p
-IB    ib    0  {(16 + code) * 8e-9 / 32:g}
-IREF  0     iref  8n
-XD    vdd 0 y1 y2 y3 x z iref ib ddcc
-{start}
+{stimulus.lines(code=code, supply=supply)}{start}
 .control
 tran {stop / 200:g} {stop:g} uic
 let idd = -i(vdd)
 meas tran idd_end avg idd from={0.9 * stop:g} to={stop:g}
-alter vdd dc = 0.5
+alter vdd dc = {vdd}
 op
 let idd_op = -i(vdd)
 print idd_op

@@ -87,7 +87,7 @@ def run(arguments):
     elif arguments.command == "size":
         from mikbody import size
         result = size.size(arguments.limits, arguments.config, arguments.design, arguments.tables,
-                           arguments.out, arguments.kit, arguments.jobs)
+                           arguments.out, arguments.kit, arguments.jobs, progress=sys.stderr)
         print(size.report(result))
         print(f"size: {arguments.out}")
         if result.out_of_reach():

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import hashlib
+import json
 import math
 import os
 import sys
@@ -22,6 +23,9 @@ Z_SWING = (0.15, 0.35)
 Y_STEP = 0.05
 TRIM_STEP = 0.01
 TRIM_SOURCE = "tt"
+
+# devices whose inversion level the report gives, one of each group
+INVERSION = {"M1": "input", "M5": "replica", "M9": "load", "M15": "xstage", "M17": "source"}
 
 # Rows the sizing models: row name -> (tool figure, sense of the limit)
 MODELLED = {
@@ -89,6 +93,7 @@ class Design:
     passes: int
     targets: dict
     rules: dict
+    start: dict = field(default_factory=dict)
 
 
 def read_toml(path, what):
@@ -120,7 +125,7 @@ def read_design(path):
         search, ladders = data["search"], data["ladder"]
         order, codes, passes = search["order"], search["codes"], search["passes"]
         fixed, follow = data.get("fixed", {}), data.get("follow", {})
-        targets, rules = data["targets"], data.get("rules", {})
+        targets, rules, start = data["targets"], data.get("rules", {}), data.get("start", {})
     except (KeyError, TypeError) as error:
         raise SizeError(f"design file {path}: missing {error}") from None
 
@@ -160,8 +165,13 @@ def read_design(path):
     if unknown:
         raise SizeError(f"{path} [targets]: no model for {unknown}")
 
+    if start and sorted(start) != sorted(checked):
+        raise SizeError(f"{path}: [start] must give every ladder a value")
+    for name, value in start.items():
+        if value not in checked[name]:
+            raise SizeError(f"{path}: [start] {name} = {value!r} is not on its ladder")
     design = Design(checked, list(order), fixed, follow, [int(code) for code in codes], int(passes),
-                    targets, rules)
+                    targets, rules, dict(start))
     missing = [f"{group}.{key}" for group, keys in GROUPS.items() for key in keys
                if key != "w_z" and f"{group}.{key}" not in checked and f"{group}.{key}" not in follow
                and key not in fixed.get(group, {})]
@@ -339,6 +349,8 @@ class Evaluator:
             "bulk_shift": max(abs(figures["bulk_shift_a"]), abs(figures["bulk_shift_b"])),
             "area": area(sizes),
             "loop_gain_dc": extras["loop_gain_dc"],
+            **{f"gm_id_{name}": op.devices[name]["gm"] / op.devices[name]["id"] for name in INVERSION},
+            "gmb_id_M1": op.devices["M1"]["gmbs"] / op.devices["M1"]["id"],
             "thermal_noise_uvrms": extras["thermal_noise_uvrms"],
         })
         return result
@@ -391,7 +403,7 @@ class Result:
     evaluations: int
     seconds: float = 0.0
     ngspice_runs: int = 0
-    notes: list = field(default_factory=list)
+    outcomes: list = field(default_factory=list)
 
     def worst(self, row, candidate=None):
         figures = (candidate or self.best).figures
@@ -458,6 +470,7 @@ class Search:
         self.build = build or (lambda point: sizes_of(point, design))
         self.measure = measure or area
         self.cache = {}
+        self.outcomes = []
 
     def candidates(self, points):
         keys = [tuple(sorted(point.items())) for point in points]
@@ -469,7 +482,7 @@ class Search:
                 self.cache[key] = Candidate(dict(point), sizes, figures, failure, self.measure(sizes))
         return [self.cache[key] for key in keys]
 
-    def descend(self, point, phase):
+    def descend(self, point, phase, start=""):
         """Coordinate passes: the least shortfall first, then the least area that stays feasible."""
         design = self.design
         for passes in range(1, design.passes + 1):
@@ -486,7 +499,7 @@ class Search:
                     point, changed = dict(chosen.point), True
                 if self.progress:
                     _, failed = violations(chosen, self.rows)
-                    print(f"size: {phase} pass {passes} {name} = {point[name]:g}, {chosen.area:.0f} um2, "
+                    print(f"size: from {start}, {phase} pass {passes} {name} = {point[name]:g}, {chosen.area:.0f} um2, "
                           f"{len(self.cache)} points" + (f", short of {'; '.join(failed)}" if failed else ""),
                           file=self.progress, flush=True)
                 if phase == "feasible" and violations(chosen, self.rows)[0] == 0.0:
@@ -496,14 +509,29 @@ class Search:
         return point, passes
 
     def run(self):
-        # from the middle of every ladder to a point that meets every target,
-        # then down in area without leaving the targets
-        point = {name: values[len(values) // 2] for name, values in self.design.ladders.items()}
-        point, first = self.descend(point, "feasible")
-        if violations(self.candidates([point])[0], self.rows)[0] > 0.0:
-            return self.candidates([point])[0], first
-        point, second = self.descend(point, "area")
-        return self.candidates([point])[0], first + second
+        # from each start to a point that meets every target, then down in area
+        # without leaving the targets; the least area of the starts that got there
+        finals, total = [], 0
+        for name, start in self.starts():
+            point, first = self.descend(dict(start), "feasible", name)
+            if violations(self.candidates([point])[0], self.rows)[0] == 0.0:
+                point, second = self.descend(point, "area", name)
+                first += second
+            total += first
+            final = self.candidates([point])[0]
+            self.outcomes.append((name, final))
+            finals.append(final)
+        feasible = [(candidate.area, index) for index, candidate in enumerate(finals)
+                    if violations(candidate, self.rows)[0] == 0.0]
+        if feasible:
+            return finals[smallest_area(feasible)[1]], total
+        return finals[min(range(len(finals)), key=lambda index: violations(finals[index], self.rows)[0])], total
+
+    def starts(self):
+        middle = {name: values[len(values) // 2] for name, values in self.design.ladders.items()}
+        yield "the middle of the ladders", middle
+        if self.design.start:
+            yield "the start of the design file", self.design.start
 
     def binding(self, best):
         # the rows that stop each size at its next value of less area
@@ -547,8 +575,45 @@ def frontier(evaluated, x, y, x_better, y_better):
 # Command
 # ------------------------------------------------------------------------------
 
-def digest(path):
+def digest(path, rows_only=False):
+    # A configuration counts by its [[spec]] rows and corners alone, which is
+    # all the sizing reads of it
+    if rows_only:
+        data = read_toml(path, "configuration")
+        text = json.dumps([data.get("corner", []), data.get("spec", [])], sort_keys=True)
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def sizes_digest(sizes):
+    text = json.dumps({group: {key: float(sizes[group][key]) for key in GROUPS[group]} for group in GROUPS},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def stale_inputs(path):
+    """Inputs of a written sizes file that changed since, and sizes edited by hand."""
+    data = read_toml(path, "sizes file")
+    if data.get("origin") != ORIGIN:
+        return [f"origin is {data.get('origin')!r}, not {ORIGIN!r}"]
+    inputs = data.get("inputs", {})
+    stale = []
+    for name in ("limits", "configuration", "design"):
+        if name not in inputs:
+            stale.append(f"[inputs] lacks {name}")
+            continue
+        if name == "configuration" and inputs[name] == "":
+            continue
+        try:
+            found = digest(inputs[name], rows_only=name != "design")
+        except SizeError as error:
+            stale.append(str(error))
+            continue
+        if found != inputs.get(f"{name}_sha"):
+            stale.append(f"{inputs[name]} changed since the sizing")
+    if sizes_digest(read_sizes(path)) != inputs.get("sizes_sha"):
+        stale.append("the sizes differ from what the sizing wrote")
+    return stale
 
 
 def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
@@ -595,7 +660,7 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
         raise SizeError(f"no point of the ladders has an operating point: {best.failure}")
 
     result = Result(best, rows, unmodelled, binding, list(search.cache.values()), passes, len(search.cache),
-                    time.monotonic() - started, runs)
+                    time.monotonic() - started, runs, search.outcomes)
     inputs = {"limits": limits_path, "configuration": config_path, "design": design_path}
     if out:
         write_sizes(result, out, inputs, corners)
@@ -608,7 +673,10 @@ def toml_value(value):
     if isinstance(value, int):
         return str(value)
     if isinstance(value, float):
-        return f"{value:.6g}" if "e" not in f"{value:.6g}" else f"{value:.6e}"
+        text = f"{value:.6g}"
+        if "e" in text:
+            return f"{value:.6e}"
+        return text if "." in text or "inf" in text or "nan" in text else text + ".0"
     return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
@@ -636,9 +704,10 @@ def write_sizes(result, path, inputs, corners):
               "# ------------------------------------------------------------------------------", "",
               "[inputs]"]
     for name, source in inputs.items():
-        if source:
-            lines.append(f"{name:<14} = {toml_value(str(source))}")
-            lines.append(f"{name + '_sha':<14} = {toml_value(digest(source))}")
+        found = digest(source, rows_only=name != "design") if source else ""
+        lines.append(f"{name:<18} = {toml_value(str(source or ''))}")
+        lines.append(f"{name + '_sha':<18} = {toml_value(found)}")
+    lines.append(f"{'sizes_sha':<18} = {toml_value(sizes_digest(best.sizes))}")
     lines.append("")
     lines.append("[binding]")
     for name, reason in result.binding.items():
@@ -666,6 +735,11 @@ def report(result):
     lines = [f"size: {result.evaluations} points evaluated in {result.passes} passes, "
              f"{result.seconds:.1f} s, {result.ngspice_runs} ngspice runs", ""]
 
+    for name, final in result.outcomes:
+        _, failed = violations(final, result.rows)
+        lines.append(f"from {name}: {final.area:.0f} um2, " + ("every target met" if not failed else
+                                                               "short of " + "; ".join(failed)))
+    lines.append("")
     lines.append(f"{'row':<24}{'limit':>10}{'target':>10}" + "".join(f"{corner:>10}" for corner in corners)
                  + "  margin")
     for row in result.rows:
@@ -683,6 +757,12 @@ def report(result):
         lines.append(f"  {name:<24} {best.point[name]:<8g} {reason}")
     for group in ("xstage", "source"):
         lines.append(f"  {group + '.w_z':<24} {best.sizes[group]['w_z']:<8g} trimmed for the Z swing")
+
+    first = corners[0]
+    lines += ["", f"inversion levels at {first}, gm/ID in 1/V:"]
+    for name, group in INVERSION.items():
+        lines.append(f"  {group:<10} {name:<5} {best.figures[first][f'gm_id_{name}']:6.1f}")
+    lines.append(f"  {'input':<10} {'M1':<5} {best.figures[first]['gmb_id_M1']:6.1f} gmb/ID")
 
     lines += ["", "frontier, offset against area (worst corner):"]
     for area_value, offset, candidate in frontier(result.evaluated, "area", "offset", "low", "low"):

@@ -218,5 +218,56 @@ class Reach(unittest.TestCase):
         self.assertEqual(result.best.sizes["source"]["w_z"], 8.06)
 
 
+# ------------------------------------------------------------------------------
+# Written sizes
+# ------------------------------------------------------------------------------
+
+class Written(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp())
+        cls.design = cls.folder / "reach.toml"
+        shutil.copy(CASES / "reach.toml", cls.design)
+        cls.path = cls.folder / "ddcc.sizes.toml"
+        size.size(CASES / "within.limits.toml", None, cls.design, TABLES, out=cls.path, jobs=1, sweep=False)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def copy(self, change=None):
+        path = self.folder / "edited.sizes.toml"
+        text = self.path.read_text()
+        path.write_text(change(text) if change else text)
+        return path
+
+    def test_fresh(self):
+        self.assertEqual(size.stale_inputs(self.copy()), [])
+
+    def test_size_edited_by_hand(self):
+        path = self.copy(lambda text: text.replace("[load]\nw          = 20.0", "[load]\nw          = 12.0"))
+        self.assertNotEqual(path.read_text(), self.path.read_text())
+        self.assertIn("the sizes differ from what the sizing wrote", size.stale_inputs(path))
+
+    def test_origin(self):
+        path = self.copy(lambda text: text.replace('origin = "mikbody size"', 'origin = "hand-chosen"'))
+        self.assertTrue(size.stale_inputs(path)[0].startswith("origin is 'hand-chosen'"))
+
+    def test_design_changed(self):
+        original = self.design.read_text()
+        self.addCleanup(self.design.write_text, original)
+        self.design.write_text(original.replace("voltage_gain_error = 1.0", "voltage_gain_error = 0.9"))
+        self.assertEqual(size.stale_inputs(self.copy()), [f"{self.design} changed since the sizing"])
+
+    def test_garbled(self):
+        path = self.copy(lambda text: text.replace("[inputs]", "[inputs"))
+        with self.assertRaisesRegex(size.SizeError, "cannot be read"):
+            size.stale_inputs(path)
+
+    def test_committed_sizes(self):
+        # the committed file is the sizing's output for the committed inputs
+        self.assertEqual(size.stale_inputs("design/ddcc.sizes.toml"), [])
+
+
 if __name__ == "__main__":
     unittest.main()

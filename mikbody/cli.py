@@ -97,14 +97,16 @@ def run(arguments):
         sizes, cuts = size.x_stage_cuts(arguments.sizes, arguments.limits, arguments.tables, arguments.kit)
         limit = next(row["max"] for row in size.read_toml(arguments.limits, "limits file")["spec"]
                      if row["name"] == "voltage_gain_error")
-        tolerance = predict.TOLERANCES["voltage_gain_error"]["relative"]
         for cut in sorted(cuts, key=lambda cut: -cut.gate_area):
             print(f"cut: x stage {cut.text():<22} {cut.error:7.3f} %  saturation margin {cut.margin:6.1f} mV")
-        chosen = size.choose_cut(cuts, limit, tolerance)
+        least = size.choose_cut(cuts, limit)
+        if least:
+            print(f"cut: the least cut of any kind past {limit:g} % is {least.text()}, {least.error:.3f} % at tt")
+        chosen = size.choose_cut(cuts, limit, sizes["xstage"])
         if chosen is None:
-            print(f"cut: no cut within the tables' bins passes {limit:g} % by the tolerance of {tolerance:.0%}")
+            print(f"cut: no cut of the finger width within the tables' bins passes {limit:g} %")
             return 3
-        print(f"cut: the least cut past {limit:g} % with {tolerance:.0%} to spare is {chosen.text()}, "
+        print(f"cut: the least cut of the finger width past {limit:g} % is {chosen.text()}, "
               f"{chosen.error:.3f} % at tt")
         if arguments.patch:
             ratio = sizes["xstage"]["w_z"] / sizes["xstage"]["w"]

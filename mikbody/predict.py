@@ -7,14 +7,14 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mikbody import ddcc, equations as eq, kit as kits, tables
+from mikbody import ddcc, equations as eq, kit as kits, stimulus, tables
 from mikbody.sizes import read_sizes
 
-VDD_NODE_INPUT = 0.25
-IREF = 8e-9
-CODE = 16
-TOP_CODE = 31
-LOAD_CAPACITANCE = 10e-12
+VDD_NODE_INPUT = stimulus.INPUT_V
+IREF = stimulus.REFERENCE_NA * 1e-9
+CODE = stimulus.CODE
+TOP_CODE = stimulus.HIGHEST_CODE
+LOAD_CAPACITANCE = float(stimulus.LOAD.rstrip("p")) * 1e-12
 TRIM = 0.02                     # largest finger width off the table grid, as a fraction
 PSRR_FREQUENCY = 100.0
 
@@ -56,8 +56,8 @@ class PredictError(ValueError):
 
 
 def bias_current(code):
-    # IB = (16 + code) x IREF / 32, as the DAC gives it
-    return (16 + code) * IREF / 32
+    # as the DAC gives it
+    return (stimulus.DAC_OFFSET + code) * IREF / stimulus.DAC_STEPS
 
 
 # ------------------------------------------------------------------------------

@@ -801,9 +801,10 @@ def describe(candidate):
 # Cut of the x stage
 # ------------------------------------------------------------------------------
 
-PATCH_HEAD = """Deliberate test bug: cuts the x stage of the sizing output to the {cut}
-that mikbody cut names, so M15, and M16 with it, drive X with a lower loop gain.
-The voltage gain error must then fail; the tables predict {error:.2f} % at tt.
+PATCH_HEAD = """Deliberate test bug: cuts the finger width of the x stage in the sizing
+output to {cut}, the cut that mikbody cut names, so M15, and M16 with it,
+drive X with a lower loop gain. The voltage gain error must then fail; the
+tables predict {error:.2f} % at tt.
 
 """
 
@@ -859,9 +860,13 @@ def x_stage_cuts(sizes_path, limits_path, folder, kit_name=None, corner_name="tt
     return sizes, cuts
 
 
-def choose_cut(cuts, limit, tolerance):
-    # past the limit at the low edge of the prediction's tolerance, every device saturated
-    failing = [cut for cut in cuts if cut.error * (1 - tolerance) > limit and cut.margin >= 0]
+def choose_cut(cuts, limit, stage=None):
+    # past the limit with every device saturated; with the stage given, a cut of
+    # the finger width alone, because the layout stacks the loop devices on the
+    # x stage's footprint, which fewer or shorter fingers leave too narrow
+    failing = [cut for cut in cuts if cut.error > limit and cut.margin >= 0]
+    if stage is not None:
+        failing = [cut for cut in failing if cut.nf == stage["nf"] and cut.l == stage["l"]]
     return least_cut(failing) if failing else None
 
 
@@ -869,7 +874,10 @@ def cut_patch(sizes_path, cut, ratio):
     import difflib
     text = Path(sizes_path).read_text()
     lines = text.splitlines(keepends=True)
-    start = lines.index("[xstage]\n")
+    starts = [index for index, line in enumerate(lines) if line.split("#")[0].strip() == "[xstage]"]
+    if not starts:
+        raise SizeError(f"{sizes_path} has no [xstage] group")
+    start = starts[0]
     changed = list(lines)
     values = {"w": cut.w, "w_z": round(cut.w * ratio, 2), "l": cut.l, "nf": cut.nf}
     for index in range(start + 1, len(lines)):

@@ -4,6 +4,7 @@
 
 import math
 import shutil
+import subprocess
 import tempfile
 import tomllib
 import unittest
@@ -216,6 +217,51 @@ class Reach(unittest.TestCase):
                            jobs=1, sweep=False)
         self.assertEqual(result.best.sizes["xstage"]["w_z"], 8.06)
         self.assertEqual(result.best.sizes["source"]["w_z"], 8.06)
+
+
+# ------------------------------------------------------------------------------
+# Cut of the x stage
+# ------------------------------------------------------------------------------
+
+class Cuts(unittest.TestCase):
+    STAGE = {"w": 8.0, "nf": 3, "l": 8.0}
+
+    def test_least_cut_both_orders(self):
+        wide = size.Cut(4.0, 3, 8.0, 2.5, 10.0)
+        narrow = size.Cut(1.0, 3, 8.0, 3.5, 10.0)
+        self.assertIs(size.least_cut([wide, narrow]), wide)
+        self.assertIs(size.least_cut([narrow, wide]), wide)
+        with self.assertRaises(size.SizeError):
+            size.least_cut([])
+
+    def test_just_past_the_limit(self):
+        at_limit = size.Cut(4.0, 3, 8.0, 2.0, 10.0)
+        past = size.Cut(2.0, 3, 8.0, 2.001, 10.0)
+        self.assertIs(size.choose_cut([at_limit, past], 2.0, self.STAGE), past)
+        self.assertIsNone(size.choose_cut([at_limit], 2.0, self.STAGE))
+
+    def test_unsaturated_and_other_kinds(self):
+        unsaturated = size.Cut(4.0, 3, 8.0, 3.0, -0.1)
+        fewer = size.Cut(8.0, 2, 8.0, 2.5, 10.0)
+        narrow = size.Cut(1.0, 3, 8.0, 2.7, 10.0)
+        self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0, self.STAGE), narrow)
+        self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0), fewer)
+
+    def test_patch_applies(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        design = folder / "design"
+        design.mkdir()
+        shutil.copy("design/ddcc.sizes.toml", design / "ddcc.sizes.toml")
+        cut = size.Cut(1.0, 3, 8.0, 2.8, 10.0)
+        patch = size.cut_patch("design/ddcc.sizes.toml", cut, 1.0075)
+        self.assertTrue(patch.startswith("Deliberate test bug"))
+        (folder / "cut.patch").write_text(patch)
+        run = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", "cut.patch"], cwd=folder,
+                             capture_output=True, text=True)
+        self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+        stage = tomllib.loads((design / "ddcc.sizes.toml").read_text())["xstage"]
+        self.assertEqual((stage["w"], stage["w_z"], stage["nf"]), (1.0, 1.01, 3))
 
 
 # ------------------------------------------------------------------------------

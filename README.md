@@ -21,7 +21,7 @@ Run the tests:
 | path | contents |
 |---|---|
 | mikbody/ | the Python package: sizes reader, device list, schematic and netlist writer, tables, design equations, predictions and their comparison |
-| design/ | the sizes file that schematic and layout both read |
+| design/ | the sizing targets, ladders and fixed choices (ddcc.toml) and the sizes file that `mikbody size` writes from them, which schematic and layout both read |
 | xschem/ | the generated schematic and symbol of the conveyor |
 | netlist/ | the netlist written by xschem from the schematic |
 | layout/ | Magic Tcl scripts and the generated device table that they place |
@@ -32,7 +32,7 @@ Run the tests:
 | reports/ | the predictions against ngspice, written by `mikbody compare` |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 
-After a change to `design/ddcc.sizes.toml`, to benches/src or to the package, `python3 -m mikbody emit` and `python3 -m mikbody netlist xschem/ddcc.sch --out netlist` write the committed views again. The sign-off compares them with the ones it builds.
+After a change to `design/ddcc.toml` or the limits, `python3 -m mikbody size` writes `design/ddcc.sizes.toml` again; a test fails while the file is older than its inputs or edited by hand. After a new sizes file, a change to benches/src or to the package, `python3 -m mikbody emit` and `python3 -m mikbody netlist xschem/ddcc.sch --out netlist` write the committed views again. The sign-off compares them with the ones it builds.
 
 ## Sizing tool
 
@@ -41,6 +41,8 @@ The package runs as `python3 -m mikbody COMMAND`:
 | command | what it does |
 |---|---|
 | `tables` | sweeps the lvt PMOS and NMOS and the passives of the kit in ngspice at every corner of the limits into build/tables, cached by kit, corner and grid |
+| `size` | chooses every size of the conveyor from the limits, the own rows of signoff/ddcc.toml and the tables, within the targets and ladders of design/ddcc.toml, and writes design/ddcc.sizes.toml with the predicted figures, the row that binds each size and the rows out of reach; it prints the frontiers it explored |
+| `cut` | names the least cut of the x stage that the tables say fails the voltage gain error, and writes the fault patch that plants it |
 | `predict` | predicts every binding figure, peaking, bulk shift, saturation margin and noise at each corner from design/ddcc.sizes.toml and the tables |
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
 | `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file, and the bench decks |

@@ -2,6 +2,7 @@
 # predict.py    Operating point and figures of the conveyor from tables
 # ==============================================================================
 
+import cmath
 import json
 import math
 from dataclasses import dataclass, field
@@ -399,6 +400,73 @@ def excess_gain(op):
     # current into VG per ampere of excess: MAF's copy up, and MA3's copy of MAD down
     currents = op.currents
     return (currents["MAF"] + currents["MAD"] * currents["MA3"] / currents["MNA"]) / currents["excess"]
+
+
+def bias_loops(op):
+    """DC gain, unity-gain frequency and phase margin of the VG and VGP loops.
+
+    Each loop is broken at the gates it drives: the replica's gm into its
+    diode, the diode's copies into the excess mirrors, and the mirrors' pull
+    into the gate line, one pole at every node on the way.
+    """
+    d, currents = op.devices, op.currents
+
+    def total(names, quantity):
+        return sum(d[name][quantity] for name in names)
+
+    def pole(gm, capacitance):
+        return gm / (2 * math.pi * capacitance)
+
+    # VG: M5 and M6 into MA1, then MAE and MAF up, and MNA and MA3 down
+    excess = currents["excess"]
+    p_ib = pole(d["MA1"]["gm"], total(("MA1", "MA1C", "MAD"), "cgg") + total(("M5", "M6", "MA1"), "cdd")
+                + total(("M5", "M6", "MA1"), "capbd"))
+    p_ea = pole(d["MAE"]["gm"], total(("MAE", "MAF"), "cgg") + total(("MAE", "MA1C"), "cdd")
+                + total(("MAE", "MA1C"), "capbd"))
+    p_na = pole(d["MNA"]["gm"], total(("MNA", "MA3"), "cgg") + total(("MNA", "MAD", "MFP"), "cdd")
+                + total(("MNA", "MAD", "MFP"), "capbd"))
+    halves = ("M1", "M2", "M3", "M4", "M5", "M6")
+    g_vg = d["MAF"]["gds"] + d["MA3"]["gds"]
+    c_vg = total(halves, "cgg") + total(("MAF", "MA3"), "cdd") + total(("MAF", "MA3"), "capbd")
+    up = currents["MAF"] / excess
+    down = currents["MAD"] * currents["MA3"] / currents["MNA"] / excess
+    gm_replica = d["M5"]["gm"] + d["M6"]["gm"]
+
+    def vg_gain(frequency):
+        s = 1j * frequency
+        return (gm_replica / (g_vg + 2j * math.pi * frequency * c_vg) / (1 + s / p_ib)
+                * (up / (1 + s / p_ea) + down / (1 + s / p_na)))
+
+    # VGP: MBP into MB1, then MBE and MBF up
+    excess_b = currents["MBP"] - currents["MNP"]
+    p_np = pole(d["MB1"]["gm"], total(("MB1", "MB1C"), "cgg") + total(("MBP", "MNP", "MB1"), "cdd")
+                + total(("MBP", "MNP", "MB1"), "capbd"))
+    p_eb = pole(d["MBE"]["gm"], total(("MBE", "MBF"), "cgg") + total(("MBE", "MB1C"), "cdd")
+                + total(("MBE", "MB1C"), "capbd"))
+    g_vgp = d["MBF"]["gds"] + d["MB3"]["gds"]
+    c_vgp = total(("M17", "M18", "MBP", "MFP"), "cgg") + total(("MBF", "MB3"), "cdd") \
+        + total(("MBF", "MB3"), "capbd")
+
+    def vgp_gain(frequency):
+        s = 1j * frequency
+        return (d["MBP"]["gm"] * currents["MBF"] / excess_b / (g_vgp + 2j * math.pi * frequency * c_vgp)
+                / (1 + s / p_np) / (1 + s / p_eb))
+
+    figures = {}
+    for name, gain in (("vg", vg_gain), ("vgp", vgp_gain)):
+        dc = abs(gain(1e-3))
+        figures[f"{name}_loop_db"] = 20 * math.log10(dc)
+        if dc <= 1.0:
+            figures[f"{name}_unity_hz"], figures[f"{name}_phase_deg"] = 0.0, 180.0
+            continue
+        low, high = 1e-3, 1e9
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(gain(middle)) > 1.0 else (low, middle)
+        figures[f"{name}_unity_hz"] = middle
+        lag = -math.degrees(cmath.phase(gain(middle)))
+        figures[f"{name}_phase_deg"] = 180.0 - (lag if lag >= 0 else lag + 360.0)
+    return figures
 
 
 def loop_parameters(op, resistor, c_input, c_miller):

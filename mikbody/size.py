@@ -48,6 +48,9 @@ MODELLED = {
 
 # Rules of design/ddcc.toml -> (tool figure, sense)
 RULES = {
+    "vg_loop_db":        ("vg_loop_db", "min"),
+    "vgp_loop_db":       ("vgp_loop_db", "min"),
+    "loop_phase_deg":    ("loop_phase_deg", "min"),
     "mirror_balance_mv": ("mirror_balance", "max"),
     "x_source_na":       ("x_source", "min"),
     "bulk_shift_mv":     ("bulk_shift", "max"),
@@ -319,12 +322,13 @@ class Evaluator:
         bias = predict.Bias(models, devices)
         resistor, c_input, c_miller = predict.passive_values(cell, models.passives)
 
-        # every code: peaking and the saturation margin
-        peaking, margins = {}, {}
+        # every code: peaking, the saturation margin and the bias loops
+        peaking, margins, loops = {}, {}, {}
         for code in self.codes:
             point = points.get(code) or predict.operating_point(bias, resistor, predict.bias_current(code))
             loop = predict.loop_parameters(point, resistor, c_input, c_miller)
             _, peaking[code] = eq.closed_loop_figures(loop)
+            loops[code] = predict.bias_loops(point)
             margins[code] = min(eq.saturation_margin(value, corner.temp)
                                 for value in predict.saturation_nodes(point).values()) * 1e3
 
@@ -345,6 +349,9 @@ class Evaluator:
             "z_compliance": max(z_errors),
             "y_input_current": 2 * Y_STEP / (2 * resistor) * 1e9,
             "mirror_balance": abs(op.nodes["GN"] - op.nodes["DB"]) * 1e3,
+            "vg_loop_db": min(figures["vg_loop_db"] for figures in loops.values()),
+            "vgp_loop_db": min(figures["vgp_loop_db"] for figures in loops.values()),
+            "loop_phase_deg": min(min(figures["vg_phase_deg"], figures["vgp_phase_deg"]) for figures in loops.values()),
             "x_source": op.currents["M17"] * 1e9,
             "bulk_shift": max(abs(figures["bulk_shift_a"]), abs(figures["bulk_shift_b"])),
             "area": area(sizes),

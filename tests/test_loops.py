@@ -163,6 +163,32 @@ class InjectionTest(unittest.TestCase):
         self.assertGreater(gain, 50.0)
         self.assertAlmostEqual(1.0 / (1.0 + gain), error, delta=0.1 * error)
 
+    def test_bias_loop_model_against_injection(self):
+        # The sizing's model of the VG and VGP loops, one point each at tt and
+        # code 31, against double injection on the committed schematic; the model
+        # reads the phase a few degrees low and the crossing about 30 % low
+        from mikbody import ddcc, predict
+        from mikbody.sizes import read_sizes
+        corner = kit.find_corner(kit.read_corners(LIMITS), "tt")
+        header = kit.model_header(kit.kit_path(), corner)
+        models = predict.load_models(kit.kit_path(), corner, ROOT / "build" / "tables")
+        cell = ddcc.core(read_sizes(ROOT / "design" / "ddcc.sizes.toml"))
+        bias = predict.Bias(models, predict.transistors(cell))
+        resistor, _, _ = predict.passive_values(cell, models.passives)
+        model = predict.bias_loops(predict.operating_point(bias, resistor, predict.bias_current(31)))
+        for name in ("VG", "VGP"):
+            net, terminals = loops.LOOPS[name]
+            with tempfile.TemporaryDirectory() as folder:
+                points = loops.run(Path(folder) / "loop",
+                                   loops.deck(header, loops.break_net(NETLIST.read_text(), net, terminals), 31, net))
+            measured = loops.figures(points)
+            key = name.lower()
+            with self.subTest(loop=name):
+                self.assertAlmostEqual(model[f"{key}_loop_db"], measured["dc_db"], delta=3.0)
+                self.assertLess(model[f"{key}_phase_deg"], measured["pm_deg"] + 3.0)
+                self.assertGreater(model[f"{key}_phase_deg"], measured["pm_deg"] - 15.0)
+                self.assertLess(abs(math.log(model[f"{key}_unity_hz"] / measured["ugf_hz"])), math.log(1.6))
+
 
 if __name__ == "__main__":
     unittest.main()

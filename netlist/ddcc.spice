@@ -1,16 +1,16 @@
 .subckt ddcc VDD VSS Y1 Y2 Y3 X Z IREF IB
 *.PININFO VDD:B VSS:B Y1:I Y2:I Y3:I X:B Z:O IREF:I IB:I
-XM1 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=16 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
+XM1 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM2 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=16 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
+XM2 GN VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM3 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=16 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
+XM3 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM4 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=16 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
+XM4 DB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM5 IB VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=16 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
+XM5 IB VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
 + sd=0 mult=1 m=1
-XM6 IB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=16 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
+XM6 IB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
 + sd=0 mult=1 m=1
 XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
 + sd=0 mult=1 m=1
@@ -18,12 +18,12 @@ XM10 GN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=
 + sd=0 mult=1 m=1
 XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0120833333 nrs=0.0120833333
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24.21 nf=3 ad=4.6806 as=4.6806 pd=33.44 ps=33.44 nrd=0.0119785213
-+ nrs=0.0119785213 sa=0 sb=0 sd=0 mult=1 m=1
-XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0.00805555556 nrs=0.00805555556
+XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24.18 nf=3 ad=4.6748 as=4.6748 pd=33.4 ps=33.4 nrd=0.011993383 nrs=0.011993383
 + sa=0 sb=0 sd=0 mult=1 m=1
-XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=36.27 nf=9 ad=5.8435 as=5.8435 pd=43.2 ps=43.2 nrd=0.00799558864
-+ nrs=0.00799558864 sa=0 sb=0 sd=0 mult=1 m=1
+XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.00402777778 nrs=0.00402777778
++ sa=0 sb=0 sd=0 mult=1 m=1
+XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72.54 nf=9 ad=11.687 as=11.687 pd=83.5 ps=83.5 nrd=0.00399779432
++ nrs=0.00399779432 sa=0 sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
@@ -32,7 +32,7 @@ XR3 BA Y3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 XR4 BB X VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-XCC GN X sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
+XCC GN X sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0
 + sd=0 mult=1 m=1
 XMA1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -53,8 +53,8 @@ XMA3 VG NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=
 + mult=1 m=1
 XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0
-+ sd=0 mult=1 m=1
+XMBP NP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0
++ sb=0 sd=0 mult=1 m=1
 XMB1 NP NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
 XMB1C EB NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0

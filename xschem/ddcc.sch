@@ -26,7 +26,7 @@ C {ipin.sym} 0 320 0 0 {name=p9
 lab=IB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
 W=24
-L=16
+L=20
 nf=2
 mult=1
 ad=6.96
@@ -54,7 +54,7 @@ sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M2
 W=24
-L=16
+L=20
 nf=2
 mult=1
 ad=6.96
@@ -82,7 +82,7 @@ sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 0 0 0 {name=M3
 W=24
-L=16
+L=20
 nf=2
 mult=1
 ad=6.96
@@ -110,7 +110,7 @@ sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=M4
 W=24
-L=16
+L=20
 nf=2
 mult=1
 ad=6.96
@@ -138,7 +138,7 @@ sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 160 0 0 {name=M5
 W=16
-L=16
+L=20
 nf=2
 mult=1
 ad=4.64
@@ -166,7 +166,7 @@ sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 160 0 0 {name=M6
 W=16
-L=16
+L=20
 nf=2
 mult=1
 ad=4.64
@@ -277,16 +277,16 @@ C {lab_pin.sym} 220 320 0 1 {name=l36
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 320 0 0 {name=M16
-W=24.21
+W=24.18
 L=8
 nf=3
 mult=1
-ad=4.6806
-pd=33.44
-as=4.6806
-ps=33.44
-nrd=0.0119785213
-nrs=0.0119785213
+ad=4.6748
+pd=33.4
+as=4.6748
+ps=33.4
+nrd=0.011993383
+nrs=0.011993383
 sa=0
 sb=0
 sd=0
@@ -305,16 +305,16 @@ C {lab_pin.sym} 460 320 0 1 {name=l40
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 320 0 0 {name=M17
-W=36
-L=2
+W=72
+L=4
 nf=9
 mult=1
-ad=5.8
-pd=42.9
-as=5.8
-ps=42.9
-nrd=0.00805555556
-nrs=0.00805555556
+ad=11.6
+pd=82.9
+as=11.6
+ps=82.9
+nrd=0.00402777778
+nrs=0.00402777778
 sa=0
 sb=0
 sd=0
@@ -333,16 +333,16 @@ C {lab_pin.sym} 700 320 0 1 {name=l44
 sig_type=std_logic
 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 320 0 0 {name=M18
-W=36.27
-L=2
+W=72.54
+L=4
 nf=9
 mult=1
-ad=5.8435
-pd=43.2
-as=5.8435
-ps=43.2
-nrd=0.00799558864
-nrs=0.00799558864
+ad=11.687
+pd=83.5
+as=11.687
+ps=83.5
+nrd=0.00399779432
+nrs=0.00399779432
 sa=0
 sb=0
 sd=0
@@ -466,8 +466,8 @@ sig_type=std_logic
 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CC
 model=cap_mim_m3_1
-W=45
-L=45
+W=50
+L=50
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l69
@@ -757,16 +757,16 @@ C {lab_pin.sym} 700 1120 0 1 {name=l110
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1120 0 0 {name=MBP
-W=8
-L=2
+W=16
+L=4
 nf=2
 mult=1
-ad=1.16
-pd=8.58
-as=2.32
-ps=17.16
-nrd=0.03625
-nrs=0.03625
+ad=2.32
+pd=16.58
+as=4.64
+ps=33.16
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0

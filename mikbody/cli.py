@@ -89,9 +89,10 @@ def run(arguments):
         result = size.size(arguments.limits, arguments.config, arguments.design, arguments.tables,
                            arguments.out, arguments.kit, arguments.jobs, progress=sys.stderr)
         print(size.report(result))
-        print(f"size: {arguments.out}")
         if result.out_of_reach():
+            print(f"size: {arguments.out} left as it was, because a binding row is out of reach")
             return 3
+        print(f"size: {arguments.out}")
     elif arguments.command == "cut":
         from mikbody import size
         sizes, cuts = size.x_stage_cuts(arguments.sizes, arguments.limits, arguments.tables, arguments.kit)

@@ -668,8 +668,9 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
 
     result = Result(best, rows, unmodelled, binding, list(search.cache.values()), passes, len(search.cache),
                     time.monotonic() - started, runs, search.outcomes)
+    # sizes that miss a binding row are reported, never written
     inputs = {"limits": limits_path, "configuration": config_path, "design": design_path}
-    if out:
+    if out and not result.out_of_reach():
         write_sizes(result, out, inputs, corners)
     return result
 

@@ -10,7 +10,7 @@ import tomllib
 import unittest
 from pathlib import Path
 
-from mikbody import kit, size, tables
+from mikbody import cli, kit, size, tables
 
 CASES = Path("tests/cases/size")
 TABLES = Path("build/tables")
@@ -209,6 +209,16 @@ class Reach(unittest.TestCase):
         self.assertLess(rows[0][1], 1.10)
         self.assertEqual(reached.out_of_reach(), [])
         self.assertIn("out of reach: voltage_gain_error", size.report(missed))
+
+    def test_out_of_reach_writes_nothing(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        out = folder / "ddcc.sizes.toml"
+        status = cli.main(["size", "--limits", str(CASES / "reach.limits.toml"), "--config", "",
+                           "--design", str(CASES / "reach.toml"), "--tables", str(TABLES), "--out", str(out),
+                           "--jobs", "1"])
+        self.assertEqual(status, 3)
+        self.assertFalse(out.exists())
 
     def test_z_side_trim(self):
         # The ratio that centres the current gain over Z from 0.15 V to 0.35 V gives

@@ -18,21 +18,21 @@ Each row gives one figure at one corner and the error of the prediction against 
 | current_gain_error | tt | 0.1119 % | 0.1194 | 0.1184 | 30 % | -6.3 % | -5.55 % | met |
 | current_gain_error | ss_cold | 0.1148 % | 0.1347 | 0.1378 | 30 % | -14.7 % | -16.7 % | met |
 | current_gain_error | ff_hot | 0.056 % | 0.05858 | 0.06514 | 30 % | -4.4 % | -14 % | met |
-| follower_bandwidth | tt | 2061 Hz | 2048 | 1941 | 25 % | +0.64 % | +6.17 % | met |
-| follower_bandwidth | ss_cold | 1917 Hz | 1904 | 1817 | 25 % | +0.7 % | +5.5 % | met |
-| follower_bandwidth | ff_hot | 2087 Hz | 2066 | 1939 | 25 % | +1 % | +7.64 % | met |
+| follower_bandwidth | tt | 2147 Hz | 2133 | 2024 | 25 % | +0.673 % | +6.11 % | met |
+| follower_bandwidth | ss_cold | 2020 Hz | 2006 | 1917 | 25 % | +0.713 % | +5.37 % | met |
+| follower_bandwidth | ff_hot | 2145 Hz | 2123 | 1993 | 25 % | +1.01 % | +7.6 % | met |
 | follower_peaking | tt | 0 dB | 0 | 0 | 0.5 dB | +0 dB | +0 dB | met |
 | follower_peaking | ss_cold | 0 dB | 0 | 0 | 0.5 dB | +0 dB | +0 dB | met |
 | follower_peaking | ff_hot | 0 dB | 0 | 0 | 0.5 dB | +0 dB | +0 dB | met |
-| psrr | tt | 62.85 dB | 59.84 | 58.64 | 6 dB | +3.01 dB | +4.21 dB | met |
-| psrr | ss_cold | 51.09 dB | 51.28 | 50.8 | 6 dB | -0.19 dB | +0.297 dB | met |
-| psrr | ff_hot | 68.25 dB | 58.2 | 57.09 | 6 dB | +10 dB | +11.2 dB | miss on both |
-| offset_low | tt | -11.02 mV | -9.025 | -11.62 | 35 % | -22.1 % | +5.14 % | met |
-| offset_low | ss_cold | -10.95 mV | -8.947 | -11.6 | 35 % | -22.4 % | +5.61 % | met |
-| offset_low | ff_hot | -11.09 mV | -9.135 | -11.63 | 35 % | -21.4 % | +4.67 % | met |
-| offset_high | tt | 11.65 mV | 8.089 | 11.44 | 35 % | +44 % | +1.86 % | miss on schematic |
-| offset_high | ss_cold | 11.88 mV | 8.252 | 11.72 | 35 % | +44 % | +1.4 % | miss on schematic |
-| offset_high | ff_hot | 11.36 mV | 7.918 | 11.09 | 35 % | +43.5 % | +2.42 % | miss on schematic |
+| psrr | tt | 62.85 dB | 59.84 | 58.7 | 6 dB | +3.02 dB | +4.15 dB | met |
+| psrr | ss_cold | 51.09 dB | 51.28 | 50.82 | 6 dB | -0.188 dB | +0.277 dB | met |
+| psrr | ff_hot | 68.25 dB | 58.21 | 57.13 | 6 dB | +10 dB | +11.1 dB | miss on both |
+| offset_low | tt | -11.02 mV | -9.025 | -9.687 | 35 % | -22.1 % | -13.8 % | met |
+| offset_low | ss_cold | -10.95 mV | -8.947 | -9.676 | 35 % | -22.4 % | -13.2 % | met |
+| offset_low | ff_hot | -11.09 mV | -9.135 | -9.685 | 35 % | -21.4 % | -14.5 % | met |
+| offset_high | tt | 11.65 mV | 8.089 | 10.36 | 35 % | +44 % | +12.4 % | miss on schematic |
+| offset_high | ss_cold | 11.88 mV | 8.252 | 10.64 | 35 % | +44 % | +11.7 % | miss on schematic |
+| offset_high | ff_hot | 11.36 mV | 7.918 | 10 | 35 % | +43.5 % | +13.6 % | miss on schematic |
 | saturation_margin | tt | 90.18 mV | 90.19 | 90.19 | 10 mV | -0.0129 mV | -0.0114 mV | met |
 | saturation_margin | ss_cold | 12.55 mV | 12.99 | 12.31 | 10 mV | -0.431 mV | +0.241 mV | met |
 | saturation_margin | ff_hot | 51.42 mV | 51.29 | 49.93 | 10 mV | +0.128 mV | +1.48 mV | met |
@@ -47,8 +47,8 @@ Each row gives one figure at one corner and the error of the prediction against 
 
 These figures miss their tolerance on at least one netlist.
 
-- `prediction:psrr` predicted 68.25 dB at ff_hot against 58.2 (schematic) and 57.09 (extracted), tolerance 6 dB.
-- `prediction:offset_high` predicted 11.65 mV at tt against 8.089 (schematic) and 11.44 (extracted), tolerance 35 %; predicted 11.88 mV at ss_cold against 8.252 (schematic) and 11.72 (extracted), tolerance 35 %; predicted 11.36 mV at ff_hot against 7.918 (schematic) and 11.09 (extracted), tolerance 35 %.
+- `prediction:psrr` predicted 68.25 dB at ff_hot against 58.21 (schematic) and 57.13 (extracted), tolerance 6 dB.
+- `prediction:offset_high` predicted 11.65 mV at tt against 8.089 (schematic) and 10.36 (extracted), tolerance 35 %; predicted 11.88 mV at ss_cold against 8.252 (schematic) and 10.64 (extracted), tolerance 35 %; predicted 11.36 mV at ff_hot against 7.918 (schematic) and 10 (extracted), tolerance 35 %.
 - `prediction:bulk_shift_a` predicted 0.008507 mV at ss_cold against 0.008602 (schematic) and 0.01706 (extracted), tolerance 50 % or 0.005 mV.
 - `prediction:bulk_shift_b` predicted 0.008425 mV at ss_cold against 0.008513 (schematic) and 0.01688 (extracted), tolerance 50 % or 0.005 mV.
 
@@ -62,11 +62,11 @@ The table gives the median and the worst absolute relative error of each figure 
 | supply_current_top | 0.045 % | 0.305 % | ss_cold code=31, schematic |
 | voltage_gain_error | 0.845 % | 1.47 % | ff_hot, extracted |
 | current_gain_error | 10.2 % | 16.7 % | ss_cold, extracted |
-| follower_bandwidth | 3.25 % | 7.64 % | ff_hot, extracted |
+| follower_bandwidth | 3.19 % | 7.6 % | ff_hot, extracted |
 | follower_peaking | 0 % | 0 % | tt, schematic |
-| psrr | 6.11 % | 19.5 % | ff_hot, extracted |
-| offset_low | 13.5 % | 22.4 % | ss_cold, schematic |
-| offset_high | 22.9 % | 44 % | tt, schematic |
+| psrr | 6.05 % | 19.5 % | ff_hot, extracted |
+| offset_low | 17.9 % | 22.4 % | ss_cold, schematic |
+| offset_high | 28.5 % | 44 % | tt, schematic |
 | saturation_margin | 1.1 % | 3.32 % | ss_cold, schematic |
 | bulk_shift_a | 1.52 % | 50.1 % | ss_cold, extracted |
 | bulk_shift_b | 1.41 % | 50.1 % | ss_cold, extracted |

@@ -15,7 +15,7 @@ The core is a differential difference current conveyor for a 0.5 V supply on SKY
 
 Each y input reaches the bulk of a PMOS input device through a resistor R_L in parallel with a MIM capacitor C_B. Side A (bulk BA) takes Y1 and Y3, side B (bulk BB) takes Y2 and X. The gates of the input devices sit at a bias VG, their sources at VDD, and no tail device is used. An NMOS mirror M9, M10 folds the two sides into the gain node GN, which drives the NMOS follower M15 at X. The loop forces BA and BB equal, so X follows Y1 - Y2 + Y3. M16 copies the current of M15 to Z.
 
-The bias current IB is sunk from the IB pin. It is the drain current of the replica halves M5 and M6, which share the wells of the input devices, so the pair current follows IB and the input common mode. The sizes were chosen by hand calculation and ngspice runs (section 4). They are written once in ``design/ddcc.sizes.toml``, from which the schematic and the layout are both built.
+The bias current IB is sunk from the IB pin. It is the drain current of the replica halves M5 and M6, which share the wells of the input devices, so the pair current follows IB and the input common mode. The sizes are chosen by ``mikbody size`` from the limits, the tables and the targets of ``design/ddcc.toml`` (section 10). They are written once in ``design/ddcc.sizes.toml``, from which the schematic, the layout's device table and the benches are built. The tool-sized core differs from the hand-chosen one of sections 4 to 9 only in C_B, 14 um a side against 22 um, so the hand calculation and the figures of those sections are of the hand-chosen sizes unless a section says otherwise.
 
 The bias DAC is not part of this core yet. A bench current source gives IB = (16 + code) x IREF / 32, from 4.25 nA at code 1 to 11.75 nA at code 31, which is the mapping the DAC will build (section 8).
 
@@ -99,8 +99,8 @@ The devices are listed below by group. The table gives each device's width summe
      - MIBD DC path, about 15 MOhm each
    * - C1 to C4
      - top plate on BA or BB
-     - 22 x 22
-     - MIBD capacitors, about 1 pF each
+     - 14 x 14
+     - MIBD capacitors, about 0.4 pF each
    * - CC
      - top plate on GN, bottom on X
      - 50 x 50 in area
@@ -953,3 +953,269 @@ Attempt 2 meets the y input current, but the weight transition moves down and th
 A replica junction that removes the well current was not built. With the long poly of attempt 2 the bulk shift is only 2.2 mV at ff_hot, so the well current does not limit R_L, and the bandwidth and the area do. A replica would also need a copy of the well voltage held at picoamps.
 
 Where the y input current is within 0.3 nA, Iz at Ix = 0 still stays at 0.54 to 0.80 nA (attempts 1b, 2 and 3, and attempt 1 apart from ss_cold). The remainder was not traced. It agrees in size with the output conductance of M15 and M17 carrying (gds15 + gds17)(Vx - Vz) while the y sweeps move X, but no run separated it. The z_current_at_zero_x and y_input_current rows therefore stay pending with the figures of section 9.1.
+
+10 Sizing
+=========
+
+``python3 -m mikbody size`` chooses the sizes of the conveyor from the limits, the own rows of ``signoff/ddcc.toml``, the gm/ID tables and ``design/ddcc.toml``, and writes ``design/ddcc.sizes.toml`` with the predicted figures at each corner, the row that binds each size and the binding rows out of reach. The committed sizes file was written by it at commit 8a617f5, and a unit test fails while the file is older than its inputs or edited by hand. The figures of this section were printed by that run and by ``signoff run signoff/ddcc.toml`` at commit a3965c4 (verdict SIGNOFF PASS, every binding and own row met after extraction, the three faults caught).
+
+10.1 Method
+-----------
+
+Each size takes its values from a ladder in ``design/ddcc.toml``: finger widths from the tables' widths, lengths and finger counts for the input halves, replica halves, mirror load, x stage and current sources, and the sides of CC and C_B. The replica halves take the input halves' length and fingers, because the input array draws them in one row. The Z side of the x stage and of the sources is not searched. It is drawn wider by the ratio that centres the current gain, finite loop gain included, between Z at 0.15 V and 0.35 V, from the gm of M16 at both drain voltages in the tt table. The ratio comes to 1.0075, the 8.06 um fingers that the ngspice runs of section 9.2 found by hand. The bias-loop devices and R_L are inputs of the design file.
+
+A point is judged by the tables' model of section 7 at every corner and at codes 0, 1, 16 and 31. Every binding and own row that the model gives holds a target inside its limit, and rules cover what no row measures directly. The search runs coordinate passes over the ladders. From a start it first lowers the summed shortfall against the targets until every target is met, and then takes, one size at a time, the least area of the values that keep every target. It starts once from the middle of every ladder and once from the hand-chosen sizes, and keeps the least-area end point that meets every target. Area here is the sum of gate, plate and resistor-body areas.
+
+The targets and rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - row or rule
+     - limit
+     - target
+     - note
+   * - supply_current, supply_with_reference (nA)
+     - 100, 100
+     - 95, 96
+     - predicted within 0.4 % of the extracted figure
+   * - voltage_gain_error, current_gain_error (%)
+     - 2, 3
+     - 1.6, 2
+     - tolerance 30 %
+   * - follower_bandwidth (Hz)
+     - 1000
+     - 1300
+     - tolerance 25 %
+   * - follower_peaking, at codes 0, 1, 16 and 31 (dB)
+     - 1.5
+     - 1.0
+     - codes 2, 4 and 8 of the own row are not in the model
+   * - psrr (dB)
+     - 40
+     - 46
+     - the ripple model misses the gain-node balance
+   * - offset, mean and 3 sigma (mV)
+     - 15
+     - 13
+     - Pelgrom from the kit's mismatch coefficients
+   * - saturation_margin (mV)
+     - 0
+     - 8
+     - worst of the codes
+   * - z_compliance (%)
+     - 3
+     - 2.5
+     - current gain at Z of 0.15 V and 0.35 V
+   * - gain node against DB (mV)
+     - rule
+     - 10
+     - a larger offset cost 10 dB of PSRR in ngspice (section 9.2)
+   * - M17 current (nA)
+     - rule
+     - 15
+     - the class A x stage sources up to the M17 current, and x_drive asks for 10 nA
+   * - bulk shift (mV)
+     - rule
+     - 5
+     - the MIBD network's budget
+   * - VG loop, VGP loop (dB)
+     - rule
+     - 22, 27
+     - the model read up to 1.4 dB and 6.5 dB high at ff_hot against the loop script
+   * - phase margin of both loops (deg)
+     - rule
+     - 45
+     - the model lay within 8 degrees of the loop script either way at tt and ss_cold, and up to 29 degrees low at ff_hot
+
+The loop model breaks each loop at the gates it drives and puts one pole at every node on the way (``predict.bias_loops``). ``tests/test_loops.py`` holds it against double injection on the committed schematic at tt and code 31. On the hand-chosen sizes it gave 56.4 dB, 6.5 kHz and 61 degrees for the VG loop at tt and code 16, where double injection gave 55.8 dB, 9.4 kHz and 61 degrees.
+
+10.2 Sizes
+----------
+
+The sizes of the tool and of the hand-chosen core are listed below, with the rows that fail at the next value of less area. The rows are as the tool printed them, at their worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 50
+
+   * - size
+     - hand
+     - tool
+     - binding at the next value of less area
+   * - input halves
+     - 24/20, 2
+     - 24/20, 2
+     - length: VG loop 18.4 dB and 41 degrees at ff_hot; finger width: bandwidth 1136 Hz, PSRR 40.5 dB and offset 14.9 mV at ss_cold; fingers at the end of the ladder
+   * - replica halves
+     - 16/20, 2
+     - 16/20, 2
+     - a narrower replica raises the pair current: supply with IREF 108.5 nA at ss_cold, peaking 2.26 dB at ff_hot
+   * - mirror load
+     - 40/20, 2
+     - 40/20, 2
+     - length: PSRR 44.2 dB and offset 13.2 mV at ss_cold; width: PSRR 44.0 dB at ss_cold, offset 14.0 mV at ff_hot
+   * - x stage
+     - 24/8, 3
+     - 24/8, 3
+     - width: PSRR 29.8 dB and z_compliance 2.75 % at ss_cold; fingers: PSRR 39.6 dB at ss_cold; length at the end of its ladder
+   * - current sources
+     - 72/4, 9
+     - 72/4, 9
+     - length: VGP loop 19.8 dB and 27 degrees at ff_hot; width: saturation margin -4.2 mV at ss_cold; fingers: voltage gain error 1.64 % at ff_hot
+   * - CC
+     - 50 x 50
+     - 50 x 50
+     - peaking 1.17 dB at ff_hot
+   * - C_B
+     - 22 x 22
+     - 14 x 14
+     - the end of its ladder
+   * - Z side
+     - 8.06 um fingers
+     - 8.06 um fingers
+     - trimmed, not searched
+
+The x stage's length ladder starts at 8 um, because the layout stacks the loop devices on the x stage's tier and a shorter stage leaves MB1C overhanging. The search from the middle of the ladders stopped with the supply current with IREF at 112.9 nA at ss_cold, short of its target; with the ladders visited in reverse order it reached every target at 13,537 um2. Both orders end at the same sizes from the hand-chosen start.
+
+10.3 Frontiers
+--------------
+
+The tool prints two frontiers over every point it evaluated, feasible or not, each figure at its worst corner. Offset against area falls from 12.2 mV at 9,247 um2 to 9.1 mV at 18,720 um2. Points below the chosen 11,552 um2 miss a loop, PSRR or peaking target. Bandwidth against supply current rises from 633 Hz at 68.8 nA to 6.1 kHz at 104.9 nA. The chosen core sits at 84.7 nA and 2.0 kHz, with the Miller capacitor and the peaking setting the bandwidth rather than the current.
+
+10.4 Tool-sized core after extraction
+-------------------------------------
+
+The table gives the worst corner of each row after extraction for the hand-chosen core (commit 465ac6e) and the tool-sized one (commit a3965c4), with the tool's prediction at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 14 14 14 18
+
+   * - row
+     - limit
+     - hand
+     - tool
+     - margin
+     - predicted
+   * - supply_current (nA)
+     - 100
+     - 84.6
+     - 84.6
+     - 15.4
+     - 84.7
+   * - supply_with_reference (nA)
+     - 100
+     - 92.6
+     - 92.6
+     - 7.4
+     - 92.7
+   * - voltage_gain_error (%)
+     - 2
+     - 1.50
+     - 1.50
+     - 0.50
+     - 1.48
+   * - current_gain_error (%)
+     - 3
+     - 0.138
+     - 0.138
+     - 2.86
+     - 0.115
+   * - follower_bandwidth (Hz)
+     - 1000
+     - 1817
+     - 1917
+     - 917
+     - 2020
+   * - follower_peaking_codes (dB)
+     - 1.5
+     - 0.34
+     - 0.36
+     - 1.14
+     - 0.35
+   * - psrr (dB)
+     - 40
+     - 50.8
+     - 50.8
+     - 10.8
+     - 51.1
+   * - offset, 3 sigma (mV)
+     - 15
+     - 11.72
+     - 10.64
+     - 4.36
+     - 11.88
+   * - saturation_margin (mV)
+     - 0
+     - 12.3
+     - 12.3
+     - 12.3
+     - 12.6
+   * - z_compliance (%)
+     - 3
+     - 2.18
+     - 2.18
+     - 0.82
+     - 2.20
+   * - x_drive (%)
+     - 3
+     - 0.64
+     - 0.64
+     - 2.36
+     - no model
+   * - bias_tracking (%)
+     - 90
+     - 94.0
+     - 94.0
+     - 4.0
+     - no model
+   * - area (um2)
+     - stretch 10,000
+     - 32,318
+     - 31,806
+     - missed
+     - 11,552 drawn
+
+Every prediction of the table is within its tolerance after extraction, the offset by 11.7 %. The prediction errors of every figure at every corner are in ``reports/predictions.md``, where PSRR at ff_hot (68.3 dB against 57.1 dB) and the bulk shift at ss_cold stay misses. The loop script passes on the tool-sized schematic, with the VG loop at 52 degrees (ss_cold, code 31) and 21.9 dB (ff_hot, code 0), and the VGP loop at 25.4 dB and 64 degrees or more.
+
+10.5 First sizing
+-----------------
+
+The first sizing had no loop rules and took input halves of 24/16, sources of 36/2 in nine fingers and CC of 45 um, 10,083 um2 of drawn area. After extraction it met every binding and own row at 29,526 um2 of layout, but the loop script failed it: the VGP loop had 28 degrees at tt and 17.0 dB at ff_hot, and the VG loop 17.9 dB at ff_hot and code 0 and 37 degrees at ss_cold and code 31. The loop model and its rules were added after that run.
+
+10.6 Fault x_stage_undersized
+-----------------------------
+
+``python3 -m mikbody cut`` lists every cut of the x stage within the tables' bins with its predicted voltage gain error at tt. The least cut of any kind past 2 % is 4/8 in two fingers (2.07 %), but fewer or shorter fingers leave the loop devices overhanging in the layout. The least cut of the finger width alone is 3/8 in three fingers, predicted at 2.74 % at tt, and ``tests/faults/x_stage_undersized.patch`` plants it in the sizes file, so the schematic and the layout are both rebuilt with it. After extraction the fault gives 2.66 %, 5.94 % and 2.16 % (tt, ss_cold, ff_hot) and fails the row at every corner. The design keeps its own x stage.
+
+10.7 Benchmark
+--------------
+
+``mikbody size`` was timed as a whole process on two processors (processors 0 and 1 of the 8-core machine, ``--jobs 2``), one run each, at commit f6b2f9a. The cold run starts from an empty table folder and sweeps the tables first. Other jobs ran on the remaining processors during both runs, so the times are indicative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16 14 14
+
+   * - run
+     - wall (s)
+     - CPU (s)
+     - peak memory (MiB)
+     - ngspice runs
+     - points
+   * - cold table cache
+     - 590
+     - 997
+     - 1,360
+     - 63
+     - 187
+   * - warm table cache
+     - 495
+     - 834
+     - 1,357
+     - 0
+     - 187
+
+The 63 ngspice runs are one sweep of each of ten lengths for the PMOS and the NMOS at three corners, and one passive sweep at each corner. Both runs wrote the committed sizes. The search itself makes no ngspice run, and about 2.6 s of CPU per point at three corners and four codes.

@@ -298,3 +298,78 @@ The Z copy was repaired with a 0.75 % wider Z side and a 24/8 x stage, the x sta
      - minor
      - The ports bench takes the code.
      - z_compliance 2.05 to 2.19 % and x_drive 0.23 to 0.64 % at codes 1 and 31, met on the schematic; the rows themselves stay at code 16
+
+6 Review of the sizing tool
+===========================
+
+``mikbody size`` now chooses the sizes from the limits, the tables and ``design/ddcc.toml``, ``mikbody emit`` writes the schematic, the layout's device table and the bench decks, and ``mikbody cut`` plants the x_stage_undersized fault (datasheet, section 10). One reviewer read only the specification's limits, the project's own rows and a one-page statement of the plan change, and ran nothing. The runs below are ``signoff run signoff/ddcc.toml`` at commit a3965c4 on the tool-sized core, the loop script and ``mikbody size`` runs of the same commit, unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - finding
+     - severity
+     - what was done
+     - run and status
+   * - S1
+     - The fault is planted just past 2 % on the axis where weak inversion makes the tables least sure, so it may measure below 2 % or fail another row first.
+     - serious
+     - The sign-off's fault run rebuilds the schematic and the layout from the patched sizes file and runs the row after extraction.
+     - 2.66 %, 5.94 % and 2.16 % (tt, ss_cold, ff_hot) against 2.74 % predicted at tt; caught at every corner. The margin at ff_hot is 0.16 %. The other rows were not run on the fault.
+   * - S2
+     - A consistency check could catch the fault instead of the electrical row.
+     - serious
+     - The fault entry names spec:voltage_gain_error, and the sign-off runs that row alone on the patched copy.
+     - The patched copy built its views and layout (``make views``) and failed only the named row. Closed.
+   * - S3
+     - Peaking at codes 2, 4 and 8 is not in the model.
+     - serious
+     - The own row runs the ac bench at codes 1, 2, 4, 8 and 31 after extraction.
+     - 0 dB at codes 1 to 8 and at most 0.36 dB at code 31; met. The model still holds codes 0, 1, 16 and 31 only.
+   * - S4
+     - The PSRR model has no substrate term from the aggressor.
+     - serious
+     - The psrr row runs with the aggressor after extraction.
+     - 58.7, 50.8 and 57.1 dB against 62.9, 51.1 and 68.3 dB predicted; the ff_hot miss stays in ``signoff/pending``. A run without the aggressor was not made.
+   * - S5
+     - Forty samples leave sigma uncertain by about 11 %, so a 13 mV target is thin.
+     - serious
+     - None beyond the row's own 40 samples.
+     - 10.64 mV after extraction at ss_cold. A 200-sample run was not made. Open.
+   * - S6
+     - x_drive has no model, only the 15 nA rule on M17.
+     - serious
+     - The own row runs after extraction.
+     - 0.64 % at ff_hot, met. The rule was not derived from a sweep of the M17 current. Open.
+   * - S7
+     - The Z trim uses the gm of M16 alone, at one corner.
+     - minor
+     - The mirror and z_compliance rows run after extraction at every corner.
+     - Current gain error at most 0.138 % and z_compliance at most 2.18 %, against 2.20 % predicted; met.
+   * - S8
+     - The loop rules are thin and the model is held at one point.
+     - serious
+     - The loop script runs at codes 0, 1, 16 and 31 on the schematic in CI, and the bias row runs after extraction.
+     - Every loop holds 20 dB and 45 degrees on the schematic; tracking 94.0 % at ff_hot. The model's phase lies within 8 degrees either way at tt and ss_cold, so the 45 degree rule holds no margin. The loops were not run after extraction. Open.
+   * - S9
+     - The passive corners are not stated.
+     - minor
+     - Read ``mikbody/tables.py``: the passives are swept at each corner with its res and cap models.
+     - C_B of 14 um is 0.40, 0.45 and 0.35 pF (tt, ss_cold, ff_hot). Closed.
+   * - S10
+     - The result may depend on the order of the coordinates and on units.
+     - minor
+     - ``mikbody size`` with the ladders in reverse order (a copy of the design file in /tmp). The shortfall is already divided by each target.
+     - The same sizes from the hand-chosen start. From the middle the reverse order reached every target at 13,537 um2 where the committed order stopped short. Closed for this design.
+   * - S11
+     - The targets are guessed before any prediction error is known.
+     - serious
+     - ``mikbody compare`` on the tool-sized core gives each figure's error (``reports/predictions.md``).
+     - Every binding figure within its tolerance after extraction except PSRR at ff_hot (10.8 dB high, more than the 6 dB guard). Open for PSRR.
+   * - S12
+     - A binding row out of reach still gave a sizes file.
+     - serious
+     - ``mikbody size`` now writes nothing and exits 3; ``tests/test_size.py`` holds it with a limit just past the tables.
+     - Closed.

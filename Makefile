@@ -13,7 +13,7 @@ PACKAGE  = $(wildcard mikbody/*.py)
 BENCHES  = $(wildcard benches/src/*.sp)
 DECKS    = $(patsubst benches/src/%,build/benches/%,$(BENCHES))
 
-.PHONY: all views tables predict signoff compare test clean
+.PHONY: all views tables predict size signoff compare test clean
 
 all: compare
 
@@ -46,6 +46,11 @@ tables:
 
 predict: tables
 	$(PYTHON) -m mikbody predict
+
+# Writes the committed design/ddcc.sizes.toml; run after a change of
+# design/ddcc.toml or the limits, then emit the views again
+size: tables
+	$(PYTHON) -m mikbody size
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -32,7 +32,7 @@ class SizesTest(unittest.TestCase):
     def test_committed_sizes_read(self):
         sizes = read_sizes(SIZES)
         self.assertEqual(sizes["input"]["nf"], 2)
-        self.assertEqual(sizes["origin"], "hand-chosen")
+        self.assertEqual(sizes["origin"], "mikbody size")
 
     def test_missing_file_fails(self):
         with self.assertRaises(SizesError):
@@ -57,7 +57,8 @@ class SizesTest(unittest.TestCase):
 
     def test_zero_and_negative_sizes_fail(self):
         for value in ("0.0", "-1.0"):
-            text = SIZES.read_text().replace("w  = 1.0", f"w  = {value}", 1)
+            text, count = re.subn(r"(?m)^(w\s*=\s*)1\.0$", rf"\g<1>{value}", SIZES.read_text(), count=1)
+            self.assertEqual(count, 1)
             self.assertNotEqual(text, SIZES.read_text())
             with tempfile.TemporaryDirectory() as folder:
                 with self.assertRaisesRegex(SizesError, "positive"):

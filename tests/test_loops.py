@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loops  # noqa: E402
+from tests.test_predict import kit_tables  # noqa: E402
 
 NETLIST = ROOT / "netlist" / "ddcc.spice"
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
@@ -171,6 +172,7 @@ class InjectionTest(unittest.TestCase):
         from mikbody.sizes import read_sizes
         corner = kit.find_corner(kit.read_corners(LIMITS), "tt")
         header = kit.model_header(kit.kit_path(), corner)
+        kit_tables()
         models = predict.load_models(kit.kit_path(), corner, ROOT / "build" / "tables")
         cell = ddcc.core(read_sizes(ROOT / "design" / "ddcc.sizes.toml"))
         bias = predict.Bias(models, predict.transistors(cell))

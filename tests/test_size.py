@@ -11,9 +11,14 @@ import unittest
 from pathlib import Path
 
 from mikbody import cli, kit, size, tables
+from tests.test_predict import kit_tables
 
 CASES = Path("tests/cases/size")
 TABLES = Path("build/tables")
+
+
+def setUpModule():
+    kit_tables()
 
 
 # ------------------------------------------------------------------------------

@@ -962,7 +962,7 @@ Where the y input current is within 0.3 nA, Iz at Ix = 0 still stays at 0.54 to 
 10.1 Method
 -----------
 
-Each size takes its values from a ladder in ``design/ddcc.toml``: finger widths from the tables' widths, lengths and finger counts for the input halves, replica halves, mirror load, x stage and current sources, and the sides of CC and C_B. The replica halves take the input halves' length and fingers, because the input array draws them in one row. The Z side of the x stage and of the sources is not searched. It is drawn wider by the ratio that centres the current gain, finite loop gain included, between Z at 0.15 V and 0.35 V, from the gm of M16 at both drain voltages in the tt table. The ratio comes to 1.0075, the 8.06 um fingers that the ngspice runs of section 9.2 found by hand. The bias-loop devices and R_L are inputs of the design file.
+Each size takes its values from a ladder in ``design/ddcc.toml``: finger widths from the tables' widths, lengths and finger counts for the input halves, replica halves, mirror load, x stage and current sources, and the sides of CC and C_B. The replica halves take the input halves' length and fingers, because the input array draws them in one row. The Z side of the x stage and of the sources is not searched. It is drawn wider by the ratio that centres the current gain, finite loop gain included, between Z at 0.15 V and 0.35 V, from the gm of M16 at both drain voltages in the tt table. The ratio comes to 1.0075, the 8.06 um fingers that the ngspice runs of section 9.2 had found. The bias-loop devices and R_L are inputs of the design file.
 
 A point is judged by the tables' model of section 7 at every corner and at codes 0, 1, 16 and 31. Every binding and own row that the model gives holds a target inside its limit, and rules cover what no row measures directly. The search runs coordinate passes over the ladders. From a start it first lowers the summed shortfall against the targets until every target is met, and then takes, one size at a time, the least area of the values that keep every target. It starts once from the middle of every ladder and once from the hand-chosen sizes, and keeps the least-area end point that meets every target. Area here is the sum of gate, plate and resistor-body areas.
 

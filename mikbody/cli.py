@@ -96,8 +96,7 @@ def run(arguments):
     elif arguments.command == "cut":
         from mikbody import size
         sizes, cuts = size.x_stage_cuts(arguments.sizes, arguments.limits, arguments.tables, arguments.kit)
-        limit = next(row["max"] for row in size.read_toml(arguments.limits, "limits file")["spec"]
-                     if row["name"] == "voltage_gain_error")
+        limit = size.row_limit(arguments.limits, "voltage_gain_error")
         for cut in sorted(cuts, key=lambda cut: -cut.gate_area):
             print(f"cut: x stage {cut.text():<22} {cut.error:7.3f} %  saturation margin {cut.margin:6.1f} mV")
         least = size.choose_cut(cuts, limit)

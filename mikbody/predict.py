@@ -15,7 +15,7 @@ VDD_NODE_INPUT = stimulus.INPUT_V
 IREF = stimulus.REFERENCE_NA * 1e-9
 CODE = stimulus.CODE
 TOP_CODE = stimulus.HIGHEST_CODE
-LOAD_CAPACITANCE = float(stimulus.LOAD.rstrip("p")) * 1e-12
+LOAD_CAPACITANCE = stimulus.LOAD_PF * 1e-12
 TRIM = 0.02                     # largest finger width off the table grid, as a fraction
 PSRR_FREQUENCY = 100.0
 
@@ -74,6 +74,15 @@ class Models:
     mismatch: dict
 
 
+def grid_width(finger):
+    # A finger within 2 % of a table width, as a ratio trim draws it, is looked
+    # up at that width; its currents and charges scale with the width.
+    for width in tables.WIDTHS:
+        if abs(finger / width - 1.0) <= TRIM:
+            return width
+    return None
+
+
 @dataclass
 class Transistor:
     name: str
@@ -88,12 +97,7 @@ class Transistor:
 
     @property
     def table_width(self):
-        # A finger within 2 % of a table width, as a ratio trim draws it, is
-        # looked up at that width; its currents and charges scale with the width.
-        for width in tables.WIDTHS:
-            if abs(self.finger_width / width - 1.0) <= TRIM:
-                return width
-        return self.finger_width
+        return grid_width(self.finger_width) or self.finger_width
 
     @property
     def scale(self):

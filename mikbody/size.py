@@ -6,7 +6,6 @@ import hashlib
 import json
 import math
 import os
-import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -18,7 +17,6 @@ from mikbody.sizes import GROUPS, SizesError, read_sizes
 
 ORIGIN = "mikbody size"
 COMMAND = "python3 -m mikbody size"
-X_DRIVE_NA = 10.0
 Z_SWING = (0.15, 0.35)
 Y_STEP = 0.05
 TRIM_STEP = 0.01
@@ -142,7 +140,7 @@ def read_design(path):
             raise SizeError(f"{path} [ladder] {name} must hold distinct positive values")
         if key == "nf" and any(value != int(value) for value in values):
             raise SizeError(f"{path} [ladder] {name} must hold whole finger counts")
-        if key in ("w",) and any(table_width(value) is None for value in values):
+        if key in ("w",) and any(predict.grid_width(value) is None for value in values):
             raise SizeError(f"{path} [ladder] {name}: a finger width off the tables' widths {tables.WIDTHS}")
         checked[name] = sorted(values)
     if sorted(order) != sorted(checked):
@@ -228,13 +226,6 @@ def read_rows(limits_path, config_path, design):
     return rows, unmodelled
 
 
-def table_width(width):
-    for entry in tables.WIDTHS:
-        if abs(width / entry - 1.0) <= predict.TRIM:
-            return entry
-    return None
-
-
 # ------------------------------------------------------------------------------
 # Points
 # ------------------------------------------------------------------------------
@@ -258,12 +249,10 @@ def area(sizes):
     total = 0.0
     for device in ddcc.core(sizes).devices:
         params = device.params
-        if device.kind.endswith("lvt"):
-            total += params["W"] * params["L"]
-        elif device.kind == "cap_mim_m3_1":
-            total += params["W"] * params["L"]
-        else:
+        if device.kind.startswith("res_"):
             total += params["L"] * 0.35
+        else:
+            total += params["W"] * params["L"]
     return total
 
 
@@ -278,9 +267,7 @@ def worst(values, sense):
     # corner of the worst value against a max or a min, the first of equals
     if not values:
         raise SizeError("no corners to pick the worst of")
-    if sense == "max":
-        return max(values, key=lambda corner: values[corner])
-    return min(values, key=lambda corner: values[corner])
+    return predict.largest(values) if sense == "max" else predict.smallest(values)
 
 
 # ------------------------------------------------------------------------------
@@ -394,9 +381,6 @@ class Candidate:
     figures: dict | None
     failure: str | None
     area: float
-
-    def key(self):
-        return tuple(sorted(self.point.items()))
 
 
 @dataclass
@@ -866,6 +850,13 @@ def x_stage_cuts(sizes_path, limits_path, folder, kit_name=None, corner_name="tt
                     continue
                 cuts.append(Cut(width, fingers, length, figures["voltage_gain_error"], figures["saturation_margin"]))
     return sizes, cuts
+
+
+def row_limit(limits_path, name, sense="max"):
+    for row in read_toml(limits_path, "limits file").get("spec", []):
+        if isinstance(row, dict) and row.get("name") == name and sense in row:
+            return number(row[sense], f"row {name} {sense}")
+    raise SizeError(f"{limits_path} has no row {name} with a {sense}")
 
 
 def choose_cut(cuts, limit, stage=None):

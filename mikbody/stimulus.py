@@ -15,7 +15,8 @@ NOMINAL_SUPPLY = 0.5
 
 INPUT_V        = 0.25        # Y1, Y2 and Y3
 Z_V            = 0.25        # Z held by VZ
-LOAD           = "10p"       # CL on X
+LOAD_PF        = 10          # CL on X
+LOAD           = f"{LOAD_PF}p"
 REFERENCE_NA   = 8           # IREF
 
 # bias DAC: IB = (16 + code) x IREF / 32

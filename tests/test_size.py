@@ -227,7 +227,7 @@ class Reach(unittest.TestCase):
 
     def test_z_side_trim(self):
         # The ratio that centres the current gain over Z from 0.15 V to 0.35 V gives
-        # the 8.06 um fingers that ngspice picked by hand (datasheet section 9.2)
+        # the 8.06 um fingers that the ngspice runs of datasheet section 9.2 found
         result = size.size(CASES / "within.limits.toml", None, CASES / "reach.toml", TABLES, out=None,
                            jobs=1, sweep=False)
         self.assertEqual(result.best.sizes["xstage"]["w_z"], 8.06)

@@ -957,7 +957,7 @@ Where the y input current is within 0.3 nA, Iz at Ix = 0 still stays at 0.54 to 
 10 Sizing
 =========
 
-``python3 -m mikbody size`` chooses the sizes of the conveyor from the limits, the own rows of ``signoff/ddcc.toml``, the gm/ID tables and ``design/ddcc.toml``, and writes ``design/ddcc.sizes.toml`` with the predicted figures at each corner, the row that binds each size and the binding rows out of reach. The committed sizes file was written by it at commit 8a617f5 and again, with the same sizes, after a comment of the design file changed, and a unit test fails while the file is older than its inputs or edited by hand. The figures of this section were printed by that run and by ``signoff run signoff/ddcc.toml`` at commit a3965c4 (verdict SIGNOFF PASS, every binding and own row met after extraction, the three faults caught).
+``python3 -m mikbody size`` chooses the sizes of the conveyor from the limits, the own rows of ``signoff/ddcc.toml``, the gm/ID tables and ``design/ddcc.toml``, and writes ``design/ddcc.sizes.toml`` with the predicted figures at each corner, the row that binds each size and the binding rows out of reach. The committed sizes file was written by it at commit 8a617f5 and again, with the same sizes, after each later change of a comment in the design file, and a unit test fails while the file is older than its inputs or edited by hand. The figures of this section were printed by that run and by ``signoff run signoff/ddcc.toml`` at commit a3965c4 (verdict SIGNOFF PASS, every binding and own row met after extraction, the three faults caught).
 
 10.1 Method
 -----------

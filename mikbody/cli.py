@@ -33,11 +33,13 @@ def main(argv=None):
     command = commands.add_parser("size", help="size the conveyor from its limits and the tables")
     command.add_argument("--limits", default=LIMITS)
     command.add_argument("--config", default="signoff/ddcc.toml", help="the own rows of the sign-off")
-    command.add_argument("--design", default="design/ddcc.toml", help="targets, ladders and fixed choices")
+    command.add_argument("--design", default="design/ddcc.toml", help="conditions, ranges, choices and targets")
     command.add_argument("--tables", default=TABLES)
     command.add_argument("--out", default="design/ddcc.sizes.toml")
     command.add_argument("--kit")
-    command.add_argument("--jobs", type=int, help="points evaluated at once, default 2")
+    command.add_argument("--jobs", type=int, help="worker processes, default 2")
+    command.add_argument("--check", action="store_true",
+                         help="size again into a scratch file and fail unless it equals --out byte for byte")
 
     command = commands.add_parser("cut", help="the least cut of the x stage that fails the voltage gain error")
     command.add_argument("--sizes", default="design/ddcc.sizes.toml")
@@ -86,11 +88,21 @@ def run(arguments):
         print(f"predict: {path}")
     elif arguments.command == "size":
         from mikbody import size
+        if arguments.check:
+            result, differences = size.check(arguments.limits, arguments.config, arguments.design,
+                                             arguments.tables, arguments.out, arguments.kit, arguments.jobs)
+            print(size.report(result))
+            if differences:
+                print("\n".join(differences[:80]))
+                print(f"size: {arguments.out} is not what the sizing writes from its inputs")
+                return 1
+            print(f"size: {arguments.out} is what the sizing writes from its inputs")
+            return 0
         result = size.size(arguments.limits, arguments.config, arguments.design, arguments.tables,
                            arguments.out, arguments.kit, arguments.jobs, progress=sys.stderr)
         print(size.report(result))
-        if result.out_of_reach():
-            print(f"size: {arguments.out} left as it was, because a binding row is out of reach")
+        if result.chosen is None:
+            print(f"size: {arguments.out} left as it was, because no point meets every target")
             return 3
         print(f"size: {arguments.out}")
     elif arguments.command == "cut":

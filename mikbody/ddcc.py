@@ -2,6 +2,8 @@
 # ddcc.py    Device list of the conveyor core
 # ==============================================================================
 
+import numpy as np
+
 from mikbody.circuit import Cell, Device
 
 PORTS = [
@@ -14,14 +16,19 @@ PORTS = [
 DIFFUSION_EDGE = 0.29
 
 
+def count(fingers):
+    # the batch model passes arrays of sizes, one element a point
+    return fingers if isinstance(fingers, np.ndarray) else int(fingers)
+
+
 def pfet(name, drain, gate, source, bulk, width, length, fingers=1):
     return Device(name, "pfet_01v8_lvt", {"D": drain, "G": gate, "S": source, "B": bulk},
-                  {"W": width, "L": length, "nf": int(fingers)})
+                  {"W": width, "L": length, "nf": count(fingers)})
 
 
 def nfet(name, drain, gate, source, width, length, fingers=1):
     return Device(name, "nfet_01v8_lvt", {"D": drain, "G": gate, "S": source, "B": "VSS"},
-                  {"W": width, "L": length, "nf": int(fingers)})
+                  {"W": width, "L": length, "nf": count(fingers)})
 
 
 def inner_sources(device):

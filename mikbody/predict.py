@@ -712,3 +712,92 @@ def write_json(results, sizes_path, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(records(results, sizes_path), indent=1) + "\n")
     return path
+
+
+# ------------------------------------------------------------------------------
+# Figures of the sizing, one point at a time
+# ------------------------------------------------------------------------------
+
+# The batch model of ddcc_model.py gives the same figures for many points at
+# once; these scalar ones are its reference in tests/test_model.py.
+
+Z_SWING = (0.15, 0.35)
+Y_STEP = 0.05
+TRIM_STEP = 0.01
+
+
+def drawn_area(sizes):
+    # gate, plate and resistor body area of the device list
+    total = 0.0
+    for device in ddcc.core(sizes).devices:
+        params = device.params
+        total += params["L"] * 0.35 if device.kind.startswith("res_") else params["W"] * params["L"]
+    return total
+
+
+def trim_z_side(models, sizes):
+    """Sizes with the Z side drawn wider by the ratio that centres the current gain over the Z swing."""
+    trimmed = {group: dict(values) for group, values in sizes.items()}
+    for group in ("xstage", "source"):
+        trimmed[group]["w_z"] = trimmed[group]["w"]
+    cell = ddcc.core(trimmed)
+    bias = Bias(models, transistors(cell))
+    resistor, c_input, c_miller = passive_values(cell, models.passives)
+    op = operating_point(bias, resistor, bias_current(CODE))
+    loop_gain = dc_transfer(loop_parameters(op, resistor, c_input, c_miller), resistor)["loop_gain"]
+    v_gn, gm15 = op.nodes["GN"], op.devices["M15"]["gm"]
+    ends = [eq.current_transfer(bias.value("gm", "M16", v_gn, vds), gm15, loop_gain) for vds in Z_SWING]
+    ratio = 2.0 / sum(ends)
+    for group in ("xstage", "source"):
+        width = trimmed[group]["w"]
+        trimmed[group]["w_z"] = round(round(width * ratio / TRIM_STEP) * TRIM_STEP, 6)
+    return trimmed
+
+
+def sizing_figures(models, sizes, codes):
+    """Every figure the sizing judges at one corner, for sizes already trimmed."""
+    cell = ddcc.core(sizes)
+    points = {}
+    figures, extras, op = corner_figures(models, cell, points)
+    bias = Bias(models, transistors(cell))
+    resistor, c_input, c_miller = passive_values(cell, models.passives)
+
+    # every code: peaking, the saturation margin and the bias loops
+    peaking, margins, loops = {}, {}, {}
+    for code in sorted(set(codes) | {CODE, TOP_CODE}):
+        point = points.get(code) or operating_point(bias, resistor, bias_current(code))
+        loop = loop_parameters(point, resistor, c_input, c_miller)
+        _, peaking[code] = eq.closed_loop_figures(loop)
+        loops[code] = bias_loops(point)
+        margins[code] = min(eq.saturation_margin(value, models.corner.temp)
+                            for value in saturation_nodes(point).values()) * 1e3
+
+    # current gain with Z at both ends of its swing
+    v_gn, gm15 = op.nodes["GN"], op.devices["M15"]["gm"]
+    z_errors = [100 * abs(1 - eq.current_transfer(bias.value("gm", "M16", v_gn, vz), gm15,
+                                                  extras["loop_gain_dc"])) for vz in Z_SWING]
+
+    # R4 and R2 carry X - Y2 across two R_L, and X moves against Y2, so a
+    # step of Y2 puts twice the step across them
+    result = dict(figures)
+    result.update({
+        "supply_with_reference": figures["supply_current"] + IREF * 1e9,
+        "follower_peaking_codes": max(peaking.values()),
+        "saturation_margin": min(margins.values()),
+        "offset": max(abs(figures["offset_low"]), abs(figures["offset_high"])),
+        "z_compliance": max(z_errors),
+        "y_input_current": 2 * Y_STEP / (2 * resistor) * 1e9,
+        "mirror_balance": abs(op.nodes["GN"] - op.nodes["DB"]) * 1e3,
+        "vg_loop_db": min(values["vg_loop_db"] for values in loops.values()),
+        "vgp_loop_db": min(values["vgp_loop_db"] for values in loops.values()),
+        "loop_phase_deg": min(min(values["vg_phase_deg"], values["vgp_phase_deg"]) for values in loops.values()),
+        "x_source": op.currents["M17"] * 1e9,
+        "bulk_shift": max(abs(figures["bulk_shift_a"]), abs(figures["bulk_shift_b"])),
+        "area": drawn_area(sizes),
+        "loop_gain_dc": extras["loop_gain_dc"],
+        **{f"gm_id_{name}": op.devices[name]["gm"] / op.devices[name]["id"]
+           for name in ("M1", "M5", "M9", "M15", "M17")},
+        "gmb_id_M1": op.devices["M1"]["gmbs"] / op.devices["M1"]["id"],
+        "thermal_noise_uvrms": extras["thermal_noise_uvrms"],
+    })
+    return result

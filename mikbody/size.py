@@ -6,26 +6,26 @@ import hashlib
 import json
 import math
 import os
+import resource
+import sys
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mikbody import ddcc, equations as eq, kit as kits, predict, tables
-from mikbody.sizes import GROUPS, SizesError, read_sizes
+import numpy as np
+
+from mikbody import conditions as bench_conditions, ddcc_model, kit as kits, predict, search, tables
+from mikbody.search import Row
+from mikbody.sizes import GROUPS, read_sizes
 
 ORIGIN = "mikbody size"
 COMMAND = "python3 -m mikbody size"
-Z_SWING = (0.15, 0.35)
-Y_STEP = 0.05
-TRIM_STEP = 0.01
-TRIM_SOURCE = "tt"
+CHUNK = 128
 
-# devices whose inversion level the report gives, one of each group
-INVERSION = {"M1": "input", "M5": "replica", "M9": "load", "M15": "xstage", "M17": "source"}
-
-# Rows the sizing models: row name -> (tool figure, sense of the limit)
+# Rows the sizing models: row name -> (model figure, sense of the limit)
 MODELLED = {
     "supply_current":         ("supply_current", "max"),
     "supply_current_top":     ("supply_current_top", "max"),
@@ -44,7 +44,7 @@ MODELLED = {
     "area":                   ("area", "max"),
 }
 
-# Rules of design/ddcc.toml -> (tool figure, sense)
+# Rules of the design file -> (model figure, sense)
 RULES = {
     "vg_loop_db":        ("vg_loop_db", "min"),
     "vgp_loop_db":       ("vgp_loop_db", "min"),
@@ -54,47 +54,29 @@ RULES = {
     "bulk_shift_mv":     ("bulk_shift", "max"),
 }
 
+# Sections of a design file; none may hold a point of sizes
+SECTIONS = {"conditions", "search", "range", "follow", "choice", "targets", "rules"}
+
 
 class SizeError(ValueError):
     pass
 
 
 # ------------------------------------------------------------------------------
-# Inputs
+# Design file
 # ------------------------------------------------------------------------------
 
 @dataclass
-class Row:
-    name: str
-    figure: str
-    sense: str
-    limit: float
-    target: float
-    unit: str = ""
-    stretch: bool = False
-    rule: bool = False
-
-    def met(self, value, bound=None):
-        bound = self.target if bound is None else bound
-        return value <= bound if self.sense == "max" else value >= bound
-
-    def shortfall(self, value):
-        # how far past the target, as a fraction of it
-        excess = value - self.target if self.sense == "max" else self.target - value
-        return max(excess, 0.0) / max(abs(self.target), 1e-12)
-
-
-@dataclass
 class Design:
-    ladders: dict
-    order: list
-    fixed: dict
-    follow: dict
+    conditions: bench_conditions.Conditions
+    settings: search.Settings
     codes: list
-    passes: int
-    targets: dict
+    dimensions: list
+    follow: dict
+    choices: dict
+    reasons: dict
+    guards: dict
     rules: dict
-    start: dict = field(default_factory=dict)
 
 
 def read_toml(path, what):
@@ -113,90 +95,143 @@ def number(value, where):
     return value
 
 
+def whole(value, where):
+    number(value, where)
+    if value != int(value):
+        raise SizeError(f"{where} must be a whole number, not {value!r}")
+    return int(value)
+
+
 def coordinate(name, where):
     group, _, key = name.partition(".")
-    if group not in GROUPS or key not in GROUPS[group]:
+    if group not in GROUPS or key not in GROUPS[group] or key == "w_z":
         raise SizeError(f"{where}: {name!r} is not a size of the sizes file")
     return group, key
 
 
 def read_design(path):
     data = read_toml(path, "design file")
+    unknown = sorted(set(data) - SECTIONS)
+    if "start" in unknown:
+        raise SizeError(f"{path}: a [start] section gives a point of sizes, and the search takes none")
+    if unknown:
+        raise SizeError(f"{path}: unknown sections {unknown}")
     try:
-        search, ladders = data["search"], data["ladder"]
-        order, codes, passes = search["order"], search["codes"], search["passes"]
-        fixed, follow = data.get("fixed", {}), data.get("follow", {})
-        targets, rules, start = data["targets"], data.get("rules", {}), data.get("start", {})
-    except (KeyError, TypeError) as error:
-        raise SizeError(f"design file {path}: missing {error}") from None
+        conditions = bench_conditions.parse(data.get("conditions"), path)
+    except bench_conditions.ConditionsError as error:
+        raise SizeError(str(error)) from None
+    for section in ("search", "range", "targets"):
+        if not isinstance(data.get(section), dict):
+            raise SizeError(f"design file {path}: missing [{section}]")
 
-    checked = {}
-    for name, values in ladders.items():
-        group, key = coordinate(name, f"{path} [ladder]")
+    # search settings
+    given = data["search"]
+    unknown = sorted(set(given) - {"seed", "sample", "budget", "starts", "codes"})
+    if unknown:
+        raise SizeError(f"{path} [search]: unknown keys {unknown}")
+    try:
+        settings = search.Settings(*(whole(given[key], f"{path} [search] {key}")
+                                     for key in ("seed", "sample", "budget", "starts")))
+    except KeyError as error:
+        raise SizeError(f"{path} [search]: missing {error}") from None
+    except search.SearchError as error:
+        raise SizeError(f"{path} [search]: {error}") from None
+    codes = given.get("codes")
+    if not isinstance(codes, list) or not codes:
+        raise SizeError(f"{path} [search] codes must be a list of codes")
+    codes = [whole(code, f"{path} [search] codes") for code in codes]
+    if conditions.code not in codes:
+        raise SizeError(f"{path} [search] codes must hold the code of the binding rows, {conditions.code}")
+
+    # ranges
+    dimensions = []
+    for name, values in data["range"].items():
+        group, key = coordinate(name, f"{path} [range]")
         if not isinstance(values, list) or not values:
-            raise SizeError(f"{path} [ladder] {name} must be a list of values")
-        values = [number(value, f"{path} [ladder] {name}") for value in values]
+            raise SizeError(f"{path} [range] {name} must be a list of values, not {values!r}")
+        values = [number(value, f"{path} [range] {name}") for value in values]
         if any(value <= 0 for value in values) or len(set(values)) != len(values):
-            raise SizeError(f"{path} [ladder] {name} must hold distinct positive values")
-        if key == "nf" and any(value != int(value) for value in values):
-            raise SizeError(f"{path} [ladder] {name} must hold whole finger counts")
-        if key in ("w",) and any(predict.grid_width(value) is None for value in values):
-            raise SizeError(f"{path} [ladder] {name}: a finger width off the tables' widths {tables.WIDTHS}")
-        checked[name] = sorted(values)
-    if sorted(order) != sorted(checked):
-        raise SizeError(f"{path}: [search] order must name every ladder once")
+            raise SizeError(f"{path} [range] {name} must hold distinct positive values")
+        if key == "nf":
+            values = [whole(value, f"{path} [range] {name}") for value in values]
+        if key == "w" and any(predict.grid_width(value) is None for value in values):
+            raise SizeError(f"{path} [range] {name}: a finger width off the tables' widths {tables.WIDTHS}")
+        dimensions.append(search.Dimension(name, tuple(sorted(values))))
+    names = [dimension.name for dimension in dimensions]
+
+    # sizes that follow others, and choices with their reasons
+    follow = data.get("follow", {})
     for name, source in follow.items():
         coordinate(name, f"{path} [follow]")
-        if source not in checked:
-            raise SizeError(f"{path} [follow] {name} follows {source!r}, which is no ladder")
-    for group, values in fixed.items():
+        if source not in names:
+            raise SizeError(f"{path} [follow] {name} follows {source!r}, which has no range")
+    choices, reasons = {}, {}
+    for group, values in data.get("choice", {}).items():
         if group not in GROUPS or not isinstance(values, dict):
-            raise SizeError(f"{path} [fixed]: unknown group {group!r}")
+            raise SizeError(f"{path} [choice]: unknown group {group!r}")
+        reason = values.get("reason")
+        if not isinstance(reason, str) or len(reason.split()) < 3:
+            raise SizeError(f"{path} [choice.{group}] needs a reason of three words or more")
+        reasons[group] = reason
         for key, value in values.items():
-            coordinate(f"{group}.{key}", f"{path} [fixed]")
-            number(value, f"{path} [fixed] {group}.{key}")
-    if not isinstance(codes, list) or not codes or 16 not in codes:
-        raise SizeError(f"{path} [search] codes must be a list that holds code 16")
-    for name, value in list(targets.items()) + list(rules.items()):
-        number(value, f"{path} target {name}")
-    unknown = sorted(set(rules) - set(RULES))
-    if unknown:
-        raise SizeError(f"{path} [rules]: unknown rules {unknown}")
-    unknown = sorted(set(targets) - set(MODELLED))
-    if unknown:
-        raise SizeError(f"{path} [targets]: no model for {unknown}")
-
-    if start and sorted(start) != sorted(checked):
-        raise SizeError(f"{path}: [start] must give every ladder a value")
-    for name, value in start.items():
-        if value not in checked[name]:
-            raise SizeError(f"{path}: [start] {name} = {value!r} is not on its ladder")
-    design = Design(checked, list(order), fixed, follow, [int(code) for code in codes], int(passes),
-                    targets, rules, dict(start))
+            if key == "reason":
+                continue
+            coordinate(f"{group}.{key}", f"{path} [choice.{group}]")
+            value = number(value, f"{path} [choice.{group}] {key}")
+            if value <= 0:
+                raise SizeError(f"{path} [choice.{group}] {key} must be positive")
+            choices[f"{group}.{key}"] = int(value) if key == "nf" else float(value)
+    given = names + list(follow) + list(choices)
+    twice = sorted({name for name in given if given.count(name) > 1})
+    if twice:
+        raise SizeError(f"{path}: {twice} given more than one range, follow rule or choice")
     missing = [f"{group}.{key}" for group, keys in GROUPS.items() for key in keys
-               if key != "w_z" and f"{group}.{key}" not in checked and f"{group}.{key}" not in follow
-               and key not in fixed.get(group, {})]
+               if key != "w_z" and f"{group}.{key}" not in given]
     if missing:
-        raise SizeError(f"{path}: no ladder, fixed value or follow rule for {missing}")
-    return design
+        raise SizeError(f"{path}: no range, follow rule or choice for {missing}")
+
+    # guard bands of the targets, and the rules
+    guards = {}
+    for name, guard in data["targets"].items():
+        if name not in MODELLED:
+            raise SizeError(f"{path} [targets]: no model for {name}")
+        if not isinstance(guard, dict) or len(guard) != 1 or next(iter(guard)) not in ("relative", "absolute"):
+            raise SizeError(f"{path} [targets] {name} must be {{relative = F}} or {{absolute = V}}, not {guard!r}")
+        kind, value = next(iter(guard.items()))
+        value = number(value, f"{path} [targets] {name} {kind}")
+        if value < 0:
+            raise SizeError(f"{path} [targets] {name}: a guard band is not negative")
+        guards[name] = (kind, float(value))
+    rules = {}
+    for name, value in data.get("rules", {}).items():
+        if name not in RULES:
+            raise SizeError(f"{path} [rules]: unknown rule {name}")
+        rules[name] = float(number(value, f"{path} [rules] {name}"))
+    return Design(conditions, settings, codes, dimensions, dict(follow), choices, reasons, guards, rules)
+
+
+def target_of(limit, sense, guard):
+    kind, value = guard
+    band = abs(limit) * value if kind == "relative" else value
+    return limit - band if sense == "max" else limit + band
 
 
 def read_rows(limits_path, config_path, design):
-    sources = [read_toml(limits_path, "limits file")]
+    sources = [(limits_path, read_toml(limits_path, "limits file"))]
     if config_path:
-        sources.append(read_toml(config_path, "configuration"))
+        sources.append((config_path, read_toml(config_path, "configuration")))
     rows, unmodelled = [], []
-    for source in sources:
+    for path, source in sources:
         entries = source.get("spec", [])
         if not isinstance(entries, list):
-            raise SizeError(f"spec must be a list of [[spec]] tables in {limits_path}")
+            raise SizeError(f"spec must be a list of [[spec]] tables in {path}")
         for entry in entries:
             try:
                 name = entry["name"]
                 bounds = {sense: number(entry[sense], f"row {name} {sense}") for sense in ("min", "max")
                           if sense in entry}
             except (KeyError, TypeError) as error:
-                raise SizeError(f"a [[spec]] row is malformed: {error!r}") from None
+                raise SizeError(f"a [[spec]] row of {path} is malformed: {error!r}") from None
             if not bounds:
                 raise SizeError(f"row {name} has no min or max")
             if name not in MODELLED:
@@ -211,18 +246,14 @@ def read_rows(limits_path, config_path, design):
             else:
                 limit = bounds[sense]
             stretch = bool(entry.get("stretch", False))
-            target = design.targets.get(name)
-            if target is None:
-                if not stretch:
-                    raise SizeError(f"binding row {name} has no target in the design file")
-                target = limit
-            row = Row(name, figure, sense, float(limit), float(target), entry.get("unit", ""), stretch)
-            if not row.met(row.target, row.limit):
-                raise SizeError(f"the target {target:g} of row {name} lies outside its limit {limit:g}")
-            rows.append(row)
+            guard = design.guards.get(name)
+            if guard is None and not stretch:
+                raise SizeError(f"binding row {name} has no target in the design file")
+            target = target_of(limit, sense, guard) if guard else limit
+            rows.append(Row(name, figure, sense, float(limit), float(target), entry.get("unit", ""), stretch))
     for name, value in design.rules.items():
         figure, sense = RULES[name]
-        rows.append(Row(name, figure, sense, float(value), float(value), rule=True))
+        rows.append(Row(name, figure, sense, value, value, rule=True))
     return rows, unmodelled
 
 
@@ -230,340 +261,241 @@ def read_rows(limits_path, config_path, design):
 # Points
 # ------------------------------------------------------------------------------
 
-def sizes_of(point, design):
-    """Sizes file contents of a point, before the trims of the Z side."""
-    sizes = {group: dict(values) for group, values in design.fixed.items()}
-    for name, value in point.items():
+def batch_sizes(indices, design):
+    """Sizes of a batch of points, each size an array over the points, w_z left out."""
+    indices = np.atleast_2d(indices)
+    sizes = {group: {} for group in GROUPS}
+    for name, value in design.choices.items():
         group, key = name.split(".")
-        sizes.setdefault(group, {})[key] = int(value) if key == "nf" else float(value)
+        sizes[group][key] = np.full(len(indices), value, dtype=float)
+    for column, dimension in enumerate(design.dimensions):
+        group, key = dimension.name.split(".")
+        sizes[group][key] = np.asarray(dimension.values, dtype=float)[indices[:, column]]
     for name, source in design.follow.items():
         group, key = name.split(".")
-        sizes.setdefault(group, {})[key] = point[source]
-    for group in ("xstage", "source"):
-        sizes[group]["w_z"] = sizes[group]["w"]
+        source_group, source_key = source.split(".")
+        sizes[group][key] = sizes[source_group][source_key]
     return sizes
 
 
-def area(sizes):
-    # gate, plate and resistor body area of the device list
-    total = 0.0
-    for device in ddcc.core(sizes).devices:
-        params = device.params
-        if device.kind.startswith("res_"):
-            total += params["L"] * 0.35
-        else:
-            total += params["W"] * params["L"]
-    return total
+def point_sizes(batch, trimmed, position):
+    """The sizes file contents of one point of a batch."""
+    sizes = {}
+    for group, keys in GROUPS.items():
+        sizes[group] = {}
+        for key in keys:
+            if key == "w_z":
+                sizes[group][key] = float(trimmed[group][position])
+            else:
+                value = float(batch[group][key][position])
+                sizes[group][key] = int(value) if key == "nf" else value
+    return sizes
 
 
-def smallest_area(candidates):
-    # (area, key) pairs; the least area, the first of equals
-    if not candidates:
-        raise SizeError("no candidates to pick the least area of")
-    return min(candidates, key=lambda candidate: candidate[0])
+def worst_values(figures, rows):
+    # each row's figure at its worst corner, NaN where a corner has none
+    columns = []
+    for row in rows:
+        values = figures[row.figure]
+        worst = np.max(values, axis=1) if row.sense == "max" else np.min(values, axis=1)
+        columns.append(np.where(np.all(np.isfinite(values), axis=1), worst, np.nan))
+    return np.column_stack(columns)
 
 
-def worst(values, sense):
-    # corner of the worst value against a max or a min, the first of equals
+def worst_corner(values, sense):
+    """Index of the worst corner against a max or a min, the first of equals."""
+    values = list(values)
     if not values:
         raise SizeError("no corners to pick the worst of")
-    return predict.largest(values) if sense == "max" else predict.smallest(values)
+    pick = max if sense == "max" else min
+    return values.index(pick(values))
 
-
-# ------------------------------------------------------------------------------
-# Figures of a point
-# ------------------------------------------------------------------------------
 
 class Evaluator:
-    def __init__(self, kit_path, corners, folder, codes):
-        self.corners = corners
-        self.codes = codes
-        self.models = {corner.name: predict.load_models(kit_path, corner, folder) for corner in corners}
+    """The conveyor's model over batches of points, in worker processes."""
 
-    def trim(self, sizes):
-        # The Z side is drawn wider by the ratio that centres the current gain,
-        # finite loop gain included, over the Z swing, from the copy's gm at both ends
-        models = self.models.get(TRIM_SOURCE) or next(iter(self.models.values()))
-        trimmed = {group: dict(values) for group, values in sizes.items()}
-        for group in ("xstage", "source"):
-            trimmed[group]["w_z"] = trimmed[group]["w"]
-        cell = ddcc.core(trimmed)
-        bias = predict.Bias(models, predict.transistors(cell))
-        resistor, c_input, c_miller = predict.passive_values(cell, models.passives)
-        op = predict.operating_point(bias, resistor, predict.bias_current(predict.CODE))
-        loop_gain = predict.dc_transfer(predict.loop_parameters(op, resistor, c_input, c_miller), resistor)["loop_gain"]
-        v_gn, gm15 = op.nodes["GN"], op.devices["M15"]["gm"]
-        ends = [eq.current_transfer(bias.value("gm", "M16", v_gn, vds), gm15, loop_gain) for vds in Z_SWING]
-        ratio = 2.0 / sum(ends)
-        for group in ("xstage", "source"):
-            width = trimmed[group]["w"]
-            trimmed[group]["w_z"] = round(round(width * ratio / TRIM_STEP) * TRIM_STEP, 6)
-        return trimmed
-
-    def corner(self, sizes, corner):
-        models = self.models[corner.name]
-        cell = ddcc.core(sizes)
-        points = {}
-        figures, extras, op = predict.corner_figures(models, cell, points)
-        devices = predict.transistors(cell)
-        bias = predict.Bias(models, devices)
-        resistor, c_input, c_miller = predict.passive_values(cell, models.passives)
-
-        # every code: peaking, the saturation margin and the bias loops
-        peaking, margins, loops = {}, {}, {}
-        for code in self.codes:
-            point = points.get(code) or predict.operating_point(bias, resistor, predict.bias_current(code))
-            loop = predict.loop_parameters(point, resistor, c_input, c_miller)
-            _, peaking[code] = eq.closed_loop_figures(loop)
-            loops[code] = predict.bias_loops(point)
-            margins[code] = min(eq.saturation_margin(value, corner.temp)
-                                for value in predict.saturation_nodes(point).values()) * 1e3
-
-        # current gain with Z at both ends of its swing
-        v_gn = op.nodes["GN"]
-        gm15 = op.devices["M15"]["gm"]
-        z_errors = [100 * abs(1 - eq.current_transfer(bias.value("gm", "M16", v_gn, vz), gm15,
-                                                      extras["loop_gain_dc"])) for vz in Z_SWING]
-
-        # R4 and R2 carry X - Y2 across two R_L, and X moves against Y2, so a
-        # step of Y2 puts twice the step across them
-        result = dict(figures)
-        result.update({
-            "supply_with_reference": figures["supply_current"] + predict.IREF * 1e9,
-            "follower_peaking_codes": max(peaking.values()),
-            "saturation_margin": min(margins.values()),
-            "offset": max(abs(figures["offset_low"]), abs(figures["offset_high"])),
-            "z_compliance": max(z_errors),
-            "y_input_current": 2 * Y_STEP / (2 * resistor) * 1e9,
-            "mirror_balance": abs(op.nodes["GN"] - op.nodes["DB"]) * 1e3,
-            "vg_loop_db": min(figures["vg_loop_db"] for figures in loops.values()),
-            "vgp_loop_db": min(figures["vgp_loop_db"] for figures in loops.values()),
-            "loop_phase_deg": min(min(figures["vg_phase_deg"], figures["vgp_phase_deg"]) for figures in loops.values()),
-            "x_source": op.currents["M17"] * 1e9,
-            "bulk_shift": max(abs(figures["bulk_shift_a"]), abs(figures["bulk_shift_b"])),
-            "area": area(sizes),
-            "loop_gain_dc": extras["loop_gain_dc"],
-            **{f"gm_id_{name}": op.devices[name]["gm"] / op.devices[name]["id"] for name in INVERSION},
-            "gmb_id_M1": op.devices["M1"]["gmbs"] / op.devices["M1"]["id"],
-            "thermal_noise_uvrms": extras["thermal_noise_uvrms"],
-        })
-        return result
-
-    def evaluate(self, sizes):
-        # trimmed sizes and the figures at every corner, or the reason none exist
-        try:
-            trimmed = self.trim(sizes)
-            return trimmed, {corner.name: self.corner(trimmed, corner) for corner in self.corners}, None
-        except (predict.PredictError, tables.TableError, ValueError) as error:
-            return sizes, None, str(error)
-
-
-_worker = None
-
-
-def _start(kit_path, corners, folder, codes):
-    global _worker
-    _worker = Evaluator(kit_path, corners, folder, codes)
-
-
-def _evaluate(sizes):
-    return _worker.evaluate(sizes)
-
-
-# ------------------------------------------------------------------------------
-# Search
-# ------------------------------------------------------------------------------
-
-@dataclass
-class Candidate:
-    point: dict
-    sizes: dict
-    figures: dict | None
-    failure: str | None
-    area: float
-
-
-@dataclass
-class Result:
-    best: Candidate
-    rows: list
-    unmodelled: list
-    binding: dict
-    evaluated: list
-    passes: int
-    evaluations: int
-    seconds: float = 0.0
-    ngspice_runs: int = 0
-    outcomes: list = field(default_factory=list)
-
-    def worst(self, row, candidate=None):
-        figures = (candidate or self.best).figures
-        values = {corner: figures[corner][row.figure] for corner in figures}
-        corner = worst(values, row.sense)
-        return corner, values[corner]
-
-    def out_of_reach(self):
-        # binding rows that no point the search saw meets at every corner
-        missed = []
-        for row in self.rows:
-            if row.stretch or row.rule:
-                continue
-            _, value = self.worst(row)
-            if not row.met(value, row.limit):
-                best = best_figure(row, self.evaluated)
-                missed.append((row, value, best))
-        return missed
-
-
-def violations(candidate, rows):
-    # shortfall of every row that gates, at its worst corner; a failed point is worst
-    if candidate.figures is None:
-        return math.inf, ["no operating point: " + candidate.failure]
-    total, failed = 0.0, []
-    for row in rows:
-        if row.stretch:
-            continue
-        values = {corner: figures[row.figure] for corner, figures in candidate.figures.items()}
-        corner = worst(values, row.sense)
-        if not row.met(values[corner]):
-            total += row.shortfall(values[corner])
-            failed.append(f"{row.name} {values[corner]:.4g} at {corner}")
-    return total, failed
-
-
-def best_figure(row, evaluated):
-    values = []
-    for candidate in evaluated:
-        if candidate.figures is None:
-            continue
-        corner_values = {corner: figures[row.figure] for corner, figures in candidate.figures.items()}
-        values.append(corner_values[worst(corner_values, row.sense)])
-    if not values:
-        return None
-    return min(values) if row.sense == "max" else max(values)
-
-
-def choose(candidates, rows):
-    # the least area that meets every target, else the least shortfall
-    feasible = [(candidate.area, index) for index, candidate in enumerate(candidates)
-                if violations(candidate, rows)[0] == 0.0]
-    if feasible:
-        return candidates[smallest_area(feasible)[1]]
-    return candidates[min(range(len(candidates)), key=lambda index: violations(candidates[index], rows)[0])]
-
-
-class Search:
-    def __init__(self, design, rows, evaluate_many, build=None, measure=None, progress=None):
-        self.progress = progress
-        self.design = design
+    def __init__(self, kit_path, corners, folder, design, rows, jobs):
+        self.arguments = (kit_path, corners, folder, design)
         self.rows = rows
-        self.evaluate_many = evaluate_many
-        self.build = build or (lambda point: sizes_of(point, design))
-        self.measure = measure or area
-        self.cache = {}
-        self.outcomes = []
+        self.jobs = jobs
+        self.pool = None
+        if jobs > 1:
+            self.pool = ProcessPoolExecutor(max_workers=jobs, initializer=_start, initargs=self.arguments)
+        else:
+            _start(*self.arguments)
 
-    def candidates(self, points):
-        keys = [tuple(sorted(point.items())) for point in points]
-        wanted = [(key, point) for key, point in zip(keys, points) if key not in self.cache]
-        unique = list(dict(wanted).items())
-        if unique:
-            outcomes = self.evaluate_many([self.build(point) for _, point in unique])
-            for (key, point), (sizes, figures, failure) in zip(unique, outcomes):
-                self.cache[key] = Candidate(dict(point), sizes, figures, failure, self.measure(sizes))
-        return [self.cache[key] for key in keys]
+    def figures(self, indices):
+        parts = [indices[start:start + CHUNK] for start in range(0, len(indices), CHUNK)]
+        if self.pool:
+            results = list(self.pool.map(_figures, parts))
+        else:
+            results = [_figures(part) for part in parts]
+        figures = {name: np.concatenate([result[0][name] for result in results]) for name in results[0][0]}
+        trimmed = {group: np.concatenate([result[1][group] for result in results]) for group in results[0][1]}
+        return figures, trimmed
 
-    def descend(self, point, phase, start=""):
-        """Coordinate passes: the least shortfall first, then the least area that stays feasible."""
-        design = self.design
-        for passes in range(1, design.passes + 1):
-            changed = False
-            for name in design.order:
-                points = [dict(point, **{name: value}) for value in design.ladders[name]]
-                candidates = self.candidates(points)
-                if phase == "feasible":
-                    chosen = candidates[min(range(len(candidates)),
-                                            key=lambda index: violations(candidates[index], self.rows)[0])]
-                else:
-                    chosen = choose(candidates, self.rows)
-                if chosen.point[name] != point[name]:
-                    point, changed = dict(chosen.point), True
-                if self.progress:
-                    _, failed = violations(chosen, self.rows)
-                    print(f"size: from {start}, {phase} pass {passes} {name} = {point[name]:g}, {chosen.area:.0f} um2, "
-                          f"{len(self.cache)} points" + (f", short of {'; '.join(failed)}" if failed else ""),
-                          file=self.progress, flush=True)
-                if phase == "feasible" and violations(chosen, self.rows)[0] == 0.0:
-                    return point, passes
-            if not changed:
-                break
-        return point, passes
+    def __call__(self, indices):
+        figures, _ = self.figures(np.asarray(indices))
+        return worst_values(figures, self.rows), np.max(figures["area"], axis=1)
 
-    def run(self):
-        # from each start to a point that meets every target, then down in area
-        # without leaving the targets; the least area of the starts that got there
-        finals, total = [], 0
-        for name, start in self.starts():
-            point, first = self.descend(dict(start), "feasible", name)
-            if violations(self.candidates([point])[0], self.rows)[0] == 0.0:
-                point, second = self.descend(point, "area", name)
-                first += second
-            total += first
-            final = self.candidates([point])[0]
-            self.outcomes.append((name, final))
-            finals.append(final)
-        feasible = [(candidate.area, index) for index, candidate in enumerate(finals)
-                    if violations(candidate, self.rows)[0] == 0.0]
-        if feasible:
-            return finals[smallest_area(feasible)[1]], total
-        return finals[min(range(len(finals)), key=lambda index: violations(finals[index], self.rows)[0])], total
-
-    def starts(self):
-        middle = {name: values[len(values) // 2] for name, values in self.design.ladders.items()}
-        yield "the middle of the ladders", middle
-        if self.design.start:
-            yield "the start of the design file", self.design.start
-
-    def binding(self, best):
-        # the rows that stop each size at its next value of less area
-        found = {}
-        for name in self.design.order:
-            ladder = self.design.ladders[name]
-            smaller = [candidate for candidate in self.candidates([dict(best.point, **{name: value})
-                                                                   for value in ladder])
-                       if candidate.area < best.area]
-            if not smaller:
-                found[name] = "the end of its ladder"
-                continue
-            nearest = max(smaller, key=lambda candidate: candidate.area)
-            total, failed = violations(nearest, self.rows)
-            found[name] = ", ".join(failed) if failed else "none: a smaller value meets every target"
-        return found
+    def close(self):
+        if self.pool:
+            self.pool.shutdown()
 
 
-def frontier(evaluated, x, y, x_better, y_better):
-    """Points that no other point beats on both figures, worst corner each."""
-    points = []
-    for candidate in evaluated:
-        if candidate.figures is None:
-            continue
-        values_x = [figures[x] if x != "area" else candidate.area for figures in candidate.figures.values()]
-        values_y = [figures[y] for figures in candidate.figures.values()]
-        worst_x = max(values_x) if x_better == "low" else min(values_x)
-        worst_y = max(values_y) if y_better == "low" else min(values_y)
-        points.append((worst_x, worst_y, candidate))
+_model = None
 
-    def beats(first, second):
-        better_x = first[0] <= second[0] if x_better == "low" else first[0] >= second[0]
-        better_y = first[1] <= second[1] if y_better == "low" else first[1] >= second[1]
-        return better_x and better_y and (first[0], first[1]) != (second[0], second[1])
 
-    front = [point for point in points if not any(beats(other, point) for other in points)]
-    return sorted(front, key=lambda point: point[0])
+def _start(kit_path, corners, folder, design):
+    global _model
+    kit = ddcc_model.Kit(kit_path, corners, folder, design.conditions)
+    _model = (ddcc_model.Model(kit, design.conditions, design.codes), design)
+
+
+def _figures(indices):
+    model, design = _model
+    return model.evaluate(batch_sizes(indices, design))
 
 
 # ------------------------------------------------------------------------------
 # Command
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    design: Design
+    rows: list
+    unmodelled: list
+    outcome: search.Outcome
+    corners: list
+    chosen: int | None = None
+    sizes: dict | None = None
+    figures: dict | None = None
+    binding: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    cpu_seconds: float = 0.0
+    ngspice_runs: int = 0
+
+    @property
+    def evaluations(self):
+        return self.outcome.search.evaluations
+
+    def point_text(self, position):
+        indices = self.outcome.points.indices[position]
+        return ", ".join(f"{dimension.name} {dimension.values[index]:g}"
+                         for dimension, index in zip(self.design.dimensions, indices))
+
+
+def binding_rows(result, evaluate):
+    """The rows that stop each size at its next value of less area."""
+    outcome, design = result.outcome, result.design
+    point = outcome.points.indices[result.chosen]
+    area = outcome.points.area[result.chosen]
+    found = {}
+    for column, dimension in enumerate(design.dimensions):
+        neighbours = []
+        for step in (-1, 1):
+            moved = point.copy()
+            moved[column] += step
+            if 0 <= moved[column] < len(dimension.values):
+                neighbours.append(moved)
+        positions = outcome.search.evaluate(neighbours) if neighbours else []
+        smaller = [position for position in positions
+                   if position is not None and outcome.points.area[position] < area]
+        if not smaller:
+            found[dimension.name] = "the end of its range" if not neighbours else "no value of less area"
+            continue
+        nearest = max(smaller, key=lambda position: outcome.points.area[position])
+        failed = []
+        for index, row in enumerate(result.rows):
+            value = outcome.points.values[nearest, index]
+            if row.gating and not row.met(value):
+                failed.append(f"{row.name} {value:.4g}" if math.isfinite(value) else f"{row.name} no solution")
+        found[dimension.name] = ", ".join(failed) if failed else "none: a smaller value meets every target"
+    return found
+
+
+def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
+         folder="build/tables", out="design/ddcc.sizes.toml", kit_name=None, jobs=None, sweep=True,
+         progress=None):
+    started, cpu_started = time.monotonic(), time.process_time()
+    design = read_design(design_path)
+    rows, unmodelled = read_rows(limits_path, config_path, design)
+    kit_path = kits.kit_path(kit_name)
+    corners = kits.read_corners(limits_path)
+
+    # tables, swept where the cache lacks them
+    runs = 0
+    if sweep:
+        grids = tables.GRIDS
+        missing = [(device, corner) for device in ("pfet", "nfet") for corner in corners
+                   if not tables.table_path(folder, kit_path, corner, device, grids[device]).is_file()]
+        runs += sum(len(grids[device].lengths) for device, _ in missing)
+        tables.sweep(kit_path, corners, folder, jobs=jobs)
+        runs += len(tables.sweep_passives(kit_path, corners, folder))
+    try:
+        spans = ddcc_model.vsb_spans(corners, design.conditions)
+        for device in ("pfet", "nfet"):
+            grid = tables.GRIDS[device]
+            ddcc_model.lookup.build_stack(folder, kit_path, corners, device, grid,
+                                          ddcc_model.lookup.planes(grid, spans[device]))
+        for corner in corners:
+            tables.load_passives(folder, kit_path, corner)
+    except (tables.TableError, ddcc_model.lookup.LookupError) as error:
+        raise SizeError(str(error)) from None
+
+    jobs = jobs or min(2, len(os.sched_getaffinity(0)))
+    evaluator = Evaluator(kit_path, corners, folder, design, rows, jobs)
+    try:
+        outcome = search.Search(design.dimensions, rows, evaluator, design.settings, progress).run()
+        result = Result(design, rows, unmodelled, outcome, corners)
+        result.chosen = outcome.chosen()
+        if result.chosen is not None:
+            indices = outcome.points.indices[result.chosen][None, :]
+            figures, trimmed = evaluator.figures(indices)
+            result.sizes = point_sizes(batch_sizes(indices, design), trimmed, 0)
+            result.figures = {corner.name: {name: float(values[0, index]) for name, values in figures.items()}
+                              for index, corner in enumerate(corners)}
+            result.binding = binding_rows(result, evaluator)
+    finally:
+        evaluator.close()
+    result.seconds = time.monotonic() - started
+    result.cpu_seconds = time.process_time() - cpu_started + children_cpu()
+    result.ngspice_runs = runs
+
+    # no point that meets every target, no sizes written
+    if out and result.chosen is not None:
+        inputs = {"limits": limits_path, "configuration": config_path, "design": design_path}
+        write_sizes(result, out, inputs)
+    return result
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def check(limits_path, config_path, design_path, folder, committed, kit_name=None, jobs=None):
+    """Size again into a scratch file; the differences from the committed file, empty when none."""
+    with tempfile.TemporaryDirectory() as scratch:
+        out = Path(scratch) / "ddcc.sizes.toml"
+        result = size(limits_path, config_path, design_path, folder, str(out), kit_name, jobs)
+        if result.chosen is None:
+            return result, [f"the sizing found no point that meets every target"]
+        written = out.read_text().replace(str(out), str(committed))
+    try:
+        present = Path(committed).read_text()
+    except OSError as error:
+        return result, [f"{committed} cannot be read: {error}"]
+    if written == present:
+        return result, []
+    import difflib
+    return result, list(difflib.unified_diff(present.splitlines(), written.splitlines(), str(committed),
+                                             "sized again", lineterm=""))
+
+
+# ------------------------------------------------------------------------------
+# Sizes file
 # ------------------------------------------------------------------------------
 
 def digest(path, rows_only=False):
@@ -607,63 +539,11 @@ def stale_inputs(path):
     return stale
 
 
-def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
-         folder="build/tables", out="design/ddcc.sizes.toml", kit_name=None, jobs=None, sweep=True,
-         progress=None):
-    started = time.monotonic()
-    design = read_design(design_path)
-    rows, unmodelled = read_rows(limits_path, config_path, design)
-    kit_path = kits.kit_path(kit_name)
-    corners = kits.read_corners(limits_path)
-
-    # tables, swept where the cache lacks them
-    runs = 0
-    if sweep:
-        grids = tables.GRIDS
-        missing = [(device, corner) for device in ("pfet", "nfet") for corner in corners
-                   if not tables.table_path(folder, kit_path, corner, device, grids[device]).is_file()]
-        runs += sum(len(grids[device].lengths) for device, _ in missing)
-        tables.sweep(kit_path, corners, folder, jobs=jobs)
-        runs += len(tables.sweep_passives(kit_path, corners, folder))
-    try:
-        for corner in corners:
-            predict.load_models(kit_path, corner, folder)
-    except tables.TableError as error:
-        raise SizeError(str(error)) from None
-
-    jobs = jobs or min(2, len(os.sched_getaffinity(0)))
-    if jobs > 1:
-        pool = ProcessPoolExecutor(max_workers=jobs, initializer=_start,
-                                   initargs=(kit_path, corners, folder, design.codes))
-        evaluate_many = lambda many: list(pool.map(_evaluate, many))
-    else:
-        evaluator = Evaluator(kit_path, corners, folder, design.codes)
-        pool = None
-        evaluate_many = lambda many: [evaluator.evaluate(sizes) for sizes in many]
-    try:
-        search = Search(design, rows, evaluate_many, progress=progress)
-        best, passes = search.run()
-        binding = search.binding(best)
-    finally:
-        if pool:
-            pool.shutdown()
-    if best.figures is None:
-        raise SizeError(f"no point of the ladders has an operating point: {best.failure}")
-
-    result = Result(best, rows, unmodelled, binding, list(search.cache.values()), passes, len(search.cache),
-                    time.monotonic() - started, runs, search.outcomes)
-    # sizes that miss a binding row are reported, never written
-    inputs = {"limits": limits_path, "configuration": config_path, "design": design_path}
-    if out and not result.out_of_reach():
-        write_sizes(result, out, inputs, corners)
-    return result
-
-
 def toml_value(value):
     if isinstance(value, bool):
         return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
     if isinstance(value, float):
         text = f"{value:.6g}"
         if "e" in text:
@@ -672,8 +552,8 @@ def toml_value(value):
     return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def write_sizes(result, path, inputs, corners):
-    best = result.best
+def write_sizes(result, path, inputs):
+    settings = result.design.settings
     lines = [
         "# " + "=" * 78,
         "# ddcc.sizes.toml    Sizes of the conveyor core",
@@ -688,31 +568,32 @@ def write_sizes(result, path, inputs, corners):
     for group in GROUPS:
         lines.append(f"[{group}]")
         for key in GROUPS[group]:
-            lines.append(f"{key:<10} = {toml_value(best.sizes[group][key])}")
+            lines.append(f"{key:<10} = {toml_value(result.sizes[group][key])}")
         lines.append("")
 
     lines += ["# ------------------------------------------------------------------------------",
-              "# Inputs and predictions",
+              "# Inputs, search and predictions",
               "# ------------------------------------------------------------------------------", "",
               "[inputs]"]
     for name, source in inputs.items():
         found = digest(source, rows_only=name != "design") if source else ""
         lines.append(f"{name:<18} = {toml_value(str(source or ''))}")
         lines.append(f"{name + '_sha':<18} = {toml_value(found)}")
-    lines.append(f"{'sizes_sha':<18} = {toml_value(sizes_digest(best.sizes))}")
+    lines.append(f"{'sizes_sha':<18} = {toml_value(sizes_digest(result.sizes))}")
     lines.append("")
+    feasible = int(np.sum(result.outcome.feasible()))
+    lines += ["[search]",
+              f"{'seed':<18} = {settings.seed}",
+              f"{'evaluations':<18} = {result.evaluations}",
+              f"{'meeting_targets':<18} = {feasible}",
+              ""]
     lines.append("[binding]")
     for name, reason in result.binding.items():
         lines.append(f"{toml_value(name):<26} = {toml_value(reason)}")
     lines.append("")
-    lines.append("[out_of_reach]")
-    for row, value, best_value in result.out_of_reach():
-        shown = "none" if best_value is None else f"{best_value:.4g}"
-        lines.append(f"{row.name:<24} = {toml_value(f'{value:.4g} {row.unit}, best seen {shown}')}")
-    lines.append("")
-    for corner in corners:
+    for corner in result.corners:
         lines.append(f"[predicted.{corner.name}]")
-        for key, value in best.figures[corner.name].items():
+        for key, value in result.figures[corner.name].items():
             lines.append(f"{key:<24} = {toml_value(float(value))}")
         lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -721,72 +602,78 @@ def write_sizes(result, path, inputs, corners):
     return path
 
 
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
 def report(result):
-    best = result.best
-    corners = list(best.figures)
-    lines = [f"size: {result.evaluations} points evaluated in {result.passes} passes, "
-             f"{result.seconds:.1f} s, {result.ngspice_runs} ngspice runs", ""]
+    outcome = result.outcome
+    points = outcome.points
+    feasible = outcome.feasible()
+    lines = [f"size: {result.evaluations} points evaluated, {int(np.sum(feasible))} meeting every target, "
+             f"{result.seconds:.1f} s wall, {result.cpu_seconds:.1f} s CPU, {result.ngspice_runs} ngspice runs",
+             ""]
+    names = [row.name for row in result.rows]
 
-    for name, final in result.outcomes:
-        _, failed = violations(final, result.rows)
-        lines.append(f"from {name}: {final.area:.0f} um2, " + ("every target met" if not failed else
-                                                               "short of " + "; ".join(failed)))
-    lines.append("")
-    lines.append(f"{'row':<24}{'limit':>10}{'target':>10}" + "".join(f"{corner:>10}" for corner in corners)
-                 + "  margin")
-    for row in result.rows:
-        values = [best.figures[corner][row.figure] for corner in corners]
-        corner, value = result.worst(row)
-        margin = value - row.limit if row.sense == "min" else row.limit - value
-        kind = "stretch" if row.stretch else "rule" if row.rule else ""
-        lines.append(f"{row.name:<24}{row.limit:>10.4g}{row.target:>10.4g}"
-                     + "".join(f"{v:>10.4g}" for v in values) + f"  {margin:+.4g} {kind}")
-    if result.unmodelled:
-        lines.append("not modelled by the sizing: " + ", ".join(result.unmodelled))
-
-    lines += ["", "sizes and the rows that bind them:"]
-    for name, reason in result.binding.items():
-        lines.append(f"  {name:<24} {best.point[name]:<8g} {reason}")
-    for group in ("xstage", "source"):
-        lines.append(f"  {group + '.w_z':<24} {best.sizes[group]['w_z']:<8g} trimmed for the Z swing")
-
-    first = corners[0]
-    lines += ["", f"inversion levels at {first}, gm/ID in 1/V:"]
-    for name, group in INVERSION.items():
-        lines.append(f"  {group:<10} {name:<5} {best.figures[first][f'gm_id_{name}']:6.1f}")
-    lines.append(f"  {'input':<10} {'M1':<5} {best.figures[first]['gmb_id_M1']:6.1f} gmb/ID")
-
-    lines += ["", "frontier, offset against area (worst corner):"]
-    for area_value, offset, candidate in frontier(result.evaluated, "area", "offset", "low", "low"):
-        lines.append(f"  {area_value:>10.0f} um2  {offset:>7.2f} mV  " + describe(candidate))
-    lines += ["", "frontier, bandwidth against supply current (worst corner):"]
-    for current, bandwidth, candidate in frontier(result.evaluated, "supply_current", "follower_bandwidth",
-                                                  "low", "high"):
-        lines.append(f"  {current:>8.1f} nA  {bandwidth:>8.0f} Hz  " + describe(candidate))
-
-    missed = result.out_of_reach()
-    lines.append("")
-    if missed:
-        for row, value, best_value in missed:
-            shown = "none" if best_value is None else f"{best_value:.4g}"
-            lines.append(f"out of reach: {row.name} {value:.4g} {row.unit} against {row.limit:g}, "
-                         f"best seen {shown}")
+    if result.chosen is not None:
+        corners = [corner.name for corner in result.corners]
+        lines.append(f"{'row':<24}{'limit':>10}{'target':>10}" + "".join(f"{corner:>10}" for corner in corners)
+                     + "  margin")
+        for row in result.rows:
+            values = [result.figures[corner][row.figure] for corner in corners]
+            value = values[worst_corner(values, row.sense)]
+            margin = value - row.limit if row.sense == "min" else row.limit - value
+            kind = "stretch" if row.stretch else "rule" if row.rule else ""
+            lines.append(f"{row.name:<24}{row.limit:>10.4g}{row.target:>10.4g}"
+                         + "".join(f"{v:>10.4g}" for v in values) + f"  {margin:+.4g} {kind}")
+        if result.unmodelled:
+            lines.append("not modelled by the sizing: " + ", ".join(result.unmodelled))
+        lines += ["", "sizes and the rows that bind them at the next value of less area:"]
+        chosen = points.indices[result.chosen]
+        for dimension, index in zip(result.design.dimensions, chosen):
+            lines.append(f"  {dimension.name:<24} {dimension.values[index]:<8g} {result.binding[dimension.name]}")
+        for group in ("xstage", "source"):
+            lines.append(f"  {group + '.w_z':<24} {result.sizes[group]['w_z']:<8g} trimmed for the Z swing")
+        for group, reason in result.design.reasons.items():
+            lines.append(f"  {group:<24} {'choice':<8} {reason}")
+        first = corners[0]
+        lines += ["", f"inversion levels at {first}, gm/ID in 1/V:"]
+        for name, group in ddcc_model.INVERSION.items():
+            lines.append(f"  {group:<10} {name:<5} {result.figures[first][f'gm_id_{name}']:6.1f}")
+        lines.append(f"  {'input':<10} {'M1':<5} {result.figures[first]['gmb_id_M1']:6.1f} gmb/ID")
     else:
-        lines.append("every binding row is met at its limit")
+        lines.append("no evaluated point meets every target, and no sizes file is written")
+        alone = outcome.best_alone()
+        lines += ["", "each row's best figure alone (worst corner):"]
+        for row in result.rows:
+            if not row.gating:
+                continue
+            value, at_target, at_limit = alone[row.name]
+            verdict = "meets its target" if at_target else "meets its limit only" if at_limit else "out of reach"
+            lines.append(f"  {row.name:<24} {value:>10.4g}  target {row.target:<8.4g} limit {row.limit:<8.4g} "
+                         f"{verdict}")
+        for subset in outcome.conflicts():
+            lines.append("no point meets these rows together: " + ", ".join(subset))
+        nearest = outcome.nearest()
+        short = [f"{row.name} {points.values[nearest, index]:.4g}" for index, row in enumerate(result.rows)
+                 if row.gating and not row.met(points.values[nearest, index])]
+        lines += ["", "nearest point: " + result.point_text(nearest), "  short of " + "; ".join(short)]
+        for name in outcome.out_of_reach():
+            lines.append(f"out of reach: {name}, best seen {alone[name][0]:.4g}")
+
+    # frontiers over every point, feasible or not
+    for x, y, x_low, y_low, title, unit_x, unit_y in (
+            ("supply_current", "follower_bandwidth", True, False, "bandwidth against supply current", "nA", "Hz"),
+            ("area", "offset", True, True, "offset against area", "um2", "mV")):
+        xs = points.area if x == "area" else points.values[:, names.index(x)] if x in names else None
+        ys = points.values[:, names.index(y)] if y in names else None
+        if xs is None or ys is None:
+            continue
+        lines += ["", f"frontier, {title} (worst corner):"]
+        for position in search.frontier(xs, ys, x_low, y_low):
+            lines.append(f"  {xs[position]:>10.1f} {unit_x:<4} {ys[position]:>8.4g} {unit_y:<3} "
+                         + ("meets every target  " if feasible[position] else "") + result.point_text(position))
     return "\n".join(lines)
-
-
-def describe(candidate):
-    point = candidate.point
-    parts = []
-    for group in ("input", "replica", "load", "xstage", "source"):
-        keys = [key for key in ("w", "l", "nf") if f"{group}.{key}" in point]
-        if keys:
-            parts.append(group + " " + "/".join(f"{point[f'{group}.{key}']:g}" for key in keys))
-    for name in ("compensation.capacitor", "mibd.capacitor"):
-        if name in point:
-            parts.append(f"{name.split('.')[0]} {point[name]:g}")
-    return ", ".join(parts)
 
 
 # ------------------------------------------------------------------------------

@@ -4,48 +4,71 @@
 
 from fractions import Fraction
 
+from mikbody import conditions as nominal, kit
 from mikbody.ddcc import PORTS
 
 CELL = "ddcc"
+LIMITS = nominal.ROOT / "signoff" / "ddcc.limits.toml"
+
+# The conditions of design/ddcc.toml; a variant passes its own
+CONDITIONS     = nominal.read()
 
 # signoff gives {vdd} from each corner; decks run outside it take the nominal
-# supply, which every corner of signoff/ddcc.limits.toml holds
+# supply, which every corner of the limits holds
 SUPPLY         = "{vdd}"
-NOMINAL_SUPPLY = 0.5
 
-INPUT_V        = 0.25        # Y1, Y2 and Y3
-Z_V            = 0.25        # Z held by VZ
-LOAD_PF        = 10          # CL on X
-LOAD           = f"{LOAD_PF}p"
-REFERENCE_NA   = 8           # IREF
 
-# bias DAC: IB = (16 + code) x IREF / 32
-CODE           = 16
-DAC_OFFSET     = 16
-DAC_STEPS      = 32
-LOWEST_CODE    = 1
-HIGHEST_CODE   = 31
+def nominal_supply(limits=LIMITS):
+    supplies = sorted({corner.vdd for corner in kit.read_corners(limits)})
+    if len(supplies) != 1:
+        raise ValueError(f"{limits}: the corners hold supplies {supplies}, not one nominal supply")
+    return supplies[0]
 
-IB             = f"{{({DAC_OFFSET}+code)*{REFERENCE_NA}n/{DAC_STEPS}}}"
+
+NOMINAL_SUPPLY = nominal_supply()
+
+INPUT_V        = CONDITIONS.input_v
+Z_V            = CONDITIONS.z_v
+LOAD_PF        = CONDITIONS.load_pf
+REFERENCE_NA   = CONDITIONS.iref_na
+CODE           = CONDITIONS.code
+DAC_OFFSET     = CONDITIONS.dac_offset
+DAC_STEPS      = CONDITIONS.dac_steps
+LOWEST_CODE    = CONDITIONS.lowest_code
+HIGHEST_CODE   = CONDITIONS.highest_code
 
 
 def nano(value):
     return f"{float(value):g}n"
 
 
-def bias_current(code):
-    return nano(Fraction(DAC_OFFSET + code) * REFERENCE_NA / DAC_STEPS)
+def fraction(value):
+    return Fraction(value).limit_denominator(10 ** 6)
 
 
-def values():
+def ib_expression(conditions=None):
+    conditions = conditions or CONDITIONS
+    return f"{{({conditions.dac_offset}+code)*{nano(conditions.iref_na)}/{conditions.dac_steps}}}"
+
+
+IB = ib_expression()
+
+
+def bias_current(code, conditions=None):
+    conditions = conditions or CONDITIONS
+    return nano(fraction(conditions.dac_offset + code) * fraction(conditions.iref_na) / conditions.dac_steps)
+
+
+def values(conditions=None):
     """Values that a bench body names as {{name}}."""
+    conditions = conditions or CONDITIONS
     return {
-        "vy":         f"{INPUT_V:g}",
-        "vz":         f"{Z_V:g}",
-        "iref":       nano(REFERENCE_NA),
-        "ib_step":    nano(Fraction(REFERENCE_NA, DAC_STEPS)),
-        "ib_lowest":  bias_current(LOWEST_CODE),
-        "ib_highest": bias_current(HIGHEST_CODE),
+        "vy":         f"{conditions.input_v:g}",
+        "vz":         f"{conditions.z_v:g}",
+        "iref":       nano(conditions.iref_na),
+        "ib_step":    nano(fraction(conditions.iref_na) / conditions.dac_steps),
+        "ib_lowest":  bias_current(conditions.lowest_code, conditions),
+        "ib_highest": bias_current(conditions.highest_code, conditions),
     }
 
 
@@ -53,8 +76,8 @@ def source(name, plus, minus, value):
     return f"{name:<6}{plus:<6}{minus}  {value}"
 
 
-def lines(code=CODE, supply=SUPPLY, ripple=None, vss="0", ac_input=None, reference_from_supply=False,
-          drive_x=False, ib=IB, ports=()):
+def lines(code=None, supply=SUPPLY, ripple=None, vss="0", ac_input=None, reference_from_supply=False,
+          drive_x=False, ib=None, ports=(), conditions=None):
     """The common SPICE lines of a bench, ending with the instance of the conveyor.
 
     ripple: "AMPLITUDE FREQUENCY" of a sine on the supply. vss: the net of the
@@ -62,26 +85,30 @@ def lines(code=CODE, supply=SUPPLY, ripple=None, vss="0", ac_input=None, referen
     carries the ac source. reference_from_supply: IREFV, a second IREF source
     from VDD, at 0 until a bench moves IREF onto it. drive_x: IX into X, at 0.
     ib: the value of IB. ports: nets of more pins, after those of the core.
+    conditions: the nominal conditions, those of design/ddcc.toml unless given.
     """
+    conditions = conditions or CONDITIONS
+    code = conditions.code if code is None else code
+    ib = ib or ib_expression(conditions)
     if ac_input not in (None, "y1", "y2", "y3"):
         raise ValueError(f"the ac source goes on y1, y2 or y3, not {ac_input}")
     supply_value = f"sin({supply} {ripple})" if ripple else f"{supply}"
     text = [
-        f"* bias code, IB = ({DAC_OFFSET} + code) x IREF / {DAC_STEPS} as the DAC will give it",
+        f"* bias code, IB = ({conditions.dac_offset} + code) x IREF / {conditions.dac_steps} as the DAC will give it",
         f".param code={code}",
         "",
         source("VDD", "vdd", "0", supply_value),
     ]
     for index in (1, 2, 3):
-        value = f"{INPUT_V:g}"
+        value = f"{conditions.input_v:g}"
         if ac_input == f"y{index}":
             value = f"dc {value} ac 1"
         text.append(source(f"VY{index}", f"y{index}", "0", value))
     text += [
-        source("VZ", "z", "0", f"{Z_V:g}"),
-        source("CL", "x", "0", LOAD),
+        source("VZ", "z", "0", f"{conditions.z_v:g}"),
+        source("CL", "x", "0", f"{conditions.load_pf:g}p"),
         source("IB", "ib", vss, ib),
-        source("IREF", vss, "iref", nano(REFERENCE_NA)),
+        source("IREF", vss, "iref", nano(conditions.iref_na)),
     ]
     if reference_from_supply:
         text.append(source("IREFV", "vdd", "iref", "0"))

@@ -1,0 +1,367 @@
+# ==============================================================================
+# search.py    Seeded global search over discrete ranges
+# ==============================================================================
+
+# The search knows no cell. A problem brings its ranges, its rows and a batch
+# evaluator that returns, for every point, the worst-corner figure of each row
+# and the area; the search returns the least-area point that meets every target.
+
+import itertools
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.stats import qmc
+
+
+class SearchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Dimension:
+    name: str
+    values: tuple
+
+    def __post_init__(self):
+        if not self.values:
+            raise SearchError(f"range {self.name} is empty")
+        if list(self.values) != sorted(set(self.values)):
+            raise SearchError(f"range {self.name} must hold distinct values in rising order")
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    sense: str
+    limit: float
+    target: float
+    unit: str = ""
+    stretch: bool = False
+    rule: bool = False
+
+    @property
+    def gating(self):
+        return not self.stretch
+
+    def met(self, value, bound=None):
+        bound = self.target if bound is None else bound
+        value = np.asarray(value, dtype=float)
+        with np.errstate(invalid="ignore"):
+            found = value <= bound if self.sense == "max" else value >= bound
+        return found & np.isfinite(value)
+
+    def shortfall(self, value):
+        # how far past the target, as a fraction of it; a point without a figure is infinitely short
+        value = np.asarray(value, dtype=float)
+        excess = value - self.target if self.sense == "max" else self.target - value
+        short = np.maximum(excess, 0.0) / max(abs(self.target), 1e-12)
+        return np.where(np.isfinite(value), short, np.inf)
+
+    def better(self, values):
+        # index of the best value, the first of equals; NaN never wins
+        values = np.where(np.isfinite(values), values, np.inf if self.sense == "max" else -np.inf)
+        return int(np.argmin(values) if self.sense == "max" else np.argmax(values))
+
+
+@dataclass
+class Settings:
+    seed: int
+    sample: int            # quasi-random points, a power of two
+    budget: int            # evaluations in all, the sample included
+    starts: int            # local searches, from the best points of the sample
+    batch: int = 512
+
+    def __post_init__(self):
+        if self.sample < 2 or self.sample & (self.sample - 1):
+            raise SearchError(f"the sample must be a power of two, not {self.sample}")
+        if self.budget < self.sample:
+            raise SearchError(f"the budget of {self.budget} evaluations is less than the sample of {self.sample}")
+        if self.starts < 1:
+            raise SearchError("the search needs at least one start")
+
+
+@dataclass
+class Points:
+    """Every evaluated point: its indices, row values (worst corner) and area."""
+    indices: np.ndarray
+    values: np.ndarray
+    area: np.ndarray
+    order: dict = field(default_factory=dict)
+
+    def __len__(self):
+        return len(self.indices)
+
+
+def violation(values, rows):
+    # summed shortfall of the gating rows, one number a point
+    values = np.atleast_2d(values)
+    total = np.zeros(len(values))
+    for column, row in enumerate(rows):
+        if row.gating:
+            total = total + row.shortfall(values[:, column])
+    return total
+
+
+def ranking(values, area, rows):
+    """Sort keys of points: feasible first by area, the rest by shortfall; lower is better."""
+    short = violation(values, rows)
+    feasible = short == 0.0
+    return np.where(feasible, 0, 1), np.where(feasible, area, short)
+
+
+def least(keys, tiebreak):
+    # position of the best key, ties to the least tiebreak tuple
+    first, second = keys
+    order = sorted(range(len(first)), key=lambda index: (first[index], second[index], tiebreak[index]))
+    return order[0]
+
+
+def least_area(areas, feasible):
+    """Position of the least area among feasible points, the first of equals, None without any."""
+    positions = [index for index, ok in enumerate(feasible) if ok]
+    if not positions:
+        return None
+    return min(positions, key=lambda index: areas[index])
+
+
+class Search:
+    COMBINED = 6
+
+    def __init__(self, dimensions, rows, evaluate, settings, progress=None):
+        self.dimensions = list(dimensions)
+        self.rows = list(rows)
+        self.evaluate_batch = evaluate
+        self.settings = settings
+        self.progress = progress
+        self.sizes = np.array([len(dimension.values) for dimension in self.dimensions])
+        self.points = Points(np.zeros((0, len(self.dimensions)), dtype=np.int64),
+                             np.zeros((0, len(self.rows))), np.zeros(0))
+        self.evaluations = 0
+
+    # points ---------------------------------------------------------------
+
+    def evaluate(self, indices):
+        """Evaluate the points not seen yet, within the budget; returns the positions of all seen."""
+        indices = np.atleast_2d(np.asarray(indices, dtype=np.int64))
+        fresh, seen = [], set()
+        for row in indices:
+            key = tuple(int(value) for value in row)
+            if key not in self.points.order and key not in seen:
+                seen.add(key)
+                fresh.append(key)
+        room = self.settings.budget - self.evaluations
+        fresh = fresh[:max(room, 0)]
+        for start in range(0, len(fresh), self.settings.batch):
+            part = np.array(fresh[start:start + self.settings.batch], dtype=np.int64)
+            values, area = self.evaluate_batch(part)
+            values, area = np.asarray(values, dtype=float), np.asarray(area, dtype=float)
+            if values.shape != (len(part), len(self.rows)) or area.shape != (len(part),):
+                raise SearchError(f"the evaluator gave shapes {values.shape} and {area.shape} "
+                                  f"for {len(part)} points of {len(self.rows)} rows")
+            base = len(self.points)
+            self.points.indices = np.vstack([self.points.indices, part])
+            self.points.values = np.vstack([self.points.values, values])
+            self.points.area = np.concatenate([self.points.area, area])
+            for offset, key in enumerate(part):
+                self.points.order[tuple(int(value) for value in key)] = base + offset
+            self.evaluations += len(part)
+        return [self.points.order.get(tuple(int(value) for value in row)) for row in indices]
+
+    def keys(self, positions):
+        first, second = ranking(self.points.values[positions], self.points.area[positions], self.rows)
+        ties = [tuple(self.points.indices[position]) for position in positions]
+        return (first, second), ties
+
+    def best_of(self, positions):
+        positions = [position for position in positions if position is not None]
+        keys, ties = self.keys(positions)
+        return positions[least(keys, ties)]
+
+    def better(self, candidate, incumbent):
+        keys, ties = self.keys([candidate, incumbent])
+        return least(keys, ties) == 0 and candidate != incumbent
+
+    # moves ----------------------------------------------------------------
+
+    def single_moves(self, point):
+        moves = []
+        for dimension in range(len(self.dimensions)):
+            for step in (-1, 1):
+                moved = point.copy()
+                moved[dimension] += step
+                if 0 <= moved[dimension] < self.sizes[dimension]:
+                    moves.append(moved)
+        return moves
+
+    def pair_moves(self, point):
+        # one size up and another down, for the trades that no single step finds
+        moves = []
+        for first, second in itertools.permutations(range(len(self.dimensions)), 2):
+            moved = point.copy()
+            moved[first] += 1
+            moved[second] -= 1
+            if moved[first] < self.sizes[first] and moved[second] >= 0:
+                moves.append(moved)
+        return moves
+
+    # run ------------------------------------------------------------------
+
+    def sample(self):
+        sampler = qmc.Sobol(d=len(self.dimensions), scramble=True, seed=self.settings.seed)
+        unit = sampler.random_base2(int(math.log2(self.settings.sample)))
+        return np.minimum((unit * self.sizes).astype(np.int64), self.sizes - 1)
+
+    def run(self):
+        positions = self.evaluate(self.sample())
+        self.report(f"sample of {len(set(positions))} points")
+
+        # starts: the best distinct points of the sample
+        keys, ties = self.keys(positions)
+        order = sorted(range(len(positions)), key=lambda index: (keys[0][index], keys[1][index], ties[index]))
+        starts = []
+        for index in order:
+            if positions[index] not in starts:
+                starts.append(positions[index])
+            if len(starts) == self.settings.starts:
+                break
+
+        # local search from every start at once: single steps, then the best
+        # few improving steps taken together, then pairs where both stall
+        current = list(starts)
+        paired = [False] * len(current)
+        active = [True] * len(current)
+        rounds = 0
+        while any(active) and self.evaluations < self.settings.budget:
+            rounds += 1
+            moves = {}
+            for index, position in enumerate(current):
+                if active[index]:
+                    point = self.points.indices[position]
+                    moves[index] = self.pair_moves(point) if paired[index] else self.single_moves(point)
+            seen = self.evaluate([move for index in moves for move in moves[index]])
+            found, at = {}, 0
+            for index, candidates in moves.items():
+                found[index] = [(move, position) for move, position in
+                                zip(candidates, seen[at:at + len(candidates)]) if position is not None]
+                at += len(candidates)
+
+            # the improving steps of a search, best first, combined two, three and more at a time
+            combined = {}
+            for index, pairs in found.items():
+                improving = [(move, position) for move, position in pairs if self.better(position, current[index])]
+                if len(improving) < 2 or paired[index]:
+                    continue
+                keys, ties = self.keys([position for _, position in improving])
+                order = sorted(range(len(improving)), key=lambda i: (keys[0][i], keys[1][i], ties[i]))
+                base = self.points.indices[current[index]]
+                combos = []
+                for count in range(2, min(len(order), self.COMBINED) + 1):
+                    step = sum(improving[i][0] - base for i in order[:count])
+                    combos.append(np.clip(base + step, 0, self.sizes - 1))
+                combined[index] = combos
+            seen = self.evaluate([move for index in combined for move in combined[index]])
+            at = 0
+            for index, combos in combined.items():
+                found[index] += [(move, position) for move, position in
+                                 zip(combos, seen[at:at + len(combos)]) if position is not None]
+                at += len(combos)
+
+            for index, pairs in found.items():
+                if not pairs:
+                    active[index] = False
+                    continue
+                best = self.best_of([position for _, position in pairs])
+                if self.better(best, current[index]):
+                    current[index], paired[index] = best, False
+                elif not paired[index]:
+                    paired[index] = True
+                else:
+                    active[index] = False
+            self.report(f"local round {rounds}, {sum(active)} searches moving, {self.evaluations} evaluations")
+        return Outcome(self, starts, current)
+
+    def report(self, text):
+        if self.progress:
+            print(f"search: {text}", file=self.progress, flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    search: Search
+    starts: list
+    ends: list
+
+    @property
+    def points(self):
+        return self.search.points
+
+    @property
+    def rows(self):
+        return self.search.rows
+
+    def feasible(self):
+        return violation(self.points.values, self.rows) == 0.0
+
+    def chosen(self):
+        """Position of the least-area point that meets every target, None without one."""
+        return least_area(self.points.area, self.feasible())
+
+    def nearest(self):
+        # the point nearest to meeting every target
+        positions = list(range(len(self.points)))
+        return self.search.best_of(positions)
+
+    def best_alone(self):
+        """Each gating row's best figure over every point, and whether it meets its target and limit."""
+        found = {}
+        for column, row in enumerate(self.rows):
+            values = self.points.values[:, column]
+            value = values[row.better(values)]
+            found[row.name] = (float(value), bool(row.met(value)), bool(row.met(value, row.limit)))
+        return found
+
+    def conflicts(self, largest=4, most=6):
+        """The smallest sets of gating rows that no evaluated point meets together at their targets.
+
+        Sets of up to `largest` rows are tried; none found means every such set is met
+        by some point, and the rows are listed whole.
+        """
+        gating = [column for column, row in enumerate(self.rows) if row.gating]
+        meets = np.column_stack([self.rows[column].met(self.points.values[:, column]) for column in gating]) \
+            if gating else np.zeros((len(self.points), 0), dtype=bool)
+        for size in range(1, min(largest, len(gating)) + 1):
+            found = []
+            for subset in itertools.combinations(range(len(gating)), size):
+                if not np.any(np.all(meets[:, subset], axis=1)):
+                    found.append([self.rows[gating[column]].name for column in subset])
+                    if len(found) == most:
+                        break
+            if found:
+                return found
+        return [[self.rows[column].name for column in gating]] if not np.any(np.all(meets, axis=1)) else []
+
+    def out_of_reach(self):
+        # gating rows that no point meets at their limit, alone
+        return [name for name, (_, _, at_limit) in self.best_alone().items()
+                if self.rows[[row.name for row in self.rows].index(name)].gating and not at_limit]
+
+
+def frontier(xs, ys, x_low, y_low):
+    """Positions on the frontier of two figures, each better low or high; ascending in x."""
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    sx = xs if x_low else -xs
+    sy = ys if y_low else -ys
+    valid = np.isfinite(sx) & np.isfinite(sy)
+    order = sorted(np.flatnonzero(valid), key=lambda index: (sx[index], sy[index], index))
+    front, best = [], math.inf
+    for index in order:
+        if sy[index] < best:
+            front.append(int(index))
+            best = sy[index]
+    return front

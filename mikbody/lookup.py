@@ -4,7 +4,7 @@
 
 import hashlib
 import json
-import mmap
+import os
 import zipfile
 from pathlib import Path
 
@@ -69,12 +69,29 @@ def build_stack(folder, kit_path, corners, device, grid, kept):
         return path
     shape = (len(corners), len(QUANTITIES), len(grid.widths), len(grid.lengths),
              len(kept), len(grid.vds), len(grid.vgs))
-    partial = path.with_suffix(".partial.npy")
-    stack = np.lib.format.open_memmap(partial, mode="w+", dtype=np.float32, shape=shape)
-    for index, corner in enumerate(corners):
+    for corner in corners:
         source = tables.table_path(folder, kit_path, corner, device, grid)
         if not source.is_file():
             raise LookupError(f"table {source} is missing, run mikbody tables first")
+    # partial names of this process, so that two runs never write one file
+    mark = f".{os.getpid()}.partial.npy"
+    partial, log_partial = path.with_suffix(mark), log_path(path).with_suffix(mark)
+    try:
+        fill_stack(folder, kit_path, corners, device, grid, kept, partial, log_partial, shape)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        log_partial.unlink(missing_ok=True)
+        raise
+    log_partial.replace(log_path(path))
+    partial.replace(path)
+    return path
+
+
+def fill_stack(folder, kit_path, corners, device, grid, kept, partial, log_partial, shape):
+    # the two arrays of build_stack, written under their partial names
+    stack = np.lib.format.open_memmap(partial, mode="w+", dtype=np.float32, shape=shape)
+    for index, corner in enumerate(corners):
+        source = tables.table_path(folder, kit_path, corner, device, grid)
         try:
             with np.load(source) as data:
                 meta = json.loads(str(data["meta"]))
@@ -92,7 +109,7 @@ def build_stack(folder, kit_path, corners, device, grid, kept):
             raise LookupError(f"table {source} cannot be read: {error}") from None
     stack.flush()
 
-    logarithm = np.lib.format.open_memmap(log_path(path).with_suffix(".partial.npy"), mode="w+",
+    logarithm = np.lib.format.open_memmap(log_partial, mode="w+",
                                           dtype=np.float64, shape=shape[:1] + shape[2:])
     for index in range(len(corners)):
         current = np.asarray(stack[index, QUANTITIES.index("id")], dtype=np.float64)
@@ -101,9 +118,6 @@ def build_stack(folder, kit_path, corners, device, grid, kept):
         logarithm[index] = np.log(current)
     logarithm.flush()
     del stack, logarithm
-    log_path(path).with_suffix(".partial.npy").replace(log_path(path))
-    partial.replace(path)
-    return path
 
 
 class Stack:

@@ -41,6 +41,10 @@ class Row:
     stretch: bool = False
     rule: bool = False
 
+    def __post_init__(self):
+        if self.sense not in ("min", "max"):
+            raise SearchError(f"row {self.name}: the sense must be min or max, not {self.sense!r}")
+
     @property
     def gating(self):
         return not self.stretch
@@ -74,7 +78,7 @@ class Settings:
     batch: int = 512
 
     def __post_init__(self):
-        if self.sample < 2 or self.sample & (self.sample - 1):
+        if self.sample < 1 or self.sample & (self.sample - 1):
             raise SearchError(f"the sample must be a power of two, not {self.sample}")
         if self.budget < self.sample:
             raise SearchError(f"the budget of {self.budget} evaluations is less than the sample of {self.sample}")
@@ -118,12 +122,16 @@ def least(keys, tiebreak):
     return order[0]
 
 
-def least_area(areas, feasible):
-    """Position of the least area among feasible points, the first of equals, None without any."""
+def least_area(areas, feasible, ties):
+    """Position of the least area among feasible points, None without any.
+
+    Equal areas go to the least tie key (a point's indices), so the pick does
+    not hang on the order in which the points were evaluated.
+    """
     positions = [index for index, ok in enumerate(feasible) if ok]
     if not positions:
         return None
-    return min(positions, key=lambda index: areas[index])
+    return min(positions, key=lambda index: (areas[index], tuple(ties[index])))
 
 
 class Search:
@@ -144,6 +152,8 @@ class Search:
 
     def evaluate(self, indices):
         """Evaluate the points not seen yet, within the budget; returns the positions of all seen."""
+        if len(indices) == 0:
+            return []
         indices = np.atleast_2d(np.asarray(indices, dtype=np.int64))
         fresh, seen = [], set()
         for row in indices:
@@ -310,7 +320,7 @@ class Outcome:
 
     def chosen(self):
         """Position of the least-area point that meets every target, None without one."""
-        return least_area(self.points.area, self.feasible())
+        return least_area(self.points.area, self.feasible(), self.points.indices)
 
     def nearest(self):
         # the point nearest to meeting every target
@@ -318,7 +328,7 @@ class Outcome:
         return self.search.best_of(positions)
 
     def best_alone(self):
-        """Each gating row's best figure over every point, and whether it meets its target and limit."""
+        """Each row's best figure over every point, and whether it meets its target and limit."""
         found = {}
         for column, row in enumerate(self.rows):
             values = self.points.values[:, column]
@@ -353,7 +363,7 @@ class Outcome:
 
 
 def frontier(xs, ys, x_low, y_low):
-    """Positions on the frontier of two figures, each better low or high; ascending in x."""
+    """Positions on the frontier of two figures, each better low or high; from the best x to the worst."""
     xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
     sx = xs if x_low else -xs
     sy = ys if y_low else -ys

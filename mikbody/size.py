@@ -109,6 +109,21 @@ def coordinate(name, where):
     return group, key
 
 
+# Device kind of each group of transistors, for the tables' lengths
+KINDS = {"input": "pfet", "replica": "pfet", "load": "nfet", "xstage": "nfet", "source": "pfet",
+         "nbias": "nfet", "sink": "nfet", "sink_b": "nfet", "fixed": "pfet", "loop": "nfet", "excess": "pfet"}
+
+
+def on_tables(group, key, values, where):
+    # widths and lengths only where the tables were swept
+    if key == "w" and any(predict.grid_width(value) is None for value in values):
+        raise SizeError(f"{where}: a finger width off the tables' widths {tables.WIDTHS}")
+    if key == "l" and group in KINDS:
+        lengths = tables.GRIDS[KINDS[group]].lengths
+        if any(value not in lengths for value in values):
+            raise SizeError(f"{where}: a length off the tables' {KINDS[group]} lengths {lengths}")
+
+
 def read_design(path):
     data = read_toml(path, "design file")
     unknown = sorted(set(data) - SECTIONS)
@@ -154,8 +169,7 @@ def read_design(path):
             raise SizeError(f"{path} [range] {name} must hold distinct positive values")
         if key == "nf":
             values = [whole(value, f"{path} [range] {name}") for value in values]
-        if key == "w" and any(predict.grid_width(value) is None for value in values):
-            raise SizeError(f"{path} [range] {name}: a finger width off the tables' widths {tables.WIDTHS}")
+        on_tables(group, key, values, f"{path} [range] {name}")
         dimensions.append(search.Dimension(name, tuple(sorted(values))))
     names = [dimension.name for dimension in dimensions]
 
@@ -165,6 +179,10 @@ def read_design(path):
         coordinate(name, f"{path} [follow]")
         if source not in names:
             raise SizeError(f"{path} [follow] {name} follows {source!r}, which has no range")
+        if name.partition(".")[2] != source.partition(".")[2]:
+            raise SizeError(f"{path} [follow] {name} may follow only a size of its kind, not {source}")
+        group, key = name.split(".")
+        on_tables(group, key, next(d.values for d in dimensions if d.name == source), f"{path} [follow] {name}")
     choices, reasons = {}, {}
     for group, values in data.get("choice", {}).items():
         if group not in GROUPS or not isinstance(values, dict):
@@ -180,6 +198,9 @@ def read_design(path):
             value = number(value, f"{path} [choice.{group}] {key}")
             if value <= 0:
                 raise SizeError(f"{path} [choice.{group}] {key} must be positive")
+            if key == "nf":
+                value = whole(value, f"{path} [choice.{group}] {key}")
+            on_tables(group, key, [value], f"{path} [choice.{group}] {key}")
             choices[f"{group}.{key}"] = int(value) if key == "nf" else float(value)
     given = names + list(follow) + list(choices)
     twice = sorted({name for name in given if given.count(name) > 1})
@@ -254,6 +275,10 @@ def read_rows(limits_path, config_path, design):
     for name, value in design.rules.items():
         figure, sense = RULES[name]
         rows.append(Row(name, figure, sense, value, value, rule=True))
+    names = [row.name for row in rows] + unmodelled
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SizeError(f"rows {twice} are given more than once in the limits, configuration or rules")
     return rows, unmodelled
 
 
@@ -303,10 +328,16 @@ def worst_values(figures, rows):
 
 
 def worst_corner(values, sense):
-    """Index of the worst corner against a max or a min, the first of equals."""
-    values = list(values)
+    """Index of the worst corner against a max or a min, the first of equals.
+
+    A corner without a figure (NaN) is the worst, whatever its place.
+    """
+    values = [float(value) for value in values]
     if not values:
         raise SizeError("no corners to pick the worst of")
+    missing = [index for index, value in enumerate(values) if not math.isfinite(value)]
+    if missing:
+        return missing[0]
     pick = max if sense == "max" else min
     return values.index(pick(values))
 
@@ -596,9 +627,15 @@ def write_sizes(result, path, inputs):
         for key, value in result.figures[corner.name].items():
             lines.append(f"{key:<24} = {toml_value(float(value))}")
         lines.append("")
+    # read back under a scratch name first, so a file the reader refuses is never left at path
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines).rstrip() + "\n")
-    read_sizes(path)
+    scratch = Path(path).with_name(Path(path).name + f".{os.getpid()}.partial")
+    try:
+        scratch.write_text("\n".join(lines).rstrip() + "\n")
+        read_sizes(scratch)
+        scratch.replace(path)
+    finally:
+        scratch.unlink(missing_ok=True)
     return path
 
 

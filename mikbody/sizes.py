@@ -23,7 +23,7 @@ GROUPS = {
 
 
 # what mikbody size records beside the sizes
-RECORDS = ("inputs", "binding", "out_of_reach", "predicted")
+RECORDS = ("inputs", "search", "binding", "predicted")
 
 
 class SizesError(ValueError):

@@ -1,8 +1,7 @@
 # ==============================================================================
-# test_size.py    Sizing search, its picks and its inputs
+# test_size.py    Sizing of the conveyor, its picks and its inputs
 # ==============================================================================
 
-import math
 import shutil
 import subprocess
 import tempfile
@@ -22,108 +21,17 @@ def setUpModule():
 
 
 # ------------------------------------------------------------------------------
-# Made-up pair
-# ------------------------------------------------------------------------------
-
-def pair_problem(offset_limit=None):
-    case = tomllib.loads((CASES / "pair.toml").read_text())
-    constants, limits = case["constants"], case["limits"]
-    offset_limit = offset_limit or limits["offset_mv"]
-    design = size.Design(case["ladder"], ["input.w", "input.l"], {}, {}, [16], 4, {}, {})
-    rows = [size.Row("offset", "offset", "max", offset_limit, offset_limit, "mV"),
-            size.Row("follower_bandwidth", "bandwidth", "min", limits["bandwidth_hz"], limits["bandwidth_hz"], "Hz")]
-
-    def figures(point):
-        width, length = point["input.w"], point["input.l"]
-        gm = constants["current_na"] * 1e-9 / (constants["slope"] * constants["thermal_voltage_mv"] * 1e-3)
-        load = (constants["load_pf"] + constants["gate_pf_per_um2"] * width * length) * 1e-12
-        return {"offset": 3 * math.sqrt(2) * constants["mismatch_mv_um"] / math.sqrt(width * length),
-                "bandwidth": gm / (2 * math.pi * load)}
-
-    def evaluate_many(many):
-        return [(point, {"tt": figures(point)}, None) for point in many]
-
-    search = size.Search(design, rows, evaluate_many, build=dict,
-                         measure=lambda point: (point["input.w"] + 0.5) * (point["input.l"] + 0.5))
-    return search, rows
-
-
-class PairCase(unittest.TestCase):
-    def test_hand_calculation(self):
-        # Offset: W L >= (3 sqrt(2) 5 / 6)^2 = 12.5 um2. Bandwidth: gm = 10 nA /
-        # (1.5 x 25.85 mV) = 258 nS, so 1 pF + 0.05 pF W L <= 258 nS / (2 pi 20 kHz)
-        # = 2.05 pF, W L <= 21.1 um2. Only W L = 16 fits, and of 2/8, 4/4, 8/2 and
-        # 16/1 the drawn area is least at 4/4 (20.25 um2).
-        search, rows = pair_problem()
-        best, _ = search.run()
-        self.assertEqual((best.point["input.w"], best.point["input.l"]), (4.0, 4.0))
-        self.assertAlmostEqual(best.area, 20.25)
-        self.assertAlmostEqual(best.figures["tt"]["offset"], 3 * math.sqrt(2) * 5 / 4, places=9)
-        binding = search.binding(best)
-        self.assertTrue(binding["input.w"].startswith("offset"), binding)
-        self.assertTrue(binding["input.l"].startswith("offset"), binding)
-
-    def test_out_of_reach(self):
-        # 3 mV needs W L >= 50 um2, which the bandwidth forbids above 21.1 um2, so
-        # no point meets both and the compromise leaves a row unmet
-        search, rows = pair_problem(offset_limit=3.0)
-        best, passes = search.run()
-        result = size.Result(best, rows, [], {}, list(search.cache.values()), passes, len(search.cache))
-        for candidate in search.cache.values():
-            self.assertGreater(size.violations(candidate, rows)[0], 0.0)
-        missed = result.out_of_reach()
-        unmet = [row.name for row in rows if not row.met(best.figures["tt"][row.figure], row.limit)]
-        self.assertTrue(unmet)
-        self.assertEqual([row.name for row, _, _ in missed], unmet)
-        best_seen = min(candidate.figures["tt"]["offset"] for candidate in search.cache.values())
-        for row, _, best_value in missed:
-            if row.name == "offset":
-                self.assertAlmostEqual(best_value, best_seen)
-        self.assertGreaterEqual(best_seen, 3 * math.sqrt(2) * 5 / math.sqrt(128))
-
-    def test_just_inside(self):
-        # 5.31 mV needs W L >= 15.97 um2, still met by W L = 16
-        search, rows = pair_problem(offset_limit=5.31)
-        best, passes = search.run()
-        result = size.Result(best, rows, [], {}, list(search.cache.values()), passes, len(search.cache))
-        self.assertEqual(result.out_of_reach(), [])
-        search, rows = pair_problem(offset_limit=5.30)
-        best, passes = search.run()
-        result = size.Result(best, rows, [], {}, list(search.cache.values()), passes, len(search.cache))
-        self.assertEqual([row.name for row, _, _ in result.out_of_reach()], ["offset"])
-
-
-# ------------------------------------------------------------------------------
 # Picks
 # ------------------------------------------------------------------------------
 
 class Picks(unittest.TestCase):
-    def test_smallest_area_both_orders(self):
-        self.assertEqual(size.smallest_area([(2.0, "a"), (1.0, "b")]), (1.0, "b"))
-        self.assertEqual(size.smallest_area([(1.0, "b"), (2.0, "a")]), (1.0, "b"))
-        with self.assertRaises(size.SizeError):
-            size.smallest_area([])
-
     def test_worst_corner_both_orders(self):
-        self.assertEqual(size.worst({"tt": 1.0, "ff_hot": 2.0}, "max"), "ff_hot")
-        self.assertEqual(size.worst({"ff_hot": 2.0, "tt": 1.0}, "max"), "ff_hot")
-        self.assertEqual(size.worst({"tt": 1.0, "ss_cold": 0.5}, "min"), "ss_cold")
-        self.assertEqual(size.worst({"ss_cold": 0.5, "tt": 1.0}, "min"), "ss_cold")
+        self.assertEqual(size.worst_corner([1.0, 2.0], "max"), 1)
+        self.assertEqual(size.worst_corner([2.0, 1.0], "max"), 0)
+        self.assertEqual(size.worst_corner([1.0, 0.5], "min"), 1)
+        self.assertEqual(size.worst_corner([0.5, 1.0], "min"), 0)
         with self.assertRaises(size.SizeError):
-            size.worst({}, "max")
-
-    def test_choose_both_orders(self):
-        row = size.Row("offset", "offset", "max", 15.0, 13.0)
-        small = size.Candidate({"a": 1}, {}, {"tt": {"offset": 12.0}}, None, 100.0)
-        large = size.Candidate({"a": 2}, {}, {"tt": {"offset": 10.0}}, None, 200.0)
-        failing = size.Candidate({"a": 0}, {}, {"tt": {"offset": 14.0}}, None, 50.0)
-        for order in ([small, large, failing], [failing, large, small]):
-            self.assertIs(size.choose(order, [row]), small)
-
-        # none meets: the least shortfall, in both orders
-        near = size.Candidate({"a": 3}, {}, {"tt": {"offset": 13.5}}, None, 300.0)
-        for order in ([failing, near], [near, failing]):
-            self.assertIs(size.choose(order, [row]), near)
+            size.worst_corner([], "max")
 
     def test_row_just_past_its_target(self):
         row = size.Row("psrr", "psrr", "min", 40.0, 46.0)
@@ -131,6 +39,17 @@ class Picks(unittest.TestCase):
         self.assertFalse(row.met(45.99))
         self.assertTrue(row.met(40.0, row.limit))
         self.assertFalse(row.met(39.99, row.limit))
+        row = size.Row("offset", "offset", "max", 15.0, 13.05)
+        self.assertTrue(row.met(13.05))
+        self.assertFalse(row.met(13.06))
+        self.assertFalse(row.met(float("nan")))
+
+    def test_target_from_guard(self):
+        design = size.read_design(CASES / "reach.toml")
+        rows, unmodelled = size.read_rows(CASES / "within.limits.toml", None, design)
+        self.assertEqual([(row.name, row.limit) for row in rows], [("voltage_gain_error", 1.10)])
+        self.assertAlmostEqual(rows[0].target, 1.09)
+        self.assertEqual(unmodelled, [])
 
 
 # ------------------------------------------------------------------------------
@@ -142,42 +61,78 @@ class Inputs(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def run_size(self, limits=CASES / "within.limits.toml", config=None, design=CASES / "reach.toml",
-                 folder=TABLES):
-        return size.size(limits, config, design, folder, out=None, jobs=1, sweep=False)
+    def edited(self, old, new):
+        text = (CASES / "reach.toml").read_text()
+        self.assertIn(old, text)
+        path = self.folder / "design.toml"
+        path.write_text(text.replace(old, new))
+        return path
+
+    def run_size(self, limits=CASES / "within.limits.toml", design=CASES / "reach.toml", folder=TABLES):
+        return size.size(limits, None, design, folder, out=None, jobs=1, sweep=False)
+
+    # design file
+
+    def test_start_section(self):
+        path = self.edited("[range]\n", '[start]\n"xstage.l" = 4.0\n\n[range]\n')
+        with self.assertRaisesRegex(size.SizeError, r"\[start\] section"):
+            size.read_design(path)
+
+    def test_unknown_size(self):
+        for name in ("xstage.width", "xstage.w_z", "gate.l"):
+            with self.subTest(name=name):
+                path = self.edited('"xstage.l" = [4.0, 8.0]', f'"xstage.l" = [4.0, 8.0]\n"{name}" = [8.0]')
+                with self.assertRaisesRegex(size.SizeError, f"'{name}' is not a size"):
+                    size.read_design(path)
+
+    def test_empty_range(self):
+        path = self.edited('"xstage.l" = [4.0, 8.0]', '"xstage.l" = []')
+        with self.assertRaisesRegex(size.SizeError, "xstage.l must be a list of values"):
+            size.read_design(path)
+
+    def test_garbled_number(self):
+        path = self.edited('"xstage.l" = [4.0, 8.0]', '"xstage.l" = [4.0, "eight"]')
+        with self.assertRaisesRegex(size.SizeError, "xstage.l must be a number, not 'eight'"):
+            size.read_design(path)
+
+    def test_choice_without_reason(self):
+        choice = '[choice.loop]\nw      = 1.0\nl      = 8.0\n'
+        for reason in ("", 'reason = "held"\n'):
+            with self.subTest(reason=reason):
+                path = self.edited(choice + 'reason = "held for the reach case"\n', choice + reason)
+                with self.assertRaisesRegex(size.SizeError, r"\[choice.loop\] needs a reason"):
+                    size.read_design(path)
+
+    def test_range_off_the_tables(self):
+        path = self.edited('"xstage.l" = [4.0, 8.0]', '"xstage.l" = [4.0, 8.0]\n"xstage.w" = [8.0, 13.0]')
+        path.write_text(path.read_text().replace("[choice.xstage]\nw      = 8.0\n", "[choice.xstage]\n"))
+        with self.assertRaisesRegex(size.SizeError, "off the tables' widths"):
+            size.read_design(path)
+
+    def test_size_left_unset(self):
+        choice = '[choice.sink_b]\nw      = 1.0\nl      = 20.0\nreason = "held for the reach case"\n'
+        path = self.edited(choice, "")
+        with self.assertRaisesRegex(size.SizeError, "no range, follow rule or choice for .*sink_b.w"):
+            size.read_design(path)
+
+    def test_negative_guard(self):
+        path = self.edited("{absolute = 0.01}", "{absolute = -0.01}")
+        with self.assertRaisesRegex(size.SizeError, "guard band is not negative"):
+            size.read_design(path)
+
+    def test_garbled_design(self):
+        with self.assertRaisesRegex(size.SizeError, "design file .*garbled.toml cannot be read"):
+            self.run_size(design=CASES / "garbled.toml")
+
+    # limits and tables
 
     def test_missing_limits(self):
         with self.assertRaisesRegex(size.SizeError, "limits file .* is missing"):
             self.run_size(limits=self.folder / "none.limits.toml")
 
     def test_garbled_limits(self):
-        with self.assertRaisesRegex(ValueError, "garbled.limits.toml"):
+        with self.assertRaisesRegex(size.SizeError, "garbled.limits.toml cannot be read"):
             self.run_size(limits="tests/cases/tables/garbled.limits.toml")
-
-    def test_garbled_design(self):
-        with self.assertRaisesRegex(size.SizeError, "design file .*garbled.toml cannot be read"):
-            self.run_size(design=CASES / "garbled.toml")
-
-    def test_ladder_off_the_tables(self):
-        path = self.folder / "design.toml"
-        path.write_text((CASES / "reach.toml").read_text().replace('"xstage.l" = [4.0, 8.0]',
-                                                                   '"xstage.l" = [4.0, 8.0]\n"input.w" = [13.0]')
-                        .replace('order  = ["xstage.l"]', 'order  = ["xstage.l", "input.w"]'))
-        with self.assertRaisesRegex(size.SizeError, "off the tables' widths"):
-            self.run_size(design=path)
-
-    def test_size_left_unset(self):
-        path = self.folder / "design.toml"
-        path.write_text((CASES / "reach.toml").read_text().replace("sink_b       = {w = 1.0, l = 20.0}\n", ""))
-        with self.assertRaisesRegex(size.SizeError, "sink_b.w"):
-            self.run_size(design=path)
-
-    def test_target_outside_limit(self):
-        path = self.folder / "design.toml"
-        path.write_text((CASES / "reach.toml").read_text().replace("voltage_gain_error = 1.0",
-                                                                   "voltage_gain_error = 2.5"))
-        with self.assertRaisesRegex(size.SizeError, "outside its limit"):
-            self.run_size(design=path)
 
     def test_missing_table(self):
         with self.assertRaisesRegex(size.SizeError, "missing, run mikbody tables first"):
@@ -185,7 +140,7 @@ class Inputs(unittest.TestCase):
 
     def test_garbled_table(self):
         kit_path = kit.kit_path(None)
-        for corner in kit.read_corners("signoff/ddcc.limits.toml"):
+        for corner in kit.read_corners(CASES / "within.limits.toml"):
             for device in ("pfet", "nfet"):
                 path = tables.table_path(self.folder, kit_path, corner, device, tables.GRIDS[device])
                 path.write_bytes(b"not a table")
@@ -198,22 +153,32 @@ class Inputs(unittest.TestCase):
 # ------------------------------------------------------------------------------
 
 class Reach(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.missed = size.size(CASES / "reach.limits.toml", None, CASES / "reach.toml", TABLES, out=None,
+                               jobs=1, sweep=False)
+        cls.reached = size.size(CASES / "within.limits.toml", None, CASES / "reach.toml", TABLES, out=None,
+                                jobs=1, sweep=False)
+
     def test_limit_just_past_the_tables(self):
         # The tables give 1.08 % at tt with the x stage at 4 um and 1.15 % at 8 um,
-        # because the R_L path, not gds15, loads X; 1.05 % is out of reach and
-        # 1.10 % is met
-        missed = size.size(CASES / "reach.limits.toml", None, CASES / "reach.toml", TABLES, out=None,
-                           jobs=1, sweep=False)
-        reached = size.size(CASES / "within.limits.toml", None, CASES / "reach.toml", TABLES, out=None,
-                            jobs=1, sweep=False)
-        for result in (missed, reached):
-            self.assertEqual(result.best.point["xstage.l"], 4.0)
-        rows = missed.out_of_reach()
-        self.assertEqual([row.name for row, _, _ in rows], ["voltage_gain_error"])
-        self.assertGreater(rows[0][1], 1.05)
-        self.assertLess(rows[0][1], 1.10)
-        self.assertEqual(reached.out_of_reach(), [])
-        self.assertIn("out of reach: voltage_gain_error", size.report(missed))
+        # because the R_L path, not gds15, loads X. Less the 0.01 % guard, the
+        # 1.04 % target of the 1.05 % limit is out of reach and 1.09 % is met.
+        outcome = self.missed.outcome
+        self.assertIsNone(self.missed.chosen)
+        self.assertIsNone(self.missed.sizes)
+        self.assertEqual(outcome.out_of_reach(), ["voltage_gain_error"])
+        self.assertEqual(outcome.conflicts(), [["voltage_gain_error"]])
+        value, at_target, at_limit = outcome.best_alone()["voltage_gain_error"]
+        self.assertGreater(value, 1.05)
+        self.assertLess(value, 1.10)
+        self.assertFalse(at_target or at_limit)
+        self.assertIn("out of reach: voltage_gain_error", size.report(self.missed))
+
+        self.assertIsNotNone(self.reached.chosen)
+        self.assertEqual(self.reached.sizes["xstage"]["l"], 4.0)
+        self.assertEqual(self.reached.outcome.out_of_reach(), [])
+        self.assertAlmostEqual(self.reached.figures["tt"]["voltage_gain_error"], value)
 
     def test_out_of_reach_writes_nothing(self):
         folder = Path(tempfile.mkdtemp())
@@ -228,10 +193,8 @@ class Reach(unittest.TestCase):
     def test_z_side_trim(self):
         # The ratio that centres the current gain over Z from 0.15 V to 0.35 V gives
         # the 8.06 um fingers that the ngspice runs of datasheet section 9.2 found
-        result = size.size(CASES / "within.limits.toml", None, CASES / "reach.toml", TABLES, out=None,
-                           jobs=1, sweep=False)
-        self.assertEqual(result.best.sizes["xstage"]["w_z"], 8.06)
-        self.assertEqual(result.best.sizes["source"]["w_z"], 8.06)
+        self.assertEqual(self.reached.sizes["xstage"]["w_z"], 8.06)
+        self.assertEqual(self.reached.sizes["source"]["w_z"], 8.06)
 
 
 # ------------------------------------------------------------------------------
@@ -287,14 +250,11 @@ class Written(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = Path(tempfile.mkdtemp())
+        cls.addClassCleanup(shutil.rmtree, cls.folder)
         cls.design = cls.folder / "reach.toml"
         shutil.copy(CASES / "reach.toml", cls.design)
         cls.path = cls.folder / "ddcc.sizes.toml"
         size.size(CASES / "within.limits.toml", None, cls.design, TABLES, out=cls.path, jobs=1, sweep=False)
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder)
 
     def copy(self, change=None):
         path = self.folder / "edited.sizes.toml"
@@ -317,7 +277,7 @@ class Written(unittest.TestCase):
     def test_design_changed(self):
         original = self.design.read_text()
         self.addCleanup(self.design.write_text, original)
-        self.design.write_text(original.replace("voltage_gain_error = 1.0", "voltage_gain_error = 0.9"))
+        self.design.write_text(original.replace("{absolute = 0.01}", "{absolute = 0.02}"))
         self.assertEqual(size.stale_inputs(self.copy()), [f"{self.design} changed since the sizing"])
 
     def test_garbled(self):

@@ -60,6 +60,7 @@ def main(argv=None):
     command.add_argument("--schematic-dir", default="xschem")
     command.add_argument("--layout-dir", default="layout")
     command.add_argument("--bench-dir", default="benches", help="where the decks of benches/src are written")
+    command.add_argument("--design", default="design/ddcc.toml", help="the conditions of the bench decks")
 
     command = commands.add_parser("netlist", help="write the SPICE netlist of a schematic through xschem")
     command.add_argument("schematic")
@@ -131,7 +132,8 @@ def run(arguments):
         compare.print_misses(misses)
         print(f"compare: {arguments.report}")
     elif arguments.command == "emit":
-        cell = emit.emit(arguments.sizes, arguments.schematic_dir, arguments.layout_dir, arguments.bench_dir)
+        cell = emit.emit(arguments.sizes, arguments.schematic_dir, arguments.layout_dir, arguments.bench_dir,
+                         arguments.design)
         print(f"emit: {cell.name} with {len(cell.devices)} devices")
     elif arguments.command == "netlist":
         path = emit.write_netlist(arguments.schematic, arguments.out)

@@ -680,6 +680,13 @@ class Model:
         """
         kit, conditions = self.kit, self.conditions
         sizes = {group: dict(values) for group, values in sizes.items()}
+        for group, values in sizes.items():
+            for key, value in values.items():
+                value = np.asarray(value, dtype=float)
+                if not np.all(np.isfinite(value) & (value > 0)):
+                    raise ValueError(f"size {group}.{key} must be a positive number at every point")
+                if key == "nf" and not np.all(value == np.round(value)):
+                    raise ValueError(f"size {group}.{key} must be a whole count at every point")
         for group in ("xstage", "source"):
             sizes[group]["w_z"] = sizes[group]["w"]
         cell = ddcc.core(sizes)

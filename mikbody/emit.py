@@ -6,7 +6,7 @@ import re
 import shlex
 from pathlib import Path
 
-from mikbody import ddcc, stimulus, xschem
+from mikbody import conditions as design_conditions, ddcc, stimulus, xschem
 from mikbody.sizes import read_sizes
 
 COMMAND      = "python3 -m mikbody emit"
@@ -93,7 +93,7 @@ def marker_options(line, source):
     return options
 
 
-def bench_deck(path):
+def bench_deck(path, conditions=None):
     path = Path(path)
     source = f"benches/src/{path.name}"
     lines = path.read_text().split("\n")
@@ -102,7 +102,7 @@ def bench_deck(path):
         raise EmitError(f"{source}: needs one {MARKER} line where the common stimulus goes, has {len(markers)}")
 
     # values that the body names
-    known = stimulus.values()
+    known = stimulus.values(conditions)
     body = "\n".join(lines)
     unknown = sorted(set(re.findall(r"\{\{(\w*)\}\}", body)) - set(known))
     if unknown:
@@ -112,7 +112,8 @@ def bench_deck(path):
 
     # common stimulus in place of the marker
     marker = markers[0]
-    common = stimulus.lines(**marker_options(lines[marker], source)).rstrip("\n").split("\n")
+    options = marker_options(lines[marker], source)
+    common = stimulus.lines(**options, conditions=conditions).rstrip("\n").split("\n")
     lines[marker:marker + 1] = common
 
     # generated line below the title and banner
@@ -121,21 +122,22 @@ def bench_deck(path):
     return "\n".join(lines)
 
 
-def bench_decks(source_dir=BENCH_SOURCE):
+def bench_decks(source_dir=BENCH_SOURCE, conditions=None):
     sources = sorted(Path(source_dir).glob("*.sp"))
     if not sources:
         raise EmitError(f"{source_dir} holds no bench deck")
-    return {path.name: bench_deck(path) for path in sources}
+    return {path.name: bench_deck(path, conditions) for path in sources}
 
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-def emit(sizes_path, schematic_dir, layout_dir, bench_dir):
+def emit(sizes_path, schematic_dir, layout_dir, bench_dir, design=None):
+    """The views of the sizes, the decks with the conditions of design, those of design/ddcc.toml unless given."""
     sizes = read_sizes(sizes_path)
     cell = ddcc.core(sizes)
-    decks = bench_decks()
+    decks = bench_decks(conditions=design_conditions.read(design) if design else None)
     schematic_dir, layout_dir, bench_dir = Path(schematic_dir), Path(layout_dir), Path(bench_dir)
     for folder in (schematic_dir, layout_dir, bench_dir):
         folder.mkdir(parents=True, exist_ok=True)

@@ -5,17 +5,38 @@
 # The search knows no cell. A problem brings its ranges, its rows and a batch
 # evaluator that returns, for every point, the worst-corner figure of each row
 # and the area; the search returns the least-area point that meets every target.
+#
+# It runs in three stages within one count of evaluations: a scrambled Sobol
+# sample over the whole space; differential evolution (scipy's, on the indices
+# of the ranges) seeded with the best points of the sample; then local searches
+# of one-step moves from the best points found, which take the last steps to a
+# target and then trade area against the rows.
 
 import itertools
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
 
 class SearchError(ValueError):
     pass
+
+
+# A row without a figure counts as this far short of its target, so that a
+# point with fewer such rows ranks ahead of one with more
+MISSING = 1.0
+
+# Differential evolution: the scale of the difference vector and the share of
+# coordinates taken from the trial vector
+MUTATION = 0.7
+RECOMBINATION = 0.9
+STRATEGY = "best1bin"
+
+# Steps, summed over the sizes, between any two starts of the local searches
+SPREAD = 4
 
 
 @dataclass(frozen=True)
@@ -74,16 +95,24 @@ class Settings:
     seed: int
     sample: int            # quasi-random points, a power of two
     budget: int            # evaluations in all, the sample included
-    starts: int            # local searches, from the best points of the sample
+    starts: int            # local searches, from the best points found
+    population: int = 0    # points of a generation of the evolution; 0 runs none
+    evolution: int = 0     # evaluations of the evolution, within the budget
     batch: int = 512
 
     def __post_init__(self):
         if self.sample < 1 or self.sample & (self.sample - 1):
             raise SearchError(f"the sample must be a power of two, not {self.sample}")
-        if self.budget < self.sample:
-            raise SearchError(f"the budget of {self.budget} evaluations is less than the sample of {self.sample}")
+        if self.budget < self.sample + self.evolution:
+            raise SearchError(f"the budget of {self.budget} evaluations is less than the sample of "
+                              f"{self.sample} and the evolution of {self.evolution}")
         if self.starts < 1:
             raise SearchError("the search needs at least one start")
+        if self.population < 0 or self.evolution < 0:
+            raise SearchError("the population and the evolution's evaluations must not be negative")
+        if self.evolution and not 5 <= self.population <= self.sample:
+            raise SearchError(f"an evolution needs a population of 5 to the sample's {self.sample} points, "
+                              f"not {self.population}")
 
 
 @dataclass
@@ -99,20 +128,31 @@ class Points:
 
 
 def violation(values, rows):
-    # summed shortfall of the gating rows, one number a point
+    # summed shortfall of the gating rows, one number a point; a row without a figure counts MISSING
     values = np.atleast_2d(values)
     total = np.zeros(len(values))
     for column, row in enumerate(rows):
         if row.gating:
-            total = total + row.shortfall(values[:, column])
+            short = row.shortfall(values[:, column])
+            total = total + np.where(np.isfinite(short), short, MISSING)
     return total
+
+
+def feasible(values, rows):
+    # every gating row has a figure that meets its target
+    values = np.atleast_2d(values)
+    found = np.ones(len(values), dtype=bool)
+    for column, row in enumerate(rows):
+        if row.gating:
+            found &= row.met(values[:, column])
+    return found
 
 
 def ranking(values, area, rows):
     """Sort keys of points: feasible first by area, the rest by shortfall; lower is better."""
     short = violation(values, rows)
-    feasible = short == 0.0
-    return np.where(feasible, 0, 1), np.where(feasible, area, short)
+    meets = feasible(values, rows)
+    return np.where(meets, 0, 1), np.where(meets, area, short)
 
 
 def least(keys, tiebreak):
@@ -150,8 +190,11 @@ class Search:
 
     # points ---------------------------------------------------------------
 
-    def evaluate(self, indices):
-        """Evaluate the points not seen yet, within the budget; returns the positions of all seen."""
+    def evaluate(self, indices, limit=None):
+        """Evaluate the points not seen yet, within the budget or a lower limit; the positions of all seen.
+
+        A point left out by the count has the position None.
+        """
         if len(indices) == 0:
             return []
         indices = np.atleast_2d(np.asarray(indices, dtype=np.int64))
@@ -161,7 +204,7 @@ class Search:
             if key not in self.points.order and key not in seen:
                 seen.add(key)
                 fresh.append(key)
-        room = self.settings.budget - self.evaluations
+        room = min(self.settings.budget, self.settings.budget if limit is None else limit) - self.evaluations
         fresh = fresh[:max(room, 0)]
         for start in range(0, len(fresh), self.settings.batch):
             part = np.array(fresh[start:start + self.settings.batch], dtype=np.int64)
@@ -206,14 +249,16 @@ class Search:
         return moves
 
     def pair_moves(self, point):
-        # one size up and another down, for the trades that no single step finds
+        # two sizes a step each: one up and the other down, for the trades that no
+        # single step finds, and both the same way, which keeps their ratio
         moves = []
-        for first, second in itertools.permutations(range(len(self.dimensions)), 2):
-            moved = point.copy()
-            moved[first] += 1
-            moved[second] -= 1
-            if moved[first] < self.sizes[first] and moved[second] >= 0:
-                moves.append(moved)
+        for first, second in itertools.combinations(range(len(self.dimensions)), 2):
+            for steps in ((1, -1), (-1, 1), (1, 1), (-1, -1)):
+                moved = point.copy()
+                moved[first] += steps[0]
+                moved[second] += steps[1]
+                if 0 <= moved[first] < self.sizes[first] and 0 <= moved[second] < self.sizes[second]:
+                    moves.append(moved)
         return moves
 
     # run ------------------------------------------------------------------
@@ -223,33 +268,87 @@ class Search:
         unit = sampler.random_base2(int(math.log2(self.settings.sample)))
         return np.minimum((unit * self.sizes).astype(np.int64), self.sizes - 1)
 
+    def ranked(self, positions, count):
+        # the best `count` distinct positions, best first
+        positions = list(dict.fromkeys(position for position in positions if position is not None))
+        keys, ties = self.keys(positions)
+        order = sorted(range(len(positions)), key=lambda index: (keys[0][index], keys[1][index], ties[index]))
+        return [positions[index] for index in order[:count]]
+
+    def evolve(self, seeds):
+        """Differential evolution from the seed points, within the evolution's count of evaluations.
+
+        Its objective ranks as the search does: a point that meets every target
+        scores -1 / (1 + area), below every other, which scores its shortfall.
+        """
+        limit = self.settings.sample + self.settings.evolution
+        rejected = 1e300
+
+        def objective(population):
+            indices = np.clip(np.rint(population.T), 0, self.sizes - 1).astype(np.int64)
+            positions = self.evaluate(indices, limit)
+            scores = np.full(len(positions), rejected)
+            known = [index for index, position in enumerate(positions) if position is not None]
+            if known:
+                found = [positions[index] for index in known]
+                values, area = self.points.values[found], self.points.area[found]
+                meets = feasible(values, self.rows)
+                scores[known] = np.where(meets, -1.0 / (1.0 + area), violation(values, self.rows))
+            return scores
+
+        generations = [0]
+
+        def stop(intermediate_result):
+            generations[0] += 1
+            return self.evaluations >= limit
+
+        start = self.points.indices[seeds].astype(float)
+        differential_evolution(objective, [(0, size - 1) for size in self.sizes], init=start,
+                               integrality=np.ones(len(self.sizes), dtype=bool), vectorized=True,
+                               updating="deferred", seed=self.settings.seed, maxiter=limit, tol=0.0,
+                               mutation=MUTATION, recombination=RECOMBINATION, strategy=STRATEGY, polish=False,
+                               callback=stop)
+        return generations[0]
+
     def run(self):
         positions = self.evaluate(self.sample())
         self.report(f"sample of {len(set(positions))} points")
+        if self.settings.evolution:
+            seeds = self.ranked(positions, self.settings.population)
+            if len(seeds) >= 5:
+                generations = self.evolve(seeds)
+                self.report(f"evolution of {generations} generations, {self.evaluations} evaluations")
 
-        # starts: the best distinct points of the sample
-        keys, ties = self.keys(positions)
-        order = sorted(range(len(positions)), key=lambda index: (keys[0][index], keys[1][index], ties[index]))
+        # starts: the best points found so far, each SPREAD or more steps from every other start
         starts = []
-        for index in order:
-            if positions[index] not in starts:
-                starts.append(positions[index])
+        for position in self.ranked(range(len(self.points)), len(self.points)):
+            point = self.points.indices[position]
+            if all(np.sum(np.abs(point - self.points.indices[other])) >= SPREAD for other in starts):
+                starts.append(position)
             if len(starts) == self.settings.starts:
                 break
 
         # local search from every start at once: single steps, then the best
-        # few improving steps taken together, then pairs where both stall
+        # few improving steps taken together; a search whose single steps stall
+        # tries the pairs of steps, one such search a round, the best first,
+        # since pairs cost many evaluations
         current = list(starts)
         paired = [False] * len(current)
         active = [True] * len(current)
         rounds = 0
         while any(active) and self.evaluations < self.settings.budget:
             rounds += 1
+            stalled = [index for index in range(len(current)) if active[index] and paired[index]]
+            if stalled:
+                order = self.ranked([current[index] for index in stalled], len(stalled))
+                stalled = [min(index for index in stalled if current[index] == order[0])]
             moves = {}
             for index, position in enumerate(current):
-                if active[index]:
-                    point = self.points.indices[position]
-                    moves[index] = self.pair_moves(point) if paired[index] else self.single_moves(point)
+                point = self.points.indices[position]
+                if active[index] and not paired[index]:
+                    moves[index] = self.single_moves(point)
+                elif index in stalled:
+                    moves[index] = self.pair_moves(point)
             seen = self.evaluate([move for index in moves for move in moves[index]])
             found, at = {}, 0
             for index, candidates in moves.items():
@@ -316,7 +415,7 @@ class Outcome:
         return self.search.rows
 
     def feasible(self):
-        return violation(self.points.values, self.rows) == 0.0
+        return feasible(self.points.values, self.rows)
 
     def chosen(self):
         """Position of the least-area point that meets every target, None without one."""
@@ -336,15 +435,20 @@ class Outcome:
             found[row.name] = (float(value), bool(row.met(value)), bool(row.met(value, row.limit)))
         return found
 
-    def conflicts(self, largest=4, most=6):
-        """The smallest sets of gating rows that no evaluated point meets together at their targets.
+    def conflicts(self, largest=3, most=6):
+        """Sets of gating rows that no evaluated point meets together at their targets.
 
-        Sets of up to `largest` rows are tried; none found means every such set is met
-        by some point, and the rows are listed whole.
+        Every set of up to `largest` rows is tried, and the smallest such sets
+        found are returned, at most `most` of them. Where every such set is met
+        by some point, one set is built by dropping rows from the whole while no
+        point meets the rest: no row of it can be left out, though a smaller set
+        of other rows may exist. Empty when some point meets every row.
         """
         gating = [column for column, row in enumerate(self.rows) if row.gating]
         meets = np.column_stack([self.rows[column].met(self.points.values[:, column]) for column in gating]) \
             if gating else np.zeros((len(self.points), 0), dtype=bool)
+        if np.any(np.all(meets, axis=1)):
+            return []
         for size in range(1, min(largest, len(gating)) + 1):
             found = []
             for subset in itertools.combinations(range(len(gating)), size):
@@ -354,7 +458,13 @@ class Outcome:
                         break
             if found:
                 return found
-        return [[self.rows[column].name for column in gating]] if not np.any(np.all(meets, axis=1)) else []
+        # the rows met by most points are tried first, the first of equals first
+        kept = list(range(len(gating)))
+        for column in sorted(kept, key=lambda column: (-int(np.sum(meets[:, column])), column)):
+            rest = [other for other in kept if other != column]
+            if rest and not np.any(np.all(meets[:, rest], axis=1)):
+                kept = rest
+        return [[self.rows[gating[column]].name for column in kept]]
 
     def out_of_reach(self):
         # gating rows that no point meets at their limit, alone

@@ -24,6 +24,7 @@ from mikbody.sizes import GROUPS, read_sizes
 ORIGIN = "mikbody size"
 COMMAND = "python3 -m mikbody size"
 CHUNK = 128
+FRONTIER = 12
 
 # Rows the sizing models: row name -> (model figure, sense of the limit)
 MODELLED = {
@@ -141,12 +142,15 @@ def read_design(path):
 
     # search settings
     given = data["search"]
-    unknown = sorted(set(given) - {"seed", "sample", "budget", "starts", "codes"})
+    unknown = sorted(set(given) - {"seed", "sample", "budget", "starts", "population", "evolution", "codes"})
     if unknown:
         raise SizeError(f"{path} [search]: unknown keys {unknown}")
     try:
+        # population and evolution may be left out, for a search without the evolution
         settings = search.Settings(*(whole(given[key], f"{path} [search] {key}")
-                                     for key in ("seed", "sample", "budget", "starts")))
+                                     for key in ("seed", "sample", "budget", "starts")),
+                                   *(whole(given.get(key, 0), f"{path} [search] {key}")
+                                     for key in ("population", "evolution")))
     except KeyError as error:
         raise SizeError(f"{path} [search]: missing {error}") from None
     except search.SearchError as error:
@@ -356,7 +360,9 @@ class Evaluator:
             _start(*self.arguments)
 
     def figures(self, indices):
-        parts = [indices[start:start + CHUNK] for start in range(0, len(indices), CHUNK)]
+        # even parts of at most CHUNK points, at least one a worker
+        count = max(self.jobs if self.pool else 1, math.ceil(len(indices) / CHUNK))
+        parts = [part for part in np.array_split(indices, count) if len(part)]
         if self.pool:
             results = list(self.pool.map(_figures, parts))
         else:
@@ -698,7 +704,10 @@ def report(result):
         for name in outcome.out_of_reach():
             lines.append(f"out of reach: {name}, best seen {alone[name][0]:.4g}")
 
-    # frontiers over every point, feasible or not
+    # frontiers over the points that meet every target, or over every point when none does,
+    # thinned to at most FRONTIER points evenly along it, both ends kept
+    among = feasible if np.any(feasible) else np.ones(len(points), dtype=bool)
+    which = "points meeting every target" if np.any(feasible) else "every point"
     for x, y, x_low, y_low, title, unit_x, unit_y in (
             ("supply_current", "follower_bandwidth", True, False, "bandwidth against supply current", "nA", "Hz"),
             ("area", "offset", True, True, "offset against area", "um2", "mV")):
@@ -706,8 +715,11 @@ def report(result):
         ys = points.values[:, names.index(y)] if y in names else None
         if xs is None or ys is None:
             continue
-        lines += ["", f"frontier, {title} (worst corner):"]
-        for position in search.frontier(xs, ys, x_low, y_low):
+        front = search.frontier(np.where(among, xs, np.nan), ys, x_low, y_low)
+        if len(front) > FRONTIER:
+            front = [front[round(index * (len(front) - 1) / (FRONTIER - 1))] for index in range(FRONTIER)]
+        lines += ["", f"frontier, {title} (worst corner, {which}):"]
+        for position in front:
             lines.append(f"  {xs[position]:>10.1f} {unit_x:<4} {ys[position]:>8.4g} {unit_y:<3} "
                          + ("meets every target  " if feasible[position] else "") + result.point_text(position))
     return "\n".join(lines)

@@ -22,8 +22,9 @@ GROUPS = {
 }
 
 
-# what mikbody size records beside the sizes
-RECORDS = ("inputs", "search", "binding", "predicted")
+# what mikbody size records beside the sizes; files sized before the search
+# record was written carry out_of_reach in its place
+RECORDS = ("inputs", "search", "binding", "out_of_reach", "predicted")
 
 
 class SizesError(ValueError):

@@ -17,6 +17,8 @@ CASE = tomllib.loads((Path(__file__).resolve().parent / "cases" / "size" / "pair
 # grid, so the sample alone is every point of the pair
 EVERY = search.Settings(seed=7, sample=16, budget=16, starts=1)
 LOCAL = search.Settings(seed=7, sample=4, budget=16, starts=2)
+# a sample of 8, an evolution of 6 points a generation, no local steps to speak of
+EVOLVED = search.Settings(seed=7, sample=8, budget=17, starts=1, population=6, evolution=8)
 
 
 # ------------------------------------------------------------------------------
@@ -118,6 +120,19 @@ class Pair(unittest.TestCase):
         self.assertFalse(at_target or at_limit)
         self.assertTrue(outcome.best_alone()["follower_bandwidth"][2])
 
+    def test_evolution_finds_it(self):
+        # the evolution from the best six of eight sampled points meets 4/4 within its count
+        outcome = pair_search(settings=EVOLVED).run()
+        self.assertEqual(sizes_at(outcome, outcome.chosen()), (4.0, 4.0))
+        self.assertLessEqual(outcome.search.evaluations, EVOLVED.budget)
+        again = pair_search(settings=EVOLVED).run()
+        np.testing.assert_array_equal(outcome.points.indices, again.points.indices)
+
+    def test_conflict_built_by_dropping(self):
+        # sets of one row are each met by some point, so the set is built from the whole
+        outcome = pair_search(offset_limit=3.0).run()
+        self.assertEqual(outcome.conflicts(largest=1), [["offset", "follower_bandwidth"]])
+
     def test_same_seed_same_outcome(self):
         first = pair_search(settings=LOCAL).run()
         second = pair_search(settings=LOCAL).run()
@@ -147,6 +162,21 @@ class Picks(unittest.TestCase):
         self.assertEqual(search.least_area([20.25, 21.25, 10.0], [True, True, False], ties), 0)
         self.assertIsNone(search.least_area([10.0], [False], ties[:1]))
 
+    def test_missing_rows_rank_behind(self):
+        # a point without one figure ranks ahead of one without two, and behind a finite shortfall below 1
+        rows = [search.Row("offset", "offset", "max", 6.0, 6.0),
+                search.Row("follower_bandwidth", "bandwidth", "min", 2e4, 2e4)]
+        values = np.array([[math.nan, math.nan], [7.0, math.nan], [7.0, 1e4]])
+        short = search.violation(values, rows)
+        self.assertEqual(list(np.argsort(short)), [2, 1, 0])
+        self.assertEqual(list(search.feasible(values, rows)), [False, False, False])
+        self.assertEqual(list(search.feasible([[6.0, 2e4]], rows)), [True])
+
+    def test_pair_moves_keep_ratio(self):
+        dimensions = [search.Dimension("input.w", (1.0, 2.0, 4.0)), search.Dimension("replica.w", (1.0, 2.0))]
+        moves = search.Search(dimensions, [], None, EVERY).pair_moves(np.array([1, 0]))
+        self.assertEqual(sorted(tuple(int(value) for value in move) for move in moves), [(0, 1), (2, 1)])
+
     def test_frontier_both_orders(self):
         self.assertEqual(search.frontier([1.0, 2.0, 3.0], [3.0, 1.0, 2.0], True, True), [0, 1])
         self.assertEqual(search.frontier([3.0, 2.0, 1.0], [2.0, 1.0, 3.0], True, True), [2, 1])
@@ -170,6 +200,12 @@ class Refusals(unittest.TestCase):
     def test_budget_below_sample(self):
         with self.assertRaisesRegex(search.SearchError, "less than the sample"):
             search.Settings(seed=1, sample=16, budget=15, starts=1)
+
+    def test_evolution_outside_budget(self):
+        with self.assertRaisesRegex(search.SearchError, "less than the sample"):
+            search.Settings(seed=1, sample=16, budget=31, starts=1, population=8, evolution=16)
+        with self.assertRaisesRegex(search.SearchError, "population of 5"):
+            search.Settings(seed=1, sample=16, budget=64, starts=1, population=4, evolution=16)
 
     def test_empty_range(self):
         with self.assertRaisesRegex(search.SearchError, "input.w is empty"):

@@ -2,16 +2,19 @@
 # test_stimulus.py    Common bench stimulus and the decks written from it
 # ==============================================================================
 
+import contextlib
+import io
 import re
 import tempfile
 import unittest
 from pathlib import Path
 
-from mikbody import ddcc, emit, kit, stimulus
+from mikbody import cli, ddcc, emit, kit, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "benches" / "src"
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
+FIXTURE_SIZES = ROOT / "tests" / "cases" / "altered" / "ddcc.sizes.toml"
 
 # element, and its nodes and value in the nominal stimulus
 NOMINAL = {
@@ -157,3 +160,52 @@ class DeckTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(emit.EmitError, "no bench deck"):
                 emit.bench_decks(Path(folder))
+
+
+# ------------------------------------------------------------------------------
+# Conditions of another design file
+# ------------------------------------------------------------------------------
+
+CONDITIONS = """[conditions]
+input_v      = 0.25
+z_v          = 0.25
+load_pf      = {load}
+iref_na      = 8
+code         = 16
+lowest_code  = 1
+highest_code = 31
+dac_offset   = 16
+dac_steps    = 32
+"""
+
+
+class DesignTest(unittest.TestCase):
+
+    def emitted(self, folder, load):
+        design = write(folder, CONDITIONS.format(load=load), f"design_{load}.toml")
+        out = Path(folder) / f"load_{load}"
+        with contextlib.redirect_stdout(io.StringIO()):
+            status = cli.main(["emit", "--sizes", str(FIXTURE_SIZES), "--design", str(design),
+                               "--schematic-dir", str(out / "xschem"),
+                               "--layout-dir", str(out / "layout"), "--bench-dir", str(out / "benches")])
+        self.assertEqual(status, 0)
+        return {path.name: path.read_text() for path in sorted((out / "benches").glob("*.sp"))}
+
+    def test_load_of_the_design_file_reaches_every_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            nominal, heavy = self.emitted(folder, 10), self.emitted(folder, 20)
+        self.assertEqual(sorted(nominal), sorted(path.name for path in SOURCES.glob("*.sp")))
+        for name, text in nominal.items():
+            lines, others = text.split("\n"), heavy[name].split("\n")
+            self.assertEqual(len(lines), len(others), name)
+            differing = [(line, other) for line, other in zip(lines, others) if line != other]
+            self.assertEqual(differing, [("CL    x     0  10p", "CL    x     0  20p")], name)
+
+    def test_unreadable_design_file_stops_emit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            design = write(folder, CONDITIONS.format(load=0), "design.toml")
+            with contextlib.redirect_stderr(io.StringIO()) as errors:
+                status = cli.main(["emit", "--sizes", str(FIXTURE_SIZES), "--design", str(design),
+                                   "--schematic-dir", folder, "--layout-dir", folder, "--bench-dir", folder])
+        self.assertEqual(status, 1)
+        self.assertIn("load_pf must be positive", errors.getvalue())

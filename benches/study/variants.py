@@ -54,13 +54,13 @@ def spice(core):
 # Bench runs
 # ------------------------------------------------------------------------------
 
-def configuration(folder, netlist):
+def configuration(folder, netlist, limits=LIMITS, decks=ROOT / "benches"):
     # signoff/ddcc.toml with its schematic moved to the variant and the layout left out
     text = (ROOT / "signoff" / "ddcc.toml").read_text()
-    text = text.replace('include = "signoff/ddcc.limits.toml"', f'include = "{LIMITS}"')
+    text = text.replace('include = "signoff/ddcc.limits.toml"', f'include = "{limits}"')
     text = text.replace('layout    = "build/gds/ddcc.gds"\n', "")
     text = text.replace('schematic = "build/netlist/ddcc.spice"', f'schematic = "{netlist}"')
-    text = re.sub(r'deck = "benches/', f'deck = "{ROOT}/benches/', text)
+    text = re.sub(r'deck = "benches/', f'deck = "{decks}/', text)
     text = re.sub(r'(?s)# -{10,}\n# Committed views.*', '', text)
     path = Path(folder) / "ddcc.toml"
     path.write_text(text)

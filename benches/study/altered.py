@@ -2,13 +2,13 @@
 # altered.py    Sizing and schematic runs of the altered specifications
 # ==============================================================================
 
-# Run from the repository root, after `python3 -m mikbody tables`:
+# Run from the repository root:
 #
 #     PYTHONPATH=. python3 benches/study/altered.py [--case NAME] [--sizes FILE] [--corner tt]
 #
 # Each case of design/variants is sized, emitted, netlisted and simulated in
-# its own folder under --out, and the outcome of every case run goes to the
-# report and the datasheet's table.
+# its own folder under --out, and the cases run go to the report and to the
+# datasheet's table.
 
 import argparse
 import os
@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import variants  # noqa: E402
 from mikbody import altered  # noqa: E402
-from mikbody.compare import SIMULATION_ERROR, CompareError  # noqa: E402
+from mikbody.compare import SIMULATION_ERROR  # noqa: E402
 
 VARIANTS = ROOT / "design" / "variants"
 DESIGN = ROOT / "design" / "ddcc.toml"
@@ -88,7 +88,7 @@ def inputs(variant, folder):
     return limits, design, config
 
 
-def size(variant, folder, limits, design, config, jobs, case):
+def size(folder, limits, design, config, jobs, case):
     sizes = folder / "ddcc.sizes.toml"
     command = [sys.executable, "-m", "mikbody", "size", "--limits", limits, "--config", config,
                "--design", design, "--out", sizes, "--jobs", jobs]
@@ -127,16 +127,17 @@ def run_case(variant, out, given, corners, jobs):
             shutil.copyfile(given, sizes)
             case.sizes = "given"
         else:
-            sizes = size(variant, folder, limits, design, config, jobs, case)
+            sizes = size(folder, limits, design, config, jobs, case)
             if sizes is None:
                 return case
 
         # views in the case's folder
-        step("mikbody emit", [sys.executable, "-m", "mikbody", "emit", "--sizes", sizes, "--design", design,
-              "--schematic-dir", folder / "xschem", "--layout-dir", folder / "layout",
-              "--bench-dir", folder / "benches"], folder / "emit.log")
-        step("mikbody netlist", [sys.executable, "-m", "mikbody", "netlist", folder / "xschem" / "ddcc.sch",
-              "--out", folder / "netlist"], folder / "netlist.log")
+        mikbody = [sys.executable, "-m", "mikbody"]
+        step("mikbody emit", mikbody + ["emit", "--sizes", sizes, "--design", design,
+                                        "--schematic-dir", folder / "xschem", "--layout-dir", folder / "layout",
+                                        "--bench-dir", folder / "benches"], folder / "emit.log")
+        step("mikbody netlist", mikbody + ["netlist", folder / "xschem" / "ddcc.sch", "--out", folder / "netlist"],
+             folder / "netlist.log")
 
         # schematic runs, judged against the altered rows
         rows = altered.read_rows(limits, config)
@@ -150,7 +151,7 @@ def run_case(variant, out, given, corners, jobs):
         # predicted against simulated, for a changed condition every row
         changed = None if variant.conditions else set(variant.limits)
         case.comparisons = altered.comparisons_of(case.judgements, altered.read_predictions(sizes), changed)
-    except (StepError, altered.AlteredError, CompareError, OSError) as error:
+    except (StepError, ValueError, OSError) as error:
         case.failed = True
         case.reason = str(error).split("\n")[0]
         print(f"{variant.name}: {error}", file=sys.stderr)
@@ -197,6 +198,8 @@ def main(argv=None):
     except altered.AlteredError as error:
         print(f"altered: {error}", file=sys.stderr)
         return 1
+    # the commit at the start, since a long study can outlast it
+    made = commit()
     cases = []
     for variant in selected:
         print(f"{variant.name}: {variant.about}", flush=True)
@@ -205,7 +208,6 @@ def main(argv=None):
         cases.append(case)
 
     command = shlex.join(["PYTHONPATH=.", "python3", SCRIPT] + (argv if argv is not None else sys.argv[1:]))
-    made = commit()
     for path, text in ((arguments.report, altered.markdown(cases, command, made)),
                        (arguments.table, altered.rst(cases, command, made))):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -45,8 +45,10 @@ The package runs as `python3 -m mikbody COMMAND`:
 | `cut` | names the least cut of the x stage that the tables say fails the voltage gain error, and writes the fault patch that plants it |
 | `predict` | predicts every binding figure, peaking, bulk shift, saturation margin and noise at each corner from design/ddcc.sizes.toml and the tables |
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
-| `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file, and the bench decks |
+| `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file, and the bench decks with the conditions of the design file (`--design`) |
 
 `python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic, and CI fails it below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
+
+`PYTHONPATH=. python3 benches/study/altered.py` sizes the conveyor on each altered specification of design/variants, simulates the schematic of the sizes at every corner with the variant's conditions, and writes reports/altered.md and doc/altered_table.rst. Each case runs in its own folder under build/study/altered, and `--case NAME --sizes FILE` runs one case on given sizes.
 
 The tool needs numpy. The plots in doc/figures come from `PYTHONPATH=. python3 doc/figures/tables_plot.py`, which also needs matplotlib; CI does not run it.

@@ -191,7 +191,7 @@ class Search:
     # points ---------------------------------------------------------------
 
     def evaluate(self, indices, limit=None):
-        """Evaluate the points not seen yet, within the budget or a lower limit; the positions of all seen.
+        """Evaluate the points not seen yet, within the budget or another limit; the positions of all seen.
 
         A point left out by the count has the position None.
         """
@@ -204,7 +204,7 @@ class Search:
             if key not in self.points.order and key not in seen:
                 seen.add(key)
                 fresh.append(key)
-        room = min(self.settings.budget, self.settings.budget if limit is None else limit) - self.evaluations
+        room = (self.settings.budget if limit is None else limit) - self.evaluations
         fresh = fresh[:max(room, 0)]
         for start in range(0, len(fresh), self.settings.batch):
             part = np.array(fresh[start:start + self.settings.batch], dtype=np.int64)

@@ -360,8 +360,10 @@ class Evaluator:
             _start(*self.arguments)
 
     def figures(self, indices):
-        # even parts of at most CHUNK points, at least one a worker
-        count = max(self.jobs if self.pool else 1, math.ceil(len(indices) / CHUNK))
+        # even parts of at most CHUNK points, and two parts of a batch of a
+        # generation or more, whatever the count of workers, so that a run on
+        # one core judges every point as a run on two does
+        count = max(math.ceil(len(indices) / CHUNK), 2 if len(indices) >= CHUNK // 2 else 1)
         parts = [part for part in np.array_split(indices, count) if len(part)]
         if self.pool:
             results = list(self.pool.map(_figures, parts))
@@ -436,7 +438,9 @@ def binding_rows(result, evaluate):
             moved[column] += step
             if 0 <= moved[column] < len(dimension.values):
                 neighbours.append(moved)
-        positions = outcome.search.evaluate(neighbours) if neighbours else []
+        # the neighbours are judged past the search's budget
+        positions = outcome.search.evaluate(neighbours, outcome.search.evaluations + len(neighbours)) \
+            if neighbours else []
         smaller = [position for position in positions
                    if position is not None and outcome.points.area[position] < area]
         if not smaller:

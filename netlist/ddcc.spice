@@ -12,27 +12,27 @@ XM5 IB VG VDD BA sky130_fd_pr__pfet_01v8_lvt L=20 W=16 nf=2 ad=4.64 as=2.32 pd=3
 + sd=0 mult=1 m=1
 XM6 IB VG VDD BB sky130_fd_pr__pfet_01v8_lvt L=20 W=16 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0
 + sd=0 mult=1 m=1
-XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM10 GN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0
-+ sd=0 mult=1 m=1
-XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0120833333 nrs=0.0120833333
-+ sa=0 sb=0 sd=0 mult=1 m=1
-XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=24.18 nf=3 ad=4.6748 as=4.6748 pd=33.4 ps=33.4 nrd=0.011993383 nrs=0.011993383
-+ sa=0 sb=0 sd=0 mult=1 m=1
+XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=12 W=72 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0.00402777778
++ nrs=0.00402777778 sa=0 sb=0 sd=0 mult=1 m=1
+XM10 GN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=12 W=72 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0.00402777778
++ nrs=0.00402777778 sa=0 sb=0 sd=0 mult=1 m=1
+XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0
++ sb=0 sd=0 mult=1 m=1
+XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=64.48 nf=8 ad=9.3496 as=11.687 pd=66.8 ps=83.5 nrd=0.00449751861
++ nrs=0.00449751861 sa=0 sb=0 sd=0 mult=1 m=1
 XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.00402777778 nrs=0.00402777778
 + sa=0 sb=0 sd=0 mult=1 m=1
 XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72.54 nf=9 ad=11.687 as=11.687 pd=83.5 ps=83.5 nrd=0.00399779432
 + nrs=0.00399779432 sa=0 sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC2 BB Y2 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+XC2 BB Y2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XR3 BA Y3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XR4 BB X VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-XCC GN X sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
+XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XCC GN X sky130_fd_pr__cap_mim_m3_1 W=57 L=57 MF=1 m=1
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0
 + sd=0 mult=1 m=1
 XMA1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0

@@ -193,16 +193,16 @@ C {lab_pin.sym} 460 160 0 1 {name=l24
 sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 160 0 0 {name=M9
-W=40
-L=20
-nf=2
+W=72
+L=12
+nf=6
 mult=1
-ad=5.8
-pd=40.58
-as=11.6
-ps=81.16
-nrd=0.00725
-nrs=0.00725
+ad=10.44
+pd=73.74
+as=13.92
+ps=98.32
+nrd=0.00402777778
+nrs=0.00402777778
 sa=0
 sb=0
 sd=0
@@ -221,16 +221,16 @@ C {lab_pin.sym} 700 160 0 1 {name=l28
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 160 0 0 {name=M10
-W=40
-L=20
-nf=2
+W=72
+L=12
+nf=6
 mult=1
-ad=5.8
-pd=40.58
-as=11.6
-ps=81.16
-nrd=0.00725
-nrs=0.00725
+ad=10.44
+pd=73.74
+as=13.92
+ps=98.32
+nrd=0.00402777778
+nrs=0.00402777778
 sa=0
 sb=0
 sd=0
@@ -249,16 +249,16 @@ C {lab_pin.sym} 940 160 0 1 {name=l32
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=M15
-W=24
+W=64
 L=8
-nf=3
+nf=8
 mult=1
-ad=4.64
-pd=33.16
-as=4.64
-ps=33.16
-nrd=0.0120833333
-nrs=0.0120833333
+ad=9.28
+pd=66.32
+as=11.6
+ps=82.9
+nrd=0.00453125
+nrs=0.00453125
 sa=0
 sb=0
 sd=0
@@ -277,16 +277,16 @@ C {lab_pin.sym} 220 320 0 1 {name=l36
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 320 0 0 {name=M16
-W=24.18
+W=64.48
 L=8
-nf=3
+nf=8
 mult=1
-ad=4.6748
-pd=33.4
-as=4.6748
-ps=33.4
-nrd=0.011993383
-nrs=0.011993383
+ad=9.3496
+pd=66.8
+as=11.687
+ps=83.5
+nrd=0.00449751861
+nrs=0.00449751861
 sa=0
 sb=0
 sd=0
@@ -376,8 +376,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 480 0 0 {name=C1
 model=cap_mim_m3_1
-W=14
-L=14
+W=5
+L=5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 440 450 0 0 {name=l52
@@ -402,8 +402,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 480 0 0 {name=C2
 model=cap_mim_m3_1
-W=14
-L=14
+W=5
+L=5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 920 450 0 0 {name=l57
@@ -428,8 +428,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 640 0 0 {name=C3
 model=cap_mim_m3_1
-W=14
-L=14
+W=5
+L=5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 440 610 0 0 {name=l62
@@ -454,8 +454,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 640 0 0 {name=C4
 model=cap_mim_m3_1
-W=14
-L=14
+W=5
+L=5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 920 610 0 0 {name=l67
@@ -466,8 +466,8 @@ sig_type=std_logic
 lab=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CC
 model=cap_mim_m3_1
-W=50
-L=50
+W=57
+L=57
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l69

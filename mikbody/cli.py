@@ -115,11 +115,14 @@ def run(arguments):
         least = size.choose_cut(cuts, limit)
         if least:
             print(f"cut: the least cut of any kind past {limit:g} % is {least.text()}, {least.error:.3f} % at tt")
-        chosen = size.choose_cut(cuts, limit, sizes["xstage"])
+        # past the limit by the sizing's guard band of the row, so that the
+        # tables' tolerance against ngspice cannot hide the fault
+        beyond = 1.0 + size.CUT_GUARD
+        chosen = size.choose_cut(cuts, limit, sizes["xstage"], beyond)
         if chosen is None:
-            print(f"cut: no cut of the finger width within the tables' bins passes {limit:g} %")
+            print(f"cut: no cut that the layout draws passes {limit * beyond:g} %")
             return 3
-        print(f"cut: the least cut of the finger width past {limit:g} % is {chosen.text()}, "
+        print(f"cut: the least cut that the layout draws past {limit * beyond:g} % is {chosen.text()}, "
               f"{chosen.error:.3f} % at tt")
         if arguments.patch:
             ratio = sizes["xstage"]["w_z"] / sizes["xstage"]["w"]

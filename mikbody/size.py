@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mikbody import conditions as bench_conditions, ddcc_model, kit as kits, predict, search, tables
+from mikbody import conditions as bench_conditions, ddcc, ddcc_model, kit as kits, predict, search, tables
 from mikbody.search import Row
 from mikbody.sizes import GROUPS, read_sizes
 
@@ -733,8 +733,8 @@ def report(result):
 # Cut of the x stage
 # ------------------------------------------------------------------------------
 
-PATCH_HEAD = """Deliberate test bug: cuts the finger width of the x stage in the sizing
-output to {cut}, the cut that mikbody cut names, so M15, and M16 with it,
+PATCH_HEAD = """Deliberate test bug: cuts the x stage in the sizing output to
+{cut}, the cut that mikbody cut names, so M15, and M16 with it,
 drive X with a lower loop gain. The voltage gain error must then fail; the
 tables predict {error:.2f} % at tt.
 
@@ -799,13 +799,24 @@ def row_limit(limits_path, name, sense="max"):
     raise SizeError(f"{limits_path} has no row {name} with a {sense}")
 
 
-def choose_cut(cuts, limit, stage=None):
-    # past the limit with every device saturated; with the stage given, a cut of
-    # the finger width alone, because the layout stacks the loop devices on the
-    # x stage's footprint, which fewer or shorter fingers leave too narrow
-    failing = [cut for cut in cuts if cut.error > limit and cut.margin >= 0]
+# The layout stacks the loop devices on the x stage's tier, and a stage of
+# fewer fingers at its length leaves them overhanging its footprint
+STAGE_FINGERS = 3
+
+# A planted cut lies this far past the limit, as a fraction of it: the guard
+# band of the voltage gain error in design/ddcc.toml
+CUT_GUARD = 0.2
+
+
+def choose_cut(cuts, limit, stage=None, beyond=1.0):
+    """The least cut past limit x beyond with every device saturated, None without one.
+
+    With the stage given, the cut keeps its length and at least STAGE_FINGERS
+    fingers, which the layout draws.
+    """
+    failing = [cut for cut in cuts if cut.error > limit * beyond and cut.margin >= 0]
     if stage is not None:
-        failing = [cut for cut in failing if cut.nf == stage["nf"] and cut.l == stage["l"]]
+        failing = [cut for cut in failing if cut.l == stage["l"] and STAGE_FINGERS <= cut.nf <= stage["nf"]]
     return least_cut(failing) if failing else None
 
 

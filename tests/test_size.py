@@ -225,6 +225,23 @@ class Cuts(unittest.TestCase):
         self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0, self.STAGE), narrow)
         self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0), fewer)
 
+    def test_fewer_fingers_that_the_layout_draws(self):
+        # a stage of 8 fingers may be cut to 3 at its length, not to 2 or to another length
+        stage = {"w": 8.0, "nf": 8, "l": 8.0}
+        three = size.Cut(3.0, 3, 8.0, 2.7, 10.0)
+        two = size.Cut(4.0, 2, 8.0, 2.6, 10.0)
+        shorter = size.Cut(16.0, 8, 4.0, 2.5, 10.0)
+        self.assertIs(size.choose_cut([two, shorter, three], 2.0, stage), three)
+        self.assertIs(size.choose_cut([three, shorter, two], 2.0, stage), three)
+
+    def test_past_the_guard(self):
+        # 2.39 % lies inside 2 % x 1.2 and 2.41 % past it
+        inside = size.Cut(5.0, 5, 8.0, 2.39, 10.0)
+        past = size.Cut(4.0, 4, 8.0, 2.41, 10.0)
+        stage = {"w": 8.0, "nf": 8, "l": 8.0}
+        self.assertIs(size.choose_cut([inside, past], 2.0, stage, 1.2), past)
+        self.assertIsNone(size.choose_cut([inside], 2.0, stage, 1.2))
+
     def test_patch_applies(self):
         folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, folder)

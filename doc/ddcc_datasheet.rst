@@ -962,9 +962,15 @@ Where the y input current is within 0.3 nA, Iz at Ix = 0 still stays at 0.54 to 
 10.1 Method
 -----------
 
-Each size takes its values from a ladder in ``design/ddcc.toml``: finger widths from the tables' widths, lengths and finger counts for the input halves, replica halves, mirror load, x stage and current sources, and the sides of CC and C_B. The replica halves take the input halves' length and fingers, because the input array draws them in one row. The Z side of the x stage and of the sources is not searched. It is drawn wider by the ratio that centres the current gain, finite loop gain included, between Z at 0.15 V and 0.35 V, from the gm of M16 at both drain voltages in the tt table. The ratio comes to 1.0075, the 8.06 um fingers that the ngspice runs of section 9.2 had found. The bias-loop devices and R_L are inputs of the design file.
+Each size takes its values from a range in ``design/ddcc.toml``: finger widths from the tables' seven widths (1 to 25 um), lengths from the tables' ten lengths (0.35 um or 0.15 um to 20 um), finger counts, and the sides of CC and C_B from 4 to 80 um in steps of about 1.2. A bound other than the kit's is written beside its range: the input halves take an even finger count, since the array puts VDD on the inner strips, and the x stage at least three fingers of 8 um, since the layout stacks the loop devices on its tier. The replica halves take the input halves' length and fingers, because the input array draws them in one row. The Z side of the x stage and of the sources is not searched. It is drawn wider by the ratio that centres the current gain, finite loop gain included, between Z at 0.15 V and 0.35 V, from the gm of M16 at both drain voltages in the tt table. The bias-loop devices, the IREF mirror and R_L stay choices of the design file, each with its reason; the design file holds no point of sizes, and a ``[start]`` section is refused.
 
-A point is judged by the tables' model of section 7 at every corner and at codes 0, 1, 16 and 31. Every binding and own row that the model gives holds a target inside its limit, and rules cover what no row measures directly. The search runs coordinate passes over the ladders. From a start it first lowers the summed shortfall against the targets until every target is met, and then takes, one size at a time, the least area of the values that keep every target. It starts once from the middle of every ladder and once from the hand-chosen sizes, and keeps the least-area end point that meets every target. Area here is the sum of gate, plate and resistor-body areas.
+The conditions of the benches (load, supply of each corner, IREF, the codes and the DAC's mapping) are read from ``[conditions]`` of the design file and the corners of the limits, by the sizing and by the bench stimulus alike, so a changed load is one line.
+
+A point is judged by the batch model of the conveyor (``mikbody/ddcc_model.py``), which follows the tables' model of section 7 over arrays of points, corners and codes at once, at every corner and at codes 0, 1, 16 and 31. ``tests/test_model.py`` holds it against the scalar model of ``mikbody/predict.py`` at three points and every corner, within 1 % or 0.05 dB. The tables are stacked once into memory-mapped arrays that every worker reads. Every binding and own row that the model gives holds a target inside its limit, and rules cover what no row measures directly.
+
+The search (``mikbody/search.py``) knows no cell: it takes the ranges, the rows and a batch evaluator. It runs three stages within one count of evaluations, with a fixed seed: a scrambled Sobol sample of 1,024 points over the whole space; differential evolution (scipy's, on the indices of the ranges, 128 points a generation, 3,072 evaluations) seeded with the sample's best points; and local searches of one-step moves, from the four best points found at least four steps apart. A local search takes the best single step, and the best few improving steps together; where single steps stall it tries pairs of steps, one up and the other down or both the same way, one stalled search a round. Points are ranked with those that meet every target first, by least area, and the rest by their summed shortfall against the targets, a row without a figure counting as 100 % short. The least-area point that meets every target is written. Area here is the sum of gate, plate and resistor-body areas.
+
+When no point meets every target, the tool writes nothing and exits with 3. It prints each row's best figure alone with "out of reach" only for a row that no point meets alone, the smallest sets of rows that no evaluated point meets together (every set of up to three rows is tried, and else one set is built from the whole by dropping rows while no point meets the rest), and the point nearest to meeting all.
 
 The targets and rules are listed below.
 
@@ -982,7 +988,7 @@ The targets and rules are listed below.
      - predicted within 0.4 % of the extracted figure
    * - voltage_gain_error, current_gain_error (%)
      - 2, 3
-     - 1.6, 2
+     - 1.6, 2.1
      - tolerance 30 %
    * - follower_bandwidth (Hz)
      - 1000

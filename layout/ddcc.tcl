@@ -36,6 +36,11 @@ set rail_above   0.41
 # 1.34 um from capm to unrelated met3 (capm.11).
 set cap_clearance 1.6
 
+# Met4 drops pass 0.5 um from the edge of a MIM unit, which keeps them 0.3 um
+# from the met4 strip of its bottom plate (met4.2) and 0.4 um from its top
+# plate (met4.5b).
+set drop_clearance 0.5
+
 # ==============================================================================
 # Procedures
 # ==============================================================================
@@ -696,7 +701,10 @@ for {set index 0} {$index < [llength $row_b]} {incr index} {
     }
     set left [tcl::mathfunc::min {*}[lmap name $names {lindex [lib::bbox $name] 0}]]
     if {$kind eq "mim"} {
-        lappend blocked [list $left [right_edge $names]]
+        foreach name $names {
+            lassign [lib::bbox $name] unit_x1 - unit_x2 -
+            lappend blocked [list $unit_x1 $unit_x2]
+        }
     }
     lappend row_b_mos {*}$mos_items
     lappend row_b_caps {*}$cap_items
@@ -721,7 +729,9 @@ lappend planned [list top VDD $vdd_x 0.0 met1]
 # ------------------------------------------------------------------------------
 
 # Bus drops from the array run on met3 into the upper channel, or on met4
-# straight down to the lower one, past the MIM units of the row.
+# straight down to the lower one, past or between the MIM units of the row.
+# Every drop stays 2 um inside the ends of the array buses.
+set drop_span [list [expr {$pair_x + 2.0}] [expr {$pair_x + $pair_width - 2.0}]]
 set avoid [concat $pair_avoid [lmap pin $planned {lindex $pin 2}]]
 set drops {}
 foreach {net channel layer} {
@@ -742,11 +752,12 @@ foreach {net channel layer} {
         if {[lrange $pin 0 1] eq [list $channel $net]} {lappend xs [lindex $pin 2]}
     }
     set wanted [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    set wanted [expr {min(max($wanted, $pair_x + 2.0), $pair_x + $pair_width - 2.0)}]
-    if {$layer eq "met4"} {
-        set drop_x [lib::free_x {top bottom} $wanted $avoid $blocked]
-    } else {
-        set drop_x [lib::free_x {top bottom} $wanted $avoid]
+    lassign $drop_span low high
+    set wanted [expr {min(max($wanted, $low), $high)}]
+    set drop_blocked [expr {$layer eq "met4" ? $blocked : {}}]
+    if {[catch {lib::free_x {top bottom} $wanted $avoid $drop_blocked $drop_span \
+            1.0 $drop_clearance} drop_x]} {
+        error "no room for the $net drop to the $channel channel on the array bus: $drop_x"
     }
     lappend avoid $drop_x
     lappend drops [list $net $channel $layer $drop_x]

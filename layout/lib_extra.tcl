@@ -182,18 +182,29 @@ proc lib::channel_pins {channel} {
     return [dict get $pins $channel]
 }
 
-# nearest x to WANTED that keeps CLEARANCE from every pin of the channels,
-# from the listed x values and out of the BLOCKED {x1 x2} ranges
-proc lib::free_x {channels wanted {avoid {}} {blocked {}} {clearance 1.0}} {
+# nearest x to WANTED that keeps CLEARANCE from every pin of the channels
+# and from the listed x values, and MARGIN from the BLOCKED {x1 x2} ranges.
+# A SPAN {low high} holds the search to a bus, since a drop past the bus end
+# lands on nothing and leaves its net open.
+proc lib::free_x {channels wanted {avoid {}} {blocked {}} {span {}} {clearance 1.0} {margin 1.0}} {
     set taken $avoid
     foreach channel $channels {
         foreach pin [channel_pins $channel] {
             lappend taken [lindex $pin 1]
         }
     }
-    for {set step 0} {$step < 4000} {incr step} {
+    if {$span ne ""} {
+        lassign $span low high
+        set steps [expr {int(ceil(max($wanted - $low, $high - $wanted) / 0.05))}]
+    } else {
+        set steps 4000
+    }
+    for {set step 0} {$step <= $steps} {incr step} {
         foreach sign {1 -1} {
             set x [expr {$wanted + $sign * $step * 0.05}]
+            if {$span ne "" && ($x < $low || $x > $high)} {
+                continue
+            }
             set clear 1
             foreach other $taken {
                 if {abs($x - $other) < $clearance} {
@@ -202,8 +213,8 @@ proc lib::free_x {channels wanted {avoid {}} {blocked {}} {clearance 1.0}} {
                 }
             }
             foreach range $blocked {
-                lassign $range low high
-                if {$x > $low - $clearance && $x < $high + $clearance} {
+                lassign $range range_low range_high
+                if {$x > $range_low - $margin && $x < $range_high + $margin} {
                     set clear 0
                 }
             }
@@ -211,6 +222,9 @@ proc lib::free_x {channels wanted {avoid {}} {blocked {}} {clearance 1.0}} {
                 return [grid $x]
             }
         }
+    }
+    if {$span ne ""} {
+        error "no free x near $wanted between $low and $high"
     }
     error "no free x near $wanted"
 }

@@ -8,11 +8,11 @@ The project needs the tools of the `chip` machine on PATH: ngspice 45, xschem, M
 
 Run the main job, which sweeps the kit's tables, predicts the conveyor's figures, builds the schematic, netlist and layout from source, runs the sign-off and compares the predictions with ngspice:
 
-    make
+    python3 -m pip install -q numpy scipy==1.17.1 && make
 
 Run the tests:
 
-    make test
+    python3 -m pip install -q numpy scipy==1.17.1 && make test
 
 `signoff` judges the design. It is a tool the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
@@ -21,7 +21,7 @@ Run the tests:
 | path | contents |
 |---|---|
 | mikbody/ | the Python package: sizes reader, device list, schematic and netlist writer, tables, design equations, predictions and their comparison |
-| design/ | the sizing targets, ladders and fixed choices (ddcc.toml) and the sizes file that `mikbody size` writes from them, which schematic and layout both read |
+| design/ | the bench conditions, search settings, ranges, choices and targets (ddcc.toml), the sizes file that `mikbody size` writes from them, which schematic and layout both read, and the altered specifications of the study (variants/) |
 | xschem/ | the generated schematic and symbol of the conveyor |
 | netlist/ | the netlist written by xschem from the schematic |
 | layout/ | Magic Tcl scripts and the generated device table that they place |
@@ -41,7 +41,7 @@ The package runs as `python3 -m mikbody COMMAND`:
 | command | what it does |
 |---|---|
 | `tables` | sweeps the lvt PMOS and NMOS and the passives of the kit in ngspice at every corner of the limits into build/tables, cached by kit, corner and grid |
-| `size` | chooses every size of the conveyor from the limits, the own rows of signoff/ddcc.toml and the tables, within the targets and ladders of design/ddcc.toml, and writes design/ddcc.sizes.toml with the predicted figures, the row that binds each size and the rows out of reach; it prints the frontiers it explored |
+| `size` | chooses every size of the conveyor from the limits, the own rows of signoff/ddcc.toml and the tables, within the conditions, ranges and targets of design/ddcc.toml, by a seeded search (Sobol sample, differential evolution, local steps) within a count of evaluations, and writes design/ddcc.sizes.toml with the predicted figures and the rows that bind each size; it prints the frontiers of bandwidth against supply current and of offset against area. Exit 0: sizes written; 3: no point meets every target, nothing written, and the rows that no point meets together, each row's best alone and the nearest point are printed; 1: a refused input. `--check` sizes again into a scratch file and exits 1 unless it equals the committed file byte for byte |
 | `cut` | names the least cut of the x stage that the tables say fails the voltage gain error, and writes the fault patch that plants it |
 | `predict` | predicts every binding figure, peaking, bulk shift, saturation margin and noise at each corner from design/ddcc.sizes.toml and the tables |
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
@@ -51,4 +51,4 @@ The package runs as `python3 -m mikbody COMMAND`:
 
 `PYTHONPATH=. python3 benches/study/altered.py` sizes the conveyor on each altered specification of design/variants, simulates the schematic of the sizes at every corner with the variant's conditions, and writes reports/altered.md and doc/altered_table.rst. Each case runs in its own folder under build/study/altered, and `--case NAME --sizes FILE` runs one case on given sizes.
 
-The tool needs numpy. The plots in doc/figures come from `PYTHONPATH=. python3 doc/figures/tables_plot.py`, which also needs matplotlib; CI does not run it.
+The tool needs numpy and scipy 1.17.1 (`python3 -m pip install numpy scipy==1.17.1`; .ci/run installs them where missing). The search's draws follow scipy's version, so another version may size differently and fail `size --check`. `PYTHONPATH=. python3 benches/bench_size.py` times a sizing from scratch on the cached tables and prints wall time, CPU time, points and peak memory; `--seeds 1,2,3` sizes again with other seeds. The plots in doc/figures come from `PYTHONPATH=. python3 doc/figures/tables_plot.py`, which also needs matplotlib; CI does not run it.

@@ -1040,7 +1040,7 @@ The loop model breaks each loop at the gates it drives and puts one pole at ever
 10.2 Sizes
 ----------
 
-The sizes of the tool and of the hand-chosen core are listed below, with the rows that fail at the next value of less area. The rows are as the tool printed them, at their worst corner.
+The sizes of the tool and of the hand-chosen core of the earlier issues are listed below, with the rows that fail at the next value of less area, as ``python3 -m mikbody size`` printed them at their worst corner (commit of this section's sizes file, seed 20261225). No hand-chosen size entered the search; the table only sets them side by side.
 
 .. list-table::
    :header-rows: 1
@@ -1053,37 +1053,37 @@ The sizes of the tool and of the hand-chosen core are listed below, with the row
    * - input halves
      - 24/20, 2
      - 24/20, 2
-     - length: VG loop 18.4 dB and 41 degrees at ff_hot; finger width: bandwidth 1136 Hz, PSRR 40.5 dB and offset 14.9 mV at ss_cold; fingers at the end of the ladder
+     - length: VG loop 18.4 dB and 41 degrees; finger width: voltage gain error 1.60 %, bandwidth 849 Hz, offset 14.8 mV; fingers at the least value of the range
    * - replica halves
      - 16/20, 2
      - 16/20, 2
-     - a narrower replica raises the pair current: supply with IREF 108.5 nA at ss_cold, peaking 2.26 dB at ff_hot
+     - a narrower replica raises the pair current: supply with IREF 108.7 nA, peaking 1.54 dB
    * - mirror load
      - 40/20, 2
-     - 40/20, 2
-     - length: PSRR 44.2 dB and offset 13.2 mV at ss_cold; width: PSRR 44.0 dB at ss_cold, offset 14.0 mV at ff_hot
+     - 72/12, 6
+     - length: voltage gain error 1.62 %, offset 14.2 mV; width and fingers: offset 13.2 mV and the gain node 11 mV off DB
    * - x stage
      - 24/8, 3
-     - 24/8, 3
-     - width: PSRR 29.8 dB and z_compliance 2.75 % at ss_cold; fingers: PSRR 39.6 dB at ss_cold; length at the end of its ladder
+     - 64/8, 8
+     - width: PSRR 36.1 dB, offset 15.1 mV and z_compliance 2.89 %; fingers: PSRR 45.1 dB; length at the least value of the range
    * - current sources
      - 72/4, 9
      - 72/4, 9
-     - length: VGP loop 19.8 dB and 27 degrees at ff_hot; width: saturation margin -4.2 mV at ss_cold; fingers: voltage gain error 1.64 % at ff_hot
+     - length: VGP loop 19.8 dB and 27 degrees; width: saturation margin -4.2 mV; fingers: voltage gain error 1.81 %
    * - CC
      - 50 x 50
-     - 50 x 50
-     - peaking 1.17 dB at ff_hot
+     - 57 x 57
+     - peaking 1.22 dB over the codes
    * - C_B
      - 22 x 22
-     - 14 x 14
-     - the end of its ladder
+     - 4 x 4
+     - the least value of the range
    * - Z side
      - 8.06 um fingers
      - 8.06 um fingers
      - trimmed, not searched
 
-The x stage's length ladder starts at 8 um, because the layout stacks the loop devices on the x stage's tier and a shorter stage leaves MB1C overhanging. The search from the middle of the ladders stopped with the supply current with IREF at 112.9 nA at ss_cold, short of its target; with the ladders visited in reverse order it reached every target at 13,537 um2. Both orders end at the same sizes from the hand-chosen start.
+The search found the input halves, replica, sources and compensation of the hand-chosen core again, from a sample and an evolution that knew nothing of it, and chose a wider mirror load at a shorter length and an x stage of eight fingers instead of three, whose PSRR and gain-node balance bind the x stage's fingers. The search's settings (population, evolution, starts) were chosen from runs on this specification with seeds 1 to 7 (section 10.7), so this is not a test of them on a specification they had not seen; section 10.8 is.
 
 10.3 Frontiers
 --------------

@@ -373,3 +373,78 @@ The Z copy was repaired with a 0.75 % wider Z side and a 24/8 x stage, the x sta
      - serious
      - ``mikbody size`` now writes nothing and exits 3; ``tests/test_size.py`` holds it with a limit just past the tables.
      - Closed.
+
+7 Review of the search from the specification alone
+===================================================
+
+``mikbody size`` now searches from the specification alone: no start of sizes, ranges over the kit's widths and lengths, the bench conditions read from the design file, a batch model over points, corners and codes, and a seeded search of a Sobol sample, differential evolution and local steps (datasheet, section 10.1). One reviewer read only the specification's limits and the new plan (datasheet section 10.1 and ``design/ddcc.toml``), and ran nothing. Ids are of this section. The runs named are of this issue's commits, given in the datasheet's section 10 with their commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - finding
+     - severity
+     - what was done
+     - run and status
+   * - S1
+     - The tool writes a point on the model's word alone, and the least-area point is where the model errs in its own favour.
+     - blocking
+     - Nothing inside the tool: no ngspice run judges a candidate before it is written. The written sizes go through ``signoff run`` after extraction, and the altered-specification study runs the schematic benches on every case's sizes (datasheet 10.8).
+     - Open. The tool's prediction against the extracted figure of every row is in datasheet 10.4 and ``reports/predictions.md``.
+   * - S2
+     - The offset guard (13.05 of 15 mV) is smaller than the scatter of the 40-sample statistic.
+     - blocking
+     - Not changed; the offset row runs with signoff's fixed seed, so the committed figure is one draw of the statistic.
+     - Open. No run with other mismatch seeds was made in this issue.
+   * - S3
+     - PSRR is modelled without the substrate path, supply_current_top and area are stretch rows, and the unmodelled rows (noise, thd, input_range) drift with the least area.
+     - major
+     - The report lists every row the model does not give ("not modelled by the sizing"). supply_current_top stays a stretch row, as in the limits.
+     - Open for the PSRR substrate term; the unmodelled rows are judged by signoff only.
+   * - S4
+     - A row without a figure counts 100 % short while figures can be far more, and shortfalls in different units are summed.
+     - major
+     - Each shortfall is divided by its target; a missing figure counts as 100 % so that fewer missing rows rank ahead (``tests/test_search.py``, missing rows rank behind).
+     - Partly: the ranking by count of missing figures first and the normalisation by guard band were not built.
+   * - S5
+     - The loop phase rule holds no margin at tt and ss_cold, where the model errs by up to 8 degrees either way.
+     - major
+     - Not changed. CI runs benches/loops.py at codes 0, 1, 16 and 31 on the schematic, which fails below 45 degrees.
+     - Open for the per-corner margins; the loop script's result on the new sizes is in datasheet 10.4.
+   * - S6
+     - 6,144 evaluations over 3.3e13 points leave the result hanging on the seed.
+     - major
+     - Measured with ``benches/bench_size.py --seeds``: some seeds find no point that meets every target (datasheet 10.7).
+     - Open: the committed seed meets every target; others do not, which is a listed miss of the tool.
+   * - S7
+     - The fixed choices (R_L, the bias-loop devices) and the rule values were set under one condition and are used under any.
+     - major
+     - The altered specifications change the load and IREF with the choices held (datasheet 10.8).
+     - Open: the choices are not searched and are not checked against changed conditions.
+   * - S8
+     - The conditions are copied from the prose of the limits, and the codes are listed twice.
+     - major
+     - Not changed; the conditions live in one place for the tool and the benches (``[conditions]``), and code 0 is judged by the search's codes.
+     - Open: no check ties ``[conditions]`` to the limits' text.
+   * - S9
+     - The Z ratio is set at tt only, from the ends of the Z swing.
+     - major
+     - Not changed (as finding S7 of section 6).
+     - z_compliance and current_gain_error after extraction in datasheet 10.4.
+   * - S10
+     - The verdict names conflicts from points a summed objective happened to visit, and does not tell a range bound from a physical limit.
+     - major
+     - The report says "no evaluated point meets these rows together", and the binding list says where a size stands at the end of its range.
+     - Partly; no short search on a conflict's own shortfall is run before it is named.
+   * - S11
+     - The res and cap corners may not be applied, and a corner outside the tables would be judged against the nearest.
+     - major
+     - Read ``mikbody/tables.py``: the passives and devices are swept at every corner of the limits before a search, so no corner lacks its tables.
+     - Closed by reading.
+   * - S12
+     - A fixed seed alone does not give the same file byte for byte.
+     - minor
+     - scipy is pinned to 1.17.1 in CI and pyproject.toml; a batch is split into parts by its size, not by the count of workers; equal areas go to the least index tuple (``tests/test_search.py``).
+     - CI runs ``mikbody size --check``; its result is in the closing note of this issue.

@@ -18,13 +18,13 @@ set devices {
     M17   {kind pfet_01v8_lvt      w 72     finger 8     l 4     nf 9  pins {D X G VGP S VDD B VDD}}
     M18   {kind pfet_01v8_lvt      w 72.54  finger 8.06  l 4     nf 9  pins {D Z G VGP S VDD B VDD}}
     R1    {kind res_xhigh_po_0p35                        l 2000        pins {P Y1 M BA B VSS}}
-    C1    {kind cap_mim_m3_1       w 5                   l 5           pins {c0 BA c1 Y1}}
+    C1    {kind cap_mim_m3_1       w 4                   l 4           pins {c0 BA c1 Y1}}
     R2    {kind res_xhigh_po_0p35                        l 2000        pins {P Y2 M BB B VSS}}
-    C2    {kind cap_mim_m3_1       w 5                   l 5           pins {c0 BB c1 Y2}}
+    C2    {kind cap_mim_m3_1       w 4                   l 4           pins {c0 BB c1 Y2}}
     R3    {kind res_xhigh_po_0p35                        l 2000        pins {P Y3 M BA B VSS}}
-    C3    {kind cap_mim_m3_1       w 5                   l 5           pins {c0 BA c1 Y3}}
+    C3    {kind cap_mim_m3_1       w 4                   l 4           pins {c0 BA c1 Y3}}
     R4    {kind res_xhigh_po_0p35                        l 2000        pins {P X M BB B VSS}}
-    C4    {kind cap_mim_m3_1       w 5                   l 5           pins {c0 BB c1 X}}
+    C4    {kind cap_mim_m3_1       w 4                   l 4           pins {c0 BB c1 X}}
     CC    {kind cap_mim_m3_1       w 57                  l 57          pins {c0 GN c1 X}}
     MN0   {kind nfet_01v8_lvt      w 8      finger 2     l 4     nf 4  pins {D IREF G IREF S VSS B VSS}}
     MA1   {kind nfet_01v8_lvt      w 2      finger 1     l 8     nf 2  pins {D IB G IB S VSS B VSS}}

@@ -25,6 +25,7 @@ ORIGIN = "mikbody size"
 COMMAND = "python3 -m mikbody size"
 CHUNK = 128
 FRONTIER = 12
+DESCENT = 16
 
 # Rows the sizing models: row name -> (model figure, sense of the limit)
 MODELLED = {
@@ -425,12 +426,16 @@ class Result:
                          for dimension, index in zip(self.design.dimensions, indices))
 
 
-def binding_rows(result, evaluate):
-    """The rows that stop each size at its next value of less area."""
+def binding_rows(result):
+    """The rows that stop each size at its next value of less area, and the least-area
+    neighbour that meets every target where one has less area than the chosen point.
+
+    The neighbours are judged past the search's budget, one step of each size either way.
+    """
     outcome, design = result.outcome, result.design
     point = outcome.points.indices[result.chosen]
     area = outcome.points.area[result.chosen]
-    found = {}
+    found, better = {}, []
     for column, dimension in enumerate(design.dimensions):
         neighbours = []
         for step in (-1, 1):
@@ -438,13 +443,11 @@ def binding_rows(result, evaluate):
             moved[column] += step
             if 0 <= moved[column] < len(dimension.values):
                 neighbours.append(moved)
-        # the neighbours are judged past the search's budget
-        positions = outcome.search.evaluate(neighbours, outcome.search.evaluations + len(neighbours)) \
-            if neighbours else []
+        positions = outcome.search.evaluate(neighbours, outcome.search.evaluations + len(neighbours))
         smaller = [position for position in positions
                    if position is not None and outcome.points.area[position] < area]
         if not smaller:
-            found[dimension.name] = "the end of its range" if not neighbours else "no value of less area"
+            found[dimension.name] = "the least value of its range" if point[column] == 0 else "no value of less area"
             continue
         nearest = max(smaller, key=lambda position: outcome.points.area[position])
         failed = []
@@ -453,7 +456,12 @@ def binding_rows(result, evaluate):
             if row.gating and not row.met(value):
                 failed.append(f"{row.name} {value:.4g}" if math.isfinite(value) else f"{row.name} no solution")
         found[dimension.name] = ", ".join(failed) if failed else "none: a smaller value meets every target"
-    return found
+        better += [position for position in smaller if search.feasible(outcome.points.values[position], result.rows)[0]]
+    if not better:
+        return found, None
+    # the least area, equal areas to the least indices
+    areas, indices = outcome.points.area, outcome.points.indices
+    return found, min(better, key=lambda position: (areas[position], tuple(indices[position])))
 
 
 def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
@@ -492,12 +500,20 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
         result = Result(design, rows, unmodelled, outcome, corners)
         result.chosen = outcome.chosen()
         if result.chosen is not None:
+            # single steps of less area that meet every target, taken while any is left,
+            # at most DESCENT of them past the search's budget
+            for _ in range(DESCENT):
+                result.binding, better = binding_rows(result)
+                if better is None:
+                    break
+                result.chosen = better
+            else:
+                result.binding, _ = binding_rows(result)
             indices = outcome.points.indices[result.chosen][None, :]
             figures, trimmed = evaluator.figures(indices)
             result.sizes = point_sizes(batch_sizes(indices, design), trimmed, 0)
             result.figures = {corner.name: {name: float(values[0, index]) for name, values in figures.items()}
                               for index, corner in enumerate(corners)}
-            result.binding = binding_rows(result, evaluator)
     finally:
         evaluator.close()
     result.seconds = time.monotonic() - started
@@ -700,7 +716,7 @@ def report(result):
             lines.append(f"  {row.name:<24} {value:>10.4g}  target {row.target:<8.4g} limit {row.limit:<8.4g} "
                          f"{verdict}")
         for subset in outcome.conflicts():
-            lines.append("no point meets these rows together: " + ", ".join(subset))
+            lines.append("no evaluated point meets these rows together: " + ", ".join(subset))
         nearest = outcome.nearest()
         short = [f"{row.name} {points.values[nearest, index]:.4g}" for index, row in enumerate(result.rows)
                  if row.gating and not row.met(points.values[nearest, index])]

@@ -25,13 +25,13 @@ XM17 X VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72 nf=9 ad=11.6 as=11.6 pd=
 XM18 Z VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=72.54 nf=9 ad=11.687 as=11.687 pd=83.5 ps=83.5 nrd=0.00399779432
 + nrs=0.00399779432 sa=0 sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC2 BB Y2 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XC2 BB Y2 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XR3 BA Y3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XC3 BA Y3 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XR4 BB X VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
-XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XC4 BB X sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XCC GN X sky130_fd_pr__cap_mim_m3_1 W=57 L=57 MF=1 m=1
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0
 + sd=0 mult=1 m=1

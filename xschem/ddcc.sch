@@ -376,8 +376,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 480 0 0 {name=C1
 model=cap_mim_m3_1
-W=5
-L=5
+W=4
+L=4
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 440 450 0 0 {name=l52
@@ -402,8 +402,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 480 0 0 {name=C2
 model=cap_mim_m3_1
-W=5
-L=5
+W=4
+L=4
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 920 450 0 0 {name=l57
@@ -428,8 +428,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 640 0 0 {name=C3
 model=cap_mim_m3_1
-W=5
-L=5
+W=4
+L=4
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 440 610 0 0 {name=l62
@@ -454,8 +454,8 @@ sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 640 0 0 {name=C4
 model=cap_mim_m3_1
-W=5
-L=5
+W=4
+L=4
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 920 610 0 0 {name=l67

@@ -94,10 +94,11 @@ class Row:
 class Settings:
     seed: int
     sample: int            # quasi-random points, a power of two
-    budget: int            # evaluations in all, the sample included
+    budget: int            # evaluations of a round, the sample included
     starts: int            # local searches, from the best points found
     population: int = 0    # points of a generation of the evolution; 0 runs none
     evolution: int = 0     # evaluations of the evolution, within the budget
+    rounds: int = 1        # rounds at most, each with the next seed, while no point meets every target
     batch: int = 512
 
     def __post_init__(self):
@@ -108,6 +109,8 @@ class Settings:
                               f"{self.sample} and the evolution of {self.evolution}")
         if self.starts < 1:
             raise SearchError("the search needs at least one start")
+        if self.rounds < 1:
+            raise SearchError("the search needs at least one round")
         if self.population < 0 or self.evolution < 0:
             raise SearchError("the population and the evolution's evaluations must not be negative")
         if self.evolution and not 5 <= self.population <= self.sample:
@@ -187,6 +190,8 @@ class Search:
         self.points = Points(np.zeros((0, len(self.dimensions)), dtype=np.int64),
                              np.zeros((0, len(self.rows))), np.zeros(0))
         self.evaluations = 0
+        # the round and the evaluations before it; a round may evaluate up to the ceiling
+        self.round, self.base, self.ceiling = 0, 0, settings.budget
 
     # points ---------------------------------------------------------------
 
@@ -204,7 +209,7 @@ class Search:
             if key not in self.points.order and key not in seen:
                 seen.add(key)
                 fresh.append(key)
-        room = (self.settings.budget if limit is None else limit) - self.evaluations
+        room = (self.ceiling if limit is None else limit) - self.evaluations
         fresh = fresh[:max(room, 0)]
         for start in range(0, len(fresh), self.settings.batch):
             part = np.array(fresh[start:start + self.settings.batch], dtype=np.int64)
@@ -264,7 +269,7 @@ class Search:
     # run ------------------------------------------------------------------
 
     def sample(self):
-        sampler = qmc.Sobol(d=len(self.dimensions), scramble=True, seed=self.settings.seed)
+        sampler = qmc.Sobol(d=len(self.dimensions), scramble=True, seed=self.settings.seed + self.round)
         unit = sampler.random_base2(int(math.log2(self.settings.sample)))
         return np.minimum((unit * self.sizes).astype(np.int64), self.sizes - 1)
 
@@ -281,7 +286,7 @@ class Search:
         Its objective ranks as the search does: a point that meets every target
         scores -1 / (1 + area), below every other, which scores its shortfall.
         """
-        limit = self.settings.sample + self.settings.evolution
+        limit = self.base + self.settings.sample + self.settings.evolution
         rejected = 1e300
 
         def objective(population):
@@ -305,12 +310,24 @@ class Search:
         start = self.points.indices[seeds].astype(float)
         differential_evolution(objective, [(0, size - 1) for size in self.sizes], init=start,
                                integrality=np.ones(len(self.sizes), dtype=bool), vectorized=True,
-                               updating="deferred", seed=self.settings.seed, maxiter=limit, tol=0.0,
+                               updating="deferred", seed=self.settings.seed + self.round, maxiter=limit, tol=0.0,
                                mutation=MUTATION, recombination=RECOMBINATION, strategy=STRATEGY, polish=False,
                                callback=stop)
         return generations[0]
 
     def run(self):
+        """Rounds of sample, evolution and local searches, until a round finds a point that meets every target."""
+        for self.round in range(self.settings.rounds):
+            self.base, self.ceiling = self.evaluations, self.evaluations + self.settings.budget
+            outcome = self.run_round()
+            if np.any(feasible(self.points.values, self.rows)):
+                break
+            if self.round + 1 < self.settings.rounds:
+                self.report(f"round {self.round + 1}: no point meets every target, a round with seed "
+                            f"{self.settings.seed + self.round + 1} follows")
+        return outcome
+
+    def run_round(self):
         positions = self.evaluate(self.sample())
         self.report(f"sample of {len(set(positions))} points")
         if self.settings.evolution:
@@ -319,9 +336,9 @@ class Search:
                 generations = self.evolve(seeds)
                 self.report(f"evolution of {generations} generations, {self.evaluations} evaluations")
 
-        # starts: the best points found so far, each SPREAD or more steps from every other start
+        # starts: the best points of the round, each SPREAD or more steps from every other start
         starts = []
-        for position in self.ranked(range(len(self.points)), len(self.points)):
+        for position in self.ranked(range(self.base, len(self.points)), len(self.points)):
             point = self.points.indices[position]
             if all(np.sum(np.abs(point - self.points.indices[other])) >= SPREAD for other in starts):
                 starts.append(position)
@@ -336,7 +353,7 @@ class Search:
         paired = [False] * len(current)
         active = [True] * len(current)
         rounds = 0
-        while any(active) and self.evaluations < self.settings.budget:
+        while any(active) and self.evaluations < self.ceiling:
             rounds += 1
             stalled = [index for index in range(len(current)) if active[index] and paired[index]]
             if stalled:

@@ -143,7 +143,8 @@ def read_design(path):
 
     # search settings
     given = data["search"]
-    unknown = sorted(set(given) - {"seed", "sample", "budget", "starts", "population", "evolution", "codes"})
+    unknown = sorted(set(given) - {"seed", "sample", "budget", "starts", "population", "evolution", "rounds",
+                                   "codes"})
     if unknown:
         raise SizeError(f"{path} [search]: unknown keys {unknown}")
     try:
@@ -151,7 +152,8 @@ def read_design(path):
         settings = search.Settings(*(whole(given[key], f"{path} [search] {key}")
                                      for key in ("seed", "sample", "budget", "starts")),
                                    *(whole(given.get(key, 0), f"{path} [search] {key}")
-                                     for key in ("population", "evolution")))
+                                     for key in ("population", "evolution")),
+                                   whole(given.get("rounds", 1), f"{path} [search] rounds"))
     except KeyError as error:
         raise SizeError(f"{path} [search]: missing {error}") from None
     except search.SearchError as error:

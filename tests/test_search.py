@@ -128,6 +128,17 @@ class Pair(unittest.TestCase):
         again = pair_search(settings=EVOLVED).run()
         np.testing.assert_array_equal(outcome.points.indices, again.points.indices)
 
+    def test_second_round(self):
+        # a sample of four points without a local step misses every point of W L = 16;
+        # the round with the next seed finds two of them and the third round is not run
+        one = search.Settings(seed=7, sample=4, budget=4, starts=1, rounds=1)
+        three = search.Settings(seed=7, sample=4, budget=4, starts=1, rounds=3)
+        self.assertIsNone(pair_search(settings=one).run().chosen())
+        outcome = pair_search(settings=three).run()
+        self.assertEqual(outcome.search.evaluations, 8)
+        self.assertEqual(int(np.sum(outcome.feasible())), 2)
+        self.assertIn(sizes_at(outcome, outcome.chosen()), [(2.0, 8.0), (4.0, 4.0), (8.0, 2.0), (16.0, 1.0)])
+
     def test_conflict_built_by_dropping(self):
         # sets of one row are each met by some point, so the set is built from the whole
         outcome = pair_search(offset_limit=3.0).run()

@@ -957,7 +957,7 @@ Where the y input current is within 0.3 nA, Iz at Ix = 0 still stays at 0.54 to 
 10 Sizing
 =========
 
-``python3 -m mikbody size`` chooses the sizes of the conveyor from the limits, the own rows of ``signoff/ddcc.toml``, the gm/ID tables and ``design/ddcc.toml``, and writes ``design/ddcc.sizes.toml`` with the predicted figures at each corner, the row that binds each size and the binding rows out of reach. The committed sizes file was written by it at commit 8a617f5 and again, with the same sizes, after each later change of a comment in the design file, and a unit test fails while the file is older than its inputs or edited by hand. The figures of this section were printed by that run and by ``signoff run signoff/ddcc.toml`` at commit a3965c4 (verdict SIGNOFF PASS, every binding and own row met after extraction, the three faults caught).
+``python3 -m mikbody size`` chooses the sizes of the conveyor from the limits, the own rows of ``signoff/ddcc.toml``, the gm/ID tables and ``design/ddcc.toml``, which holds the bench conditions, the search settings, the ranges, the choices with their reasons and the targets, and no point of sizes. It writes ``design/ddcc.sizes.toml`` with the predicted figures at each corner and the rows that bind each size. The committed sizes file was written by it from scratch at commit 0335693, and CI sizes again with ``python3 -m mikbody size --check``, which fails unless the file comes out byte for byte. The figures of this section were printed by that run and by ``signoff run signoff/ddcc.toml`` at the same commit (SIGNOFF PASS), unless a run is named.
 
 10.1 Method
 -----------
@@ -1088,12 +1088,12 @@ The search found the input halves, replica, sources and compensation of the hand
 10.3 Frontiers
 --------------
 
-The tool prints two frontiers over every point it evaluated, feasible or not, each figure at its worst corner. Offset against area falls from 12.2 mV at 9,247 um2 to 9.1 mV at 18,720 um2. Points below the chosen 11,552 um2 miss a loop, PSRR or peaking target. Bandwidth against supply current rises from 633 Hz at 68.8 nA to 6.1 kHz at 104.9 nA. The chosen core sits at 84.7 nA and 2.0 kHz, with the Miller capacitor and the peaking setting the bandwidth rather than the current.
+The tool prints two frontiers, each figure at its worst corner, over the points that meet every target (over every point when none does), thinned to twelve points. In the committed run 31 of 6,193 points met every target, all near one another: the input halves, replica and sources of all 31 are those of section 10.2. Offset against area falls from 12.02 mV at 12,351 um2 (the chosen point) through 11.2 mV at 12,927 um2 and 11.03 mV at 18,255 um2 to 10.26 mV at 20,799 um2, bought by a longer and wider mirror load and a larger C_B. Bandwidth against supply current has two points, both at 84.8 nA: 1,553 Hz with the chosen x stage and 1,408 Hz with an x stage of 12 um length; the supply is set by the replica ratio and the sources, which every point shares, and the bandwidth by CC and the peaking.
 
 10.4 Tool-sized core after extraction
 -------------------------------------
 
-The table gives the worst corner of each row after extraction for the hand-chosen core (commit 465ac6e) and the tool-sized one (commit a3965c4), with the tool's prediction at that corner.
+The table gives the worst corner of each row after extraction for the earlier tool-sized core, whose search started from the hand-chosen sizes (commit a3965c4), and for the core sized from the specification alone (``signoff run signoff/ddcc.toml`` at commit 0335693: SIGNOFF PASS, every binding and own row met, the three faults caught), with the tool's prediction at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -1101,90 +1101,90 @@ The table gives the worst corner of each row after extraction for the hand-chose
 
    * - row
      - limit
-     - hand
-     - tool
+     - earlier
+     - this core
      - margin
      - predicted
    * - supply_current (nA)
      - 100
      - 84.6
-     - 84.6
-     - 15.4
      - 84.7
+     - 15.3
+     - 84.8
    * - supply_with_reference (nA)
      - 100
      - 92.6
-     - 92.6
-     - 7.4
      - 92.7
+     - 7.3
+     - 92.8
    * - voltage_gain_error (%)
      - 2
      - 1.50
-     - 1.50
-     - 0.50
-     - 1.48
+     - 1.60
+     - 0.40
+     - 1.60
    * - current_gain_error (%)
      - 3
      - 0.138
-     - 0.138
-     - 2.86
-     - 0.115
+     - 0.223
+     - 2.78
+     - 0.214
    * - follower_bandwidth (Hz)
      - 1000
-     - 1817
      - 1917
-     - 917
-     - 2020
+     - 1486
+     - 486
+     - 1551
    * - follower_peaking_codes (dB)
      - 1.5
-     - 0.34
      - 0.36
-     - 1.14
-     - 0.35
+     - 0.09
+     - 1.41
+     - 0.07
    * - psrr (dB)
      - 40
      - 50.8
-     - 50.8
-     - 10.8
-     - 51.1
+     - 53.7
+     - 13.7
+     - 53.9
    * - offset, 3 sigma (mV)
      - 15
-     - 11.72
      - 10.64
-     - 4.36
-     - 11.88
+     - 13.21
+     - 1.79
+     - 12.02
    * - saturation_margin (mV)
      - 0
      - 12.3
      - 12.3
      - 12.3
-     - 12.6
+     - 12.5
    * - z_compliance (%)
      - 3
      - 2.18
-     - 2.18
-     - 0.82
-     - 2.20
+     - 2.28
+     - 0.72
+     - 2.27
    * - x_drive (%)
      - 3
      - 0.64
-     - 0.64
-     - 2.36
+     - 0.86
+     - 2.14
      - no model
    * - bias_tracking (%)
      - 90
      - 94.0
-     - 94.0
-     - 4.0
+     - 94.2
+     - 4.2
      - no model
    * - area (um2)
      - stretch 10,000
-     - 32,318
      - 31,806
+     - 40,803
      - missed
-     - 11,552 drawn
+     - 12,351 drawn
 
-Every prediction of the table is within its tolerance after extraction, the offset by 11.7 %. The prediction errors of every figure at every corner are in ``reports/predictions.md``, where PSRR at ff_hot (68.3 dB against 57.1 dB) and the bulk shift at ss_cold stay misses. The loop script passes on the tool-sized schematic, with the VG loop at 52 degrees (ss_cold, code 31) and 21.9 dB (ff_hot, code 0), and the VGP loop at 25.4 dB and 64 degrees or more.
+The worst corner is ss_cold for every row but the voltage gain error, the peaking over the codes and x_drive (ff_hot). The offset after extraction, 13.21 mV, lies 10 % above the prediction of 12.02 mV and past the 13.05 mV target, with 1.79 mV left to the 15 mV limit; the review's finding S2 (``doc/design_review.rst``, section 7) holds that a guard of this size is within the scatter of the 40-sample statistic. The bandwidth lies 4.2 % below its prediction. The layout grew from 31,806 to 40,803 um2, by the x stage's eight fingers and the wider mirror load, while the drawn area of gates, plates and resistor bodies, which the search counts, rose only from 11,552 to 12,351 um2; the area row is a stretch row and stays missed.
 
 10.5 First sizing
 -----------------
@@ -1194,7 +1194,7 @@ The first sizing had no loop rules and took input halves of 24/16, sources of 36
 10.6 Fault x_stage_undersized
 -----------------------------
 
-``python3 -m mikbody cut`` lists every cut of the x stage within the tables' bins with its predicted voltage gain error at tt. The least cut of any kind past 2 % is 4/8 in two fingers (2.07 %), but fewer or shorter fingers leave the loop devices overhanging in the layout. The least cut of the finger width alone is 3/8 in three fingers, predicted at 2.74 % at tt, and ``tests/faults/x_stage_undersized.patch`` plants it in the sizes file, so the schematic and the layout are both rebuilt with it. After extraction the fault gives 2.66 %, 5.94 % and 2.16 % (tt, ss_cold, ff_hot) and fails the row at every corner. The design keeps its own x stage.
+``python3 -m mikbody cut`` lists every cut of the x stage within the tables' bins with its predicted voltage gain error at tt. On the sizes of section 10.2 (an x stage of eight 8 um fingers, 8 um long) the least cut of any kind past 2 % is 5/8 in five fingers (2.02 %), too near the limit for the tables' tolerance, and no cut of the finger width alone passes 2 %: eight fingers of 1 um give 1.67 %. The tool therefore takes the least cut past the limit by the row's guard band of 20 % (2.4 %) that keeps the stage's length and at least three fingers, below which the layout leaves the loop devices overhanging: 3/8 in three fingers, predicted at 2.75 % at tt. ``tests/faults/x_stage_undersized.patch`` plants it in the sizes file, so the schematic and the layout are both rebuilt with it, and ``signoff run`` catches it on the voltage gain error (section 10.4). The design keeps its own x stage.
 
 10.7 Benchmark
 --------------
@@ -1225,3 +1225,11 @@ The first sizing had no loop rules and took input halves of 24/16, sources of 36
      - 187
 
 The 63 ngspice runs are one sweep of each of ten lengths for the PMOS and the NMOS at three corners, and one passive sweep at each corner. Both runs wrote the committed sizes. The search itself makes no ngspice run, and takes about 4.5 s of CPU per point at three corners and four codes, the loading of the tables included.
+
+10.8 Altered specifications
+---------------------------
+
+``design/variants`` holds eight altered specifications, written before the search was tuned on them: the load at 20 pF and at 5 pF, the supply limit at 80 nA, the bandwidth limit at 2 kHz, the offset limit at 10 mV, PSRR and offset eased together to 34 dB and 20 mV, the voltage gain error at 1.5 %, and IREF at 6 nA. ``benches/study/altered.py`` sizes each with the committed design file, its ranges and settings, emits the schematic and the benches with the case's conditions, runs the schematic benches at the three corners with ``signoff sim``, and judges every row. A case that the tool fails stays in the table with its reason.
+
+.. include:: altered_table.rst
+

@@ -392,7 +392,7 @@ The plots come from ``PYTHONPATH=. python3 doc/figures/tables_plot.py`` on the t
 7.3 Predictions against ngspice
 -------------------------------
 
-``python3 -m mikbody compare`` runs the benches of the predicted figures on the schematic with ``signoff sim signoff/ddcc.toml BENCH --schematic``, reads the extracted figures of the last ``signoff run``, and writes reports/predictions.md with the predicted, schematic and extracted value of every figure at every corner. The figures below are from that report, made at commit be9b1b6 after its sign-off run. The error is the prediction less the ngspice value; the median and worst are over the three corners and both netlists.
+``python3 -m mikbody compare`` runs the benches of the predicted figures on the schematic with ``signoff sim signoff/ddcc.toml BENCH --schematic``, reads the extracted figures of the last ``signoff run``, and writes reports/predictions.md with the predicted, schematic and extracted value of every figure at every corner. The figures below are from that report, made at commit be9b1b6 after its sign-off run; the committed report is of the core of section 10 (commit 0335693 and its sign-off run), where PSRR at ff_hot (72.8 dB predicted against 60.5 dB on the schematic and 59.0 dB after extraction) and the offset's mean plus 3 sigma on the schematic miss their tolerances. The error is the prediction less the ngspice value; the median and worst are over the three corners and both netlists.
 
 .. list-table::
    :header-rows: 1

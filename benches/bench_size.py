@@ -7,16 +7,20 @@
 #     PYTHONPATH=. python3 benches/bench_size.py [--seeds 1,2,3]
 #
 # Sizes the conveyor into a scratch file and prints wall time, CPU time of the
-# run and its workers, points evaluated and peak memory. With --seeds it sizes
+# run and its workers, points evaluated and peak memory: the peak resident set
+# of each process, and the peak of their summed proportional set (Pss), which
+# counts the memory-mapped tables once. With --seeds it sizes
 # again with each seed in place of the design file's and prints, for each,
 # whether a point met every target and its area. A benchmark, not a test: it
 # judges nothing.
 
 import argparse
+import os
 import re
 import resource
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -43,6 +47,42 @@ def megabytes(kilobytes):
     return kilobytes / 1024
 
 
+def proportional_kilobytes(pid):
+    # Pss counts a page shared by n processes as 1/n in each, so the sum over
+    # processes is the memory they take together
+    try:
+        for line in Path(f"/proc/{pid}/smaps_rollup").read_text().splitlines():
+            if line.startswith("Pss:"):
+                return int(line.split()[1])
+    except OSError:
+        return 0
+    return 0
+
+
+def children(pid):
+    found = []
+    for task in Path(f"/proc/{pid}/task").glob("*"):
+        try:
+            found += [int(word) for word in (task / "children").read_text().split()]
+        except OSError:
+            pass
+    return found
+
+
+class Sampler(threading.Thread):
+    """Peak of the summed Pss of this process and its workers, sampled every 0.2 s."""
+
+    def __init__(self):
+        super().__init__(daemon=True)
+        self.peak, self.samples, self.done = 0, 0, threading.Event()
+
+    def run(self):
+        while not self.done.wait(0.2):
+            own = os.getpid()
+            total = sum(proportional_kilobytes(pid) for pid in [own] + children(own))
+            self.peak, self.samples = max(self.peak, total), self.samples + 1
+
+
 def main():
     parser = argparse.ArgumentParser(description="Benchmark of mikbody size from scratch on cached tables")
     parser.add_argument("--seeds", help="comma-separated seeds to size with, besides the design file's")
@@ -51,9 +91,15 @@ def main():
 
     with tempfile.TemporaryDirectory() as folder:
         out = Path(folder) / "ddcc.sizes.toml"
+        sampler = Sampler()
+        sampler.start()
         started, cpu = time.monotonic(), time.process_time()
         result = size.size(design_path=str(DESIGN), out=str(out), jobs=arguments.jobs, sweep=False)
         wall = time.monotonic() - started
+        sampler.done.set()
+        sampler.join()
+        if not sampler.samples:
+            raise SystemExit("bench_size: no memory sample was taken")
         own = time.process_time() - cpu
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         main_peak = megabytes(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss)
@@ -65,6 +111,8 @@ def main():
         print(f"bench_size: peak resident memory {main_peak:.0f} MB in the main process and "
               f"{worker_peak:.0f} MB in the largest worker; at most {main_peak + arguments.jobs * worker_peak:.0f} MB "
               f"together, less the memory-mapped tables they share")
+        print(f"bench_size: peak proportional memory (Pss) of the run and its workers together "
+              f"{megabytes(sampler.peak):.0f} MB, over {sampler.samples} samples")
 
         for seed in [int(word) for word in arguments.seeds.split(",")] if arguments.seeds else []:
             started = time.monotonic()

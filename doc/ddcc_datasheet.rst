@@ -317,7 +317,7 @@ The psrr bench took 367 s (tt), 549 s (ff_hot) and 624 s (ss_cold) for 15 ms on 
 7.1 Tables
 ----------
 
-``python3 -m mikbody tables`` sweeps ``sky130_fd_pr__pfet_01v8_lvt`` and ``sky130_fd_pr__nfet_01v8_lvt`` in ngspice with the kit's continuous models at tt, ss_cold and ff_hot, each as two fingers with the source strip inside and drawn source and drain areas, as the layout draws an input half. The grid is |VGS| from 0 to 0.6 V in 10 mV steps, 18 values of |VDS| from 5 mV to 0.6 V, VSB from -0.3 V (forward bias) to 0.3 V in 25 mV steps, seven finger widths from 1 to 25 um and ten lengths from 0.35 um (PMOS) or 0.15 um (NMOS) to 20 um. Each point holds ID, gm, gmb, gds, the gate, drain and bulk capacitances, the junction capacitances and the source and drain junction currents. One ngspice run a length and corner, one thread a run, 60 runs in 49 s on the 8 cores of this machine at commit a38f292, and in 67 s on six cores with the 12 um width added at commit be9b1b6; the tables are cached in build/tables under a key of kit path, corner, device and grid. The resistor and MIM capacitor of the kit are fitted from two lengths and two sides at each corner.
+``python3 -m mikbody tables`` sweeps ``sky130_fd_pr__pfet_01v8_lvt`` and ``sky130_fd_pr__nfet_01v8_lvt`` in ngspice with the kit's continuous models at tt, ss_cold and ff_hot, each as two fingers with the source strip inside and drawn source and drain areas, as the layout draws an input half. The grid is \|VGS\| from 0 to 0.6 V in 10 mV steps, 18 values of \|VDS\| from 5 mV to 0.6 V, VSB from -0.3 V (forward bias) to 0.3 V in 25 mV steps, seven finger widths from 1 to 25 um and ten lengths from 0.35 um (PMOS) or 0.15 um (NMOS) to 20 um. Each point holds ID, gm, gmb, gds, the gate, drain and bulk capacitances, the junction capacitances and the source and drain junction currents. One ngspice run a length and corner, one thread a run, 60 runs in 49 s on the 8 cores of this machine at commit a38f292, and in 67 s on six cores with the 12 um width added at commit be9b1b6; the tables are cached in build/tables under a key of kit path, corner, device and grid. The resistor and MIM capacitor of the kit are fitted from two lengths and two sides at each corner.
 
 A table value is checked against a separate op run of the same device at three points off the middle of each axis, in forward and reverse bulk bias, to 1e-5 of the value (tests/test_tables.py), and the current's own slope over the gate step against the table's gm/ID to 15 %.
 
@@ -327,7 +327,7 @@ A table value is checked against a separate op run of the same device at three p
 .. image:: figures/nfet_gm_id.png
    :width: 480
 
-The plots come from ``PYTHONPATH=. python3 doc/figures/tables_plot.py`` on the tables of commit a38f292. An input half of that core (25 um fingers, L = 20 um, 5.5 nA) works at gm/ID of 21.1, 22.4 and 19.1 /V and gmb/ID of 7.27, 7.69 and 6.61 /V (tt, ss_cold, ff_hot), at |VGS| of 0.211, 0.354 and 0.024 V. M15 at 23 nA works at gm/ID of 29.8, 32.2 and 26.1 /V.
+The plots come from ``PYTHONPATH=. python3 doc/figures/tables_plot.py`` on the tables of commit a38f292. An input half of that core (25 um fingers, L = 20 um, 5.5 nA) works at gm/ID of 21.1, 22.4 and 19.1 /V and gmb/ID of 7.27, 7.69 and 6.61 /V (tt, ss_cold, ff_hot), at \|VGS\| of 0.211, 0.354 and 0.024 V. M15 at 23 nA works at gm/ID of 29.8, 32.2 and 26.1 /V.
 
 7.2 Design equations
 --------------------
@@ -1199,32 +1199,32 @@ The first sizing had no loop rules and took input halves of 24/16, sources of 36
 10.7 Benchmark
 --------------
 
-``mikbody size`` was timed as a whole process on two processors (processors 0 and 1 of the 8-core machine, ``--jobs 2``), one run each, at commit f6b2f9a. The cold run starts from an empty table folder and sweeps the tables first. Other jobs ran on the remaining processors during both runs, so the times are indicative.
+``PYTHONPATH=. python3 benches/bench_size.py`` sizes the conveyor from scratch on the cached tables into a scratch file, with two workers on the two processors of this machine and no other job running, at commit f40a4c3. It printed:
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 16 16 14 14
+   :widths: 30 20 20
 
-   * - run
-     - wall (s)
-     - CPU (s)
-     - peak memory (MiB)
-     - ngspice runs
-     - points
-   * - cold table cache
-     - 590
-     - 997
-     - 1,360
-     - 63
+   * - figure
+     - this search
+     - the coordinate passes (outside run, commit 59d1a61)
+   * - wall time (s)
+     - 54.9
+     - 557
+   * - CPU time, workers included (s)
+     - 94.5
+     - 934
+   * - points evaluated
+     - 6,193
      - 187
-   * - warm table cache
-     - 495
-     - 834
-     - 1,357
-     - 0
-     - 187
+   * - peak memory (MB)
+     - 477 (summed Pss)
+     - 1,360 (peak resident)
+   * - sizes written
+     - yes, from no start
+     - only from the hand-chosen start
 
-The 63 ngspice runs are one sweep of each of ten lengths for the PMOS and the NMOS at three corners, and one passive sweep at each corner. Both runs wrote the committed sizes. The search itself makes no ngspice run, and takes about 4.5 s of CPU per point at three corners and four codes, the loading of the tables included.
+The memory figure is the peak, over 255 samples 0.2 s apart, of the proportional set size summed over the main process and its two workers, which counts the memory-mapped tables once; the largest single process peaked at 348 MB resident. A second sampler, a shell loop over ``/proc`` every 0.5 s in another run, read 429 MB. A cold run, which sweeps the tables first (60 ngspice runs and three passive sweeps, about 80 s on two processors), was not timed. One point costs about 15 ms of CPU at three corners and four codes, against about 5 s for the scalar model. The search's settings were chosen from single-round runs on this specification with seeds 1 to 7, made with scratch scripts that are not committed: the committed seed and seeds 2, 5 and 6 found points meeting every target in one round, seeds 1, 3 and 4 did not, which is why a round without one is followed by another with the next seed. A case that needs all three rounds takes about three times as long (section 10.8).
 
 10.8 Altered specifications
 ---------------------------
@@ -1232,4 +1232,15 @@ The 63 ngspice runs are one sweep of each of ten lengths for the PMOS and the NM
 ``design/variants`` holds eight altered specifications, written before the search was tuned on them: the load at 20 pF and at 5 pF, the supply limit at 80 nA, the bandwidth limit at 2 kHz, the offset limit at 10 mV, PSRR and offset eased together to 34 dB and 20 mV, the voltage gain error at 1.5 %, and IREF at 6 nA. ``benches/study/altered.py`` sizes each with the committed design file, its ranges and settings, emits the schematic and the benches with the case's conditions, runs the schematic benches at the three corners with ``signoff sim``, and judges every row. A case that the tool fails stays in the table with its reason.
 
 .. include:: altered_table.rst
+
+Two of the eight cases were sized and met every row on the schematic at the three corners: the 20 pF load (in the second round) and the 5 pF load. The other six are misses of the tool. For each, ``mikbody size`` ran three rounds of 6,144 evaluations and wrote nothing; its verdict, from ``build/study/altered/CASE/size.log`` of the same run, was:
+
+- bandwidth_2khz: no evaluated point met follower_bandwidth, offset, peaking over the codes and the VG loop rule together; the nearest point fell short only of the bandwidth target, at 2,282 Hz against 2,600 Hz (limit 2,000 Hz).
+- gain_error_1p5pct: no point met the voltage gain error, PSRR, supply with IREF and the VG loop together; the nearest was short at 1.215 % against 1.2 %, 102.5 nA and 17.6 dB.
+- iref_6na: no point met PSRR, offset, supply with IREF, z_compliance, the VG loop and phase and the gain-node balance together; the nearest was short only of the VG loop rule, at 21.8 dB against 22 dB.
+- loose_psrr_offset: no point met the peaking over the codes, supply with IREF, saturation margin and the VG loop rules together; the nearest was short at 96.12 nA against 96 nA and 19.4 dB against 22 dB. This case only eases two rows, and the sizes of section 10.2 meet it in the model, so the miss is the search's: its nearest point has an input-to-replica width ratio of 2 (4 um to 2 um fingers in six) instead of the 1.5 of section 10.2 (12 um to 8 um in two), and no single or paired step leads from one to the other. The end points of the three rounds were not inspected one by one.
+- offset_10mv: no point met the offset with the supply, the peaking over the codes or the VG loop; the nearest was short only of the offset, at 10.24 mV against 8.7 mV.
+- supply_80na: no point met the supply, offset and VG loop together; the nearest drew 89 nA against 76 nA.
+
+The width ratio of the input and replica halves sets the core's current against IB, and on the tables' seven finger widths only a few pairs give a ratio near 1.5, so the feasible points form a narrow set that the search finds from some seeds and not from others. The study was run at commit 0335693 by ``PYTHONPATH=. python3 benches/study/altered.py --jobs 2``.
 

@@ -469,7 +469,8 @@ def binding_rows(result):
 def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
          folder="build/tables", out="design/ddcc.sizes.toml", kit_name=None, jobs=None, sweep=True,
          progress=None):
-    started, cpu_started = time.monotonic(), time.process_time()
+    # the CPU of this run's workers: what the process's children used during it
+    started, cpu_started, children_started = time.monotonic(), time.process_time(), children_cpu()
     design = read_design(design_path)
     rows, unmodelled = read_rows(limits_path, config_path, design)
     kit_path = kits.kit_path(kit_name)
@@ -519,7 +520,7 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
     finally:
         evaluator.close()
     result.seconds = time.monotonic() - started
-    result.cpu_seconds = time.process_time() - cpu_started + children_cpu()
+    result.cpu_seconds = time.process_time() - cpu_started + children_cpu() - children_started
     result.ngspice_runs = runs
 
     # no point that meets every target, no sizes written

@@ -1,13 +1,15 @@
 # ==============================================================================
-# garbled.toml    Design file whose ladder is not a list
+# garbled.toml    Design file that is not TOML: a range left open
 # ==============================================================================
 
 [search]
-passes = 2
+seed   = 1
+sample = 2
+budget = 2
+starts = 1
 codes  = [16]
-order  = ["input.w"]
 
-[ladder]
-"input.w" = 12.0 [
+[range]
+"input.w" = [12.0
 
 [targets]

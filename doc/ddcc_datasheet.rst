@@ -1224,7 +1224,7 @@ The first sizing had no loop rules and took input halves of 24/16, sources of 36
      - yes, from no start
      - only from the hand-chosen start
 
-The memory figure is the peak, over 255 samples 0.2 s apart, of the proportional set size summed over the main process and its two workers, which counts the memory-mapped tables once; the largest single process peaked at 348 MB resident. A second sampler, a shell loop over ``/proc`` every 0.5 s in another run, read 429 MB. A cold run, which sweeps the tables first (60 ngspice runs and three passive sweeps, about 80 s on two processors), was not timed. One point costs about 15 ms of CPU at three corners and four codes, against about 5 s for the scalar model. The search's settings were chosen from single-round runs on this specification with seeds 1 to 7, made with scratch scripts that are not committed: the committed seed and seeds 2, 5 and 6 found points meeting every target in one round, seeds 1, 3 and 4 did not, which is why a round without one is followed by another with the next seed. A case that needs all three rounds takes about three times as long (section 10.8).
+The memory figure is the peak, over 255 samples 0.2 s apart, of the proportional set size summed over the main process and its two workers, which counts the memory-mapped tables once; the largest single process peaked at 348 MB resident. A second sampler, a shell loop over ``/proc`` every 0.5 s in another run, read 429 MB. A cold run, which sweeps the tables first (60 ngspice runs and three passive sweeps, about 80 s on two processors), was not timed. One point costs about 15 ms of CPU at three corners and four codes, against about 5 s for the scalar model. A second run, ``PYTHONPATH=. python3 benches/bench_size.py --seeds 1,3,4`` at commit 10293eb, gave 60.1 s wall, 102.7 s CPU and 517 MB of summed Pss for the same sizing, so the memory sits at the 500 MB aim rather than clearly under it. The search's settings were chosen from single-round runs on this specification with seeds 1 to 7, made with scratch scripts that are not committed: the committed seed and seeds 2, 5 and 6 found points meeting every target in one round, seeds 1, 3 and 4 did not, which is why a round without one is followed by another with the next seed. With the rounds, the second run sized with seeds 1, 3 and 4 in its ``--seeds`` part: each met every target, at least areas of 10,573, 11,711 and 11,711 um2 against the committed seed's 12,351 um2, in 82, 145 and 91 s. The written point thus depends on the seed by up to 17 % of area. A case that needs all three rounds takes about three times as long (section 10.8).
 
 10.8 Altered specifications
 ---------------------------

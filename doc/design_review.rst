@@ -416,7 +416,7 @@ The Z copy was repaired with a 0.75 % wider Z side and a 24/8 x stage, the x sta
    * - S6
      - 6,144 evaluations over 3.3e13 points leave the result hanging on the seed.
      - major
-     - A round that finds no point meeting every target is followed by one with the next seed, up to three rounds (``tests/test_search.py``, second round). ``benches/bench_size.py --seeds`` sizes with other seeds; it was not run to the end in this issue.
+     - A round that finds no point meeting every target is followed by one with the next seed, up to three rounds (``tests/test_search.py``, second round). ``benches/bench_size.py --seeds 1,3,4`` met every target with each of those seeds, which had found nothing in one round, at least areas 10,573 to 11,711 um2 against the committed seed's 12,351 um2 (datasheet 10.7).
      - Open: the committed seed meets every target in its first round; six of the eight altered specifications found no point in three rounds, one of them easier than the committed one (datasheet 10.8).
    * - S7
      - The fixed choices (R_L, the bias-loop devices) and the rule values were set under one condition and are used under any.

@@ -9,7 +9,7 @@ DDCC core: design review findings
 1 Findings of the plan
 ======================
 
-The first plan of the conveyor was reviewed before any design work, the changed bias plan later (section 4), the port repair after it (section 5), and the sizing tool last (section 6). The table below holds each finding with its failing case, its severity, the fix that the design carries, and the test or run that shows the fix. The last column gives the result where a run of the core has been made, with the run named in section 3.
+The first plan of the conveyor was reviewed before any design work, the changed bias plan later (section 4), the port repair after it (section 5), the sizing tool after them (section 6), and the search from the specification alone last (section 7). The table below holds each finding with its failing case, its severity, the fix that the design carries, and the test or run that shows the fix. The last column gives the result where a run of the core has been made, with the run named in section 3.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ from itertools import product
 from pathlib import Path
 
 from mikbody import conditions as design_conditions
-from mikbody.compare import NUMBER, CompareError, folder_name, read_run_log
+from mikbody.compare import NUMBER, CompareError, folder_name, read_run_log, show
 
 SENSES = ("min", "max")
 WORDS = {"min": "at least", "max": "at most"}
@@ -36,10 +36,6 @@ def read_toml(path, what):
         raise AlteredError(f"{what} {path} is missing") from None
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise AlteredError(f"{what} {path} cannot be read: {error}") from None
-
-
-def show(value):
-    return f"{value:.4g}"
 
 
 # ------------------------------------------------------------------------------

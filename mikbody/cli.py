@@ -47,6 +47,7 @@ def main(argv=None):
     command.add_argument("--tables", default=TABLES)
     command.add_argument("--kit")
     command.add_argument("--patch", help="write the fault patch that plants the cut here")
+    command.add_argument("--design", default="design/ddcc.toml", help="the guard band and the x stage's range")
 
     command = commands.add_parser("compare", help="compare the predictions with ngspice before and after extraction")
     command.add_argument("--predictions", default=PREDICTIONS)
@@ -115,10 +116,8 @@ def run(arguments):
         least = size.choose_cut(cuts, limit)
         if least:
             print(f"cut: the least cut of any kind past {limit:g} % is {least.text()}, {least.error:.3f} % at tt")
-        # past the limit by the sizing's guard band of the row, so that the
-        # tables' tolerance against ngspice cannot hide the fault
-        beyond = 1.0 + size.CUT_GUARD
-        chosen = size.choose_cut(cuts, limit, sizes["xstage"], beyond)
+        beyond, fewest = size.cut_bounds(size.read_design(arguments.design), limit)
+        chosen = size.choose_cut(cuts, limit, sizes["xstage"], beyond, fewest)
         if chosen is None:
             print(f"cut: no cut that the layout draws passes {limit * beyond:g} %")
             return 3

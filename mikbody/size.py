@@ -461,9 +461,9 @@ def binding_rows(result):
         better += [position for position in smaller if search.feasible(outcome.points.values[position], result.rows)[0]]
     if not better:
         return found, None
-    # the least area, equal areas to the least indices
-    areas, indices = outcome.points.area, outcome.points.indices
-    return found, min(better, key=lambda position: (areas[position], tuple(indices[position])))
+    pick = search.least_area([outcome.points.area[position] for position in better], [True] * len(better),
+                             [outcome.points.indices[position] for position in better])
+    return found, better[pick]
 
 
 def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml", design_path="design/ddcc.toml",
@@ -818,24 +818,33 @@ def row_limit(limits_path, name, sense="max"):
     raise SizeError(f"{limits_path} has no row {name} with a {sense}")
 
 
-# The layout stacks the loop devices on the x stage's tier, and a stage of
-# fewer fingers at its length leaves them overhanging its footprint
-STAGE_FINGERS = 3
+def cut_bounds(design, limit):
+    """How far past the limit a planted cut lies, as a factor of it, and the fewest
+    fingers of the x stage, both from the design file.
 
-# A planted cut lies this far past the limit, as a fraction of it: the guard
-# band of the voltage gain error in design/ddcc.toml
-CUT_GUARD = 0.2
+    The cut lies past the limit by the voltage gain error's guard band, so that
+    the tables' tolerance against ngspice cannot hide the fault; the layout
+    draws no stage of fewer fingers than the range of xstage.nf starts at.
+    """
+    if "voltage_gain_error" not in design.guards:
+        raise SizeError("the design file has no target of voltage_gain_error to set the cut's margin from")
+    band = limit - target_of(limit, "max", design.guards["voltage_gain_error"])
+    counts = [dimension.values for dimension in design.dimensions if dimension.name == "xstage.nf"]
+    fewest = min(counts[0]) if counts else design.choices.get("xstage.nf")
+    if fewest is None:
+        raise SizeError("the design file gives xstage.nf neither a range nor a choice")
+    return (limit + band) / limit, int(fewest)
 
 
-def choose_cut(cuts, limit, stage=None, beyond=1.0):
+def choose_cut(cuts, limit, stage=None, beyond=1.0, fewest=1):
     """The least cut past limit x beyond with every device saturated, None without one.
 
-    With the stage given, the cut keeps its length and at least STAGE_FINGERS
-    fingers, which the layout draws.
+    With the stage given, the cut keeps its length and at least the fewest
+    fingers that the layout draws.
     """
     failing = [cut for cut in cuts if cut.error > limit * beyond and cut.margin >= 0]
     if stage is not None:
-        failing = [cut for cut in failing if cut.l == stage["l"] and STAGE_FINGERS <= cut.nf <= stage["nf"]]
+        failing = [cut for cut in failing if cut.l == stage["l"] and fewest <= cut.nf <= stage["nf"]]
     return least_cut(failing) if failing else None
 
 

@@ -215,14 +215,14 @@ class Cuts(unittest.TestCase):
     def test_just_past_the_limit(self):
         at_limit = size.Cut(4.0, 3, 8.0, 2.0, 10.0)
         past = size.Cut(2.0, 3, 8.0, 2.001, 10.0)
-        self.assertIs(size.choose_cut([at_limit, past], 2.0, self.STAGE), past)
-        self.assertIsNone(size.choose_cut([at_limit], 2.0, self.STAGE))
+        self.assertIs(size.choose_cut([at_limit, past], 2.0, self.STAGE, fewest=3), past)
+        self.assertIsNone(size.choose_cut([at_limit], 2.0, self.STAGE, fewest=3))
 
     def test_unsaturated_and_other_kinds(self):
         unsaturated = size.Cut(4.0, 3, 8.0, 3.0, -0.1)
         fewer = size.Cut(8.0, 2, 8.0, 2.5, 10.0)
         narrow = size.Cut(1.0, 3, 8.0, 2.7, 10.0)
-        self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0, self.STAGE), narrow)
+        self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0, self.STAGE, fewest=3), narrow)
         self.assertIs(size.choose_cut([unsaturated, fewer, narrow], 2.0), fewer)
 
     def test_fewer_fingers_that_the_layout_draws(self):
@@ -231,16 +231,22 @@ class Cuts(unittest.TestCase):
         three = size.Cut(3.0, 3, 8.0, 2.7, 10.0)
         two = size.Cut(4.0, 2, 8.0, 2.6, 10.0)
         shorter = size.Cut(16.0, 8, 4.0, 2.5, 10.0)
-        self.assertIs(size.choose_cut([two, shorter, three], 2.0, stage), three)
-        self.assertIs(size.choose_cut([three, shorter, two], 2.0, stage), three)
+        self.assertIs(size.choose_cut([two, shorter, three], 2.0, stage, fewest=3), three)
+        self.assertIs(size.choose_cut([three, shorter, two], 2.0, stage, fewest=3), three)
+
+    def test_bounds_from_the_design_file(self):
+        # the committed design file: a 20 % guard on the voltage gain error and x stages of 3 fingers or more
+        beyond, fewest = size.cut_bounds(size.read_design("design/ddcc.toml"), 2.0)
+        self.assertAlmostEqual(beyond, 1.2)
+        self.assertEqual(fewest, 3)
 
     def test_past_the_guard(self):
         # 2.39 % lies inside 2 % x 1.2 and 2.41 % past it
         inside = size.Cut(5.0, 5, 8.0, 2.39, 10.0)
         past = size.Cut(4.0, 4, 8.0, 2.41, 10.0)
         stage = {"w": 8.0, "nf": 8, "l": 8.0}
-        self.assertIs(size.choose_cut([inside, past], 2.0, stage, 1.2), past)
-        self.assertIsNone(size.choose_cut([inside], 2.0, stage, 1.2))
+        self.assertIs(size.choose_cut([inside, past], 2.0, stage, 1.2, 3), past)
+        self.assertIsNone(size.choose_cut([inside], 2.0, stage, 1.2, 3))
 
     def test_patch_applies(self):
         folder = Path(tempfile.mkdtemp())

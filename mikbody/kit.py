@@ -50,30 +50,42 @@ def combined(path: Path) -> Path:
 # Corners
 # ------------------------------------------------------------------------------
 
-def read_corners(limits_path: str | Path) -> list[Corner]:
+def read_corners(limits_path: str | Path, key: str = "corner") -> list[Corner]:
+    """The [[corner]] tables of a limits file, or the tables under key of another file."""
     limits_path = Path(limits_path)
     try:
         limits = tomllib.loads(limits_path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"{limits_path}: {error}") from None
-    entries = limits.get("corner", [])
+    entries = limits.get(key, [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise KitError(f"{limits_path}: corner must be a list of [[corner]] tables, not {entries!r}")
+        raise KitError(f"{limits_path}: {key} must be a list of [[{key}]] tables, not {entries!r}")
     corners = []
     for entry in entries:
+        unknown = sorted(set(entry) - {"name", "process", "temp", "vdd", "res", "cap"})
+        if unknown:
+            raise KitError(f"{limits_path}: {key} {entry.get('name', entry)!r} has unknown keys {unknown}")
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
                             entry.get("res", "nom"), entry.get("cap", "nom"))
         except (KeyError, TypeError, ValueError) as error:
-            raise KitError(f"{limits_path}: corner {entry!r} is incomplete: {error}") from None
+            raise KitError(f"{limits_path}: {key} {entry!r} is incomplete: {error}") from None
         if corner.process not in PROCESSES:
-            raise KitError(f"{limits_path}: corner {corner.name} has unknown process {corner.process!r}")
+            raise KitError(f"{limits_path}: {key} {corner.name} has unknown process {corner.process!r}")
         if corner.res not in PASSIVES or corner.cap not in PASSIVES:
-            raise KitError(f"{limits_path}: corner {corner.name} has unknown passives {corner.res!r}, {corner.cap!r}")
+            raise KitError(f"{limits_path}: {key} {corner.name} has unknown passives {corner.res!r}, {corner.cap!r}")
         corners.append(corner)
     if not corners:
-        raise KitError(f"{limits_path}: no [[corner]] entries")
+        raise KitError(f"{limits_path}: no [[{key}]] entries")
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise KitError(f"{limits_path}: {key} names repeat: {names}")
     return corners
+
+
+def read_crossings(design_path: str | Path) -> list[Corner]:
+    """The crossings of the design file, [[crossing]] tables with the keys of a corner."""
+    return read_corners(design_path, "crossing")
 
 
 def find_corner(corners: list[Corner], name: str) -> Corner:

@@ -57,7 +57,7 @@ RULES = {
 }
 
 # Sections of a design file; none may hold a point of sizes
-SECTIONS = {"conditions", "search", "range", "follow", "choice", "targets", "rules"}
+SECTIONS = {"conditions", "crossing", "search", "range", "follow", "choice", "targets", "rules"}
 
 
 class SizeError(ValueError):
@@ -113,7 +113,8 @@ def coordinate(name, where):
 
 # Device kind of each group of transistors, for the tables' lengths
 KINDS = {"input": "pfet", "replica": "pfet", "load": "nfet", "xstage": "nfet", "source": "pfet",
-         "nbias": "nfet", "sink": "nfet", "sink_b": "nfet", "fixed": "pfet", "loop": "nfet", "excess": "pfet"}
+         "nbias": "nfet", "sink": "nfet", "sink_b": "nfet", "fixed": "pfet", "loop": "nfet", "excess": "pfet",
+         "excess_b": "pfet"}
 
 
 def on_tables(group, key, values, where):

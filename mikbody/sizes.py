@@ -17,6 +17,7 @@ GROUPS = {
     "fixed":        ("w", "l"),
     "loop":         ("w", "l"),
     "excess":       ("w", "l", "nf"),
+    "excess_b":     ("w", "l"),
     "mibd":         ("resistor_l", "capacitor"),
     "compensation": ("capacitor",),
 }

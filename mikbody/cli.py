@@ -20,6 +20,7 @@ def main(argv=None):
     command = commands.add_parser("tables", help="sweep the kit's lvt devices and passives into tables")
     command.add_argument("--kit", help="kit under PDK_ROOT, default $PDK or sky130A")
     command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--design", default="design/ddcc.toml", help="whose crossings are swept as well")
     command.add_argument("--out", default=TABLES)
     command.add_argument("--jobs", type=int, help="ngspice runs at once, default the usable cores")
 
@@ -78,10 +79,12 @@ def main(argv=None):
 def run(arguments):
     if arguments.command == "tables":
         kit_path = kit.kit_path(arguments.kit)
-        corners = kit.read_corners(arguments.limits)
+        corners = kit.read_corners(arguments.limits) + kit.read_crossings(arguments.design)
         written = tables.sweep(kit_path, corners, arguments.out, jobs=arguments.jobs)
         written_passives = tables.sweep_passives(kit_path, corners, arguments.out)
-        cached = 2 * len(corners) - len(written) + len(corners) - len(written_passives)
+        swept = {tables.table_corner(corner).name for corner in corners}
+        measured = {tables.passives_corner(corner).name for corner in corners}
+        cached = len(tables.KINDS) * len(swept) - len(written) + len(measured) - len(written_passives)
         print(f"tables: {len(written) + len(written_passives)} written, {cached} cached in {arguments.out}")
     elif arguments.command == "predict":
         results = predict.predict(arguments.sizes, arguments.limits, arguments.tables, arguments.kit)

@@ -44,7 +44,13 @@ def inner_sources(device):
     return device
 
 
-def core(sizes):
+WELLS = ("gate", "supply")
+
+
+def core(sizes, wells="gate"):
+    """The core's devices; wells="supply" ties the sources' and loops' wells to VDD, as the cores before commit c678d78 did."""
+    if wells not in WELLS:
+        raise ValueError(f"wells are tied to the gate or the supply, not {wells!r}")
     inp, load, xst = sizes["input"], sizes["load"], sizes["xstage"]
     src, nbias, sink = sizes["source"], sizes["nbias"], sizes["sink"]
     loop, excess, rep = sizes["loop"], sizes["excess"], sizes["replica"]
@@ -69,8 +75,11 @@ def core(sizes):
     # The sources and every PMOS of the bias loops sit in wells tied to their
     # gate node, which narrows the spread of VSG over the crossings (section 4.1
     # of the datasheet)
-    devices.append(pfet("M17", "X", "VGP", "VDD", "VGP", src["nf"] * src["w"], src["l"], src["nf"]))
-    devices.append(pfet("M18", "Z", "VGP", "VDD", "VGP", src["nf"] * src["w_z"], src["l"], src["nf"]))
+    def well(net):
+        return net if wells == "gate" else "VDD"
+
+    devices.append(pfet("M17", "X", "VGP", "VDD", well("VGP"), src["nf"] * src["w"], src["l"], src["nf"]))
+    devices.append(pfet("M18", "Z", "VGP", "VDD", well("VGP"), src["nf"] * src["w_z"], src["l"], src["nf"]))
 
     # MIBD network: top plate on the bulk node
     resistor, capacitor = sizes["mibd"]["resistor_l"], sizes["mibd"]["capacitor"]
@@ -91,20 +100,20 @@ def core(sizes):
     # MAE and MAF, and pulls it down through MA3 by a fixed current less the excess
     devices.append(nfet("MA1", "IB", "IB", "VSS", 2 * loop["w"], loop["l"], 2))
     devices.append(nfet("MA1C", "EA", "IB", "VSS", loop["w"], loop["l"]))
-    devices.append(pfet("MAE", "EA", "EA", "VDD", "EA", excess["w"], excess["l"]))
-    devices.append(pfet("MAF", "VG", "EA", "VDD", "EA", excess["nf"] * excess["w"], excess["l"], excess["nf"]))
-    devices.append(pfet("MFP", "NA", "VGP", "VDD", "VGP", sizes["fixed"]["w"], sizes["fixed"]["l"]))
+    devices.append(pfet("MAE", "EA", "EA", "VDD", well("EA"), excess["w"], excess["l"]))
+    devices.append(pfet("MAF", "VG", "EA", "VDD", well("EA"), excess["nf"] * excess["w"], excess["l"], excess["nf"]))
+    devices.append(pfet("MFP", "NA", "VGP", "VDD", well("VGP"), sizes["fixed"]["w"], sizes["fixed"]["l"]))
     devices.append(nfet("MAD", "NA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(nfet("MNA", "NA", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
     devices.append(nfet("MA3", "VG", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
 
     # replica loop for VGP
     devices.append(nfet("MNP", "NP", "IREF", "VSS", 2 * nbias["w"], nbias["l"], 2))
-    devices.append(pfet("MBP", "NP", "VGP", "VDD", "VGP", 2 * src["w"], src["l"], 2))
+    devices.append(pfet("MBP", "NP", "VGP", "VDD", well("VGP"), 2 * src["w"], src["l"], 2))
     devices.append(nfet("MB1", "NP", "NP", "VSS", 2 * loop["w"], loop["l"], 2))
     devices.append(nfet("MB1C", "EB", "NP", "VSS", loop["w"], loop["l"]))
-    devices.append(pfet("MBE", "EB", "EB", "VDD", "EB", sizes["excess_b"]["w"], sizes["excess_b"]["l"]))
-    devices.append(pfet("MBF", "VGP", "EB", "VDD", "EB", sizes["excess_b"]["w"], sizes["excess_b"]["l"]))
+    devices.append(pfet("MBE", "EB", "EB", "VDD", well("EB"), sizes["excess_b"]["w"], sizes["excess_b"]["l"]))
+    devices.append(pfet("MBF", "VGP", "EB", "VDD", well("EB"), sizes["excess_b"]["w"], sizes["excess_b"]["l"]))
     devices.append(nfet("MB3", "VGP", "IREF", "VSS", sizes["sink_b"]["w"], sizes["sink_b"]["l"]))
 
     return Cell("ddcc", PORTS, devices)

@@ -35,7 +35,7 @@ def vsb_spans(corners, conditions):
     # bulks sit near the inputs, below VDD
     inputs = [(conditions.input_v - corner.vdd - BULK_SPAN, conditions.input_v - corner.vdd + BULK_SPAN)
               for corner in corners]
-    return {"pfet": [(0.0, 0.0)] + inputs, "nfet": [(0.0, 0.0)]}
+    return {"pfet": [(0.0, 0.0)] + inputs, "nfet": [(0.0, 0.0)], "pgate": [(0.0, 0.0)]}
 
 
 class Kit:
@@ -45,13 +45,17 @@ class Kit:
         self.corners = list(corners)
         spans = vsb_spans(corners, conditions)
         self.stacks = {device: lookup.Stack(folder, kit_path, corners, device, spans[device])
-                       for device in ("pfet", "nfet")}
+                       for device in tables.KINDS}
         self.passives = [tables.load_passives(folder, kit_path, corner) for corner in corners]
         self.mismatch = {device: kits.mismatch_coefficient(kit_path, tables.DEVICES[device])
                          for device in ("pfet", "nfet")}
         self.vdd = np.array([corner.vdd for corner in corners])[None, :, None]
         self.temp = np.array([corner.temp for corner in corners])[None, :, None]
-        self.corner_index = np.arange(len(corners))[None, :, None]
+        # every kind's tables are swept at the same processes and temperatures
+        places = {tuple(stack.places) for stack in self.stacks.values()}
+        if len(places) != 1:
+            raise lookup.LookupError("the tables of the device kinds sit at different corners")
+        self.corner_index = np.array(places.pop())[None, :, None]
 
     def passive(self, key):
         return np.array([values[key] for values in self.passives])[None, :, None]
@@ -90,7 +94,7 @@ class Bias:
     def __init__(self, kit, cell):
         self.kit = kit
         self.vdd = kit.vdd
-        self.devices = {device.name: Geometry(device, kit.stacks[device.kind[:4]]) for device in cell.devices
+        self.devices = {device.name: Geometry(device, kit.stacks[tables.kind(device)]) for device in cell.devices
                         if device.kind in ("pfet_01v8_lvt", "nfet_01v8_lvt")}
         self.curves = {}
 

@@ -61,8 +61,10 @@ def read_corners(limits_path: str | Path, key: str = "corner") -> list[Corner]:
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise KitError(f"{limits_path}: {key} must be a list of [[{key}]] tables, not {entries!r}")
     corners = []
+    # a crossing may name the rows that the sizing leaves unjudged there
+    keys = {"name", "process", "temp", "vdd", "res", "cap"} | ({"unjudged"} if key == "crossing" else set())
     for entry in entries:
-        unknown = sorted(set(entry) - {"name", "process", "temp", "vdd", "res", "cap"})
+        unknown = sorted(set(entry) - keys)
         if unknown:
             raise KitError(f"{limits_path}: {key} {entry.get('name', entry)!r} has unknown keys {unknown}")
         try:

@@ -45,10 +45,25 @@ def planes(grid, spans):
     return tuple(sorted(kept))
 
 
+def sources(folder, kit_path, corners, device, grid):
+    """The table files of the corners, each once, and each corner's place among them.
+
+    Corners that differ only in supply or passives share one transistor table,
+    and so one slice of the stack.
+    """
+    paths, places = [], []
+    for corner in corners:
+        path = tables.table_path(folder, kit_path, corner, device, grid)
+        if path not in paths:
+            paths.append(path)
+        places.append(paths.index(path))
+    return paths, places
+
+
 def stack_path(folder, kit_path, corners, device, grid, kept):
-    sources = [tables.table_path(folder, kit_path, corner, device, grid).name for corner in corners]
-    text = json.dumps({"version": STACK_VERSION, "sources": sources, "quantities": QUANTITIES,
-                       "planes": list(kept)}, sort_keys=True)
+    paths, _ = sources(folder, kit_path, corners, device, grid)
+    text = json.dumps({"version": STACK_VERSION, "sources": [path.name for path in paths],
+                       "quantities": QUANTITIES, "planes": list(kept)}, sort_keys=True)
     return Path(folder) / f"stack_{device}_{hashlib.sha256(text.encode()).hexdigest()[:16]}.npy"
 
 
@@ -57,7 +72,7 @@ def log_path(path):
 
 
 def build_stack(folder, kit_path, corners, device, grid, kept):
-    """One float32 array of every corner: corner, quantity, width, length, vsb, vds, vgs.
+    """One float32 array of every table corner: corner, quantity, width, length, vsb, vds, vgs.
 
     Only the vsb planes in `kept` are held, and vsb sits outside vds and vgs,
     so a device at one vsb reads one small block of each slice. A second
@@ -67,17 +82,17 @@ def build_stack(folder, kit_path, corners, device, grid, kept):
     path = stack_path(folder, kit_path, corners, device, grid, kept)
     if path.is_file() and log_path(path).is_file():
         return path
-    shape = (len(corners), len(QUANTITIES), len(grid.widths), len(grid.lengths),
+    paths, _ = sources(folder, kit_path, corners, device, grid)
+    shape = (len(paths), len(QUANTITIES), len(grid.widths), len(grid.lengths),
              len(kept), len(grid.vds), len(grid.vgs))
-    for corner in corners:
-        source = tables.table_path(folder, kit_path, corner, device, grid)
+    for source in paths:
         if not source.is_file():
             raise LookupError(f"table {source} is missing, run mikbody tables first")
     # partial names of this process, so that two runs never write one file
     mark = f".{os.getpid()}.partial.npy"
     partial, log_partial = path.with_suffix(mark), log_path(path).with_suffix(mark)
     try:
-        fill_stack(folder, kit_path, corners, device, grid, kept, partial, log_partial, shape)
+        fill_stack(paths, device, grid, kept, partial, log_partial, shape)
     except BaseException:
         partial.unlink(missing_ok=True)
         log_partial.unlink(missing_ok=True)
@@ -87,11 +102,10 @@ def build_stack(folder, kit_path, corners, device, grid, kept):
     return path
 
 
-def fill_stack(folder, kit_path, corners, device, grid, kept, partial, log_partial, shape):
+def fill_stack(paths, device, grid, kept, partial, log_partial, shape):
     # the two arrays of build_stack, written under their partial names
     stack = np.lib.format.open_memmap(partial, mode="w+", dtype=np.float32, shape=shape)
-    for index, corner in enumerate(corners):
-        source = tables.table_path(folder, kit_path, corner, device, grid)
+    for index, source in enumerate(paths):
         try:
             with np.load(source) as data:
                 meta = json.loads(str(data["meta"]))
@@ -111,10 +125,10 @@ def fill_stack(folder, kit_path, corners, device, grid, kept, partial, log_parti
 
     logarithm = np.lib.format.open_memmap(log_partial, mode="w+",
                                           dtype=np.float64, shape=shape[:1] + shape[2:])
-    for index in range(len(corners)):
+    for index in range(len(paths)):
         current = np.asarray(stack[index, QUANTITIES.index("id")], dtype=np.float64)
         if np.any(current <= 0):
-            raise LookupError(f"table of {device} at {corners[index].name}: a drain current is not positive")
+            raise LookupError(f"table {paths[index].name}: a drain current is not positive")
         logarithm[index] = np.log(current)
     logarithm.flush()
     del stack, logarithm
@@ -127,13 +141,14 @@ class Stack:
         self.device = device
         self.grid = grid or tables.GRIDS[device]
         self.kept = planes(self.grid, spans)
+        paths, self.places = sources(folder, kit_path, corners, device, self.grid)
         path = build_stack(folder, kit_path, corners, device, self.grid, self.kept)
         try:
             self.array = np.load(path, mmap_mode="r")
             self.log_id = np.load(log_path(path), mmap_mode="r").reshape(-1)
         except (OSError, ValueError) as error:
             raise LookupError(f"stacked table {path} cannot be read: {error}") from None
-        expected = (len(corners), len(QUANTITIES), len(self.grid.widths), len(self.grid.lengths),
+        expected = (len(paths), len(QUANTITIES), len(self.grid.widths), len(self.grid.lengths),
                     len(self.kept), len(self.grid.vds), len(self.grid.vgs))
         if self.array.shape != expected or self.log_id.size * len(QUANTITIES) != self.array.size:
             raise LookupError(f"stacked table {path} has shape {self.array.shape}, not {expected}")

@@ -109,7 +109,7 @@ def transistors(cell):
     found = {}
     for device in cell.devices:
         if device.kind in ("pfet_01v8_lvt", "nfet_01v8_lvt"):
-            found[device.name] = Transistor(device.name, device.kind[:4], float(device.params["W"]),
+            found[device.name] = Transistor(device.name, tables.kind(device), float(device.params["W"]),
                                             float(device.params["L"]), int(device.params["nf"]))
     return found
 
@@ -653,7 +653,7 @@ def corner_figures(models, cell, points=None):
 
 def load_models(kit_path, corner, folder):
     loaded = {}
-    for device in ("pfet", "nfet"):
+    for device in tables.KINDS:
         path = tables.table_path(folder, kit_path, corner, device, tables.GRIDS[device])
         loaded[device] = tables.load(path)
     mismatch = {device: kits.mismatch_coefficient(kit_path, tables.DEVICES[device]) for device in ("pfet", "nfet")}

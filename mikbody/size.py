@@ -79,6 +79,8 @@ class Design:
     reasons: dict
     guards: dict
     rules: dict
+    crossings: list = field(default_factory=list)
+    unjudged: dict = field(default_factory=dict)
 
 
 def read_toml(path, what):
@@ -236,7 +238,26 @@ def read_design(path):
         if name not in RULES:
             raise SizeError(f"{path} [rules]: unknown rule {name}")
         rules[name] = float(number(value, f"{path} [rules] {name}"))
-    return Design(conditions, settings, codes, dimensions, dict(follow), choices, reasons, guards, rules)
+    # crossings, and the rows left unjudged at each with their reasons
+    crossings, unjudged = [], {}
+    if "crossing" in data:
+        try:
+            crossings = kits.read_crossings(path)
+        except kits.KitError as error:
+            raise SizeError(str(error)) from None
+        known = set(MODELLED) | set(RULES)
+        for entry in data["crossing"]:
+            given = entry.get("unjudged", {})
+            if not isinstance(given, dict):
+                raise SizeError(f"{path} crossing {entry['name']}: unjudged must map rows to reasons")
+            for row, reason in given.items():
+                if row not in known:
+                    raise SizeError(f"{path} crossing {entry['name']}: unjudged names no modelled row {row!r}")
+                if not isinstance(reason, str) or len(reason.split()) < 3:
+                    raise SizeError(f"{path} crossing {entry['name']}: {row} needs a reason of three words or more")
+            unjudged[entry["name"]] = dict(given)
+    return Design(conditions, settings, codes, dimensions, dict(follow), choices, reasons, guards, rules,
+                  crossings, unjudged)
 
 
 def target_of(limit, sense, guard):
@@ -325,11 +346,18 @@ def point_sizes(batch, trimmed, position):
     return sizes
 
 
-def worst_values(figures, rows):
-    # each row's figure at its worst corner, NaN where a corner has none
+def judged(rows, corners, unjudged):
+    """For each row, the corners at which it is judged: every corner but the crossings that leave it out."""
+    return [np.array([row.name not in unjudged.get(corner.name, {}) for corner in corners]) for row in rows]
+
+
+def worst_values(figures, rows, masks=None):
+    # each row's figure at its worst judged corner, NaN where one has none
     columns = []
-    for row in rows:
+    for index, row in enumerate(rows):
         values = figures[row.figure]
+        if masks is not None:
+            values = values[:, masks[index]]
         worst = np.max(values, axis=1) if row.sense == "max" else np.min(values, axis=1)
         columns.append(np.where(np.all(np.isfinite(values), axis=1), worst, np.nan))
     return np.column_stack(columns)
@@ -356,6 +384,8 @@ class Evaluator:
     def __init__(self, kit_path, corners, folder, design, rows, jobs):
         self.arguments = (kit_path, corners, folder, design)
         self.rows = rows
+        self.corners = corners
+        self.masks = judged(rows, corners, design.unjudged)
         self.jobs = jobs
         self.pool = None
         if jobs > 1:
@@ -379,7 +409,16 @@ class Evaluator:
 
     def __call__(self, indices):
         figures, _ = self.figures(np.asarray(indices))
-        return worst_values(figures, self.rows), np.max(figures["area"], axis=1)
+        return worst_values(figures, self.rows, self.masks), np.max(figures["area"], axis=1)
+
+    def worst_corners(self, indices):
+        """Each row's worst judged corner at one point, by name."""
+        figures, _ = self.figures(np.atleast_2d(indices))
+        found = {}
+        for row, mask in zip(self.rows, self.masks):
+            names = [corner.name for corner, kept in zip(self.corners, mask) if kept]
+            found[row.name] = names[worst_corner(figures[row.figure][0, mask], row.sense)]
+        return found
 
     def close(self):
         if self.pool:
@@ -412,6 +451,7 @@ class Result:
     outcome: search.Outcome
     corners: list
     chosen: int | None = None
+    evaluator: object = None
     sizes: dict | None = None
     figures: dict | None = None
     binding: dict = field(default_factory=dict)
@@ -453,11 +493,13 @@ def binding_rows(result):
             found[dimension.name] = "the least value of its range" if point[column] == 0 else "no value of less area"
             continue
         nearest = max(smaller, key=lambda position: outcome.points.area[position])
+        where = result.evaluator.worst_corners(outcome.points.indices[nearest]) if result.evaluator else {}
         failed = []
         for index, row in enumerate(result.rows):
             value = outcome.points.values[nearest, index]
             if row.gating and not row.met(value):
-                failed.append(f"{row.name} {value:.4g}" if math.isfinite(value) else f"{row.name} no solution")
+                at = f" at {where[row.name]}" if row.name in where else ""
+                failed.append(f"{row.name} {value:.4g}{at}" if math.isfinite(value) else f"{row.name} no solution{at}")
         found[dimension.name] = ", ".join(failed) if failed else "none: a smaller value meets every target"
         better += [position for position in smaller if search.feasible(outcome.points.values[position], result.rows)[0]]
     if not better:
@@ -475,20 +517,20 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
     design = read_design(design_path)
     rows, unmodelled = read_rows(limits_path, config_path, design)
     kit_path = kits.kit_path(kit_name)
-    corners = kits.read_corners(limits_path)
+    corners = kits.read_corners(limits_path) + design.crossings
 
     # tables, swept where the cache lacks them
     runs = 0
     if sweep:
         grids = tables.GRIDS
-        missing = [(device, corner) for device in ("pfet", "nfet") for corner in corners
+        missing = [(device, corner) for device in tables.KINDS for corner in corners
                    if not tables.table_path(folder, kit_path, corner, device, grids[device]).is_file()]
         runs += sum(len(grids[device].lengths) for device, _ in missing)
         tables.sweep(kit_path, corners, folder, jobs=jobs)
         runs += len(tables.sweep_passives(kit_path, corners, folder))
     try:
         spans = ddcc_model.vsb_spans(corners, design.conditions)
-        for device in ("pfet", "nfet"):
+        for device in tables.KINDS:
             grid = tables.GRIDS[device]
             ddcc_model.lookup.build_stack(folder, kit_path, corners, device, grid,
                                           ddcc_model.lookup.planes(grid, spans[device]))
@@ -501,7 +543,7 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
     evaluator = Evaluator(kit_path, corners, folder, design, rows, jobs)
     try:
         outcome = search.Search(design.dimensions, rows, evaluator, design.settings, progress).run()
-        result = Result(design, rows, unmodelled, outcome, corners)
+        result = Result(design, rows, unmodelled, outcome, corners, evaluator=evaluator)
         result.chosen = outcome.chosen()
         if result.chosen is not None:
             # single steps of less area that meet every target, taken while any is left,
@@ -520,6 +562,7 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
                               for index, corner in enumerate(corners)}
     finally:
         evaluator.close()
+    result.evaluator = None
     result.seconds = time.monotonic() - started
     result.cpu_seconds = time.process_time() - cpu_started + children_cpu() - children_started
     result.ngspice_runs = runs
@@ -684,15 +727,25 @@ def report(result):
 
     if result.chosen is not None:
         corners = [corner.name for corner in result.corners]
-        lines.append(f"{'row':<24}{'limit':>10}{'target':>10}" + "".join(f"{corner:>10}" for corner in corners)
-                     + "  margin")
-        for row in result.rows:
+        width = max(10, max(len(corner) for corner in corners) + 2)
+        lines.append(f"{'row':<24}{'limit':>10}{'target':>10}" + "".join(f"{corner:>{width}}" for corner in corners)
+                     + "  margin, worst")
+        for row, mask in zip(result.rows, judged(result.rows, result.corners, result.design.unjudged)):
             values = [result.figures[corner][row.figure] for corner in corners]
-            value = values[worst_corner(values, row.sense)]
+            kept = [value for value, judge in zip(values, mask) if judge]
+            worst = worst_corner(kept, row.sense)
+            value = kept[worst]
             margin = value - row.limit if row.sense == "min" else row.limit - value
             kind = "stretch" if row.stretch else "rule" if row.rule else ""
-            lines.append(f"{row.name:<24}{row.limit:>10.4g}{row.target:>10.4g}"
-                         + "".join(f"{v:>10.4g}" for v in values) + f"  {margin:+.4g} {kind}")
+            cells = "".join(f"{v:>{width}.4g}" if judge else f"{'(' + format(v, '.4g') + ')':>{width}}"
+                            for v, judge in zip(values, mask))
+            at = [corner for corner, judge in zip(corners, mask) if judge][worst]
+            lines.append(f"{row.name:<24}{row.limit:>10.4g}{row.target:>10.4g}{cells}  {margin:+.4g} {at} {kind}")
+        if any(result.design.unjudged.values()):
+            lines.append("in parentheses, not judged at that crossing:")
+            for name, given in result.design.unjudged.items():
+                for row, reason in given.items():
+                    lines.append(f"  {row} at {name}: {reason}")
         if result.unmodelled:
             lines.append("not modelled by the sizing: " + ", ".join(result.unmodelled))
         lines += ["", "sizes and the rows that bind them at the next value of less area:"]

@@ -18,13 +18,17 @@ import numpy as np
 
 from mikbody import kit as kits
 
-VERSION = 2
+VERSION = 3
 NGSPICE_TIMEOUT = 600
 
+# pgate is the PMOS with its well on its gate net; its vsb axis is the well's
+# offset from the gate, and the model reads it at zero
 DEVICES = {
-    "pfet": "sky130_fd_pr__pfet_01v8_lvt",
-    "nfet": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet":  "sky130_fd_pr__pfet_01v8_lvt",
+    "nfet":  "sky130_fd_pr__nfet_01v8_lvt",
+    "pgate": "sky130_fd_pr__pfet_01v8_lvt",
 }
+KINDS = tuple(DEVICES)
 
 # Every quantity as ngspice reports it for the table device. The table device has
 # two fingers with the source strip inside, as the layout draws a bulk-driven half.
@@ -67,10 +71,19 @@ WIDTHS = (1.0, 2.0, 4.0, 8.0, 12.0, 20.0, 25.0)
 VDS = (0.005, 0.01, 0.02, 0.03, 0.04, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
 GRIDS = {
     "pfet": Grid(WIDTHS, (0.35, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0),
-                 steps(0.0, 0.6, 0.01), VDS, steps(-0.3, 0.3, 0.025)),
+                 steps(0.0, 0.6, 0.01), VDS, steps(-0.35, 0.3, 0.025)),
     "nfet": Grid(WIDTHS, (0.15, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0),
                  steps(0.0, 0.6, 0.01), VDS, steps(-0.3, 0.3, 0.025)),
+    "pgate": Grid(WIDTHS, (0.35, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0),
+                  steps(0.0, 0.6, 0.01), VDS, (-0.025, 0.0, 0.025)),
 }
+
+
+def kind(device):
+    """Table kind of a device of the cell: pfet, nfet, or pgate for a PMOS whose well is on its gate."""
+    if device.kind == "pfet_01v8_lvt" and device.pins["B"] == device.pins["G"]:
+        return "pgate"
+    return device.kind[:4]
 
 
 def drawn_areas(width):
@@ -92,21 +105,23 @@ def probe(device, index, quantity):
 
 
 def deck(header, device, grid, length):
-    sign = -1 if device == "pfet" else 1
+    sign = -1 if device in ("pfet", "pgate") else 1
     lines = [f"* table sweep of {DEVICES[device]} at L = {length:g} um", header]
     for index, width in enumerate(grid.widths):
         areas = drawn_areas(width)
         lines.append(
             f"{instance_name(index).upper()} d g 0 b {DEVICES[device]} L={length:g} W={FINGERS * width:g} "
             f"nf={FINGERS} ad={areas['ad']:.6g} as={areas['as']:.6g} pd={areas['pd']:.6g} ps={areas['ps']:.6g}")
-    lines += ["VG g 0 0", "VD d 0 0", "VB b 0 0", ".control", "set filetype=binary"]
+    # the pgate well follows the gate, offset by VB
+    well = "g" if device == "pgate" else "0"
+    lines += ["VG g 0 0", "VD d 0 0", f"VB b {well} 0", ".control", "set filetype=binary"]
 
     saves = ["v(b)", "v(g)"] + [probe(device, index, quantity)
                                   for index in range(len(grid.widths)) for quantity in QUANTITIES]
     for start in range(0, len(saves), 8):
         lines.append("save " + " ".join(saves[start:start + 8]))
 
-    # reverse bias lifts the NMOS source above its bulk and the PMOS bulk above its source
+    # reverse bias lifts the NMOS source above its bulk and the PMOS bulk above its source (or gate)
     vgs_stop, vgs_step = grid.vgs[-1], grid.vgs[1] - grid.vgs[0]
     vsb_start, vsb_stop, vsb_step = grid.vsb[0], grid.vsb[-1], grid.vsb[1] - grid.vsb[0]
     for index, vds in enumerate(grid.vds):
@@ -171,7 +186,7 @@ def vector(values, name, path):
 
 def collect(folder, device, grid):
     # One array per quantity: width, vds, vsb, vgs
-    sign = -1 if device == "pfet" else 1
+    sign = -1 if device in ("pfet", "pgate") else 1
     shape = (len(grid.widths), len(grid.vds), len(grid.vsb), len(grid.vgs))
     arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
     for vds_index in range(len(grid.vds)):
@@ -181,6 +196,8 @@ def collect(folder, device, grid):
         bulk = vector(values, "v(b)", path)
         expected_gate = np.tile(sign * np.array(grid.vgs), len(grid.vsb))
         expected_bulk = np.repeat(-sign * np.array(grid.vsb), len(grid.vgs))
+        if device == "pgate":
+            expected_bulk = expected_bulk + expected_gate
         if gate.shape != expected_gate.shape or not np.allclose(gate, expected_gate, atol=1e-6) \
                 or not np.allclose(bulk, expected_bulk, atol=1e-6):
             raise TableError(f"{path}: the sweep points differ from the grid")
@@ -194,6 +211,14 @@ def collect(folder, device, grid):
     # ngspice reports the PMOS drain current and conductances as magnitudes already
     for quantity in ("id", "gm", "gmbs", "gds"):
         arrays[quantity] = np.abs(arrays[quantity])
+
+    # With the well on the gate net, the net drives the channel from gate and
+    # well at once and carries the well's charge: gm holds gm + gmbs, cgg the
+    # whole capacitance of the net, and cgd adds the well-drain junction.
+    if device == "pgate":
+        arrays["gm"] = arrays["gm"] + arrays["gmbs"]
+        arrays["cgg"] = arrays["cgg"] + arrays["cbb"] + 2 * arrays["cgb"] + arrays["capbs"] + arrays["capbd"]
+        arrays["cgd"] = arrays["cgd"] + arrays["capbd"]
     return arrays
 
 
@@ -201,14 +226,20 @@ def collect(folder, device, grid):
 # Sweep
 # ------------------------------------------------------------------------------
 
+def table_corner(corner):
+    """The corner that a transistor table is swept at: only its process and temperature count."""
+    return kits.Corner(f"{corner.process}_{corner.temp:g}c", corner.process, float(corner.temp), 0.5)
+
+
 def cache_key(kit_path, corner, device, grid):
-    text = json.dumps({"version": VERSION, "kit": str(kit_path), "device": DEVICES[device],
-                       "corner": corner.__dict__, "grid": grid.key()}, sort_keys=True)
+    text = json.dumps({"version": VERSION, "kit": str(kit_path), "device": device, "model": DEVICES[device],
+                       "corner": table_corner(corner).__dict__, "grid": grid.key()}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def table_path(folder, kit_path, corner, device, grid):
-    return Path(folder) / f"{device}_{corner.name}_{cache_key(kit_path, corner, device, grid)}.npz"
+    name = table_corner(corner).name
+    return Path(folder) / f"{device}_{name}_{cache_key(kit_path, corner, device, grid)}.npz"
 
 
 def run_ngspice(folder, text):
@@ -246,14 +277,14 @@ class Job:
     folder: Path
 
 
-def sweep(kit_path, corners, folder="build/tables", devices=("pfet", "nfet"), grids=None,
+def sweep(kit_path, corners, folder="build/tables", devices=KINDS, grids=None,
           progress=sys.stderr, jobs=None):
     grids = grids or GRIDS
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wanted = {}
     for device in devices:
-        for corner in corners:
+        for corner in map(table_corner, corners):
             path = table_path(folder, kit_path, corner, device, grids[device])
             if not path.is_file():
                 wanted[(device, corner.name)] = (corner, path)
@@ -352,7 +383,14 @@ def fit_passives(values):
             "capacitor_f_per_um2": float(area), "capacitor_f_per_um": float(perimeter)}
 
 
+def passives_corner(corner):
+    """The corner that the passives are measured at: all but the supply counts."""
+    return kits.Corner(f"{corner.process}_{corner.temp:g}c_{corner.res}_{corner.cap}", corner.process,
+                       float(corner.temp), 0.5, corner.res, corner.cap)
+
+
 def passives_path(folder, kit_path, corner):
+    corner = passives_corner(corner)
     text = json.dumps({"version": VERSION, "kit": str(kit_path), "corner": corner.__dict__,
                        "resistors": RESISTOR_LENGTHS, "capacitors": CAPACITOR_SIDES}, sort_keys=True)
     return Path(folder) / f"passives_{corner.name}_{hashlib.sha256(text.encode()).hexdigest()[:16]}.json"
@@ -360,7 +398,7 @@ def passives_path(folder, kit_path, corner):
 
 def sweep_passives(kit_path, corners, folder="build/tables"):
     written = {}
-    for corner in corners:
+    for corner in {passives_corner(corner).name: passives_corner(corner) for corner in corners}.values():
         path = passives_path(folder, kit_path, corner)
         if path.is_file():
             continue
@@ -490,7 +528,7 @@ def load(path):
     return Table(meta["device"], meta["corner"]["name"], grid, arrays)
 
 
-def load_all(kit_path, corners, folder="build/tables", devices=("pfet", "nfet"), grids=None):
+def load_all(kit_path, corners, folder="build/tables", devices=KINDS, grids=None):
     grids = grids or GRIDS
     return {(device, corner.name): load(table_path(folder, kit_path, corner, device, grids[device]))
             for device in devices for corner in corners}

@@ -15,6 +15,7 @@ from mikbody.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "ddcc.sizes.toml"
+DESIGN = ROOT / "design" / "ddcc.toml"
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
 TABLES = ROOT / "build" / "tables"
 
@@ -143,6 +144,36 @@ class CoreTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = predict.write_json(results, "design/ddcc.sizes.toml", Path(folder) / "out" / "p.json")
             self.assertEqual(json.loads(path.read_text())["figures"][0]["name"], "supply_current")
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+class CrossingTest(unittest.TestCase):
+    """Headroom at sf_cold, where the core of commit 59d1a61 lost 4 UT at VGP."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.corner = kit.find_corner(kit.read_crossings(DESIGN), "sf_cold")
+        tables.sweep(kit.kit_path(), [cls.corner], TABLES, progress=None)
+        tables.sweep_passives(kit.kit_path(), [cls.corner], TABLES)
+        cls.models = predict.load_models(kit.kit_path(), cls.corner, TABLES)
+
+    def margin(self, sizes, wells):
+        figures, extras, _ = predict.corner_figures(self.models, ddcc.core(read_sizes(sizes), wells))
+        return figures["saturation_margin"], extras["saturation_node"]
+
+    def test_core_of_59d1a61_misses_at_sf_cold(self):
+        # signoff sim op --schematic at sf_cold gave -42.0 mV on that core, at MB3's drain
+        margin, node = self.margin(ROOT / "tests" / "cases" / "sizes_59d1a61.toml", "supply")
+        self.assertLess(margin, 0.0)
+        self.assertAlmostEqual(margin, -42.0, delta=8.0)
+        self.assertEqual(node, "vds_vgp")
+
+    def test_committed_core_holds_at_sf_cold(self):
+        margin, _ = self.margin(SIZES, "gate")
+        self.assertGreaterEqual(margin, 0.0)
 
 
 def schematic_operating_point(corner):

@@ -7,7 +7,7 @@
 # current source join the two (Middlebrook's double injection). Run from the
 # repository root:
 #
-#     python3 benches/loops.py [--netlist netlist/ddcc.spice] [--out build/loops]
+#     python3 benches/loops.py [--netlist netlist/ddcc.spice] [--crossings] [--out build/loops]
 
 import argparse
 import cmath
@@ -15,7 +15,9 @@ import math
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -23,16 +25,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mikbody import ddcc, kit, stimulus  # noqa: E402
 
 LIMITS = "signoff/ddcc.limits.toml"
+DESIGN = "design/ddcc.toml"
 CODES = (1, 16, 31)
 NGSPICE_TIMEOUT = 600
 FREQUENCIES = "ac dec 40 0.01 1meg"
 
-# loop: broken net, and the terminals that move to the load side as
-# (instance, position of the pin on the instance line)
+
+@dataclass(frozen=True)
+class Loop:
+    net: str
+    kinds: tuple[str, ...]
+    pins: tuple[int, ...]
+    beside: frozenset[str] = frozenset()
+    across: tuple[int, ...] = ()
+
+
+# The terminals that move to the load side are picked by what sits on them,
+# so one rule serves the schematic and the extracted netlist, whose devices
+# are X0, X1, ... with drain and source in either order. A device moves its
+# nodes at the positions in pins that are on the net, and only where one of
+# its nodes at the positions in across is on a net of beside.
 LOOPS = {
-    "X":   ("X",   [("XR4", 2), ("XC4", 2)]),
-    "VG":  ("VG",  [(name, 2) for name in ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6")]),
-    "VGP": ("VGP", [("XM17", 2), ("XM18", 2), ("XMBP", 2)]),
+    # R4 and C4, from X back to BB
+    "X":   Loop("X", ("res", "cap"), (0, 1), frozenset({"BB"}), (0, 1)),
+    # every gate on VG but that of a diode: M1 to M6
+    "VG":  Loop("VG", ("mos",), (1,)),
+    # gates and wells of M17, M18 and MBP; MFP feeds the VG loop and stays
+    # on the driver side with its well
+    "VGP": Loop("VGP", ("mos",), (1, 3), frozenset({"X", "Z", "NP"}), (0, 2)),
 }
 
 PORTS = {name for name, _ in ddcc.PORTS}
@@ -53,33 +73,66 @@ def join_lines(text):
     return re.sub(r"\n\+", " ", text)
 
 
-def break_net(text, net, terminals):
-    # Moves each listed terminal from net to net_load
+def instance(words):
+    """Kind and node positions of a subcircuit instance line, or None for any other line."""
+    if not words or words[0][0].upper() != "X":
+        return None
+    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if end < 3:
+        return None
+    model = words[end - 1].lower()
+    kind = "mos" if "fet" in model else "res" if "__res" in model else "cap" if "__cap" in model else "other"
+    return kind, list(range(1, end - 1))
+
+
+def moving_pins(loop, words):
+    """Positions in words of the terminals that loop moves to the load side."""
+    found = instance(words)
+    if found is None or found[0] not in loop.kinds:
+        return []
+    nodes = found[1]
+    net = loop.net.upper()
+
+    # a device with drain or source on the net, such as a diode, belongs to the driver
+    if found[0] == "mos" and any(position < len(nodes) and words[nodes[position]].upper() == net
+                                 for position in (0, 2)):
+        return []
+    if loop.beside and not any(position < len(nodes) and words[nodes[position]].upper() in loop.beside
+                               for position in loop.across):
+        return []
+    return [nodes[position] for position in loop.pins
+            if position < len(nodes) and words[nodes[position]].upper() == net]
+
+
+def break_loop(text, loop):
+    """The netlist with loop's load terminals on NET_load and the injection sources between.
+
+    Returns the text and the moved terminals as (instance, position). Parasitic
+    capacitors are no instances, so the wiring capacitance of the broken net stays
+    on the driver side. A coupling from the net to a node inside the loop (X to BB
+    beside C4, VG to BA and BB) is left unbroken with it.
+    """
     lines = join_lines(text).split("\n")
-    wanted = {name.upper(): pin for name, pin in terminals}
-    found = set()
+    moved = []
     for index, line in enumerate(lines):
         words = line.split()
-        if not words or words[0].upper() not in wanted:
-            continue
-        pin = wanted[words[0].upper()]
-        if pin >= len(words) or words[pin].upper() != net.upper():
-            raise LoopError(f"{words[0]} has {words[pin] if pin < len(words) else 'no pin'} at pin {pin}, not {net}")
-        words[pin] = f"{net}_load"
-        lines[index] = " ".join(words)
-        found.add(words[0].upper())
-    missing = sorted(set(wanted) - found)
-    if missing:
-        raise LoopError(f"the netlist has no {', '.join(missing)}")
+        pins = moving_pins(loop, words)
+        for pin in pins:
+            words[pin] = f"{loop.net}_load"
+            moved.append((words[0], pin))
+        if pins:
+            lines[index] = " ".join(words)
+    if not moved:
+        raise LoopError(f"no terminal of the {loop.net} loop's load side is on {loop.net}")
     text = "\n".join(lines)
 
     # the two injection sources inside the subcircuit, before its end
-    sources = (f"Vinject {net}_load {net} dc 0 ac 0\n"
-               f"Iinject 0 {net} dc 0 ac 0\n")
+    sources = (f"Vinject {loop.net}_load {loop.net} dc 0 ac 0\n"
+               f"Iinject 0 {loop.net} dc 0 ac 0\n")
     end = re.search(r"(?im)^\.ends\b", text)
     if not end:
         raise LoopError("the netlist has no .ends")
-    return text[:end.start()] + sources + text[end.start():]
+    return text[:end.start()] + sources + text[end.start():], moved
 
 
 def node(net):
@@ -107,12 +160,12 @@ wrdata loop.txt real(loop_gain) imag(loop_gain)
 """
 
 
-def deck(header, netlist, code, net):
+def deck(header, netlist, code, net, supply):
     driver, load = node(net), f"xd.{net.lower()}_load"
     return f"""* loop gain by double injection at {net}, code {code}
 {header}
 {netlist}
-{stimulus.lines(code=code, supply=stimulus.NOMINAL_SUPPLY, ib=IB_EXPRESSION)}
+{stimulus.lines(code=code, supply=f"{supply:g}", ib=IB_EXPRESSION)}
 .control
 op
 {injection(driver, load, "v.xd.vinject", "i.xd.iinject")}.endc
@@ -217,11 +270,12 @@ def shortfalls(results, min_gain_db, min_phase_deg):
 
 
 def table(results, corners, codes=CODES):
-    lines = ["| loop | code | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    lines = ["| loop | corner | " + " | ".join(f"code {code}" for code in codes) + " |",
+             "|---|---|" + "---|" * len(codes)]
     for loop in LOOPS:
-        for code in codes:
+        for corner in corners:
             cells = []
-            for corner in corners:
+            for code in codes:
                 value = results[(loop, code, corner)]
                 if value["sense"] == "positive":
                     cells.append(f"{value['dc_db']:.1f} dB, positive feedback")
@@ -229,8 +283,20 @@ def table(results, corners, codes=CODES):
                     cells.append(f"{value['dc_db']:.1f} dB, no crossing")
                 else:
                     cells.append(f"{value['dc_db']:.1f} dB, {value['ugf_hz']:.3g} Hz, {value['pm_deg']:.0f} deg")
-            lines.append(f"| {loop} | {code} | " + " | ".join(cells) + " |")
+            lines.append(f"| {loop} | {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
+
+
+def read_points(limits, design=None):
+    """The corners of the limits, then the crossings of design if given."""
+    points = kit.read_corners(limits)
+    if design is not None:
+        points += kit.read_crossings(design)
+    names = [point.name for point in points]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LoopError(f"the corners and crossings both name {', '.join(repeated)}")
+    return points
 
 
 # ------------------------------------------------------------------------------
@@ -239,28 +305,33 @@ def table(results, corners, codes=CODES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop gain of the conveyor's loops by double injection")
-    parser.add_argument("--netlist", default="netlist/ddcc.spice")
+    parser.add_argument("--netlist", default="netlist/ddcc.spice",
+                        help="schematic or extracted netlist of the conveyor")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--crossings", action="store_true", help="run at the crossings of --design as well")
+    parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--out", default="build/loops")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES), help="bias codes, with commas")
     parser.add_argument("--min-gain-db", type=float, help="fail below this DC loop gain")
     parser.add_argument("--min-phase-deg", type=float, help="fail below this phase margin")
     arguments = parser.parse_args(argv)
-    codes = [int(code) for code in arguments.codes.split(",")]
+    started = time.monotonic()
 
     try:
+        codes = [int(code) for code in arguments.codes.split(",")]
         netlist = Path(arguments.netlist).read_text()
-        corners = kit.read_corners(arguments.limits)
+        corners = read_points(arguments.limits, arguments.design if arguments.crossings else None)
         kit_path = kit.kit_path()
+        broken = {name: break_loop(netlist, loop)[0] for name, loop in LOOPS.items()}
         jobs = {}
         for corner in corners:
             header = kit.model_header(kit_path, corner)
-            for loop, (net, terminals) in LOOPS.items():
-                broken = break_net(netlist, net, terminals)
+            for name, loop in LOOPS.items():
                 for code in codes:
-                    folder = Path(arguments.out) / f"{loop}_{code}_{corner.name}"
-                    jobs[(loop, code, corner.name)] = (folder, deck(header, broken, code, net))
+                    folder = Path(arguments.out) / f"{name}_{code}_{corner.name}"
+                    jobs[(name, code, corner.name)] = (folder,
+                                                       deck(header, broken[name], code, loop.net, corner.vdd))
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             futures = {key: pool.submit(run, *job) for key, job in jobs.items()}
             results = {key: figures(future.result()) for key, future in futures.items()}
@@ -272,6 +343,7 @@ def main(argv=None):
     Path(arguments.out).mkdir(parents=True, exist_ok=True)
     (Path(arguments.out) / "loops.md").write_text(text)
     print(text, end="")
+    print(f"loops: {len(jobs)} runs of {arguments.netlist} in {time.monotonic() - started:.0f} s")
     if arguments.min_gain_db is not None or arguments.min_phase_deg is not None:
         found = shortfalls(results, arguments.min_gain_db if arguments.min_gain_db is not None else -math.inf,
                            arguments.min_phase_deg if arguments.min_phase_deg is not None else -math.inf)

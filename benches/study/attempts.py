@@ -50,11 +50,11 @@ def loop_figures(netlist, expression, folder):
     jobs = {}
     for corner in variants.corners().values():
         header = kit.model_header(kit.kit_path(), corner)
-        for loop, (net, terminals) in loops.LOOPS.items():
-            broken = loops.break_net(netlist, net, terminals)
+        for name, loop in loops.LOOPS.items():
+            broken, _ = loops.break_loop(netlist, loop)
             for code in (1, 16, 31):
-                jobs[(loop, code, corner.name)] = (Path(folder) / f"{loop}_{code}_{corner.name}",
-                                                   loops.deck(header, broken, code, net))
+                jobs[(name, code, corner.name)] = (Path(folder) / f"{name}_{code}_{corner.name}",
+                                                   loops.deck(header, broken, code, loop.net, corner.vdd))
     with ThreadPoolExecutor(max_workers=4) as pool:
         futures = {key: pool.submit(loops.run, *job) for key, job in jobs.items()}
         return {key: loops.figures(future.result()) for key, future in futures.items()}

@@ -47,7 +47,7 @@ The package runs as `python3 -m mikbody COMMAND`:
 | `compare` | runs the benches on the schematic with `signoff sim`, reads the extracted figures of the last `signoff run`, and writes reports/predictions.md; with `--pending signoff/pending` it fails unless every miss, and nothing else, stands there as `prediction:NAME` |
 | `emit`, `netlist` | write the schematic, the layout device table and the netlist from the sizes file, and the bench decks with the conditions of the design file (`--design`) |
 
-`python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic, and CI fails it below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
+`python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic at each corner's supply, and `--crossings` adds the crossings of design/ddcc.toml. With `--netlist build/signoff/ddcc/netlists/ddcc.spice` it runs on the extracted netlist of the last sign-off. CI runs both and fails either below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
 
 `PYTHONPATH=. python3 benches/study/altered.py` sizes the conveyor on each altered specification of design/variants, simulates the schematic of the sizes at every corner with the variant's conditions, and writes reports/altered.md and doc/altered_table.rst. Each case runs in its own folder under build/study/altered, and `--case NAME --sizes FILE` runs one case on given sizes.
 

@@ -478,7 +478,7 @@ What is not compared: the noise figure (91, 86 and 101 uVrms from 1 Hz to 1 kHz,
 
 The DAC of the next block gives IB = (16 + code) x IREF / 32, 4.25 nA at code 1, 8 nA at code 16 and 11.75 nA at code 31. The mapping keeps the pair's current density within 2.76:1 over the codes, which the VG window of section 4.1 allows at every corner, at the cost of a tuning range of 2.76:1 instead of 31:1. The DAC steers its unused units of IREF / 32 to VDD, 3.75 nA at code 16.
 
-The bias bench sweeps IB over codes 1 to 31 and takes each code step's rise of the supply current over the rise it would have with an ideal VG loop, which is four steps of IB (the widths of the six halves over the replica's). The least rise is the bias_tracking row, at least 90 %, which a VG loop gain below 9 fails. After extraction the pair tracks at every code from 1 to 31 at every corner: 100.4 % (tt), 100.6 % (ss_cold) and 94.0 % (ff_hot), from ``signoff sim signoff/ddcc.toml bias``. A tracking above 100 % comes from the input halves, which carry 1.52 rather than 1.5 times the replica's current at the same VG. The landed core of commit eb6df91 under this mapping gives 33.6 % at ff_hot (section 8.4).
+The bias bench sweeps IB over codes 1 to 31 and takes each code step's rise of the supply current over the rise it would have with an ideal VG loop, which is four steps of IB (W/L of the six halves over the replica's, which ``mikbody emit`` writes into the deck from the sizes file). The least rise is the bias_tracking row, at least 90 %, which a VG loop gain below 9 fails. After extraction the pair tracks at every code from 1 to 31 at every corner: 100.4 % (tt), 100.6 % (ss_cold) and 94.0 % (ff_hot), from ``signoff sim signoff/ddcc.toml bias``. A tracking above 100 % comes from the input halves, which carry 1.52 rather than 1.5 times the replica's current at the same VG. The landed core of commit eb6df91 under this mapping gives 33.6 % at ff_hot (section 8.4).
 
 8.2 Figures against the code
 ----------------------------
@@ -645,7 +645,7 @@ The table below gives the extracted figures at six codes, from ``signoff sim sig
 8.3 Loops
 ---------
 
-``python3 benches/loops.py --codes 0,1,16,31`` breaks one loop at a time in the schematic netlist, with the other two closed, and gives its gain by double injection: X at the feedback terminals of R4 and C4, VG at the gates of the six halves, VGP at the gates of M17, M18 and MBP. The table gives DC gain, unity-gain frequency and phase margin. CI runs the same command with limits of 20 dB and 45 degrees and fails below them. The X loop's DC gain of 160.5 at tt and code 16 gives a Y1 gain error of 1/(1 + 160.5) = 0.62 %, against 0.64 % from the follower's DC sweep (tests/test_loops.py).
+``python3 benches/loops.py --codes 0,1,16,31`` breaks one loop at a time in the schematic netlist, with the other two closed, and gives its gain by double injection: X at the feedback terminals of R4 and C4, VG at the gates of the six halves, VGP at the gates of M17, M18 and MBP and at their wells where these sit on VGP. The load side is picked by the terminals on the net, so the same rules break the extracted netlist (``--netlist build/signoff/ddcc/netlists/ddcc.spice``), whose wiring capacitance stays on the driver side. Each corner runs at its own supply, and ``--crossings`` adds the crossings of ``design/ddcc.toml``. The table gives DC gain, unity-gain frequency and phase margin. CI runs the schematic and the extracted netlist with limits of 20 dB and 45 degrees and fails below them. The X loop's DC gain of 160.5 at tt and code 16 gives a Y1 gain error of 1/(1 + 160.5) = 0.62 %, against 0.64 % from the follower's DC sweep (tests/test_loops.py).
 
 .. list-table::
    :header-rows: 1

@@ -26,8 +26,9 @@ dc IB 4.25n 11.75n 0.25n
 let idd = -i(vdd)
 
 * The six halves share VG, so while the VG loop holds the replica's excess
-* each code step adds IB's step times the halves' width over the replica's:
-* (4 x 24 um + 2 x 16 um)/(2 x 16 um) = 4 with the sizes of design/ddcc.sizes.toml
+* each code step adds IB's step times the halves' W/L over the replica's.
+* mikbody emit writes the share from the sizes file, as W/L summed over M1
+* to M6 over that of M5 and M6.
 let share = 4
 let rise = (idd[1,30] - idd[0,29])/(share*0.25n)
 let tracking_pct = 100*vecmin(rise)

@@ -27,6 +27,10 @@ def nominal_supply(limits=LIMITS):
 
 NOMINAL_SUPPLY = nominal_supply()
 
+# input halves and replica halves, all on VG
+HALVES         = ("M1", "M2", "M3", "M4")
+REPLICA        = ("M5", "M6")
+
 INPUT_V        = CONDITIONS.input_v
 Z_V            = CONDITIONS.z_v
 LOAD_PF        = CONDITIONS.load_pf
@@ -59,10 +63,20 @@ def bias_current(code, conditions=None):
     return nano(fraction(conditions.dac_offset + code) * fraction(conditions.iref_na) / conditions.dac_steps)
 
 
-def values(conditions=None):
-    """Values that a bench body names as {{name}}."""
+def bias_share(cell):
+    """W/L summed over the six halves on VG, over that of the replica halves M5 and M6."""
+    devices = {device.name: device for device in cell.devices}
+    missing = [name for name in HALVES + REPLICA if name not in devices]
+    if missing:
+        raise ValueError(f"the cell has no {', '.join(missing)}")
+    ratio = {name: devices[name].params["W"] / devices[name].params["L"] for name in HALVES + REPLICA}
+    return sum(ratio.values()) / sum(ratio[name] for name in REPLICA)
+
+
+def values(conditions=None, cell=None):
+    """Values that a bench body names as {{name}}; those of the sizes need the cell."""
     conditions = conditions or CONDITIONS
-    return {
+    known = {
         "vy":         f"{conditions.input_v:g}",
         "vz":         f"{conditions.z_v:g}",
         "iref":       nano(conditions.iref_na),
@@ -70,6 +84,9 @@ def values(conditions=None):
         "ib_lowest":  bias_current(conditions.lowest_code, conditions),
         "ib_highest": bias_current(conditions.highest_code, conditions),
     }
+    if cell is not None:
+        known["bias_share"] = f"{bias_share(cell):.6g}"
+    return known
 
 
 def source(name, plus, minus, value):

@@ -115,11 +115,12 @@ class CoreTest(unittest.TestCase):
         self.assertEqual(self.devices["CC"].pins, {"c0": "GN", "c1": "X"})
 
     def test_bias_bench_share_follows_the_sizes(self):
-        # the supply rises by the halves' width over the replica's per unit of IB
-        widths = {name: self.devices[name].params["W"] for name in ("M1", "M2", "M3", "M4", "M5", "M6")}
-        share = sum(widths.values()) / (widths["M5"] + widths["M6"])
+        # the supply rises by the halves' W/L over the replica's per unit of IB
+        ratios = {name: self.devices[name].params["W"] / self.devices[name].params["L"]
+                  for name in ("M1", "M2", "M3", "M4", "M5", "M6")}
+        share = sum(ratios.values()) / (ratios["M5"] + ratios["M6"])
         bench = (ROOT / "benches" / "bias.sp").read_text()
-        self.assertAlmostEqual(float(re.search(r"(?m)^let share = (\S+)", bench).group(1)), share)
+        self.assertAlmostEqual(float(re.search(r"(?m)^let share = (\S+)", bench).group(1)), share, places=5)
 
     def test_pull_down_of_vg_is_driven_by_the_loop(self):
         self.assertEqual(self.devices["MA3"].pins["G"], "NA")

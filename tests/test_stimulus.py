@@ -10,11 +10,13 @@ import unittest
 from pathlib import Path
 
 from mikbody import cli, ddcc, emit, kit, stimulus
+from mikbody.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "benches" / "src"
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
 FIXTURE_SIZES = ROOT / "tests" / "cases" / "altered" / "ddcc.sizes.toml"
+SHARE_CASES = ROOT / "tests" / "cases" / "emit"
 
 # element, and its nodes and value in the nominal stimulus
 NOMINAL = {
@@ -209,3 +211,40 @@ class DesignTest(unittest.TestCase):
                                    "--schematic-dir", folder, "--layout-dir", folder, "--bench-dir", folder])
         self.assertEqual(status, 1)
         self.assertIn("load_pf must be positive", errors.getvalue())
+
+
+# ------------------------------------------------------------------------------
+# Values of the sizes
+# ------------------------------------------------------------------------------
+
+class ShareTest(unittest.TestCase):
+
+    def emitted_share(self, folder, sizes):
+        out = Path(folder) / sizes.stem
+        with contextlib.redirect_stdout(io.StringIO()):
+            status = cli.main(["emit", "--sizes", str(sizes), "--schematic-dir", str(out / "xschem"),
+                               "--layout-dir", str(out / "layout"), "--bench-dir", str(out / "benches")])
+        self.assertEqual(status, 0)
+        return re.findall(r"(?m)^let share = (\S+)$", (out / "benches" / "bias.sp").read_text())
+
+    def test_bias_share_follows_the_sizes_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, share in (("share_4", ["4"]), ("share_2.5", ["2.5"])):
+                with self.subTest(sizes=name):
+                    self.assertEqual(self.emitted_share(folder, SHARE_CASES / f"{name}.sizes.toml"), share)
+
+    def test_share_is_the_halves_over_the_replica(self):
+        cell = ddcc.core(read_sizes(SHARE_CASES / "share_2.5.sizes.toml"))
+        self.assertAlmostEqual(stimulus.bias_share(cell), (4 * 24 / 20 + 2 * 16 / 10) / (2 * 16 / 10))
+        self.assertNotIn("bias_share", stimulus.values())
+        self.assertEqual(stimulus.values(cell=cell)["bias_share"], "2.5")
+
+    def test_share_without_sizes_or_replica_fails(self):
+        body = BODY.format(marker="*@stimulus").replace("op\n", "op\nlet share = {{bias_share}}\n")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(emit.EmitError, "names no common value bias_share"):
+                emit.bench_deck(write(folder, body))
+        cell = ddcc.core(read_sizes(SHARE_CASES / "share_4.sizes.toml"))
+        cell.devices[:] = [device for device in cell.devices if device.name != "M6"]
+        with self.assertRaisesRegex(ValueError, "no M6"):
+            stimulus.bias_share(cell)

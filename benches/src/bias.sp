@@ -14,9 +14,10 @@ dc IB {{ib_lowest}} {{ib_highest}} {{ib_step}}
 let idd = -i(vdd)
 
 * The six halves share VG, so while the VG loop holds the replica's excess
-* each code step adds IB's step times the halves' width over the replica's:
-* (4 x 24 um + 2 x 16 um)/(2 x 16 um) = 4 with the sizes of design/ddcc.sizes.toml
-let share = 4
+* each code step adds IB's step times the halves' W/L over the replica's.
+* mikbody emit writes the share from the sizes file, as W/L summed over M1
+* to M6 over that of M5 and M6.
+let share = {{bias_share}}
 let rise = (idd[1,30] - idd[0,29])/(share*{{ib_step}})
 let tracking_pct = 100*vecmin(rise)
 

@@ -63,6 +63,15 @@ let mirror_balance_mv = (v(xd.gn) - v(xd.db))*1000
 
 print idd_na sat_margin_mv bulk_shift_a_mv bulk_shift_b_mv mirror_balance_mv
 
+* drain voltages, in UT, of the diodes and of the devices the loops set,
+* which the margin leaves out
+let mae_vds_ut = (v(vdd) - v(xd.ea))/v(ut)
+let mbe_vds_ut = (v(vdd) - v(xd.eb))/v(ut)
+let maf_vds_ut = (v(vdd) - v(xd.vg))/v(ut)
+let ma3_vds_ut = v(xd.vg)/v(ut)
+let mbf_vds_ut = (v(vdd) - v(xd.vgp))/v(ut)
+print mae_vds_ut mbe_vds_ut maf_vds_ut ma3_vds_ut mbf_vds_ut
+
 * the same with IREF drawn from VDD, as a reference on the same supply would
 alter iref dc = 0
 alter irefv dc = 8n

@@ -60,6 +60,10 @@ w          = 2.0
 l          = 6.0
 nf         = 2
 
+[excess_b]
+w          = 1.0
+l          = 12.0
+
 [mibd]
 resistor_l = 2000.0
 capacitor  = 14.0

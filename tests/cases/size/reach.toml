@@ -97,6 +97,11 @@ l      = 6.0
 nf     = 2
 reason = "held for the reach case"
 
+[choice.excess_b]
+w      = 1.0
+l      = 12.0
+reason = "held for the reach case"
+
 [choice.mibd]
 resistor_l = 2000.0
 capacitor  = 22.0

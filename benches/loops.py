@@ -29,6 +29,8 @@ DESIGN = "design/ddcc.toml"
 CODES = (1, 16, 31)
 NGSPICE_TIMEOUT = 600
 FREQUENCIES = "ac dec 40 0.01 1meg"
+RAIL_MARGIN = 0.05
+GMIN_LADDER = ".option gminsteps=10"
 
 
 @dataclass(frozen=True)
@@ -160,14 +162,27 @@ wrdata loop.txt real(loop_gain) imag(loop_gain)
 """
 
 
+def nets(text):
+    """Named nets of the netlist's instances but VSS, which the benches tie to ground."""
+    found = set()
+    for line in join_lines(text).split("\n"):
+        words = line.split()
+        kind = instance(words)
+        if kind is not None:
+            found.update(words[position] for position in kind[1] if re.fullmatch(r"[A-Za-z]\w*", words[position]))
+    return sorted(found - {"VSS", "vss"}, key=str.lower)
+
+
 def deck(header, netlist, code, net, supply):
     driver, load = node(net), f"xd.{net.lower()}_load"
+    probes = " ".join(f"v({name})" for name in dict.fromkeys(["vdd"] + [node(name) for name in nets(netlist)]))
     return f"""* loop gain by double injection at {net}, code {code}
 {header}
 {netlist}
 {stimulus.lines(code=code, supply=f"{supply:g}", ib=IB_EXPRESSION)}
 .control
 op
+print {probes}
 {injection(driver, load, "v.xd.vinject", "i.xd.iinject")}.endc
 .end
 """
@@ -177,7 +192,21 @@ op
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(folder, text):
+def run(folder, text, rails=True):
+    """Loop gain of one deck; with rails, every printed node must lie between the rails."""
+    off = attempt(folder, text, rails)
+    if off:
+        # ngspice's dynamic gmin stepping can settle the broken circuit where the
+        # whole one does not (the VG loop at ss_cold_rc_low and code 31 had X at
+        # -0.87 V), so the fixed ladder of SPICE3 is tried once before the run fails
+        off = attempt(folder, text.replace("\n.control\n", f"\n{GMIN_LADDER}\n.control\n", 1), rails)
+        if off:
+            raise LoopError(f"{folder}: the operating point lies outside the rails: {', '.join(off)}")
+    return read_loop(Path(folder) / "loop.txt")
+
+
+def attempt(folder, text, rails):
+    """Runs the deck; returns the nodes that lie outside the rails."""
     try:
         status, output = kit.run_ngspice(folder, "loop", text, NGSPICE_TIMEOUT)
     except kit.KitError as error:
@@ -185,7 +214,14 @@ def run(folder, text):
     errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
     if status != 0 or errors:
         raise LoopError(f"{folder}: ngspice failed (status {status}) {' '.join(errors[:3])}")
-    return read_loop(Path(folder) / "loop.txt")
+    if not rails:
+        return []
+    voltages = {name: float(value) for name, value in
+                re.findall(r"(?m)^v\((\S+)\)\s*=\s*([-+0-9.eE]+)\s*$", output)}
+    if "vdd" not in voltages or len(voltages) < 2:
+        raise LoopError(f"{folder}: the run printed no operating point")
+    return [f"{name} at {value:.3g} V" for name, value in voltages.items()
+            if not -RAIL_MARGIN <= value <= voltages["vdd"] + RAIL_MARGIN]
 
 
 def read_loop(path):

@@ -154,11 +154,18 @@ class InputTest(unittest.TestCase):
         with self.assertRaisesRegex(loops.LoopError, "no .ends"):
             loops.break_loop(EXTRACTED.read_text().replace(".ends ddcc", ""), loops.LOOPS["X"])
 
-    def test_deck_takes_the_corner_supply(self):
+    def test_deck_takes_the_corner_supply_and_prints_every_net(self):
+        broken, _ = loops.break_loop(EXTRACTED.read_text(), loops.LOOPS["VG"])
         for supply in (0.475, 0.525):
-            deck = loops.deck("* models", "* netlist", 16, "VG", supply)
+            deck = loops.deck("* models", broken, 16, "VG", supply)
             self.assertIn(f"VDD   vdd   0  {supply:g}\n", deck)
             self.assertIn("let voltage_ratio = -v(xd.vg)/v(xd.vg_load)", deck)
+        probes = re.search(r"(?m)^print (.*)$", deck).group(1).split()
+        self.assertEqual(probes[:2], ["v(vdd)", "v(xd.ba)"])
+        self.assertIn("v(xd.vg_load)", probes)
+        self.assertIn("v(x)", probes)
+        self.assertNotIn("v(vss)", probes)
+        self.assertEqual(len(probes), len(set(probes)))
 
 
 class PointTest(unittest.TestCase):
@@ -210,10 +217,34 @@ class InjectionTest(unittest.TestCase):
             loops.injection("a", "b", "vinject", "iinject") + ".endc",
             ".end", ""])
         with tempfile.TemporaryDirectory() as folder:
-            points = loops.run(Path(folder) / "run", deck)
+            points = loops.run(Path(folder) / "run", deck, rails=False)
         for _, value in points:
             self.assertAlmostEqual(value.real, 30.0, delta=1e-6)
             self.assertAlmostEqual(value.imag, 0.0, delta=1e-6)
+
+    def railed(self, node_v, probes="v(vdd) v(a)"):
+        # the known loop beside a node held at node_v under a 0.5 V supply
+        return "\n".join([
+            "* known loop and a held node",
+            "VDD vdd 0 0.5", f"VA a 0 {node_v}",
+            "E1 e 0 b 0 -40", "R1 e a2 1meg", "Vinject b a2 dc 0 ac 0", "Iinject 0 a2 dc 0 ac 0", "R2 b 0 3meg",
+            ".control", "op", f"print {probes}",
+            loops.injection("a2", "b", "vinject", "iinject") + ".endc", ".end", ""])
+
+    def test_operating_point_just_inside_and_past_the_rails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for value in (0.549, -0.049):
+                self.assertEqual(len(loops.run(Path(folder) / "inside", self.railed(value))), 321)
+            for value in (0.551, -0.051):
+                with self.subTest(value=value), self.assertRaisesRegex(loops.LoopError, "outside the rails: a at"):
+                    loops.run(Path(folder) / "past", self.railed(value))
+                self.assertIn(loops.GMIN_LADDER, (Path(folder) / "past" / "loop.sp").read_text())
+
+    def test_run_without_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for probes in ("v(a)", "v(vdd)"):
+                with self.subTest(probes=probes), self.assertRaisesRegex(loops.LoopError, "no operating point"):
+                    loops.run(Path(folder) / "run", self.railed(0.25, probes))
 
     def test_x_loop_against_the_follower_gain_error(self):
         # Y1 reaches X through the loop alone, so its DC error is 1/(1 + T)

@@ -146,8 +146,16 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 def mismatch_coefficient(path: Path, model: str) -> float:
     # Threshold mismatch of one device is this coefficient over sqrt(W L), in V um
+    return global_coefficient(path, f"sw_mm_vth0_{model}")
+
+
+def resistor_mismatch_coefficient(path: Path, model: str) -> float:
+    # Relative mismatch of a resistor's body is this coefficient over sqrt(W L), in um
+    return global_coefficient(path, f"sw_mm_{model}")
+
+
+def global_coefficient(path: Path, name: str) -> float:
     source = combined(path) / "continuous" / "models_global.spice"
-    name = f"sw_mm_vth0_{model}"
     try:
         text = source.read_text()
     except OSError as error:
@@ -162,6 +170,29 @@ def mismatch_coefficient(path: Path, model: str) -> float:
     if not value > 0:
         raise KitError(f"{source}: {name} = {value} is not positive")
     return value
+
+
+def resistor_body(path: Path, model: str) -> tuple[str, float]:
+    """The body model that a fixed-width resistor of the kit wraps, and its width in um."""
+    folder = combined(path) / "rescap"
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(model)}\s.*?\n(.*?)^\.ends", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    for source in sorted(folder.glob("*.spice")):
+        try:
+            match = pattern.search(source.read_text())
+        except OSError as error:
+            raise KitError(f"kit {path.name}: {error}") from None
+        if not match:
+            continue
+        instance = re.search(r"^x\S*\s+\S+\s+\S+\s+\S+\s+(\S+)\s.*?\bw\s*=\s*(\S+)", match.group(1),
+                             re.MULTILINE | re.IGNORECASE)
+        if not instance:
+            raise KitError(f"{source}: {model} wraps no resistor of a fixed width")
+        try:
+            width = float(instance.group(2))
+        except ValueError:
+            raise KitError(f"{source}: cannot read the width {instance.group(2)!r} of {model}") from None
+        return instance.group(1), width
+    raise KitError(f"kit {path.name}: no subcircuit {model} under {folder}")
 
 
 # ------------------------------------------------------------------------------

@@ -129,6 +129,23 @@ class MismatchTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(kit.KitError):
             kit.mismatch_coefficient(Path(folder), "nfet_01v8_lvt")
 
+    def test_kit_resistor(self):
+        path = kit.kit_path()
+        self.assertEqual(kit.resistor_body(path, "sky130_fd_pr__res_xhigh_po_0p35"), ("sky130_fd_pr__res_xhigh_po", 0.35))
+        self.assertAlmostEqual(kit.resistor_mismatch_coefficient(path, "sky130_fd_pr__res_xhigh_po"), 0.0464, places=6)
+
+    def test_missing_or_garbled_resistor_fails(self):
+        for text, words in [("", "no subcircuit"),
+                            (".subckt res_0p35 r0 r1 sub l=1\nr0 r0 r1 1k\n.ends res_0p35\n", "fixed width"),
+                            (".subckt res_0p35 r0 r1 sub l=1\nx0 r0 r1 sub res l=l w=wide\n.ends res_0p35\n",
+                             "cannot read the width")]:
+            with self.subTest(words=words), tempfile.TemporaryDirectory() as folder:
+                rescap = Path(folder) / "libs.tech" / "combined" / "rescap"
+                rescap.mkdir(parents=True)
+                (rescap / "res.spice").write_text(text)
+                with self.assertRaisesRegex(kit.KitError, words):
+                    kit.resistor_body(Path(folder), "res_0p35")
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -111,12 +111,12 @@ def read_limit(path, bench):
 # ------------------------------------------------------------------------------
 
 def read_figures(path, bench):
-    figures = {name: compare_figure(path, name) for name in bench.printed}
+    figures = {name: figure_of(path, name) for name in bench.printed}
     check_parts(bench, figures, path)
     return figures
 
 
-def compare_figure(path, name):
+def figure_of(path, name):
     try:
         return compare.read_run_log(path, name)
     except compare.CompareError as error:
@@ -483,21 +483,25 @@ def markdown(spreads, sensitivities, record, groups):
 
     lines += ["", "The signed error of each part is 100 (1 - s gain), with s = +1, -1, +1 for the gains from Y1, "
               "Y2, Y3 to X and s = +1 for the current gain from X to Z. The gain column gives the mean of s gain.",
-              "", row(["corner", "part", "nominal", "mean", "sigma", "mean gain", "abs(mean) + 3 sigma"]),
-              row(["---"] * 7)]
+              "", row(["corner", "part", "nominal", "mean", "sigma", "mean gain", "abs(mean) + 3 sigma",
+                       "spread set by"]),
+              row(["---"] * 8)]
     for spread in spreads:
         nominal = signed_errors(spread.bench, spread.nominal)
+        sensitivity = sensitivities.get((spread.bench.name, spread.corner))
         for part in spread.bench.parts:
             mean, sigma = spread.part_mean(part.name), spread.part_sigma(part.name)
             lines.append(row([spread.corner, part.name, percent(nominal[part.name]), percent(mean), percent(sigma),
-                              f"{1 - mean / 100:.4f}", percent(abs(mean) + SIGMAS * sigma)]))
+                              f"{1 - mean / 100:.4f}", percent(abs(mean) + SIGMAS * sigma),
+                              names_text(sensitivity, part.name) if sensitivity else "not run"]))
 
     lines += ["", "## 2 Sources of the spread", "",
               f"Each MOS of the schematic netlist (`{record['netlist']}`) is moved by plus and minus its threshold "
               "sigma, the kit's coefficient over sqrt(W L), through a source in series with its gate. Each xhigh_po "
               "resistor is moved by plus and minus its body sigma, the kit's sw_mm_sky130_fd_pr__res_xhigh_po over "
-              "sqrt(W L) with the width of the kit's wrapper, by scaling its length. The heads' own term acts on "
-              "about 0.2 kOhm against 14.8 MOhm of body and is left out. Half the difference of the two runs is "
+              "sqrt(W L) with the width of the kit's wrapper, by scaling its length. The kit's separate term for the "
+              "heads is left out, as the heads are well below a thousandth of the body. Half the difference of "
+              "the two runs is "
               "the device's share of the sigma of each signed error, and the shares are summed in squares. "
               f"The sum must lie within a factor of {AGREEMENT[1]:.3g} of the Monte Carlo sigma.",
               ""]
@@ -528,8 +532,8 @@ def markdown(spreads, sensitivities, record, groups):
         lines.append(row(cells))
 
     lines += ["", "## 3 Run time", "",
-              "The wall time of each `signoff sim` run includes the extraction of the layout. The time per sample "
-              "is the wall time on the cores given, over the samples.", "",
+              "The wall time of each `signoff sim` run includes the extraction of the layout and the nominal run. "
+              "The core time per sample is the wall time on the cores given, over the samples.", "",
               row(["corner", "run", "cores", "wall", "core time per sample"]), row(["---"] * 5)]
     for entry in record["times"]:
         lines.append(row([entry["corner"], f"{entry['bench']} bench", entry["cores"], f"{entry['seconds']:.0f} s",

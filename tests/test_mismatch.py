@@ -138,7 +138,8 @@ class ReadTest(FixtureCase):
                     self.fixture.path("follower", relative).write_text(kept)
 
     def test_ngspice_error_in_sample_fails(self):
-        self.fixture.edit("mirror", "mirror/tt_sample_1/run.log", "current_gain", "Error: singular matrix\ncurrent_gain")
+        self.fixture.edit("mirror", "mirror/tt_sample_1/run.log", "current_gain",
+                          "Error: singular matrix\ncurrent_gain")
         with self.assertFails("ngspice reported an error"):
             self.fixture.read(MIRROR)
 

@@ -308,8 +308,9 @@ def main(argv=None):
             if unknown:
                 parser.error(f"no corner {', '.join(unknown)}; the limits name {', '.join(names)}")
             chosen = [corner for corner in corners if not arguments.corner or corner.name in arguments.corner]
+            given = argv if argv is not None else sys.argv[1:]
             record = {
-                "command": shlex.join(["PYTHONPATH=.", "python3", SCRIPT] + (argv if argv is not None else sys.argv[1:])),
+                "command": shlex.join(["PYTHONPATH=.", "python3", SCRIPT] + given),
                 "commit": commit(),
                 "config": CONFIG,
                 "netlist": arguments.netlist,

@@ -505,7 +505,10 @@ def markdown(spreads, sensitivities, record, groups):
               "the device's share of the sigma of each signed error, and the shares are summed in squares. "
               f"The sum must lie within a factor of {AGREEMENT[1]:.3g} of the Monte Carlo sigma.",
               ""]
-    if not record["same_netlist"]:
+    if record["same_netlist"]:
+        lines += [f"The schematic netlist of the sign-off configuration, which its layout is checked against, equals "
+                  f"`{record['netlist']}`.", ""]
+    else:
         lines += [f"The schematic netlist of the sign-off configuration differs from `{record['netlist']}`, "
                   "so the two sides of the comparison are not of the same design.", ""]
     lines += [row(["corner", "part", "Monte Carlo sigma", "sum of squares", "ratio", "agreement"]),

@@ -645,6 +645,13 @@ def offset_figures(op, loop, mismatch, cell):
     return mean, sigma
 
 
+def current_gain_spread(op, mismatch, cell):
+    """Three sigma of Iz/Ix in percent, from the threshold mismatch of M15 against M16."""
+    m15 = next(device for device in cell.devices if device.name == "M15")
+    sigma = mismatch["nfet"] * math.sqrt(2) / np.sqrt(column(m15.params["W"]) * column(m15.params["L"]))
+    return 300 * sigma * op.devices["M15"]["gm"] / op.devices["M15"]["id"]
+
+
 # ------------------------------------------------------------------------------
 # Figures of a batch
 # ------------------------------------------------------------------------------
@@ -792,6 +799,8 @@ class Model:
                 "vgp_loop_db": np.min(loops["vgp_loop_db"], axis=2),
                 "loop_phase_deg": np.min(np.minimum(loops["vg_phase_deg"], loops["vgp_phase_deg"]), axis=2),
                 "x_source": at_code(op.currents["M17"], n) * 1e9,
+                "current_gain_spread": at_code(current_gain_spread(op, kit.mismatch, cell), n)
+                + figures["current_gain_error"],
                 "bulk_shift": np.maximum(np.abs(figures["bulk_shift_a"]), np.abs(figures["bulk_shift_b"])),
                 "area": np.broadcast_to(np.atleast_1d(area(ddcc.core(drawn)))[:, None],
                                         figures["supply_current"].shape),

@@ -792,6 +792,9 @@ def sizing_figures(models, sizes, codes):
         "vgp_loop_db": min(values["vgp_loop_db"] for values in loops.values()),
         "loop_phase_deg": min(min(values["vg_phase_deg"], values["vgp_phase_deg"]) for values in loops.values()),
         "x_source": op.currents["M17"] * 1e9,
+        "current_gain_spread": figures["current_gain_error"] + 300 * eq.pelgrom_sigma(
+            models.mismatch["nfet"], bias.devices["M15"].width, bias.devices["M15"].length) * math.sqrt(2)
+        * op.devices["M15"]["gm"] / op.devices["M15"]["id"],
         "bulk_shift": max(abs(figures["bulk_shift_a"]), abs(figures["bulk_shift_b"])),
         "area": drawn_area(sizes),
         "loop_gain_dc": extras["loop_gain_dc"],

@@ -54,6 +54,7 @@ RULES = {
     "mirror_balance_mv": ("mirror_balance", "max"),
     "x_source_na":       ("x_source", "min"),
     "bulk_shift_mv":     ("bulk_shift", "max"),
+    "current_gain_3sigma_pct": ("current_gain_spread", "max"),
 }
 
 # Sections of a design file; none may hold a point of sizes

@@ -51,13 +51,17 @@ proc mos {device name x y finger length fingers} {
         w [expr {double($finger)}] l $length nf $fingers
 }
 
-# Even strips are sources on the bulk, odd strips drains.  The outer
-# sources are tied to the ring, the inner ones strapped on met2.
+# Even strips are sources, odd strips drains.  Sources on the ring's net
+# have their outer strips tied to the ring and the inner ones strapped on
+# met2; sources on another net are all strapped.
 proc source_strips {name} {
     set fingers [lib::fingers $name]
-    set tied [list 0]
-    if {$fingers % 2 == 0} {
-        lappend tied $fingers
+    set tied {}
+    if {[tie $name source] eq "ring"} {
+        lappend tied 0
+        if {$fingers % 2 == 0} {
+            lappend tied $fingers
+        }
     }
     set strapped {}
     set drains {}
@@ -71,38 +75,53 @@ proc source_strips {name} {
     return [list $tied $strapped $drains]
 }
 
-proc strap_heights {name} {
-    lassign [lib::strip $name 0] - - bottom - top
-    return [list [expr {$bottom + 0.3 * ($top - $bottom)}] \
-        [expr {$bottom + 0.7 * ($top - $bottom)}]]
+proc source_strap {name} {
+    lassign [source_strips $name] tied strapped
+    return [expr {[llength $strapped] > 0 && [llength $tied] + [llength $strapped] > 1}]
 }
 
-# Gate pin on the first finger whose center keeps 1 um from drain strip
-# 1.  A short device has none, so its drain is taken on met2 out to the
-# gap on its right.
+# Straps keep 0.6 um apart on a 1 um finger, so that the via pads of the
+# drain strap clear the source strap on met2.
+proc strap_heights {name} {
+    lassign [lib::strip $name 0] - - bottom - top
+    set span [expr {$top - $bottom}]
+    set inset [expr {min(0.3 * $span, ($span - 0.6) / 2.0)}]
+    return [list [expr {$bottom + $inset}] [expr {$top - $inset}]]
+}
+
+# Gate pin on the first finger, from finger 0 or the planned one, whose
+# center keeps 1 um from the drain pin's strip.  A short device has none,
+# so its drain is taken on met2 out to the gap on its right.
 proc pin_layout {name} {
     global well_gap
-    set drain_x [lib::strip_x $name 1]
-    for {set finger 0} {$finger < [lib::fingers $name]} {incr finger} {
+    set drain_x [lib::strip_x $name [tie $name drain_strip 1]]
+    set first [tie $name gate_finger 0]
+    for {set finger $first} {$finger < [lib::fingers $name]} {incr finger} {
         lassign [lib::gate_point $name $finger top] gate_x gate_y
         if {abs($gate_x - $drain_x) >= 1.0} {
             return [list $gate_x $gate_y ""]
         }
     }
-    lassign [lib::gate_point $name 0 top] gate_x gate_y
+    lassign [lib::gate_point $name $first top] gate_x gate_y
     set jog_x [expr {[lindex [lib::bbox $name] 2] + $well_gap / 2.0}]
     return [list $gate_x $gate_y $jog_x]
 }
 
 proc drain_height {name} {
     lassign [source_strips $name] tied strapped drains
-    if {[llength $drains] > 1} {
+    if {[llength $drains] > 1 || [source_strap $name]} {
         return [lindex [strap_heights $name] 1]
     }
     return [lindex [lib::center [lib::strip $name 1]] 1]
 }
 
-# pins of a MOS as {channel net x y layer}: drain and gate
+# y of the li1 ring's top side
+proc ring_top {name} {
+    return [lindex [lib::center [lib::terminal $name B top]] 1]
+}
+
+# pins of a MOS as {channel net x y layer}: drain and gate, then the
+# source and the ring where they are taken to the upper channel
 proc mos_pins {name drain drain_channel gate} {
     lassign [source_strips $name] tied strapped drains
     lassign [pin_layout $name] gate_x gate_y jog_x
@@ -110,24 +129,46 @@ proc mos_pins {name drain drain_channel gate} {
     if {$jog_x ne ""} {
         set pins [list [list $drain_channel $drain $jog_x $drain_y met2]]
     } elseif {[llength $drains] > 1} {
-        set pins [list [list $drain_channel $drain [lib::strip_x $name 1] $drain_y met2]]
+        set pins [list [list $drain_channel $drain [lib::strip_x $name [tie $name drain_strip 1]] $drain_y met2]]
     } else {
         set pins [list [list $drain_channel $drain [lib::strip_x $name 1] $drain_y met1]]
     }
     lappend pins [list top $gate $gate_x $gate_y met1]
+    if {[tie $name source] eq "pin"} {
+        lappend pins [list top [net $name S] [lib::strip_x $name [tie $name strip]] \
+            [lindex [strap_heights $name] 0] met1]
+    }
+    if {[tie $name ring_offset] ne ""} {
+        set ring_x [expr {[dict get $lib::devices $name x] + [tie $name ring_offset]}]
+        lappend pins [list top [tie $name ring] [lib::grid $ring_x] [ring_top $name] li1]
+    }
     return $pins
 }
 
 # ties and straps of a MOS
 proc wire_mos {name} {
+    global rail_below rail_above
     lassign [source_strips $name] tied strapped drains
     lassign [strap_heights $name] source_y drain_y
     foreach j $tied {
         lib::tie_to_ring $name $j
     }
-    if {[llength $strapped] > 0} {
+    if {[source_strap $name]} {
         lib::strap $name [lsort -integer [concat $tied $strapped]] $source_y
     }
+
+    # sources of the bottom tier dropped on met2 from strip 0 to the rail
+    if {[tie $name source] eq "rail"} {
+        set x [lib::strip_x $name 0]
+        set rail_y [expr {[lindex [lib::bbox $name] 1] + ($rail_above - $rail_below) / 2.0}]
+        lib::via met1 met2 $x $source_y
+        lib::wire met2 $x $source_y $x $rail_y 0.3
+        lib::via met1 met2 $x $rail_y
+    }
+    if {[tie $name ring] eq [rail_net $name] && [tie $name tier] == 0} {
+        lib::ring_contacts $name bottom
+    }
+
     if {[llength $drains] > 1} {
         lib::strap $name $drains $drain_y
     }
@@ -138,6 +179,120 @@ proc wire_mos {name} {
         lib::via met1 met2 $drain_x $drain_y
         lib::wire met2 $drain_x $drain_y $jog_x $drain_y 0.3
     }
+}
+
+# ------------------------------------------------------------------------------
+# Sources and rings
+# ------------------------------------------------------------------------------
+
+# How each MOS of the row reaches the nets of its sources and ring, by
+# name:
+#   ring         net of the tap ring and well
+#   tier         0 for the bottom tier of a stack or a lone device
+#   source       ring (tied to it), rail (dropped to it) or pin (taken
+#                up to the upper channel from source strip STRIP)
+#   drain_strip  strip of the drain pin, when not strip 1
+#   gate_finger  first finger to try for the gate pin, when not finger 0
+#   ring_offset  x of the ring's pin from the device's left edge, for a
+#                ring that neither the rail nor a join reaches
+set ties [dict create]
+
+proc tie {name key {default ""}} {
+    global ties
+    if {[dict exists $ties $name $key]} {
+        return [dict get $ties $name $key]
+    }
+    return $default
+}
+
+proc rail_net {name} {
+    if {[string match *nfet* [dict get $lib::devices $name device]]} {
+        return VSS
+    }
+    return VDD
+}
+
+proc clear_of {x taken} {
+    foreach other $taken {
+        if {abs($x - $other) < 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Plans the source and ring of a MOS just placed in tier TIER, TOP when
+# nothing will rest on it.
+proc plan_ties {item ring tier top} {
+    global ties
+    set name [lindex $item 0]
+    dict set ties $name [dict create ring $ring tier $tier]
+    if {[net $name S] eq $ring} {
+        dict set ties $name source ring
+    } elseif {$tier == 0 && [net $name S] eq [rail_net $name]} {
+        dict set ties $name source rail
+    } else {
+        plan_source $item
+    }
+    if {$top && $ring ne [rail_net $name]} {
+        plan_ring $item 1
+    }
+}
+
+# A source taken up leaves from the last source strip, nearest the VDD pin
+# at the right end of the row, that keeps clear of the drain and gate
+# pins.  The drain pin tries each drain strip and the gate pin each finger
+# in turn until one is clear.
+proc plan_source {item} {
+    global ties
+    lassign $item name - - - drain channel gate
+    set fingers [lib::fingers $name]
+    for {set drain_strip 1} {$drain_strip <= $fingers} {incr drain_strip 2} {
+        for {set gate_finger 0} {$gate_finger < $fingers} {incr gate_finger} {
+            dict set ties $name drain_strip $drain_strip
+            dict set ties $name gate_finger $gate_finger
+            set own [lmap pin [mos_pins $name $drain $channel $gate] {lindex $pin 2}]
+            for {set strip [expr {$fingers / 2 * 2}]} {$strip >= 0} {incr strip -2} {
+                if {[clear_of [lib::strip_x $name $strip] $own]} {
+                    dict set ties $name source pin
+                    dict set ties $name strip $strip
+                    return
+                }
+            }
+        }
+    }
+    error "no source strip of $name keeps 1 um from its drain and gate pins"
+}
+
+# The pin of a ring is on its top side.  It rides the stub of a pin of the
+# device on the ring's net taken up over that side, which keeps clear of
+# the tiers above.  Otherwise it keeps 1 um from the device's pins, which
+# only the top tier has room for.
+proc plan_ring {item top} {
+    global ties
+    lassign $item name - - - drain channel gate
+    set ring [tie $name ring]
+    lassign [lib::bbox $name] x1 - x2 -
+    set pins [mos_pins $name $drain $channel $gate]
+    set x ""
+    foreach pin $pins {
+        lassign $pin pin_channel pin_net pin_x
+        if {$pin_channel eq "top" && $pin_net eq $ring && $pin_x > $x1 + 0.3 && $pin_x < $x2 - 0.3} {
+            set x $pin_x
+            break
+        }
+    }
+    if {$x eq "" && !$top} {
+        error "$name has no pin on $ring taken up for its ring to ride, and a tier above"
+    }
+    if {$x eq ""} {
+        set span [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]]
+        set own [lmap pin $pins {lindex $pin 2}]
+        if {[catch {lib::free_x {} [lindex $span 0] $own {} $span} x]} {
+            error "no room for the pin of the ring of $name: $x"
+        }
+    }
+    dict set ties $name ring_offset [expr {$x - [dict get $lib::devices $name x]}]
 }
 
 # MIM capacitor of side SIDE as units in parallel, since the kit's
@@ -206,22 +361,26 @@ proc mim_pins {units top bottom channel edge} {
 }
 
 # Stacks tiers of devices from the bottom up, each tier a row at the well
-# gap.  Every device slides right until its pins keep 1 um from the pins
-# in the tiers below wherever a stub of one runs across the other, which
-# is a lower pin taken up or an upper pin taken down.  Returns the
-# {lower upper} pairs whose rings are to be joined.
-proc place_stack {device tiers x y} {
+# gap, with RING the net of their rings.  Every device slides right until
+# its pins keep 1 um from the pins in the tiers below wherever a stub of
+# one runs across the other, which is a lower pin taken up or an upper pin
+# taken down, unless both are taken up on one net and one line.  Returns
+# the {lower upper} pairs whose rings are to be joined.
+proc place_stack {device ring tiers x y} {
     global stack_gap well_gap
     set below {}
     set lower {}
     set joins {}
-    foreach tier $tiers {
+    set last [expr {[llength $tiers] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set tier [lindex $tiers $index]
         set cursor $x
         set placed {}
         set tier_pins {}
         foreach item $tier {
             lassign $item name finger length fingers drain channel gate
             mos $device $name $cursor $y $finger $length $fingers
+            plan_ties $item $ring $index [expr {$index == $last}]
             set pins [mos_pins $name $drain $channel $gate]
             for {set slide 0.0} {$slide < 20.0} {set slide [expr {$slide + 0.5}]} {
                 set clear 1
@@ -230,7 +389,11 @@ proc place_stack {device tiers x y} {
                         if {[lindex $other 0] ne "top" && [lindex $pin 0] ne "bottom"} {
                             continue
                         }
-                        if {abs([lindex $pin 2] + $slide - [lindex $other 2]) < 1.0} {
+                        set distance [expr {abs([lindex $pin 2] + $slide - [lindex $other 2])}]
+                        if {[lrange $pin 0 1] eq [lrange $other 0 1] && $distance < 0.001} {
+                            continue
+                        }
+                        if {$distance < 1.0} {
                             set clear 0
                         }
                     }
@@ -238,6 +401,9 @@ proc place_stack {device tiers x y} {
                 if {$clear} {
                     break
                 }
+            }
+            if {!$clear} {
+                error "$name finds no place within 20 um clear of the pins of the tiers below"
             }
             if {$slide > 0} {
                 lib::shift $name $slide 0.0
@@ -258,13 +424,23 @@ proc place_stack {device tiers x y} {
                     incr rests
                 }
             }
-            if {$lower ne "" && $rests == 0} {
+            if {$lower ne "" && $rests == 0 && $ring eq [rail_net $upper]} {
                 error "$upper overhangs the tier below it"
             }
         }
         lappend below {*}$tier_pins
         set lower $placed
         set y [expr {[top_edge $placed] + $stack_gap}]
+    }
+
+    # A ring off the rail's net that nothing rests on is taken up as well.
+    # Such rings need no join, so a device above may overhang.
+    set resting [lmap join $joins {lindex $join 0}]
+    foreach item [concat {*}[lrange $tiers 0 end-1]] {
+        set name [lindex $item 0]
+        if {$name ni $resting && $ring ne [rail_net $name]} {
+            plan_ring $item 0
+        }
     }
     return $joins
 }
@@ -275,6 +451,46 @@ proc row_item {entry} {
     lassign $entry name channel
     return [list $name [table $name finger] [table $name l] [table $name nf] \
         [net $name D] $channel [net $name G]]
+}
+
+# Groups of a transistor row as {kind ring tiers}, the tiers from the
+# bottom up and each a list of entries.  A MIM is one tier of its name, a
+# MOS one tier of its entry.  The ring's net is the word after a MOS or
+# stack kind, or else the net of the rail under the row.
+proc row_groups {row} {
+    set kinds {mim nmos pmos nstack pstack}
+    set groups {}
+    for {set index 0} {$index < [llength $row]} {incr index} {
+        set kind [lindex $row $index]
+        if {$kind ni $kinds} {
+            error "transistor row entry $kind stands where a kind ([join $kinds {, }]) belongs"
+        }
+        if {$kind eq "mim"} {
+            lappend groups [list mim "" [list [list [lindex $row [incr index]]]]]
+            continue
+        }
+        set ring [expr {$kind in {nmos nstack} ? "VSS" : "VDD"}]
+        set next [lindex $row $index+1]
+        if {[llength $next] == 1 && $next ni [concat $kinds under]} {
+            set ring $next
+            incr index
+        }
+        set tiers {}
+        set tier [list [lindex $row [incr index]]]
+        while {$kind in {nstack pstack} && ([lindex $row $index+1] eq "under" ||
+               [llength [lindex $row $index+1]] == 2)} {
+            set entry [lindex $row [incr index]]
+            if {$entry eq "under"} {
+                lappend tiers $tier
+                set tier {}
+            } else {
+                lappend tier $entry
+            }
+        }
+        lappend tiers $tier
+        lappend groups [list $kind $ring $tiers]
+    }
+    return $groups
 }
 
 # pins of transistor row items; MIM units there are taken off downward
@@ -367,6 +583,7 @@ set row_c {R1 R3 CC R4 R2}
 # Transistor row, left to right.  A stack takes the entries after it, in
 # tiers from the bottom up, with "under" between one tier and the next.  A
 # transistor entry is {name channel}, the channel its drain is taken to.
+# A PMOS or stack off VDD names the net of its wells and rings first.
 set row_b {
     mim    C1
     mim    C3
@@ -384,17 +601,22 @@ set row_b {
            {MNA  top}
     under  {MN0  top}
            {MNP  top}
-    pstack {MAE  top}
-           {MBE  top}
-           {MBF  top}
+    pstack EA
+           {MAE  top}
     under  {MAF  top}
-           {MFP  top}
-    pmos   {MBP  top}
-    pstack {M17  bottom}
+    pstack EB
+           {MBE  top}
+    under  {MBF  top}
+    pstack VGP
+           {MBP  top}
+    under  {MFP  top}
+    pstack VGP
+           {M17  bottom}
     under  {M18  top}
     mim    C4
     mim    C2
 }
+set row_b_groups [row_groups $row_b]
 
 # ------------------------------------------------------------------------------
 # Placement against the device table
@@ -403,8 +625,8 @@ set row_b {
 # every device of the table placed once, and nothing else
 set array_devices [lsearch -all -inline -not -glob $array dummy*]
 set placed [concat $array_devices $row_c]
-foreach entry $row_b {
-    if {$entry ni {mim nmos pmos nstack pstack under}} {
+foreach group $row_b_groups {
+    foreach entry [concat {*}[lindex $group 2]] {
         lappend placed [lindex $entry 0]
     }
 }
@@ -435,8 +657,9 @@ foreach name $array_devices {
     }
 }
 
-# The snakes share one finger length, the MIM units are square, and the row
-# ties every source and bulk to its ring.
+# The snakes share one finger length and the MIM units are square.  The
+# row puts every source on its rail and every bulk on its ring, and an
+# NMOS ring, a substrate tap, on VSS.
 foreach name $row_c {
     if {$name eq "CC"} {
         expect_kind $name cap_mim_m3_1
@@ -448,28 +671,27 @@ foreach name $row_c {
         }
     }
 }
-foreach entry $row_b {
-    if {$entry in {mim nmos pmos nstack pstack}} {
-        set kind $entry
-        continue
-    }
-    if {$entry eq "under"} {
-        continue
-    }
-    set name [lindex $entry 0]
-    switch $kind {
-        mim {
-            expect_kind $name cap_mim_m3_1
-        }
-        nmos - nstack {
-            expect_kind $name nfet_01v8_lvt
-            expect $name S VSS
-            expect $name B VSS
-        }
-        pmos - pstack {
-            expect_kind $name pfet_01v8_lvt
-            expect $name S VDD
-            expect $name B VDD
+foreach group $row_b_groups {
+    lassign $group kind ring tiers
+    foreach entry [concat {*}$tiers] {
+        set name [lindex $entry 0]
+        switch $kind {
+            mim {
+                expect_kind $name cap_mim_m3_1
+            }
+            nmos - nstack {
+                expect_kind $name nfet_01v8_lvt
+                if {$ring ne "VSS"} {
+                    error "the rings of $name and its stack are substrate taps on VSS, not on $ring"
+                }
+                expect $name S VSS
+                expect $name B VSS
+            }
+            pmos - pstack {
+                expect_kind $name pfet_01v8_lvt
+                expect $name S VDD
+                expect $name B $ring
+            }
         }
     }
 }
@@ -629,8 +851,8 @@ set row_b_caps {}
 set row_b_joins {}
 set blocked {}
 set previous ""
-for {set index 0} {$index < [llength $row_b]} {incr index} {
-    set kind [lindex $row_b $index]
+foreach group $row_b_groups {
+    lassign $group kind ring tiers
 
     # wider gap between MIM units and transistors
     if {$previous ne "" && "mim" in [list $previous $kind] && $previous ne $kind} {
@@ -639,45 +861,21 @@ for {set index 0} {$index < [llength $row_b]} {incr index} {
     set previous $kind
     set mos_items {}
     set cap_items {}
-    switch $kind {
-        mim {
-            set name [lindex $row_b [incr index]]
-            set top [net $name c0]
-            set bottom [net $name c1]
-            set units [place_mim $name [table $name w] $x $trial_y]
-            set cap_items [list [list $units $top $bottom]]
-            set names $units
-            set gap $cap_gap
-        }
-        nmos - pmos {
-            set device [expr {$kind eq "nmos" ? $nfet : $pfet}]
-            set item [row_item [lindex $row_b [incr index]]]
-            lassign $item name finger length fingers
-            mos $device $name $x $trial_y $finger $length $fingers
-            set mos_items [list $item]
-            set names [list $name]
-            set gap $well_gap
-        }
-        nstack - pstack {
-            set device [expr {$kind eq "nstack" ? $nfet : $pfet}]
-            set tiers {}
-            set tier {}
-            while {[lindex $row_b $index+1] eq "under" ||
-                   [llength [lindex $row_b $index+1]] == 2} {
-                set entry [lindex $row_b [incr index]]
-                if {$entry eq "under"} {
-                    lappend tiers $tier
-                    set tier {}
-                } else {
-                    lappend tier [row_item $entry]
-                }
-            }
-            lappend tiers $tier
-            lappend row_b_joins {*}[place_stack $device $tiers $x $trial_y]
-            set mos_items [concat {*}$tiers]
-            set names [lmap item $mos_items {lindex $item 0}]
-            set gap $well_gap
-        }
+    if {$kind eq "mim"} {
+        set name [lindex $tiers 0 0]
+        set top [net $name c0]
+        set bottom [net $name c1]
+        set units [place_mim $name [table $name w] $x $trial_y]
+        set cap_items [list [list $units $top $bottom]]
+        set names $units
+        set gap $cap_gap
+    } else {
+        set device [expr {$kind in {nmos nstack} ? $nfet : $pfet}]
+        set tiers [lmap tier $tiers {lmap entry $tier {row_item $entry}}]
+        lappend row_b_joins {*}[place_stack $device $ring $tiers $x $trial_y]
+        set mos_items [concat {*}$tiers]
+        set names [lmap item $mos_items {lindex $item 0}]
+        set gap $well_gap
     }
 
     # slide clear of the resistor and Miller pins below
@@ -787,14 +985,10 @@ set row_b_top [tcl::mathfunc::max {*}[lmap name $row_b_names {lindex [lib::bbox 
 # Transistor row wiring
 # ------------------------------------------------------------------------------
 
-# Devices in a tier above take the substrate or well through their joins.
-set uppers [lmap join $row_b_joins {lindex $join 1}]
+# Rings on the rail's net take it in the bottom tier and through the joins
+# above; the others take their nets through their pins and joins.
 foreach item $row_b_mos {
-    set name [lindex $item 0]
-    wire_mos $name
-    if {$name ni $uppers} {
-        lib::ring_contacts $name bottom
-    }
+    wire_mos [lindex $item 0]
 }
 foreach join $row_b_joins {
     lib::join_rings {*}$join

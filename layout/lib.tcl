@@ -130,7 +130,7 @@ proc lib::parameter {name key} {
 #   B           li1 ring 0.17 wide, from 0.18 to 0.35 inside each edge
 #               (n tap in the pfet's own well, p tap around an nfet)
 proc lib::mos_terminal {name term which} {
-    set width [parameter $name w]
+    set width [mos_width $name]
     set length [parameter $name l]
     set fingers [parameter $name nf]
     if {$length < 0.33} {
@@ -167,6 +167,13 @@ proc lib::mos_terminal {name term which} {
         }
     }
     error "$name: MOS terminals are D G S B"
+}
+
+# The generator centers each finger and puts both of its edges on the 5 nm
+# grid, which draws W on the 10 nm grid, halves rounded up (2.015 as 2.02).
+proc lib::mos_width {name} {
+    set nanometres [expr {round([parameter $name w] * 1000.0)}]
+    return [expr {10 * (($nanometres + 5) / 10) / 1000.0}]
 }
 
 proc lib::mos_diffusion {name} {
@@ -272,7 +279,7 @@ proc lib::size {name} {
             set length [parameter $name l]
             set fingers [parameter $name nf]
             set width [expr {$fingers * $length + ($fingers - 1) * 0.29 + 1.96}]
-            set height [expr {[parameter $name w] + 2 * [mos_diffusion $name]}]
+            set height [expr {[mos_width $name] + 2 * [mos_diffusion $name]}]
         }
         mim {
             set width [expr {[parameter $name w] + 1.86}]

@@ -275,11 +275,13 @@ proc lib::track_y {channel net} {
 }
 
 # Draws the stubs and tracks of a channel.  Track pads of one net closer
-# than a pad spacing are bridged on met3.
+# than a pad spacing are bridged on met3, and so are the pin pads of one
+# net on one line.
 proc lib::route {channel {width 0.4}} {
     variable tracks
     variable verticals
     set landings [dict create]
+    set lines [dict create]
     foreach pin [channel_pins $channel] {
         lassign $pin net x y from stub
         set track [track_y $channel $net]
@@ -287,7 +289,17 @@ proc lib::route {channel {width 0.4}} {
         wire $stub $x $y $x $track 0.3
         via $stub met2 $x $track
         dict lappend landings $net $x
+        dict lappend lines [list $net $x $stub] $y
         lappend verticals [list $net $from $stub $x $y $track]
+    }
+    dict for {line ys} $lines {
+        lassign $line net x stub
+        set ys [lsort -real $ys]
+        foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+            if {$high - $low < 0.8} {
+                paint_box [magic_layer $stub] [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+            }
+        }
     }
     dict for {net span} [dict get $tracks $channel] {
         lassign $span y low high
@@ -329,7 +341,8 @@ proc lib::stub_shapes {from stub x y track} {
 
 # Stops on stubs that come closer than 0.3 um on one layer, which DRC
 # would flag as spacing or LVS as a short.  Track pads of one net are
-# bridged and pass.
+# bridged and pass, and so do stubs of one net on one line to one track,
+# since the longer covers the shorter and their pin pads are bridged.
 proc lib::check_verticals {} {
     variable verticals
     set shapes {}
@@ -337,17 +350,20 @@ proc lib::check_verticals {} {
     foreach vertical $verticals {
         lassign $vertical net from stub x y track
         foreach shape [stub_shapes $from $stub $x $y $track] {
-            lappend shapes [list $index $net $track {*}$shape]
+            lappend shapes [list $index $net $track $x {*}$shape]
         }
         incr index
     }
     set count [llength $shapes]
     for {set first 0} {$first < $count} {incr first} {
-        lassign [lindex $shapes $first] owner net track layer kind x1 y1 x2 y2
+        lassign [lindex $shapes $first] owner net track line layer kind x1 y1 x2 y2
         for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            lassign [lindex $shapes $second] other_owner other_net other_track \
+            lassign [lindex $shapes $second] other_owner other_net other_track other_line \
                 other_layer other_kind other_x1 other_y1 other_x2 other_y2
             if {$owner == $other_owner || $layer ne $other_layer} {
+                continue
+            }
+            if {$net eq $other_net && $track == $other_track && $line == $other_line} {
                 continue
             }
             set gap_x [expr {max($x1, $other_x1) - min($x2, $other_x2)}]

@@ -37,6 +37,18 @@ def draw(cell):
         return result.stdout + result.stderr, (Path(folder) / "build" / "gds" / "ddcc.gds").is_file()
 
 
+def resized(**groups):
+    """The committed core with some size groups changed."""
+    sizes = read_sizes(SIZES)
+    for group, values in groups.items():
+        sizes[group].update(values)
+    return ddcc.core(sizes)
+
+
+def device(cell, name):
+    return next(device for device in cell.devices if device.name == name)
+
+
 class LayoutTableTest(unittest.TestCase):
 
     def setUp(self):
@@ -62,7 +74,43 @@ class LayoutTableTest(unittest.TestCase):
 
     def test_net_the_layout_cannot_draw_fails(self):
         # the array's gates run on the VG bus
-        next(device for device in self.cell.devices if device.name == "M3").pins["G"] = "VGP"
+        device(self.cell, "M3").pins["G"] = "VGP"
         output, written = draw(self.cell)
         self.assertIn("the layout ties G of M3 to VG, the device table to VGP", output)
+        self.assertFalse(written)
+
+    def test_well_off_its_stack_net_fails(self):
+        # MBF shares the rings of the EB stack
+        device(self.cell, "MBF").pins["B"] = "VGP"
+        output, written = draw(self.cell)
+        self.assertIn("the layout ties B of MBF to EB, the device table to VGP", output)
+        self.assertFalse(written)
+
+    def test_ring_on_a_net_of_no_pin_is_drawn(self):
+        # MAF then carries nothing on EA but its ring
+        device(self.cell, "MAF").pins["G"] = "VG"
+        output, written = draw(self.cell)
+        self.assertTrue(written, output[-2000:])
+        self.assertIn("ddcc: Magic DRC errors 0", output)
+
+
+class LayoutSizesTest(unittest.TestCase):
+
+    def test_narrow_sources_and_long_excess_mirror_are_drawn(self):
+        # a Z finger of 2.015 um, which the generator draws 2.02 um wide
+        cell = resized(source={"w": 2.0, "w_z": 2.015, "l": 4.0, "nf": 9},
+                       excess_b={"w": 1.0, "l": 20.0}, fixed={"w": 1.0, "l": 4.0})
+        output, written = draw(cell)
+        self.assertTrue(written, output[-2000:])
+        self.assertIn("ddcc: Magic DRC errors 0", output)
+
+    def test_single_finger_source_of_2_um_is_drawn(self):
+        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 2.0, "nf": 1}))
+        self.assertTrue(written, output[-2000:])
+        self.assertIn("ddcc: Magic DRC errors 0", output)
+
+    def test_single_finger_source_of_1_um_fails(self):
+        # M18, in the upper tier, has no room for its source pin
+        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 1.0, "nf": 1}))
+        self.assertIn("no source strip of M18 keeps 1 um from its drain and gate pins", output)
         self.assertFalse(written)

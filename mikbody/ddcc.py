@@ -78,8 +78,13 @@ def core(sizes, wells="gate"):
     def well(net):
         return net if wells == "gate" else "VDD"
 
-    devices.append(pfet("M17", "X", "VGP", "VDD", well("VGP"), src["nf"] * src["w"], src["l"], src["nf"]))
-    devices.append(pfet("M18", "Z", "VGP", "VDD", well("VGP"), src["nf"] * src["w_z"], src["l"], src["nf"]))
+    # Their sources sit on the inner strips, as the input halves' do: a source
+    # strip at the edge of a well on VGP leaks several hundred pA into VGP at
+    # sf_hot, more than MB3 sinks
+    devices.append(inner_sources(pfet("M17", "X", "VGP", "VDD", well("VGP"), src["nf"] * src["w"], src["l"],
+                                      src["nf"])))
+    devices.append(inner_sources(pfet("M18", "Z", "VGP", "VDD", well("VGP"), src["nf"] * src["w_z"], src["l"],
+                                      src["nf"])))
 
     # MIBD network: top plate on the bulk node
     resistor, capacitor = sizes["mibd"]["resistor_l"], sizes["mibd"]["capacitor"]
@@ -102,14 +107,15 @@ def core(sizes, wells="gate"):
     devices.append(nfet("MA1C", "EA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MAE", "EA", "EA", "VDD", well("EA"), excess["w"], excess["l"]))
     devices.append(pfet("MAF", "VG", "EA", "VDD", well("EA"), excess["nf"] * excess["w"], excess["l"], excess["nf"]))
-    devices.append(pfet("MFP", "NA", "VGP", "VDD", well("VGP"), sizes["fixed"]["w"], sizes["fixed"]["l"]))
+    devices.append(inner_sources(pfet("MFP", "NA", "VGP", "VDD", well("VGP"), 2 * sizes["fixed"]["w"],
+                                      sizes["fixed"]["l"], 2)))
     devices.append(nfet("MAD", "NA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(nfet("MNA", "NA", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
     devices.append(nfet("MA3", "VG", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
 
     # replica loop for VGP
     devices.append(nfet("MNP", "NP", "IREF", "VSS", 2 * nbias["w"], nbias["l"], 2))
-    devices.append(pfet("MBP", "NP", "VGP", "VDD", well("VGP"), 2 * src["w"], src["l"], 2))
+    devices.append(inner_sources(pfet("MBP", "NP", "VGP", "VDD", well("VGP"), 2 * src["w"], src["l"], 2)))
     devices.append(nfet("MB1", "NP", "NP", "VSS", 2 * loop["w"], loop["l"], 2))
     devices.append(nfet("MB1C", "EB", "NP", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MBE", "EB", "EB", "VDD", well("EB"), sizes["excess_b"]["w"], sizes["excess_b"]["l"]))

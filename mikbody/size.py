@@ -82,6 +82,7 @@ class Design:
     rules: dict
     crossings: list = field(default_factory=list)
     unjudged: dict = field(default_factory=dict)
+    crossing_rows: list = field(default_factory=list)
 
 
 def read_toml(path, what):
@@ -148,7 +149,7 @@ def read_design(path):
     # search settings
     given = data["search"]
     unknown = sorted(set(given) - {"seed", "sample", "budget", "starts", "population", "evolution", "rounds",
-                                   "codes"})
+                                   "codes", "crossing_rows"})
     if unknown:
         raise SizeError(f"{path} [search]: unknown keys {unknown}")
     try:
@@ -239,8 +240,14 @@ def read_design(path):
         if name not in RULES:
             raise SizeError(f"{path} [rules]: unknown rule {name}")
         rules[name] = float(number(value, f"{path} [rules] {name}"))
-    # crossings, and the rows left unjudged at each with their reasons
+    # crossings, the rows judged there, and the rows a crossing leaves unjudged with their reasons
     crossings, unjudged = [], {}
+    crossing_rows = data["search"].get("crossing_rows", [])
+    if not isinstance(crossing_rows, list) or not all(isinstance(name, str) for name in crossing_rows):
+        raise SizeError(f"{path} [search] crossing_rows must be a list of row names")
+    strange = sorted(set(crossing_rows) - set(MODELLED) - set(RULES))
+    if strange:
+        raise SizeError(f"{path} [search] crossing_rows names no modelled row {strange}")
     if "crossing" in data:
         try:
             crossings = kits.read_crossings(path)
@@ -257,8 +264,10 @@ def read_design(path):
                 if not isinstance(reason, str) or len(reason.split()) < 3:
                     raise SizeError(f"{path} crossing {entry['name']}: {row} needs a reason of three words or more")
             unjudged[entry["name"]] = dict(given)
+    if crossings and not crossing_rows:
+        raise SizeError(f"{path}: crossings are given, but [search] crossing_rows names no row to judge there")
     return Design(conditions, settings, codes, dimensions, dict(follow), choices, reasons, guards, rules,
-                  crossings, unjudged)
+                  crossings, unjudged, crossing_rows)
 
 
 def target_of(limit, sense, guard):
@@ -347,9 +356,16 @@ def point_sizes(batch, trimmed, position):
     return sizes
 
 
-def judged(rows, corners, unjudged):
-    """For each row, the corners at which it is judged: every corner but the crossings that leave it out."""
-    return [np.array([row.name not in unjudged.get(corner.name, {}) for corner in corners]) for row in rows]
+def judged(rows, corners, design):
+    """For each row, the corners at which it is judged.
+
+    Every row is judged at the corners of the limits; at a crossing only the
+    rows of crossing_rows are, and not those the crossing leaves unjudged.
+    """
+    crossings = {corner.name for corner in design.crossings}
+    return [np.array([corner.name not in crossings
+                      or (row.name in design.crossing_rows and row.name not in design.unjudged.get(corner.name, {}))
+                      for corner in corners]) for row in rows]
 
 
 def worst_values(figures, rows, masks=None):
@@ -380,26 +396,37 @@ def worst_corner(values, sense):
 
 
 class Evaluator:
-    """The conveyor's model over batches of points, in worker processes."""
+    """The conveyor's model over batches of points, in worker processes.
+
+    A point is judged at the corners of the limits first, and at the crossings
+    only when it meets every target there; a point that misses one keeps the
+    worst figures of the corners alone, which rank it as the corners do. The
+    crossings' model carries tt as well, the corner the Z side is trimmed at.
+    """
 
     def __init__(self, kit_path, corners, folder, design, rows, jobs):
-        self.arguments = (kit_path, corners, folder, design)
+        self.split = len(corners) - len(design.crossings)
+        self.arguments = (kit_path, corners, folder, design, self.split)
         self.rows = rows
         self.corners = corners
-        self.masks = judged(rows, corners, design.unjudged)
+        self.masks = judged(rows, corners, design)
         self.jobs = jobs
+        # points judged at the crossings, and how many of them each row fails there
+        self.crossed = 0
+        self.failed = {row.name: 0 for row in rows}
+        self.where = {}
         self.pool = None
         if jobs > 1:
             self.pool = ProcessPoolExecutor(max_workers=jobs, initializer=_start, initargs=self.arguments)
         else:
             _start(*self.arguments)
 
-    def figures(self, indices):
+    def part(self, indices, stage):
         # even parts of at most CHUNK points, and two parts of a batch of a
         # generation or more, whatever the count of workers, so that a run on
         # one core judges every point as a run on two does
         count = max(math.ceil(len(indices) / CHUNK), 2 if len(indices) >= CHUNK // 2 else 1)
-        parts = [part for part in np.array_split(indices, count) if len(part)]
+        parts = [(part, stage) for part in np.array_split(indices, count) if len(part)]
         if self.pool:
             results = list(self.pool.map(_figures, parts))
         else:
@@ -408,9 +435,44 @@ class Evaluator:
         trimmed = {group: np.concatenate([result[1][group] for result in results]) for group in results[0][1]}
         return figures, trimmed
 
+    def figures(self, indices):
+        """Every figure at every corner and crossing, and the trimmed Z-side widths."""
+        indices = np.asarray(indices)
+        figures, trimmed = self.part(indices, 0)
+        if self.split < len(self.corners):
+            crossings, _ = self.part(indices, 1)
+            # the crossings' model holds tt first
+            figures = {name: np.concatenate([values, crossings[name][:, 1:]], axis=1)
+                       for name, values in figures.items()}
+        return figures, trimmed
+
     def __call__(self, indices):
-        figures, _ = self.figures(np.asarray(indices))
-        return worst_values(figures, self.rows, self.masks), np.max(figures["area"], axis=1)
+        indices = np.asarray(indices)
+        figures, _ = self.part(indices, 0)
+        corners = [mask[:self.split] for mask in self.masks]
+        values = worst_values(figures, self.rows, corners)
+        ahead = search.feasible(values, self.rows)
+        if self.split < len(self.corners) and np.any(ahead):
+            crossings, _ = self.part(indices[ahead], 1)
+            whole = {name: np.concatenate([figures[name][ahead], crossings[name][:, 1:]], axis=1)
+                     for name in figures}
+            values[ahead] = worst_values(whole, self.rows, self.masks)
+            self.crossed += int(np.sum(ahead))
+            names = [corner.name for corner in self.corners]
+            for column, (row, mask) in enumerate(zip(self.rows, self.masks)):
+                missed = ~row.met(values[ahead, column])
+                if not row.gating or not np.any(missed):
+                    continue
+                self.failed[row.name] += int(np.sum(missed))
+                # where each miss lies: the worst judged corner of the point
+                kept = np.where(mask)[0]
+                block = whole[row.figure][missed][:, kept]
+                block = np.where(np.isfinite(block), block, -np.inf if row.sense == "max" else np.inf)
+                worst = np.argmax(block, axis=1) if row.sense == "max" else np.argmin(block, axis=1)
+                for index in worst:
+                    place = self.where.setdefault(row.name, {})
+                    place[names[kept[index]]] = place.get(names[kept[index]], 0) + 1
+        return values, np.max(figures["area"], axis=1)
 
     def worst_corners(self, indices):
         """Each row's worst judged corner at one point, by name."""
@@ -426,18 +488,23 @@ class Evaluator:
             self.pool.shutdown()
 
 
-_model = None
+_models = None
 
 
-def _start(kit_path, corners, folder, design):
-    global _model
-    kit = ddcc_model.Kit(kit_path, corners, folder, design.conditions)
-    _model = (ddcc_model.Model(kit, design.conditions, design.codes), design)
+def _start(kit_path, corners, folder, design, split):
+    global _models
+    parts = [corners[:split]]
+    if split < len(corners):
+        tt = next(corner for corner in corners[:split] if corner.name == ddcc_model.TRIM_SOURCE)
+        parts.append([tt] + corners[split:])
+    _models = ([ddcc_model.Model(ddcc_model.Kit(kit_path, part, folder, design.conditions), design.conditions,
+                                 design.codes) for part in parts], design)
 
 
-def _figures(indices):
-    model, design = _model
-    return model.evaluate(batch_sizes(indices, design))
+def _figures(job):
+    indices, stage = job
+    models, design = _models
+    return models[stage].evaluate(batch_sizes(indices, design))
 
 
 # ------------------------------------------------------------------------------
@@ -453,6 +520,9 @@ class Result:
     corners: list
     chosen: int | None = None
     evaluator: object = None
+    crossed: int = 0
+    crossing_failures: dict = field(default_factory=dict)
+    failure_places: dict = field(default_factory=dict)
     sizes: dict | None = None
     figures: dict | None = None
     binding: dict = field(default_factory=dict)
@@ -530,11 +600,21 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
         tables.sweep(kit_path, corners, folder, jobs=jobs)
         runs += len(tables.sweep_passives(kit_path, corners, folder))
     try:
-        spans = ddcc_model.vsb_spans(corners, design.conditions)
-        for device in tables.KINDS:
-            grid = tables.GRIDS[device]
-            ddcc_model.lookup.build_stack(folder, kit_path, corners, device, grid,
-                                          ddcc_model.lookup.planes(grid, spans[device]))
+        # the stacks of the evaluator's two models, built here once for its workers
+        split = len(corners) - len(design.crossings)
+        parts = [corners[:split]]
+        if design.crossings:
+            tt = next((corner for corner in parts[0] if corner.name == ddcc_model.TRIM_SOURCE), None)
+            if tt is None:
+                raise SizeError(f"the crossings are judged with the trim of corner {ddcc_model.TRIM_SOURCE}, "
+                                "which the limits lack")
+            parts.append([tt] + corners[split:])
+        for part in parts:
+            spans = ddcc_model.vsb_spans(part, design.conditions)
+            for device in tables.KINDS:
+                grid = tables.GRIDS[device]
+                ddcc_model.lookup.build_stack(folder, kit_path, part, device, grid,
+                                              ddcc_model.lookup.planes(grid, spans[device]))
         for corner in corners:
             tables.load_passives(folder, kit_path, corner)
     except (tables.TableError, ddcc_model.lookup.LookupError) as error:
@@ -563,6 +643,8 @@ def size(limits_path="signoff/ddcc.limits.toml", config_path="signoff/ddcc.toml"
                               for index, corner in enumerate(corners)}
     finally:
         evaluator.close()
+    result.crossed, result.crossing_failures = evaluator.crossed, dict(evaluator.failed)
+    result.failure_places = dict(evaluator.where)
     result.evaluator = None
     result.seconds = time.monotonic() - started
     result.cpu_seconds = time.process_time() - cpu_started + children_cpu() - children_started
@@ -725,13 +807,22 @@ def report(result):
              f"{result.seconds:.1f} s wall, {result.cpu_seconds:.1f} s CPU, {result.ngspice_runs} ngspice runs",
              ""]
     names = [row.name for row in result.rows]
+    if result.design.crossings:
+        def places(name):
+            found = sorted(result.failure_places.get(name, {}).items(), key=lambda item: -item[1])
+            return " (" + ", ".join(f"{corner} {count}" for corner, count in found) + ")" if found else ""
+
+        failing = [f"{name} {count}{places(name)}" for name, count in result.crossing_failures.items() if count]
+        lines += [f"{result.crossed} points met every target at the corners of the limits and were judged at the "
+                  f"crossings; of them, the rows each missed there: {', '.join(failing) or 'none'}",
+                  "a point that misses a target at the corners is ranked by the corners alone", ""]
 
     if result.chosen is not None:
         corners = [corner.name for corner in result.corners]
         width = max(10, max(len(corner) for corner in corners) + 2)
         lines.append(f"{'row':<24}{'limit':>10}{'target':>10}" + "".join(f"{corner:>{width}}" for corner in corners)
                      + "  margin, worst")
-        for row, mask in zip(result.rows, judged(result.rows, result.corners, result.design.unjudged)):
+        for row, mask in zip(result.rows, judged(result.rows, result.corners, result.design)):
             values = [result.figures[corner][row.figure] for corner in corners]
             kept = [value for value, judge in zip(values, mask) if judge]
             worst = worst_corner(kept, row.sense)
@@ -742,8 +833,9 @@ def report(result):
                             for v, judge in zip(values, mask))
             at = [corner for corner, judge in zip(corners, mask) if judge][worst]
             lines.append(f"{row.name:<24}{row.limit:>10.4g}{row.target:>10.4g}{cells}  {margin:+.4g} {at} {kind}")
-        if any(result.design.unjudged.values()):
-            lines.append("in parentheses, not judged at that crossing:")
+        if result.design.crossings:
+            lines.append("in parentheses, not judged at that crossing; the crossings judge "
+                         + ", ".join(result.design.crossing_rows) + ", and leave out:")
             for name, given in result.design.unjudged.items():
                 for row, reason in given.items():
                     lines.append(f"  {row} at {name}: {reason}")

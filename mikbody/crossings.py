@@ -86,7 +86,7 @@ def reason_not_run(row, benches, picks, crossing):
             raise CrossingsError(f"no crossings were picked for the {PICKED} bench")
         if crossing in picks:
             return ""
-        return f"run only at the {len(picks)} crossings of least margin on the schematic, {' and '.join(picks)}"
+        return f"run only at the crossings of least margin on the schematic, {' and '.join(picks)}"
     if row.bench not in BENCHES:
         return f"the study does not run the {row.bench} bench"
     return ""
@@ -202,8 +202,7 @@ class Entry:
     def text(self):
         where, value = self.worst
         unit = f" {self.row.unit}".rstrip()
-        return (f"{self.row.name} {value:.5g}{unit} at {where} ({self.row.limit_text()}{unit}), "
-                f"margin {self.margin:+.3g}{unit}")
+        return f"{value:.5g}{unit} at {where}, margin {self.margin:+.3g}{unit}"
 
 
 def entry_of(row, values, crossing, source):
@@ -319,8 +318,14 @@ def row_label(row):
     return f"{row.name} (stretch)" if row.stretch else row.name
 
 
-def limit_cell(row):
-    return f"{row.limit_text()} {row.unit}".rstrip()
+def limit_text(row):
+    if row.minimum is not None and row.maximum is not None:
+        text = f"{row.minimum:.7g} to {row.maximum:.7g}"
+    elif row.minimum is not None:
+        text = f"at least {row.minimum:.7g}"
+    else:
+        text = f"at most {row.maximum:.7g}"
+    return f"{text} {row.unit}".rstrip()
 
 
 def reasons_cell(study, row):
@@ -330,7 +335,7 @@ def reasons_cell(study, row):
 
 def row_lines(study):
     header = ["row", "limit"] + study.crossings + ["not run because"]
-    lines = [[row_label(row), limit_cell(row)]
+    lines = [[row_label(row), limit_text(row)]
              + [study.entries[row.name, crossing].cell() for crossing in study.crossings]
              + [reasons_cell(study, row)] for row in study.rows]
     return [header] + lines
@@ -389,7 +394,7 @@ def rst(study, command, commit):
         f"The rows below were run on the extracted netlist at the {crossings} crossings of the design file by "
         f"``{command}`` at commit {commit}. Each cell gives the worst figure over the row's codes and, in "
         f"parentheses, its margin in the row's unit, positive where the row is met. The {PICKED} bench was first "
-        f"run on the schematic at every crossing, and only the {PICKS} crossings of least margin there, "
+        f"run on the schematic at every crossing, and only the crossings of least margin there, "
         f"{picks_text(study)}, were run on the extracted netlist.",
         "",
     ]
@@ -409,6 +414,21 @@ def markdown_table(lines):
     return text + ["| " + " | ".join(cell(part) for part in cells) + " |" for cells in lines[1:]]
 
 
+def miss_lines(study, stretch):
+    """A line for each row that misses somewhere, with its crossings and its worst miss."""
+    lines = []
+    for row in study.rows:
+        run = [study.entries[row.name, crossing] for crossing in study.crossings
+               if study.entries[row.name, crossing].status != "not run"]
+        misses = [entry for entry in run if entry.status == "miss"]
+        if row.stretch != stretch or not misses:
+            continue
+        worst = min(misses, key=lambda entry: entry.margin)
+        lines.append(f"- {row.name} ({limit_text(row)}): missed at {len(misses)} of {len(run)} crossings run "
+                     f"({', '.join(entry.crossing for entry in misses)}), worst {worst.text()}")
+    return lines
+
+
 def markdown(study, command, commit, seconds=None):
     lines = [
         "# Crossing study",
@@ -424,8 +444,8 @@ def markdown(study, command, commit, seconds=None):
         "## 1 Rows",
         "",
         "Each cell gives the worst figure over the row's codes and, in parentheses, its margin in the row's unit, "
-        f"positive where the row is met. The {PICKED} bench ran on the extracted netlist only at the {PICKS} "
-        "crossings of least margin on the schematic (section 2).",
+        f"positive where the row is met. The {PICKED} bench ran on the extracted netlist only at the crossings "
+        "of least margin on the schematic (section 2).",
         "",
     ]
     lines += markdown_table(row_lines(study))
@@ -446,9 +466,9 @@ def markdown(study, command, commit, seconds=None):
 
     lines += ["", "## 4 Misses", ""]
     for stretch, rows, row in ((False, "binding and own rows", "binding and own row"), (True, "stretch rows", "stretch row")):
-        misses = study.misses(stretch)
-        if misses:
-            lines += [f"These {rows} miss at a crossing:", ""] + [f"- {entry.text()}" for entry in misses] + [""]
+        missed = miss_lines(study, stretch)
+        if missed:
+            lines += [f"These {rows} miss at some crossings:", ""] + missed + [""]
         else:
             lines += [f"Every {row} that was run is met at every crossing.", ""]
     return "\n".join(lines).rstrip("\n") + "\n"

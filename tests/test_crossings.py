@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crossings"
 LIMITS = CASES / "ddcc.limits.toml"
 CONFIG = CASES / "ddcc.toml"
-NAMES = ["a_cold", "b_hot", "c_low"]
+NAMES = [corner.name for corner in kit.read_crossings(CASES / "design.toml")]
 CODES = (1, 16, 31)
 
 
@@ -152,6 +152,14 @@ class PicksTest(unittest.TestCase):
 
 class BrokenRunsTest(unittest.TestCase):
 
+    def test_each_run_has_a_folder_of_its_own(self):
+        runs = Runs(Path("build") / "signoff")
+        work = [(bench, netlist, crossing) for bench in crossings.BENCHES + (crossings.PICKED,)
+                for netlist in crossings.NETLISTS for crossing in NAMES]
+        folders = {runs.folder(*item) for item in work}
+        self.assertEqual(len(folders), len(work))
+        self.assertTrue(all(not one.is_relative_to(other) for one in folders for other in folders if one != other))
+
     def test_missing_bench_result_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             runs = Copy(folder)
@@ -255,8 +263,15 @@ class OutputTest(unittest.TestCase):
         self.assertIn("b_hot (45 dB) and c_low (47 dB)", table)
         self.assertIn("generated from those runs", report)
         self.assertIn("25 minutes", report)
-        self.assertIn("- supply_current 100.01 nA at b_hot (at most 100 nA), margin -0.01 nA", report)
-        self.assertIn("- supply_current_top 100.5 nA at b_hot code=31", report)
+        self.assertIn("- supply_current (at most 100 nA): missed at 1 of 3 crossings run (b_hot), "
+                      "worst 100.01 nA at b_hot, margin -0.01 nA", report)
+        self.assertIn("- saturation_margin (at least 0 mV): missed at 1 of 3 crossings run (c_low), "
+                      "worst -0.01 mV at c_low code=1", report)
+        self.assertIn("- psrr (at least 40 dB): missed at 1 of 2 crossings run (c_low)", report)
+        self.assertIn("- supply_current_top (at most 100 nA): missed at 1 of 3 crossings run (b_hot), "
+                      "worst 100.5 nA at b_hot code=31", report)
+        self.assertIn("| area (stretch) | at most 10000 um2 |", report)
+        self.assertIn("| offset | -15 to 15 mV |", report)
 
     def test_table_lines_are_even(self):
         lines = crossings.row_lines(fixture_study())

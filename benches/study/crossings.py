@@ -6,8 +6,8 @@
 #
 #     PYTHONPATH=. python3 benches/study/crossings.py [--jobs 3] [--report-only]
 #
-# signoff sim extracts build/gds/ddcc.gds with Magic in each of its runs, but
-# does not build it; a run refuses to start while make views has work to do.
+# signoff sim extracts build/gds/ddcc.gds with Magic in each of its runs but
+# does not build it. A run refuses to start while make views has work to do.
 
 import argparse
 import json
@@ -233,7 +233,7 @@ def main(argv=None):
         (ROOT / path).write_text(text)
         print(f"crossings: {path}")
     for entry in found.misses() + found.misses(stretch=True):
-        print(f"  miss{' (stretch)' * entry.row.stretch}: {entry.text()}")
+        print(f"  {entry.row.name}{' (stretch)' * entry.row.stretch} misses: {entry.text()}")
     return 0
 
 

@@ -29,7 +29,7 @@ let idd = -i(vdd)
 * each code step adds IB's step times the halves' W/L over the replica's.
 * mikbody emit writes the share from the sizes file, as W/L summed over M1
 * to M6 over that of M5 and M6.
-let share = 4
+let share = 5
 let rise = (idd[1,30] - idd[0,29])/(share*0.25n)
 let tracking_pct = 100*vecmin(rise)
 

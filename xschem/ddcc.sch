@@ -25,16 +25,16 @@ lab=IREF}
 C {ipin.sym} 0 320 0 0 {name=p9
 lab=IB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
-W=24
+W=16
 L=20
 nf=2
 mult=1
-ad=6.96
-pd=49.16
-as=3.48
-ps=24.58
-nrd=0.0120833333
-nrs=0.0120833333
+ad=4.64
+pd=33.16
+as=2.32
+ps=16.58
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -53,16 +53,16 @@ C {lab_pin.sym} 220 0 0 1 {name=l4
 sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M2
-W=24
+W=16
 L=20
 nf=2
 mult=1
-ad=6.96
-pd=49.16
-as=3.48
-ps=24.58
-nrd=0.0120833333
-nrs=0.0120833333
+ad=4.64
+pd=33.16
+as=2.32
+ps=16.58
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -81,16 +81,16 @@ C {lab_pin.sym} 460 0 0 1 {name=l8
 sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 0 0 0 {name=M3
-W=24
+W=16
 L=20
 nf=2
 mult=1
-ad=6.96
-pd=49.16
-as=3.48
-ps=24.58
-nrd=0.0120833333
-nrs=0.0120833333
+ad=4.64
+pd=33.16
+as=2.32
+ps=16.58
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -109,16 +109,16 @@ C {lab_pin.sym} 700 0 0 1 {name=l12
 sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=M4
-W=24
+W=16
 L=20
 nf=2
 mult=1
-ad=6.96
-pd=49.16
-as=3.48
-ps=24.58
-nrd=0.0120833333
-nrs=0.0120833333
+ad=4.64
+pd=33.16
+as=2.32
+ps=16.58
+nrd=0.018125
+nrs=0.018125
 sa=0
 sb=0
 sd=0
@@ -137,16 +137,16 @@ C {lab_pin.sym} 940 0 0 1 {name=l16
 sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 160 0 0 {name=M5
-W=16
+W=8
 L=20
 nf=2
 mult=1
-ad=4.64
-pd=33.16
-as=2.32
-ps=16.58
-nrd=0.018125
-nrs=0.018125
+ad=2.32
+pd=17.16
+as=1.16
+ps=8.58
+nrd=0.03625
+nrs=0.03625
 sa=0
 sb=0
 sd=0
@@ -165,16 +165,16 @@ C {lab_pin.sym} 220 160 0 1 {name=l20
 sig_type=std_logic
 lab=BA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 160 0 0 {name=M6
-W=16
+W=8
 L=20
 nf=2
 mult=1
-ad=4.64
-pd=33.16
-as=2.32
-ps=16.58
-nrd=0.018125
-nrs=0.018125
+ad=2.32
+pd=17.16
+as=1.16
+ps=8.58
+nrd=0.03625
+nrs=0.03625
 sa=0
 sb=0
 sd=0
@@ -193,16 +193,16 @@ C {lab_pin.sym} 460 160 0 1 {name=l24
 sig_type=std_logic
 lab=BB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 160 0 0 {name=M9
-W=72
-L=12
-nf=6
+W=64
+L=20
+nf=8
 mult=1
-ad=10.44
-pd=73.74
-as=13.92
-ps=98.32
-nrd=0.00402777778
-nrs=0.00402777778
+ad=9.28
+pd=66.32
+as=11.6
+ps=82.9
+nrd=0.00453125
+nrs=0.00453125
 sa=0
 sb=0
 sd=0
@@ -221,16 +221,16 @@ C {lab_pin.sym} 700 160 0 1 {name=l28
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 160 0 0 {name=M10
-W=72
-L=12
-nf=6
+W=64
+L=20
+nf=8
 mult=1
-ad=10.44
-pd=73.74
-as=13.92
-ps=98.32
-nrd=0.00402777778
-nrs=0.00402777778
+ad=9.28
+pd=66.32
+as=11.6
+ps=82.9
+nrd=0.00453125
+nrs=0.00453125
 sa=0
 sb=0
 sd=0
@@ -249,16 +249,16 @@ C {lab_pin.sym} 940 160 0 1 {name=l32
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=M15
-W=64
-L=8
-nf=8
+W=80
+L=16
+nf=4
 mult=1
-ad=9.28
-pd=66.32
-as=11.6
-ps=82.9
-nrd=0.00453125
-nrs=0.00453125
+ad=11.6
+pd=81.16
+as=17.4
+ps=121.74
+nrd=0.003625
+nrs=0.003625
 sa=0
 sb=0
 sd=0
@@ -277,16 +277,16 @@ C {lab_pin.sym} 220 320 0 1 {name=l36
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 320 0 0 {name=M16
-W=64.48
-L=8
-nf=8
+W=80.6
+L=16
+nf=4
 mult=1
-ad=9.3496
-pd=66.8
-as=11.687
-ps=83.5
-nrd=0.00449751861
-nrs=0.00449751861
+ad=11.687
+pd=81.76
+as=17.5305
+ps=122.64
+nrd=0.00359801489
+nrs=0.00359801489
 sa=0
 sb=0
 sd=0
@@ -305,16 +305,16 @@ C {lab_pin.sym} 460 320 0 1 {name=l40
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 320 0 0 {name=M17
-W=72
-L=4
-nf=9
+W=160
+L=12
+nf=8
 mult=1
-ad=11.6
-pd=82.9
-as=11.6
-ps=82.9
-nrd=0.00402777778
-nrs=0.00402777778
+ad=29
+pd=202.9
+as=23.2
+ps=162.32
+nrd=0.0018125
+nrs=0.0018125
 sa=0
 sb=0
 sd=0
@@ -331,18 +331,18 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 700 320 0 1 {name=l44
 sig_type=std_logic
-lab=VDD}
+lab=VGP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 320 0 0 {name=M18
-W=72.54
-L=4
-nf=9
+W=161.2
+L=12
+nf=8
 mult=1
-ad=11.687
-pd=83.5
-as=11.687
-ps=83.5
-nrd=0.00399779432
-nrs=0.00399779432
+ad=29.2175
+pd=204.4
+as=23.374
+ps=163.52
+nrd=0.00179900744
+nrs=0.00179900744
 sa=0
 sb=0
 sd=0
@@ -359,7 +359,7 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 940 320 0 1 {name=l48
 sig_type=std_logic
-lab=VDD}
+lab=VGP}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 480 0 0 {name=R1
 L=2000
 model=res_xhigh_po_0p35
@@ -561,16 +561,16 @@ C {lab_pin.sym} 940 800 0 1 {name=l82
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=MAE
-W=2
-L=6
+W=1
+L=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -587,18 +587,18 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 220 960 0 1 {name=l86
 sig_type=std_logic
-lab=VDD}
+lab=EA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 960 0 0 {name=MAF
-W=4
-L=6
-nf=2
+W=1
+L=4
+nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=1.16
-ps=9.16
-nrd=0.0725
-nrs=0.0725
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -615,18 +615,18 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 460 960 0 1 {name=l90
 sig_type=std_logic
-lab=VDD}
+lab=EA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 960 0 0 {name=MFP
-W=4
-L=4
-nf=1
+W=2
+L=8
+nf=2
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=0.58
+pd=5.16
+as=0.29
+ps=2.58
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0
@@ -643,7 +643,7 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 700 960 0 1 {name=l94
 sig_type=std_logic
-lab=VDD}
+lab=VGP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 960 0 0 {name=MAD
 W=1
 L=8
@@ -673,16 +673,16 @@ C {lab_pin.sym} 940 960 0 1 {name=l98
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1120 0 0 {name=MNA
-W=2
-L=20
+W=1
+L=8
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -701,16 +701,16 @@ C {lab_pin.sym} 220 1120 0 1 {name=l102
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1120 0 0 {name=MA3
-W=2
-L=20
+W=1
+L=8
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -757,16 +757,16 @@ C {lab_pin.sym} 700 1120 0 1 {name=l110
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1120 0 0 {name=MBP
-W=16
-L=4
+W=40
+L=12
 nf=2
 mult=1
-ad=2.32
-pd=16.58
-as=4.64
-ps=33.16
-nrd=0.018125
-nrs=0.018125
+ad=11.6
+pd=81.16
+as=5.8
+ps=40.58
+nrd=0.00725
+nrs=0.00725
 sa=0
 sb=0
 sd=0
@@ -783,7 +783,7 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 940 1120 0 1 {name=l114
 sig_type=std_logic
-lab=VDD}
+lab=VGP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1280 0 0 {name=MB1
 W=2
 L=8
@@ -841,16 +841,16 @@ C {lab_pin.sym} 460 1280 0 1 {name=l122
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1280 0 0 {name=MBE
-W=2
-L=6
+W=1
+L=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -867,18 +867,18 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 700 1280 0 1 {name=l126
 sig_type=std_logic
-lab=VDD}
+lab=EB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1280 0 0 {name=MBF
-W=2
-L=6
+W=1
+L=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0
 sb=0
 sd=0
@@ -895,18 +895,18 @@ sig_type=std_logic
 lab=VDD}
 C {lab_pin.sym} 940 1280 0 1 {name=l130
 sig_type=std_logic
-lab=VDD}
+lab=EB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1440 0 0 {name=MB3
-W=1
+W=2
 L=20
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0

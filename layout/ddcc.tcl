@@ -51,28 +51,43 @@ proc mos {device name x y finger length fingers} {
         w [expr {double($finger)}] l $length nf $fingers
 }
 
-# Even strips are sources, odd strips drains.  Sources on the ring's net
-# have their outer strips tied to the ring and the inner ones strapped on
-# met2; sources on another net are all strapped.
-proc source_strips {name} {
-    set fingers [lib::fingers $name]
-    set tied {}
-    if {[tie $name source] eq "ring"} {
-        lappend tied 0
-        if {$fingers % 2 == 0} {
-            lappend tied $fingers
-        }
-    }
-    set strapped {}
+# Source and drain strips of a MOS of FINGERS fingers.  Sources take the
+# even strips, or the odd ones when INNER, which leaves the outer strips to
+# the drains only for an even count.
+proc strip_roles {fingers inner} {
+    set sources {}
     set drains {}
     for {set j 0} {$j <= $fingers} {incr j} {
-        if {$j % 2 == 1} {
+        if {$j % 2 == $inner} {
+            lappend sources $j
+        } else {
             lappend drains $j
-        } elseif {$j ni $tied} {
-            lappend strapped $j
         }
     }
+    return [list $sources $drains]
+}
+
+proc strips {name} {
+    return [strip_roles [lib::fingers $name] [tie $name inner 0]]
+}
+
+# Sources on the ring's net have their outer strips tied to the ring and
+# the others strapped on met2; sources on another net are all strapped.
+proc source_strips {name} {
+    set fingers [lib::fingers $name]
+    lassign [strips $name] sources drains
+    set tied {}
+    if {[tie $name source] eq "ring"} {
+        set tied [lmap j $sources {if {$j ni [list 0 $fingers]} continue; set j}]
+    }
+    set strapped [lmap j $sources {if {$j in $tied} continue; set j}]
     return [list $tied $strapped $drains]
+}
+
+# strip of the drain pin, the planned one or the first drain
+proc drain_strip {name} {
+    lassign [strips $name] - drains
+    return [tie $name drain_strip [lindex $drains 0]]
 }
 
 proc source_strap {name} {
@@ -94,7 +109,7 @@ proc strap_heights {name} {
 # so its drain is taken on met2 out to the gap on its right.
 proc pin_layout {name} {
     global well_gap
-    set drain_x [lib::strip_x $name [tie $name drain_strip 1]]
+    set drain_x [lib::strip_x $name [drain_strip $name]]
     set first [tie $name gate_finger 0]
     for {set finger $first} {$finger < [lib::fingers $name]} {incr finger} {
         lassign [lib::gate_point $name $finger top] gate_x gate_y
@@ -112,7 +127,7 @@ proc drain_height {name} {
     if {[llength $drains] > 1 || [source_strap $name]} {
         return [lindex [strap_heights $name] 1]
     }
-    return [lindex [lib::center [lib::strip $name 1]] 1]
+    return [lindex [lib::center [lib::strip $name [drain_strip $name]]] 1]
 }
 
 # y of the li1 ring's top side
@@ -129,9 +144,9 @@ proc mos_pins {name drain drain_channel gate} {
     if {$jog_x ne ""} {
         set pins [list [list $drain_channel $drain $jog_x $drain_y met2]]
     } elseif {[llength $drains] > 1} {
-        set pins [list [list $drain_channel $drain [lib::strip_x $name [tie $name drain_strip 1]] $drain_y met2]]
+        set pins [list [list $drain_channel $drain [lib::strip_x $name [drain_strip $name]] $drain_y met2]]
     } else {
-        set pins [list [list $drain_channel $drain [lib::strip_x $name 1] $drain_y met1]]
+        set pins [list [list $drain_channel $drain [lib::strip_x $name [drain_strip $name]] $drain_y met1]]
     }
     lappend pins [list top $gate $gate_x $gate_y met1]
     if {[tie $name source] eq "pin"} {
@@ -157,9 +172,9 @@ proc wire_mos {name} {
         lib::strap $name [lsort -integer [concat $tied $strapped]] $source_y
     }
 
-    # sources of the bottom tier dropped on met2 from strip 0 to the rail
+    # sources of the bottom tier dropped on met2 from the first source strip
     if {[tie $name source] eq "rail"} {
-        set x [lib::strip_x $name 0]
+        set x [lib::strip_x $name [lindex $strapped 0]]
         set rail_y [expr {[lindex [lib::bbox $name] 1] + ($rail_above - $rail_below) / 2.0}]
         lib::via met1 met2 $x $source_y
         lib::wire met2 $x $source_y $x $rail_y 0.3
@@ -175,7 +190,7 @@ proc wire_mos {name} {
     set jog_x [lindex [pin_layout $name] 2]
     if {$jog_x ne ""} {
         set drain_y [drain_height $name]
-        set drain_x [lib::strip_x $name 1]
+        set drain_x [lib::strip_x $name [drain_strip $name]]
         lib::via met1 met2 $drain_x $drain_y
         lib::wire met2 $drain_x $drain_y $jog_x $drain_y 0.3
     }
@@ -189,9 +204,10 @@ proc wire_mos {name} {
 # name:
 #   ring         net of the tap ring and well
 #   tier         0 for the bottom tier of a stack or a lone device
+#   inner        1 for sources on the inner strips, drains on the outer
 #   source       ring (tied to it), rail (dropped to it) or pin (taken
 #                up to the upper channel from source strip STRIP)
-#   drain_strip  strip of the drain pin, when not strip 1
+#   drain_strip  strip of the drain pin, when not the first drain
 #   gate_finger  first finger to try for the gate pin, when not finger 0
 #   ring_offset  x of the ring's pin from the device's left edge, for a
 #                ring that neither the rail nor a join reaches
@@ -224,9 +240,9 @@ proc clear_of {x taken} {
 # Plans the source and ring of a MOS just placed in tier TIER, TOP when
 # nothing will rest on it.
 proc plan_ties {item ring tier top} {
-    global ties
+    global ties inner_wells
     set name [lindex $item 0]
-    dict set ties $name [dict create ring $ring tier $tier]
+    dict set ties $name [dict create ring $ring tier $tier inner [expr {$ring in $inner_wells}]]
     if {[net $name S] eq $ring} {
         dict set ties $name source ring
     } elseif {$tier == 0 && [net $name S] eq [rail_net $name]} {
@@ -247,12 +263,13 @@ proc plan_source {item} {
     global ties
     lassign $item name - - - drain channel gate
     set fingers [lib::fingers $name]
-    for {set drain_strip 1} {$drain_strip <= $fingers} {incr drain_strip 2} {
+    lassign [strips $name] sources drains
+    foreach drain_strip $drains {
         for {set gate_finger 0} {$gate_finger < $fingers} {incr gate_finger} {
             dict set ties $name drain_strip $drain_strip
             dict set ties $name gate_finger $gate_finger
             set own [lmap pin [mos_pins $name $drain $channel $gate] {lindex $pin 2}]
-            for {set strip [expr {$fingers / 2 * 2}]} {$strip >= 0} {incr strip -2} {
+            foreach strip [lreverse $sources] {
                 if {[clear_of [lib::strip_x $name $strip] $own]} {
                     dict set ties $name source pin
                     dict set ties $name strip $strip
@@ -618,6 +635,11 @@ set row_b {
 }
 set row_b_groups [row_groups $row_b]
 
+# PMOS in wells on these nets draw VDD on their inner strips, as the array
+# does, and their drains on the outer ones.  A source strip at the edge of a
+# well on VGP leaks a forward-biased junction current into VGP at sf, 75 C.
+set inner_wells {VGP}
+
 # ------------------------------------------------------------------------------
 # Placement against the device table
 # ------------------------------------------------------------------------------
@@ -691,6 +713,10 @@ foreach group $row_b_groups {
                 expect_kind $name pfet_01v8_lvt
                 expect $name S VDD
                 expect $name B $ring
+                if {$ring in $inner_wells && [table $name nf] % 2 == 1} {
+                    error "$name draws its sources on the inner strips of a well on $ring,\
+                        which takes an even finger count, not [table $name nf]"
+                }
             }
         }
     }
@@ -738,12 +764,13 @@ foreach net [array names bus] {
 
 # drains, sources, bulks and gates
 set pair_avoid {}
+lassign [strip_roles $input_fingers 1] array_sources
 foreach name $array {
     set dummy [string match dummy* $name]
     for {set j 0} {$j <= $input_fingers} {incr j} {
         set x [lib::strip_x $name $j]
         lappend pair_avoid $x
-        if {$dummy || $j % 2 == 1} {
+        if {$dummy || $j in $array_sources} {
             lib::via met1 met2 $x $bus(VDD)
         } else {
             lib::via met1 met2 $x $bus([net $name D])

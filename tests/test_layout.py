@@ -54,9 +54,9 @@ class LayoutTableTest(unittest.TestCase):
     def setUp(self):
         self.cell = ddcc.core(read_sizes(SIZES))
 
-    # Expected to fail: since commit c678d78 the device table ties the wells of
-    # M17, M18, MBP, MFP to VGP, of MAE, MAF to EA and of MBE, MBF to EB, and the
-    # layout still draws every PMOS well on VDD, so it stops at MAE
+    # Expected to fail while the committed sizes lag the device list: they lack
+    # the [excess_b] group and give M17 and M18 nine fingers, and the layout
+    # draws their sources on inner strips, which takes an even count
     @unittest.expectedFailure
     def test_committed_core_is_drawn(self):
         output, written = draw(self.cell)
@@ -102,19 +102,39 @@ class LayoutSizesTest(unittest.TestCase):
 
     def test_narrow_sources_and_long_excess_mirror_are_drawn(self):
         # a Z finger of 2.015 um, which the generator draws 2.02 um wide
-        cell = resized(source={"w": 2.0, "w_z": 2.015, "l": 4.0, "nf": 9},
+        cell = resized(source={"w": 2.0, "w_z": 2.015, "l": 4.0, "nf": 8},
                        excess_b={"w": 1.0, "l": 20.0}, fixed={"w": 1.0, "l": 4.0})
         output, written = draw(cell)
         self.assertTrue(written, output[-2000:])
         self.assertIn("ddcc: Magic DRC errors 0", output)
 
-    def test_single_finger_source_of_2_um_is_drawn(self):
-        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 2.0, "nf": 1}))
+    def test_short_inner_sources_are_drawn(self):
+        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 4.0, "nf": 4},
+                                       fixed={"w": 1.0, "l": 4.0}))
         self.assertTrue(written, output[-2000:])
         self.assertIn("ddcc: Magic DRC errors 0", output)
 
-    def test_single_finger_source_of_1_um_fails(self):
+    def test_two_finger_source_of_2_um_is_drawn(self):
+        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 2.0, "nf": 2}))
+        self.assertTrue(written, output[-2000:])
+        self.assertIn("ddcc: Magic DRC errors 0", output)
+
+    def test_two_finger_source_of_1_um_fails(self):
         # M18, in the upper tier, has no room for its source pin
-        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 1.0, "nf": 1}))
+        output, written = draw(resized(source={"w": 4.0, "w_z": 4.03, "l": 1.0, "nf": 2}))
         self.assertIn("no source strip of M18 keeps 1 um from its drain and gate pins", output)
+        self.assertFalse(written)
+
+    def test_odd_source_fingers_fail(self):
+        output, written = draw(resized(source={"w": 8.0, "w_z": 8.06, "l": 8.0, "nf": 9}))
+        self.assertIn("M17 draws its sources on the inner strips of a well on VGP, "
+                      "which takes an even finger count, not 9", output)
+        self.assertFalse(written)
+
+    def test_odd_fingers_of_an_upper_tier_fail(self):
+        cell = resized()
+        device(cell, "MFP").params.update({"W": 3.0, "nf": 3})
+        output, written = draw(cell)
+        self.assertIn("MFP draws its sources on the inner strips of a well on VGP, "
+                      "which takes an even finger count, not 3", output)
         self.assertFalse(written)

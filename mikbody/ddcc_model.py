@@ -789,6 +789,8 @@ class Model:
             chosen = [self.codes.index(code) for code in self.codes]
             figures.update({
                 "supply_with_reference": figures["supply_current"] + conditions.iref_na,
+                "bias_share": at_code((op.currents["side_a"] + op.currents["side_b"] + op.currents["replica"])
+                                      / op.currents["replica"], n),
                 "follower_peaking_codes": np.max(peaking[:, :, chosen], axis=2),
                 "offset": np.maximum(np.abs(figures["offset_low"]), np.abs(figures["offset_high"])),
                 "z_compliance": at_code(np.maximum(z_errors[0], z_errors[1]), n),

@@ -93,7 +93,7 @@ def marker_options(line, source):
     return options
 
 
-def bench_deck(path, conditions=None, cell=None):
+def bench_deck(path, conditions=None, share=None):
     path = Path(path)
     source = f"benches/src/{path.name}"
     lines = path.read_text().split("\n")
@@ -102,7 +102,7 @@ def bench_deck(path, conditions=None, cell=None):
         raise EmitError(f"{source}: needs one {MARKER} line where the common stimulus goes, has {len(markers)}")
 
     # values that the body names
-    known = stimulus.values(conditions, cell)
+    known = stimulus.values(conditions, share)
     body = "\n".join(lines)
     unknown = sorted(set(re.findall(r"\{\{(\w*)\}\}", body)) - set(known))
     if unknown:
@@ -122,11 +122,11 @@ def bench_deck(path, conditions=None, cell=None):
     return "\n".join(lines)
 
 
-def bench_decks(source_dir=BENCH_SOURCE, conditions=None, cell=None):
+def bench_decks(source_dir=BENCH_SOURCE, conditions=None, share=None):
     sources = sorted(Path(source_dir).glob("*.sp"))
     if not sources:
         raise EmitError(f"{source_dir} holds no bench deck")
-    return {path.name: bench_deck(path, conditions, cell) for path in sources}
+    return {path.name: bench_deck(path, conditions, share) for path in sources}
 
 
 # ------------------------------------------------------------------------------
@@ -137,7 +137,11 @@ def emit(sizes_path, schematic_dir, layout_dir, bench_dir, design=None):
     """The views of the sizes, the decks with the conditions of design, those of design/ddcc.toml unless given."""
     sizes = read_sizes(sizes_path)
     cell = ddcc.core(sizes)
-    decks = bench_decks(conditions=design_conditions.read(design) if design else None, cell=cell)
+    try:
+        share = stimulus.bias_share(sizes_path)
+    except ValueError as error:
+        raise EmitError(str(error)) from None
+    decks = bench_decks(conditions=design_conditions.read(design) if design else None, share=share)
     schematic_dir, layout_dir, bench_dir = Path(schematic_dir), Path(layout_dir), Path(bench_dir)
     for folder in (schematic_dir, layout_dir, bench_dir):
         folder.mkdir(parents=True, exist_ok=True)

@@ -782,6 +782,7 @@ def sizing_figures(models, sizes, codes):
     result = dict(figures)
     result.update({
         "supply_with_reference": figures["supply_current"] + IREF * 1e9,
+        "bias_share": (op.currents["side_a"] + op.currents["side_b"] + op.currents["replica"]) / op.currents["replica"],
         "follower_peaking_codes": max(peaking.values()),
         "saturation_margin": min(margins.values()),
         "offset": max(abs(figures["offset_low"]), abs(figures["offset_high"])),

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from fractions import Fraction
+from pathlib import Path
 
 from mikbody import conditions as nominal, kit
 from mikbody.ddcc import PORTS
@@ -28,8 +29,6 @@ def nominal_supply(limits=LIMITS):
 NOMINAL_SUPPLY = nominal_supply()
 
 # input halves and replica halves, all on VG
-HALVES         = ("M1", "M2", "M3", "M4")
-REPLICA        = ("M5", "M6")
 
 INPUT_V        = CONDITIONS.input_v
 Z_V            = CONDITIONS.z_v
@@ -63,18 +62,27 @@ def bias_current(code, conditions=None):
     return nano(fraction(conditions.dac_offset + code) * fraction(conditions.iref_na) / conditions.dac_steps)
 
 
-def bias_share(cell):
-    """W/L summed over the six halves on VG, over that of the replica halves M5 and M6."""
-    devices = {device.name: device for device in cell.devices}
-    missing = [name for name in HALVES + REPLICA if name not in devices]
-    if missing:
-        raise ValueError(f"the cell has no {', '.join(missing)}")
-    ratio = {name: devices[name].params["W"] / devices[name].params["L"] for name in HALVES + REPLICA}
-    return sum(ratio.values()) / sum(ratio[name] for name in REPLICA)
+def bias_share(sizes_path):
+    """The six halves' current over the replica halves', as the sizing predicted it at tt and code 16.
+
+    The widths alone miss it by 15 % and more where the halves' fingers differ,
+    so the bias bench takes the sizing's figure from the sizes file.
+    """
+    import tomllib
+    try:
+        data = tomllib.loads(Path(sizes_path).read_text())
+        share = data["predicted"]["tt"]["bias_share"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{sizes_path}: {error}") from None
+    except (KeyError, TypeError):
+        raise ValueError(f"{sizes_path} holds no [predicted.tt] bias_share; size again") from None
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not share > 1:
+        raise ValueError(f"{sizes_path}: bias_share = {share!r} is not a number above 1")
+    return float(share)
 
 
-def values(conditions=None, cell=None):
-    """Values that a bench body names as {{name}}; those of the sizes need the cell."""
+def values(conditions=None, share=None):
+    """Values that a bench body names as {{name}}; bias_share needs the sizes file's share."""
     conditions = conditions or CONDITIONS
     known = {
         "vy":         f"{conditions.input_v:g}",
@@ -84,8 +92,8 @@ def values(conditions=None, cell=None):
         "ib_lowest":  bias_current(conditions.lowest_code, conditions),
         "ib_highest": bias_current(conditions.highest_code, conditions),
     }
-    if cell is not None:
-        known["bias_share"] = f"{bias_share(cell):.6g}"
+    if share is not None:
+        known["bias_share"] = f"{share:.6g}"
     return known
 
 

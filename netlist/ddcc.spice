@@ -16,14 +16,14 @@ XM9 DB DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=64 nf=8 ad=9.28 as=11.6 pd=
 + sb=0 sd=0 mult=1 m=1
 XM10 GN DB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0
 + sb=0 sd=0 mult=1 m=1
-XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0.003625 nrs=0.003625 sa=0
-+ sb=0 sd=0 mult=1 m=1
-XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=80.6 nf=4 ad=11.687 as=17.5305 pd=81.76 ps=122.64 nrd=0.00359801489
-+ nrs=0.00359801489 sa=0 sb=0 sd=0 mult=1 m=1
-XM17 X VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=12 W=160 nf=8 ad=29 as=23.2 pd=202.9 ps=162.32 nrd=0.0018125 nrs=0.0018125 sa=0
-+ sb=0 sd=0 mult=1 m=1
-XM18 Z VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=12 W=161.2 nf=8 ad=29.2175 as=23.374 pd=204.4 ps=163.52 nrd=0.00179900744
-+ nrs=0.00179900744 sa=0 sb=0 sd=0 mult=1 m=1
+XM15 X GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=72 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0.00402777778
++ nrs=0.00402777778 sa=0 sb=0 sd=0 mult=1 m=1
+XM16 Z GN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=72.54 nf=6 ad=10.5183 as=14.0244 pd=74.28 ps=99.04 nrd=0.00399779432
++ nrs=0.00399779432 sa=0 sb=0 sd=0 mult=1 m=1
+XM17 X VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=8 W=96 nf=8 ad=17.4 as=13.92 pd=122.9 ps=98.32 nrd=0.00302083333
++ nrs=0.00302083333 sa=0 sb=0 sd=0 mult=1 m=1
+XM18 Z VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=8 W=96.72 nf=8 ad=17.5305 as=14.0244 pd=123.8 ps=99.04 nrd=0.00299834574
++ nrs=0.00299834574 sa=0 sb=0 sd=0 mult=1 m=1
 XR1 BA Y1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
 XC1 BA Y1 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 XR2 BB Y2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=2000 mult=1 m=1
@@ -47,14 +47,14 @@ XMFP NA VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=2 ad=0.58 as=0.29 pd=
 + mult=1 m=1
 XMAD NA IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMA3 VG NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMA3 VG NA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
 XMNP NP IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMBP NP VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=12 W=40 nf=2 ad=11.6 as=5.8 pd=81.16 ps=40.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0
-+ sd=0 mult=1 m=1
+XMBP NP VGP VDD VGP sky130_fd_pr__pfet_01v8_lvt L=8 W=24 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58 nrd=0.0120833333 nrs=0.0120833333
++ sa=0 sb=0 sd=0 mult=1 m=1
 XMB1 NP NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 + mult=1 m=1
 XMB1C EB NP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0

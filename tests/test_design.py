@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import tomllib
 import subprocess
 import sys
 import tempfile
@@ -115,10 +116,8 @@ class CoreTest(unittest.TestCase):
         self.assertEqual(self.devices["CC"].pins, {"c0": "GN", "c1": "X"})
 
     def test_bias_bench_share_follows_the_sizes(self):
-        # the supply rises by the halves' W/L over the replica's per unit of IB
-        ratios = {name: self.devices[name].params["W"] / self.devices[name].params["L"]
-                  for name in ("M1", "M2", "M3", "M4", "M5", "M6")}
-        share = sum(ratios.values()) / (ratios["M5"] + ratios["M6"])
+        # the supply rises by the halves' current over the replica's per unit of IB
+        share = tomllib.loads((ROOT / "design" / "ddcc.sizes.toml").read_text())["predicted"]["tt"]["bias_share"]
         bench = (ROOT / "benches" / "bias.sp").read_text()
         self.assertAlmostEqual(float(re.search(r"(?m)^let share = (\S+)", bench).group(1)), share, places=5)
 

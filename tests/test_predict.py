@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -178,6 +179,34 @@ class CrossingTest(unittest.TestCase):
     def test_committed_core_holds_at_sf_cold(self):
         margin, _ = self.margin(SIZES, "gate")
         self.assertGreaterEqual(margin, 0.0)
+
+
+class ShareTest(unittest.TestCase):
+    """The bias bench's share against ngspice's own currents of the six halves."""
+
+    def test_share_against_ngspice(self):
+        sizes = tomllib.loads(SIZES.read_text())
+        predicted = sizes["predicted"]["tt"]["bias_share"]
+        corner = kit.find_corner(kit.read_corners(LIMITS), "tt")
+        names = ("m1", "m2", "m3", "m4", "m5", "m6")
+        probes = " ".join(f"@m.xd.x{name}.msky130_fd_pr__pfet_01v8_lvt[id]" for name in names)
+        deck = f"""* currents of the six halves
+{kit.model_header(kit.kit_path(), corner)}
+.include {ROOT / 'netlist' / 'ddcc.spice'}
+{stimulus.lines(supply=corner.vdd)}.control
+op
+print {probes}
+.endc
+.end
+"""
+        with tempfile.TemporaryDirectory() as folder:
+            status, output = kit.run_ngspice(folder, "share", deck, 120)
+        currents = {match.group(1): abs(float(match.group(2))) for match in
+                    re.finditer(r"@m\.xd\.x(m\d)\.\S+\[id\]\s*=\s*(\S+)", output)}
+        self.assertEqual(status, 0)
+        self.assertEqual(sorted(currents), list(names), output[-1500:])
+        measured = sum(currents.values()) / (currents["m5"] + currents["m6"])
+        self.assertAlmostEqual(predicted / measured, 1.0, delta=0.02)
 
 
 def schematic_operating_point(corner):

@@ -233,18 +233,20 @@ class ShareTest(unittest.TestCase):
                 with self.subTest(sizes=name):
                     self.assertEqual(self.emitted_share(folder, SHARE_CASES / f"{name}.sizes.toml"), share)
 
-    def test_share_is_the_halves_over_the_replica(self):
-        cell = ddcc.core(read_sizes(SHARE_CASES / "share_2.5.sizes.toml"))
-        self.assertAlmostEqual(stimulus.bias_share(cell), (4 * 24 / 20 + 2 * 16 / 10) / (2 * 16 / 10))
+    def test_share_is_the_sizes_files_prediction(self):
+        self.assertEqual(stimulus.bias_share(SHARE_CASES / "share_2.5.sizes.toml"), 2.5)
         self.assertNotIn("bias_share", stimulus.values())
-        self.assertEqual(stimulus.values(cell=cell)["bias_share"], "2.5")
+        self.assertEqual(stimulus.values(share=2.5)["bias_share"], "2.5")
 
-    def test_share_without_sizes_or_replica_fails(self):
+    def test_share_without_sizes_or_record_fails(self):
         body = BODY.format(marker="*@stimulus").replace("op\n", "op\nlet share = {{bias_share}}\n")
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaisesRegex(emit.EmitError, "names no common value bias_share"):
                 emit.bench_deck(write(folder, body))
-        cell = ddcc.core(read_sizes(SHARE_CASES / "share_4.sizes.toml"))
-        cell.devices[:] = [device for device in cell.devices if device.name != "M6"]
-        with self.assertRaisesRegex(ValueError, "no M6"):
-            stimulus.bias_share(cell)
+            text = (SHARE_CASES / "share_4.sizes.toml").read_text()
+            stale = write(folder, text.split("# the sizing's figure")[0], "stale.sizes.toml")
+            with self.assertRaisesRegex(ValueError, "no \\[predicted.tt\\] bias_share"):
+                stimulus.bias_share(stale)
+            garbled = write(folder, text.replace("bias_share = 4.0", "bias_share = 0.5"), "garbled.sizes.toml")
+            with self.assertRaisesRegex(ValueError, "not a number above 1"):
+                stimulus.bias_share(garbled)

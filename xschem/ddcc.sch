@@ -249,16 +249,16 @@ C {lab_pin.sym} 940 160 0 1 {name=l32
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=M15
-W=80
+W=72
 L=16
-nf=4
+nf=6
 mult=1
-ad=11.6
-pd=81.16
-as=17.4
-ps=121.74
-nrd=0.003625
-nrs=0.003625
+ad=10.44
+pd=73.74
+as=13.92
+ps=98.32
+nrd=0.00402777778
+nrs=0.00402777778
 sa=0
 sb=0
 sd=0
@@ -277,16 +277,16 @@ C {lab_pin.sym} 220 320 0 1 {name=l36
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 320 0 0 {name=M16
-W=80.6
+W=72.54
 L=16
-nf=4
+nf=6
 mult=1
-ad=11.687
-pd=81.76
-as=17.5305
-ps=122.64
-nrd=0.00359801489
-nrs=0.00359801489
+ad=10.5183
+pd=74.28
+as=14.0244
+ps=99.04
+nrd=0.00399779432
+nrs=0.00399779432
 sa=0
 sb=0
 sd=0
@@ -305,16 +305,16 @@ C {lab_pin.sym} 460 320 0 1 {name=l40
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 320 0 0 {name=M17
-W=160
-L=12
+W=96
+L=8
 nf=8
 mult=1
-ad=29
-pd=202.9
-as=23.2
-ps=162.32
-nrd=0.0018125
-nrs=0.0018125
+ad=17.4
+pd=122.9
+as=13.92
+ps=98.32
+nrd=0.00302083333
+nrs=0.00302083333
 sa=0
 sb=0
 sd=0
@@ -333,16 +333,16 @@ C {lab_pin.sym} 700 320 0 1 {name=l44
 sig_type=std_logic
 lab=VGP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 320 0 0 {name=M18
-W=161.2
-L=12
+W=96.72
+L=8
 nf=8
 mult=1
-ad=29.2175
-pd=204.4
-as=23.374
-ps=163.52
-nrd=0.00179900744
-nrs=0.00179900744
+ad=17.5305
+pd=123.8
+as=14.0244
+ps=99.04
+nrd=0.00299834574
+nrs=0.00299834574
 sa=0
 sb=0
 sd=0
@@ -673,16 +673,16 @@ C {lab_pin.sym} 940 960 0 1 {name=l98
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1120 0 0 {name=MNA
-W=1
-L=8
+W=2
+L=20
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0
@@ -701,16 +701,16 @@ C {lab_pin.sym} 220 1120 0 1 {name=l102
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1120 0 0 {name=MA3
-W=1
-L=8
+W=2
+L=20
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0
 sb=0
 sd=0
@@ -757,16 +757,16 @@ C {lab_pin.sym} 700 1120 0 1 {name=l110
 sig_type=std_logic
 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1120 0 0 {name=MBP
-W=40
-L=12
+W=24
+L=8
 nf=2
 mult=1
-ad=11.6
-pd=81.16
-as=5.8
-ps=40.58
-nrd=0.00725
-nrs=0.00725
+ad=6.96
+pd=49.16
+as=3.48
+ps=24.58
+nrd=0.0120833333
+nrs=0.0120833333
 sa=0
 sb=0
 sd=0

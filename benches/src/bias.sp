@@ -14,9 +14,9 @@ dc IB {{ib_lowest}} {{ib_highest}} {{ib_step}}
 let idd = -i(vdd)
 
 * The six halves share VG, so while the VG loop holds the replica's excess
-* each code step adds IB's step times the halves' W/L over the replica's.
-* mikbody emit writes the share from the sizes file, as W/L summed over M1
-* to M6 over that of M5 and M6.
+* each code step adds IB's step times the halves' current over the replica's.
+* mikbody emit writes that share from the sizes file, where the sizing gives
+* it at tt and code 16; the widths alone miss it where the fingers differ
 let share = {{bias_share}}
 let rise = (idd[1,30] - idd[0,29])/(share*{{ib_step}})
 let tracking_pct = 100*vecmin(rise)

@@ -71,3 +71,7 @@ capacitor  = 4.0
 
 [compensation]
 capacitor  = 57.0
+
+# the sizing's figure that the bias bench reads
+[predicted.tt]
+bias_share = 2.5

@@ -48,7 +48,12 @@ WELLS = ("gate", "supply")
 
 
 def core(sizes, wells="gate"):
-    """The core's devices; wells="supply" ties the sources' and loops' wells to VDD, as the cores before commit c678d78 did."""
+    """The core's devices.
+
+    wells="supply" gives the bias of the cores before commit c678d78: the
+    wells of the sources and of the loops' PMOS on VDD, edge sources, and MFP
+    in one finger.
+    """
     if wells not in WELLS:
         raise ValueError(f"wells are tied to the gate or the supply, not {wells!r}")
     inp, load, xst = sizes["input"], sizes["load"], sizes["xstage"]
@@ -81,10 +86,13 @@ def core(sizes, wells="gate"):
     # Their sources sit on the inner strips, as the input halves' do: a source
     # strip at the edge of a well on VGP leaks several hundred pA into VGP at
     # sf_hot, more than MB3 sinks
-    devices.append(inner_sources(pfet("M17", "X", "VGP", "VDD", well("VGP"), src["nf"] * src["w"], src["l"],
-                                      src["nf"])))
-    devices.append(inner_sources(pfet("M18", "Z", "VGP", "VDD", well("VGP"), src["nf"] * src["w_z"], src["l"],
-                                      src["nf"])))
+    def gate_well(device):
+        return inner_sources(device) if wells == "gate" else device
+
+    devices.append(gate_well(pfet("M17", "X", "VGP", "VDD", well("VGP"), src["nf"] * src["w"], src["l"],
+                                  src["nf"])))
+    devices.append(gate_well(pfet("M18", "Z", "VGP", "VDD", well("VGP"), src["nf"] * src["w_z"], src["l"],
+                                  src["nf"])))
 
     # MIBD network: top plate on the bulk node
     resistor, capacitor = sizes["mibd"]["resistor_l"], sizes["mibd"]["capacitor"]
@@ -107,15 +115,18 @@ def core(sizes, wells="gate"):
     devices.append(nfet("MA1C", "EA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MAE", "EA", "EA", "VDD", well("EA"), excess["w"], excess["l"]))
     devices.append(pfet("MAF", "VG", "EA", "VDD", well("EA"), excess["nf"] * excess["w"], excess["l"], excess["nf"]))
-    devices.append(inner_sources(pfet("MFP", "NA", "VGP", "VDD", well("VGP"), 2 * sizes["fixed"]["w"],
-                                      sizes["fixed"]["l"], 2)))
+    if wells == "gate":
+        devices.append(inner_sources(pfet("MFP", "NA", "VGP", "VDD", well("VGP"), 2 * sizes["fixed"]["w"],
+                                          sizes["fixed"]["l"], 2)))
+    else:
+        devices.append(pfet("MFP", "NA", "VGP", "VDD", "VDD", sizes["fixed"]["w"], sizes["fixed"]["l"]))
     devices.append(nfet("MAD", "NA", "IB", "VSS", loop["w"], loop["l"]))
     devices.append(nfet("MNA", "NA", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
     devices.append(nfet("MA3", "VG", "NA", "VSS", sink["nf"] * sink["w"], sink["l"], sink["nf"]))
 
     # replica loop for VGP
     devices.append(nfet("MNP", "NP", "IREF", "VSS", 2 * nbias["w"], nbias["l"], 2))
-    devices.append(inner_sources(pfet("MBP", "NP", "VGP", "VDD", well("VGP"), 2 * src["w"], src["l"], 2)))
+    devices.append(gate_well(pfet("MBP", "NP", "VGP", "VDD", well("VGP"), 2 * src["w"], src["l"], 2)))
     devices.append(nfet("MB1", "NP", "NP", "VSS", 2 * loop["w"], loop["l"], 2))
     devices.append(nfet("MB1C", "EB", "NP", "VSS", loop["w"], loop["l"]))
     devices.append(pfet("MBE", "EB", "EB", "VDD", well("EB"), sizes["excess_b"]["w"], sizes["excess_b"]["l"]))

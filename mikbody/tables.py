@@ -277,9 +277,11 @@ class Job:
     folder: Path
 
 
-def sweep(kit_path, corners, folder="build/tables", devices=KINDS, grids=None,
+def sweep(kit_path, corners, folder="build/tables", devices=None, grids=None,
           progress=sys.stderr, jobs=None):
+    """Sweeps the tables the cache lacks, keyed by kind and table corner (process and temperature)."""
     grids = grids or GRIDS
+    devices = devices or tuple(grids)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wanted = {}
@@ -528,7 +530,8 @@ def load(path):
     return Table(meta["device"], meta["corner"]["name"], grid, arrays)
 
 
-def load_all(kit_path, corners, folder="build/tables", devices=KINDS, grids=None):
+def load_all(kit_path, corners, folder="build/tables", devices=None, grids=None):
     grids = grids or GRIDS
+    devices = devices or tuple(grids)
     return {(device, corner.name): load(table_path(folder, kit_path, corner, device, grids[device]))
             for device in devices for corner in corners}

@@ -102,11 +102,18 @@ class CoreTest(unittest.TestCase):
         self.assertEqual(self.devices["M15"].pins["G"], "GN")
 
     def test_inner_sources_halve_source_area(self):
-        # two fingers of 12 um (inputs) and 8 um (replica), one inner source strip, 0.29 um deep
-        self.assertAlmostEqual(self.devices["M1"].params["as"], 3.48)
-        self.assertAlmostEqual(self.devices["M1"].params["ad"], 6.96)
-        self.assertAlmostEqual(self.devices["M5"].params["as"], 2.32)
-        self.assertAlmostEqual(self.devices["M5"].params["ad"], 4.64)
+        # two fingers, one inner source strip and two outer drain strips, 0.29 um deep
+        for name in ("M1", "M5", "MBP", "MFP"):
+            device = self.devices[name]
+            finger = device.params["W"] / device.params["nf"]
+            self.assertEqual(device.params["nf"], 2, name)
+            self.assertAlmostEqual(device.params["as"], finger * 0.29, msg=name)
+            self.assertAlmostEqual(device.params["ad"], 2 * finger * 0.29, msg=name)
+        # the sources of M17 and M18 sit on the inner strips of an even count
+        device = self.devices["M17"]
+        finger, fingers = device.params["W"] / device.params["nf"], device.params["nf"]
+        self.assertEqual(fingers % 2, 0)
+        self.assertAlmostEqual(device.params["as"], fingers // 2 * finger * 0.29)
 
     def test_no_multiplier_on_any_device(self):
         for device in self.cell.devices:
@@ -197,8 +204,9 @@ class DeviceTableTest(unittest.TestCase):
                 self.assertEqual(read, {key: params[key] for key in ("W", "L") if key in params}, device.name)
 
     def test_z_side_keeps_its_trim(self):
-        self.assertEqual(self.table["M16"]["finger"], "8.06")
-        self.assertEqual(self.table["M18"]["w"], "72.54")
+        sizes = read_sizes(ROOT / "design" / "ddcc.sizes.toml")
+        self.assertAlmostEqual(float(self.table["M16"]["finger"]), sizes["xstage"]["w_z"], places=6)
+        self.assertAlmostEqual(float(self.table["M18"]["w"]), sizes["source"]["w_z"] * sizes["source"]["nf"], places=6)
 
     def test_header_names_the_command(self):
         self.assertIn("# Generated from design/ddcc.sizes.toml by: python3 -m mikbody emit", self.text)

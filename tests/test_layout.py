@@ -54,10 +54,6 @@ class LayoutTableTest(unittest.TestCase):
     def setUp(self):
         self.cell = ddcc.core(read_sizes(SIZES))
 
-    # Expected to fail while the committed sizes lag the device list: they lack
-    # the [excess_b] group and give M17 and M18 nine fingers, and the layout
-    # draws their sources on inner strips, which takes an even count
-    @unittest.expectedFailure
     def test_committed_core_is_drawn(self):
         output, written = draw(self.cell)
         self.assertTrue(written, output[-2000:])

@@ -305,16 +305,11 @@ class InjectionTest(unittest.TestCase):
                 self.assertLess(model["phase_deg"], measured["pm_deg"] + 3.0)
                 self.assertGreater(model["phase_deg"], measured["pm_deg"] - 15.0)
 
-    @unittest.expectedFailure
     def test_vgp_crossing_against_injection(self):
         # the model reads the crossing low, within a factor of 1.6
         model, measured = self.bias_loop("VGP")
         self.assertLess(abs(math.log(model["unity_hz"] / measured["ugf_hz"])), math.log(1.6))
 
-    # Expected to fail: on the sizes written at commit 0335693 the model reads the
-    # VG loop's crossing 1.73 times low at tt and code 31, past the factor of 1.6
-    # that held on the earlier sizes, and 1.93 times low with the wells of c678d78
-    @unittest.expectedFailure
     def test_vg_crossing_against_injection(self):
         model, measured = self.bias_loop("VG")
         self.assertLess(abs(math.log(model["unity_hz"] / measured["ugf_hz"])), math.log(1.6))

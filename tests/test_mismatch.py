@@ -11,6 +11,7 @@ from pathlib import Path
 
 from mikbody import kit, mismatch
 from mikbody.mismatch import MismatchError
+from mikbody.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mismatch"
@@ -294,10 +295,14 @@ class DevicesTest(unittest.TestCase):
         cls.devices = {device.name: device for device in mismatch.devices_of(cls.text, kit.kit_path())}
 
     def test_kit_sigmas(self):
+        sizes = read_sizes(ROOT / "design" / "ddcc.sizes.toml")
         sink = self.devices["M16"]
-        self.assertEqual((sink.kind, sink.width, sink.length), ("nmos", 64.48, 8.0))
-        self.assertAlmostEqual(sink.sigma, 5.456e-3 / math.sqrt(64.48 * 8))
-        self.assertAlmostEqual(self.devices["M17"].sigma, 10.89e-3 / math.sqrt(72 * 4))
+        width = sizes["xstage"]["w_z"] * sizes["xstage"]["nf"]
+        self.assertEqual((sink.kind, sink.length), ("nmos", sizes["xstage"]["l"]))
+        self.assertAlmostEqual(sink.width, width, places=6)
+        self.assertAlmostEqual(sink.sigma, 5.456e-3 / math.sqrt(width * sizes["xstage"]["l"]))
+        source = sizes["source"]
+        self.assertAlmostEqual(self.devices["M17"].sigma, 10.89e-3 / math.sqrt(source["w"] * source["nf"] * source["l"]))
         resistor = self.devices["R1"]
         self.assertEqual((resistor.kind, resistor.width), ("resistor", 0.35))
         self.assertAlmostEqual(resistor.sigma, 0.0464 / math.sqrt(0.35 * 2000))

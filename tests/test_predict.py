@@ -118,10 +118,6 @@ class CoreTest(unittest.TestCase):
         with self.assertRaisesRegex(tables.TableError, "not on the table grid"):
             bias.current("C", 0.2, 0.25)
 
-    # Expected to fail: the model holds every PMOS well at VDD, while since commit
-    # c678d78 the wells of MAE, MAF, MBE, MBF and the VGP devices sit on their gate
-    # nodes; at tt it reads EA, VGP and EB 58 to 63 mV below ngspice
-    @unittest.expectedFailure
     def test_operating_point_against_ngspice(self):
         # second simulation: the schematic netlist's operating point at tt
         expected = schematic_operating_point(self.corners[0])
@@ -131,9 +127,10 @@ class CoreTest(unittest.TestCase):
 
     def test_supply_is_the_sum_of_the_branches(self):
         currents = self.op.currents
-        # replica 9 nA; input halves of 24 um against replica halves of 16 um, so the
-        # sides carry 2 x 1.5 times the replica; x stage and z copy 2 x 20 nA
-        self.assertAlmostEqual(currents["side_a"] + currents["side_b"], 3 * currents["replica"], delta=1e-9)
+        # the sides carry the replica's current times the share less one, as the sizes file records it
+        share = tomllib.loads(SIZES.read_text())["predicted"]["tt"]["bias_share"]
+        self.assertAlmostEqual(currents["side_a"] + currents["side_b"], (share - 1) * currents["replica"],
+                               delta=0.01 * currents["replica"])
         self.assertAlmostEqual(currents["M17"], currents["M18"], delta=0.2e-9)
         self.assertGreater(currents["supply"], currents["side_a"] + currents["side_b"] + 2 * currents["M17"])
 

@@ -74,12 +74,13 @@ class SweepTest(unittest.TestCase):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
     def table(self, device):
-        return tables.load(self.written[(device, "tt")])
+        return tables.load(self.written[(device, tables.table_corner(TT).name)])
 
     def test_both_devices_written_and_progress_reported(self):
-        self.assertEqual(sorted(self.written), [("nfet", "tt"), ("pfet", "tt")])
+        name = tables.table_corner(TT).name
+        self.assertEqual(sorted(self.written), [("nfet", name), ("pfet", name)])
         self.assertIn("tables: 2 of 2 ngspice runs", self.progress.getvalue())
-        self.assertFalse((self.folder / "runs" / self.written[("pfet", "tt")].stem).exists())
+        self.assertFalse((self.folder / "runs" / self.written[("pfet", tables.table_corner(TT).name)].stem).exists())
 
     def test_cached_tables_not_swept_again(self):
         self.assertEqual(tables.sweep(kit.kit_path(), [TT], self.folder, grids=TINY, progress=None), {})
@@ -200,17 +201,25 @@ class RawTest(unittest.TestCase):
 
 class CacheTest(unittest.TestCase):
 
-    def test_key_follows_kit_corner_device_and_grid(self):
+    def test_key_follows_kit_process_temperature_device_and_grid(self):
         path = kit.kit_path()
         first = tables.cache_key(path, TT, "nfet", TINY["nfet"])
         self.assertEqual(first, tables.cache_key(path, TT, "nfet", TINY["nfet"]))
         other_grid = tables.Grid((2.0, 20.0), (2.0,), (0.1, 0.15, 0.2), (0.05, 0.31), (-0.1, 0.0, 0.1))
         for key in [tables.cache_key(path, SS, "nfet", TINY["nfet"]),
-                    tables.cache_key(path, kit.Corner("tt", "tt", 27.0, 0.5, "high"), "nfet", TINY["nfet"]),
+                    tables.cache_key(path, kit.Corner("tt", "tt", 0.0, 0.5), "nfet", TINY["nfet"]),
                     tables.cache_key(path, TT, "pfet", TINY["nfet"]),
+                    tables.cache_key(path, TT, "pgate", TINY["nfet"]),
                     tables.cache_key(path, TT, "nfet", other_grid),
                     tables.cache_key(Path("/nokit"), TT, "nfet", TINY["nfet"])]:
             self.assertNotEqual(first, key)
+
+    def test_key_ignores_supply_passives_and_name(self):
+        # a crossing at another supply or with swapped passives shares the corner's transistor tables
+        path = kit.kit_path()
+        first = tables.cache_key(path, TT, "nfet", TINY["nfet"])
+        for corner in (kit.Corner("tt_low_vdd", "tt", 27.0, 0.475), kit.Corner("tt", "tt", 27, 0.5, "high", "high")):
+            self.assertEqual(tables.cache_key(path, corner, "nfet", TINY["nfet"]), first)
 
     def test_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -320,6 +329,25 @@ class ProgressTest(unittest.TestCase):
         lines = stream.getvalue().splitlines()
         self.assertEqual(len(lines), 10)
         self.assertEqual(lines[-1], "tables: 60 of 60 ngspice runs")
+
+
+class GateWellTest(unittest.TestCase):
+    """The pgate kind against the plain PMOS table with its well moved to the gate."""
+
+    def test_well_on_the_gate(self):
+        grids = {"pfet": TINY["pfet"],
+                 "pgate": tables.Grid((4.0,), (1.0,), (0.1, 0.15, 0.2), (0.05, 0.3), (-0.025, 0.0, 0.025))}
+        with tempfile.TemporaryDirectory() as folder:
+            written = tables.sweep(kit.kit_path(), [TT], folder, grids=grids, progress=None, jobs=2)
+            name = tables.table_corner(TT).name
+            plain, gate = (tables.load(written[(device, name)]) for device in ("pfet", "pgate"))
+        # at VSG = 0.1 V the plain table's well sits 0.1 V below the source, on the gate
+        for quantity in ("id", "gmbs"):
+            self.assertAlmostEqual(gate.at(quantity, 4.0, 1.0, 0.1, 0.3, 0.0) / plain.at(quantity, 4.0, 1.0, 0.1, 0.3, -0.1),
+                                   1.0, delta=0.01)
+        transconductance = plain.at("gm", 4.0, 1.0, 0.1, 0.3, -0.1) + plain.at("gmbs", 4.0, 1.0, 0.1, 0.3, -0.1)
+        self.assertAlmostEqual(gate.at("gm", 4.0, 1.0, 0.1, 0.3, 0.0) / transconductance, 1.0, delta=0.01)
+        self.assertLess(gate.at("cgg", 4.0, 1.0, 0.1, 0.3, 0.0), plain.at("cgg", 4.0, 1.0, 0.1, 0.3, -0.1))
 
 
 if __name__ == "__main__":

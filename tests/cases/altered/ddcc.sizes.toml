@@ -76,6 +76,7 @@ capacitor  = 50.0
 # ------------------------------------------------------------------------------
 
 [predicted.tt]
+bias_share               = 4.03751
 supply_current           = 98.5
 follower_bandwidth       = 1100.0
 offset_low               = -2.0

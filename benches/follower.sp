@@ -19,27 +19,35 @@ XD    vdd 0 y1 y2 y3 x z iref ib ddcc
 
 .control
 * each input alone from 0.20 V to 0.30 V, signs +1, -1, +1; Iz and every Iy
-* are read on the same sweeps, with Ix = 0
+* are read on the same sweeps, with Ix = 0. Each sweep starts at the nominal
+* inputs and runs outwards: started at 0.20 V, the first point of one
+* mismatch sample at tt converged to a false state with GN at 855 V.
 set iz_max = 0
 set iy_max = 0
 foreach input VY1 VY2 VY3
-  dc $input 0.20 0.30 0.05
-  let slope = (v(x)[2] - v(x)[0])/0.1
+  foreach direction 1 -1
+    let stop = 0.25 + 0.05*$direction
+    let step = 0.025*$direction
+    dc $input 0.25 $&stop $&step
+    let reached = v(x)[2]
+    set x_$direction = "$&reached"
+    let iz = vecmax(abs(i(vz)))
+    let iy = vecmax(abs(i(vy1)))
+    if vecmax(abs(i(vy2))) > iy
+      let iy = vecmax(abs(i(vy2)))
+    end
+    if vecmax(abs(i(vy3))) > iy
+      let iy = vecmax(abs(i(vy3)))
+    end
+    if iz > $iz_max
+      set iz_max = "$&iz"
+    end
+    if iy > $iy_max
+      set iy_max = "$&iy"
+    end
+  end
+  let slope = ($x_1 - $x_-1)/0.1
   set slope_$input = "$&slope"
-  let iz = vecmax(abs(i(vz)))
-  let iy = vecmax(abs(i(vy1)))
-  if vecmax(abs(i(vy2))) > iy
-    let iy = vecmax(abs(i(vy2)))
-  end
-  if vecmax(abs(i(vy3))) > iy
-    let iy = vecmax(abs(i(vy3)))
-  end
-  if iz > $iz_max
-    set iz_max = "$&iz"
-  end
-  if iy > $iy_max
-    set iy_max = "$&iy"
-  end
 end
 
 * shell variables carry the figures across the three plots

@@ -4,6 +4,11 @@
 * ==============================================================================
 * Generated from benches/src/mirror.sp by: python3 -m mikbody emit
 
+* A shunt of 1 Tohm from every node keeps ngspice off a false operating
+* point that two mismatch samples at tt converged to at single sweep points
+* (GN at 855 V, IB at 3.3 V); it carries 0.25 pA at 0.25 V.
+.option rshunt=1e12
+
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16
 
@@ -19,13 +24,21 @@ IX    0     x  0
 XD    vdd 0 y1 y2 y3 x z iref ib ddcc
 
 .control
-* Ix into X, Iz into Z
-dc IX -5n 5n 5n
-let iz = -i(vz)
-let current_gain = (iz[2] - iz[0])/10n
+* Ix into X, Iz into Z, from Ix = 0 outwards: started at -5 nA, the first
+* point of one mismatch sample at tt converged to a false state. Shell
+* variables carry the first sweep's values into the second plot.
+dc IX 0 5n 5n
+let iz_upper = -i(vz)[1]
+let iz_zero = -i(vz)[0]
+let vx_upper = v(x)[1]
+set iz_upper = "$&iz_upper"
+set iz_zero = "$&iz_zero"
+set vx_upper = "$&vx_upper"
+dc IX 0 -5n -5n
+let current_gain = ($iz_upper + i(vz)[1])/10n
 let gain_error_pct = 100*abs(1 - current_gain)
-let vx_span_mv = (v(x)[2] - v(x)[0])*1000
-let iz_at_zero_na = iz[1]*1e9
+let vx_span_mv = ($vx_upper - v(x)[1])*1000
+let iz_at_zero_na = $iz_zero*1e9
 print current_gain gain_error_pct vx_span_mv iz_at_zero_na
 .endc
 .end

@@ -65,9 +65,10 @@ class LinesTest(unittest.TestCase):
 
     def test_each_common_value_once(self):
         words = elements(stimulus.lines())
-        self.assertEqual([line[0] for line in words], [".param"] + list(NOMINAL))
-        self.assertEqual(words[0], [".param", "code=16"])
-        for line in words[1:]:
+        self.assertEqual([line[0] for line in words], [".option", ".param"] + list(NOMINAL))
+        self.assertEqual(words[0], [".option", "rshunt=1e12"])
+        self.assertEqual(words[1], [".param", "code=16"])
+        for line in words[2:]:
             self.assertEqual(" ".join(line[1:]), NOMINAL[line[0]], line[0])
 
     def test_instance_follows_the_port_order(self):

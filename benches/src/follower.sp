@@ -14,9 +14,9 @@ set iz_max = 0
 set iy_max = 0
 foreach input VY1 VY2 VY3
   foreach direction 1 -1
-    let stop = 0.25 + 0.05*$direction
+    let stop = {{vy}} + 0.05*$direction
     let step = 0.025*$direction
-    dc $input 0.25 $&stop $&step
+    dc $input {{vy}} $&stop $&step
     let reached = v(x)[2]
     set x_$direction = "$&reached"
     let iz = vecmax(abs(i(vz)))

@@ -4,10 +4,11 @@
 * ==============================================================================
 * Generated from benches/src/bias.sp by: python3 -m mikbody emit
 
-* A shunt of 1 Tohm from every node keeps ngspice off a false operating
-* point that two mismatch samples at tt converged to at single sweep points
-* (GN at 855 V, IB at 3.3 V); it carries 0.25 pA at 0.25 V.
-.option rshunt=1e12
+* A shunt of 1 Tohm from every node and 500 Newton iterations a point keep
+* ngspice off a false operating point (GN near 0, VG at VDD, IB above 2 V)
+* that three mismatch samples converged to at single sweep points after 50
+* iterations failed; the shunt carries 0.25 pA at 0.25 V.
+.option rshunt=1e12 itl1=500 itl2=500
 
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16

@@ -119,10 +119,11 @@ def lines(code=None, supply=SUPPLY, ripple=None, vss="0", ac_input=None, referen
         raise ValueError(f"the ac source goes on y1, y2 or y3, not {ac_input}")
     supply_value = f"sin({supply} {ripple})" if ripple else f"{supply}"
     text = [
-        "* A shunt of 1 Tohm from every node keeps ngspice off a false operating",
-        "* point that two mismatch samples at tt converged to at single sweep points",
-        "* (GN at 855 V, IB at 3.3 V); it carries 0.25 pA at 0.25 V.",
-        ".option rshunt=1e12",
+        "* A shunt of 1 Tohm from every node and 500 Newton iterations a point keep",
+        "* ngspice off a false operating point (GN near 0, VG at VDD, IB above 2 V)",
+        "* that three mismatch samples converged to at single sweep points after 50",
+        "* iterations failed; the shunt carries 0.25 pA at 0.25 V.",
+        ".option rshunt=1e12 itl1=500 itl2=500",
         "",
         f"* bias code, IB = ({conditions.dac_offset} + code) x IREF / {conditions.dac_steps} as the DAC will give it",
         f".param code={code}",

@@ -26,16 +26,17 @@ XD    vdd 0 y1 y2 y3 x z iref ib ddcc
 .control
 * each input alone from 0.20 V to 0.30 V, signs +1, -1, +1; Iz and every Iy
 * are read on the same sweeps, with Ix = 0. Each sweep starts at the nominal
-* inputs and runs outwards: started at 0.20 V, the first point of one
-* mismatch sample at tt converged to a false state with GN at 855 V.
+* inputs and runs outwards in steps of 5 mV: from 0.20 V, or in steps of
+* 25 mV, Newton failed at a point of a few mismatch samples and ngspice's
+* fallback landed in a false state with VG at VDD and X below VSS.
 set iz_max = 0
 set iy_max = 0
 foreach input VY1 VY2 VY3
   foreach direction 1 -1
     let stop = 0.25 + 0.05*$direction
-    let step = 0.025*$direction
+    let step = 0.005*$direction
     dc $input 0.25 $&stop $&step
-    let reached = v(x)[2]
+    let reached = v(x)[length(v(x)) - 1]
     set x_$direction = "$&reached"
     let iz = vecmax(abs(i(vz)))
     let iy = vecmax(abs(i(vy1)))

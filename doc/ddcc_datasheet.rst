@@ -298,7 +298,7 @@ The table gives the figures after extraction.
 
 The schematic gives within a few percent the same figures (supply current 84.2, 84.4 and 82.2 nA, voltage gain error 1.15, 1.11 and 1.49 %, bandwidth 2048, 1904 and 2066 Hz, PSRR 59.8, 51.3 and 58.2 dB, reports/predictions.md). The offset of the 40 fixed-seed samples is -11.6 to 11.7 mV after extraction and about 8 mV on the schematic. On the core of commit be9b1b6, 300 schematic samples gave 3.63 to 3.70 mV sigma (section 4.4).
 
-The saturation margin is VDS - 4 UT over every device whose current is a copy or a signal. The diodes and the devices whose current the loops set (MAF, MA3 and MBF) are left out, and CI holds those loops at 20 dB and 45 degrees instead (section 8.3). Its smallest value at ss_cold (12.3 mV) is at the drain of MA1C, one PMOS VSG below VDD.
+The saturation margin is VDS - 4 UT over every device whose current is a copy or a signal. The diodes MAE and MBE and the devices whose current the loops set (MAF, MA3 and MBF) are left out. A diode's VSD is its own VSG, so its copy errs only by the diode's own drain term, which the loop that sets its current takes up, and MAF, MA3 and MBF carry whatever current holds VG or VGP, so their function is judged by the DC gain of those loops, which CI holds at 20 dB and 45 degrees at codes 0, 1, 16 and 31 on the schematic and the extracted netlist (section 8.3). The op bench prints the VDS of all five in units of UT, and section 11.4 gives them at every corner and crossing. On this core the smallest saturation margin at ss_cold (12.3 mV) was at the drain of MB3 on VGP, not at MA1C as first written here: EA kept 16.8 to 17.7 mV (extracted netlist of commit 59d1a61, a run outside the project). A probe of the schematic of commit dfb5c71 with ``signoff sim`` gives the same order at ss_cold, VGP at 107.1 mV (13.0 mV of margin) and EA at 112.5 to 113.4 mV (18.3 to 19.2 mV).
 
 Rows that this core does not meet are the stretch rows above and the rows whose benches are not built yet (thd, noise, input_range, dac_dnl). They stand in ``signoff/pending``.
 

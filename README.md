@@ -49,6 +49,8 @@ The package runs as `python3 -m mikbody COMMAND`:
 
 `python3 benches/loops.py` gives the DC gain, unity-gain frequency and phase margin of the X, VG and VGP loops by double injection on the schematic at each corner's supply, and `--crossings` adds the crossings of design/ddcc.toml. With `--netlist build/signoff/ddcc/netlists/ddcc.spice` it runs on the extracted netlist of the last sign-off. CI runs both and fails either below 20 dB or 45 degrees. The scripts in benches/study rebuild the recorded bias attempts and the start-up runs of the datasheet, section 8.
 
+`PYTHONPATH=. python3 benches/study/crossings.py --jobs 3` runs the op, follower, mirror, ac, bias and ports benches on the extracted netlist at every crossing of design/ddcc.toml, and psrr at the two crossings that a schematic psrr run at every crossing finds of least margin, with a scratch sign-off configuration that adds the crossings as corners. It needs `make views` first, takes about half an hour on three cores, and writes doc/crossings_table.rst and reports/crossings.md. `PYTHONPATH=. python3 benches/study/mismatch_gain.py --samples 40 --jobs 2` runs the follower and mirror benches with 40 mismatch samples at each corner on the extracted netlist, compares the gain errors' mean plus 3 sigma with their limits, names the devices that set each spread from a sensitivity run on the schematic, and writes doc/mismatch_gain_table.rst and reports/mismatch_gain.md. Neither runs in CI.
+
 `PYTHONPATH=. python3 benches/study/altered.py` sizes the conveyor on each altered specification of design/variants, simulates the schematic of the sizes at every corner with the variant's conditions, and writes reports/altered.md and doc/altered_table.rst. Each case runs in its own folder under build/study/altered, and `--case NAME --sizes FILE` runs one case on given sizes.
 
 The tool needs numpy and scipy 1.17.1 (`python3 -m pip install numpy scipy==1.17.1`; .ci/run installs them where missing). The search's draws follow scipy's version, so another version may size differently and fail `size --check`. `PYTHONPATH=. python3 benches/bench_size.py` times a sizing from scratch on the cached tables and prints wall time, CPU time, points and peak memory; `--seeds 1,2,3` sizes again with other seeds. The plots in doc/figures come from `PYTHONPATH=. python3 doc/figures/tables_plot.py`, which also needs matplotlib; CI does not run it.

@@ -4,11 +4,11 @@
 * ==============================================================================
 * Generated from benches/src/op.sp by: python3 -m mikbody emit
 
-* A shunt of 1 Tohm from every node and 500 Newton iterations a point keep
-* ngspice off a false operating point (GN near 0, VG at VDD, IB above 2 V)
-* that three mismatch samples converged to at single sweep points after 50
-* iterations failed; the shunt carries 0.25 pA at 0.25 V.
-.option rshunt=1e12 itl1=500 itl2=500
+* 2000 Newton iterations a point: after 50, or 500, ngspice fell back on
+* source and gmin stepping at single points of a few mismatch samples and
+* landed in a false state (VG at VDD, GN near VSS, internal body nodes at
+* tens of MV)
+.option itl1=2000 itl2=2000
 
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16

@@ -4,11 +4,12 @@
 * ==============================================================================
 * Generated from benches/src/ac.sp by: python3 -m mikbody emit
 
-* 2000 Newton iterations a point: after 50, or 500, ngspice fell back on
-* source and gmin stepping at single points of a few mismatch samples and
-* landed in a false state (VG at VDD, GN near VSS, internal body nodes at
-* tens of MV)
-.option itl1=2000 itl2=2000
+* A shunt of 1 Tohm from every node and 500 Newton iterations a point keep
+* ngspice off most false operating points (X below VSS, VG at VDD, internal
+* body nodes at tens of MV) that mismatch samples fell into after 50
+* iterations failed; the follower, mirror and offset benches run a point
+* again with other options where X still leaves the rails.
+.option rshunt=1e12 itl1=500 itl2=500
 
 * bias code, IB = (16 + code) x IREF / 32 as the DAC will give it
 .param code=16

@@ -1040,6 +1040,8 @@ The loop model breaks each loop at the gates it drives and puts one pole at ever
 10.2 Sizes
 ----------
 
+This section and the two after it hold the core of commit 0335693, sized before the tool judged the crossings. Section 11 gives the core that replaced it.
+
 The sizes of the tool and of the hand-chosen core of the earlier issues are listed below, with the rows that fail at the next value of less area, as ``python3 -m mikbody size`` printed them at their worst corner (commit of this section's sizes file, seed 20261225). No hand-chosen size entered the search; the table only sets them side by side.
 
 .. list-table::
@@ -1244,3 +1246,255 @@ Two of the eight cases were sized and met every row on the schematic at the thre
 
 The width ratio of the input and replica halves sets the core's current against IB, and on the tables' seven finger widths only a few pairs give a ratio near 1.5, so the feasible points form a narrow set that the search finds from some seeds and not from others. The study was run at commit 0335693 by ``PYTHONPATH=. python3 benches/study/altered.py --jobs 2``.
 
+
+11 Bias across the crossings
+============================
+
+11.1 Wells on the gate nodes
+----------------------------
+
+The crossings of ``design/ddcc.toml`` add sf and fs at 0 C and 75 C, ss_cold and ff_hot at 0.475 V and 0.525 V, and ss_cold and ff_hot with the passives swapped. In this kit sf moves the lvt PMOS threshold by -0.149 V and fs by +0.155 V, against -0.09 V at ss and +0.09 V at ff, so sf is the slow PMOS and fs the fast one. A node that sits one PMOS VSG below VDD at a fixed current therefore spans about 0.45 V from sf_cold to fs_hot. On the core of commit 59d1a61 VGP, EA and EB fell to 52, 58 and 83 mV at sf_cold, below the 94 mV that MB3, MA1C and MB1C need, and at fs_hot VGP and VG rose to within a few mV of VDD, where MBF and MAF have no room to regulate.
+
+Every PMOS outside the input array now sits in a well tied to its gate net: M17, M18, MBP and MFP on VGP, MAE and MAF on EA, MBE and MBF on EB. The source-well junction is then forward biased by VSG, which lowers the threshold as VSG grows, so the VSG for a given current spreads less over process and temperature, by about 1/(1 + gmb/gm). With the sizes of commit dfb5c71 and only the wells changed, a scratch run of ``signoff sim ... op --schematic`` lifted VGP at sf_cold from 52 to 163 mV, EA from 58 to 167 mV and EB from 83 to 185 mV, and the least saturation margin over every corner and crossing from -42.0 mV to +28.4 mV (ss_cold_low_vdd).
+
+A forward-biased source strip at the edge of a well leaks into the well. At sf_hot, where VSG is largest at 75 C, the edge sources of M17 and M18 put about 0.44 nA into VGP: of the 0.53 nA that MB3 sank, MBF supplied only 0.08 nA, and the VGP loop fell to 10.7 dB (double injection on the schematic of a scratch sizing with edge sources). M17, M18, MBP and MFP therefore draw VDD on their inner strips, as the input halves do, which needs an even finger count (MFP has two fingers). On the same sizes the VGP loop at sf_hot came back to 27.5 dB. The extracted source areas and perimeters of the four devices equal the schematic's.
+
+The layout draws the eight devices in four stacks ({MAE, MAF} on EA, {MBE, MBF} on EB, {MBP, MFP} and {M17, M18} on VGP), each well with its own tap ring on its gate net and 1.4 um from the wells of other nets.
+
+11.2 Sizing at the crossings
+----------------------------
+
+``mikbody tables`` sweeps the transistors at every process and temperature of the corners and crossings (tt at 27 C, ss and sf at 0 C, ff and sf at 75 C, fs at both), and a third table kind holds the PMOS whose well is on its gate, swept with the well tied to the gate (its gm is the transconductance of the gate net, gm + gmbs). A crossing shares the transistor tables of its process and temperature, and the passives are measured at each. ``mikbody size`` judges the rows named by ``crossing_rows`` in ``[search]`` at every crossing as well (the supply with and without IREF, the saturation margin, and the VG and VGP loop rules), and a crossing may leave a row unjudged with a written reason. A point is judged at the crossings only once it meets every target at the corners of the limits, which took 18,432 points from 284 s to 123 s on five workers. The sizing report gives each row's figure at every corner and crossing, the crossing where the next smaller value of each size fails, and how many points met the corners but missed at a crossing, with where.
+
+11.3 Rows at the crossings
+--------------------------
+
+``PYTHONPATH=. python3 benches/study/crossings.py --jobs 3`` runs the op, follower, mirror, ac, bias and ports benches on the extracted netlist at every crossing, with a scratch sign-off configuration that adds the crossings as corners, and psrr at the two crossings that a psrr run of the schematic at every crossing finds of least margin. The offset row needs mismatch samples and is run at the three corners only.
+
+.. include:: crossings_table.rst
+
+11.4 Loops at the crossings
+---------------------------
+
+The table gives the DC gain and phase margin of the three loops on the extracted netlist at every corner and crossing, each at its own supply (``python3 benches/loops.py --netlist build/signoff/ddcc/netlists/ddcc.spice --crossings --codes 0,1,16,31`` on the extraction of commit 55e45ae, whose layout and device list are those of the landed commit). The same run on the schematic netlist gives every gain within 2 dB of these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 24 24 24
+
+   * - loop
+     - corner
+     - code 1
+     - code 16
+     - code 31
+   * - X
+     - tt
+     - 44.8 dB, 72 deg
+     - 44.6 dB, 63 deg
+     - 44.5 dB, 55 deg
+   * - X
+     - ss_cold
+     - 45.5 dB, 73 deg
+     - 45.2 dB, 64 deg
+     - 45.1 dB, 56 deg
+   * - X
+     - ff_hot
+     - 42.1 dB, 70 deg
+     - 42.0 dB, 62 deg
+     - 41.9 dB, 54 deg
+   * - X
+     - sf_cold
+     - 45.2 dB, 71 deg
+     - 45.0 dB, 62 deg
+     - 44.9 dB, 54 deg
+   * - X
+     - sf_hot
+     - 43.4 dB, 71 deg
+     - 43.2 dB, 62 deg
+     - 43.1 dB, 54 deg
+   * - X
+     - fs_cold
+     - 44.0 dB, 72 deg
+     - 43.8 dB, 64 deg
+     - 43.6 dB, 56 deg
+   * - X
+     - fs_hot
+     - 43.7 dB, 70 deg
+     - 43.6 dB, 63 deg
+     - 43.5 dB, 56 deg
+   * - X
+     - ss_cold_low_vdd
+     - 44.1 dB, 73 deg
+     - 43.8 dB, 65 deg
+     - 43.6 dB, 57 deg
+   * - X
+     - ss_cold_high_vdd
+     - 46.4 dB, 72 deg
+     - 46.2 dB, 63 deg
+     - 46.1 dB, 56 deg
+   * - X
+     - ff_hot_low_vdd
+     - 41.7 dB, 71 deg
+     - 41.6 dB, 62 deg
+     - 41.5 dB, 55 deg
+   * - X
+     - ff_hot_high_vdd
+     - 42.4 dB, 70 deg
+     - 42.3 dB, 61 deg
+     - 42.2 dB, 54 deg
+   * - X
+     - ss_cold_rc_low
+     - 43.3 dB, 70 deg
+     - 43.0 dB, 61 deg
+     - 42.9 dB, 53 deg
+   * - X
+     - ff_hot_rc_high
+     - 44.4 dB, 73 deg
+     - 44.2 dB, 64 deg
+     - 44.1 dB, 57 deg
+   * - VG
+     - tt
+     - 52.2 dB, 74 deg
+     - 56.6 dB, 71 deg
+     - 59.3 dB, 68 deg
+   * - VG
+     - ss_cold
+     - 49.5 dB, 76 deg
+     - 49.3 dB, 73 deg
+     - 46.6 dB, 70 deg
+   * - VG
+     - ff_hot
+     - 31.3 dB, 71 deg
+     - 43.1 dB, 67 deg
+     - 49.4 dB, 63 deg
+   * - VG
+     - sf_cold
+     - 37.2 dB, 72 deg
+     - 27.4 dB, 71 deg
+     - 18.9 dB, 71 deg
+   * - VG
+     - sf_hot
+     - 54.0 dB, 68 deg
+     - 58.3 dB, 64 deg
+     - 60.7 dB, 61 deg
+   * - VG
+     - fs_cold
+     - 48.3 dB, 79 deg
+     - 53.4 dB, 77 deg
+     - 56.4 dB, 74 deg
+   * - VG
+     - fs_hot
+     - 7.0 dB, 95 deg
+     - 21.1 dB, 74 deg
+     - 30.5 dB, 66 deg
+   * - VG
+     - ss_cold_low_vdd
+     - 43.2 dB, 76 deg
+     - 36.8 dB, 74 deg
+     - 29.6 dB, 73 deg
+   * - VG
+     - ss_cold_high_vdd
+     - 51.8 dB, 76 deg
+     - 54.5 dB, 73 deg
+     - 55.2 dB, 69 deg
+   * - VG
+     - ff_hot_low_vdd
+     - 33.6 dB, 71 deg
+     - 44.6 dB, 67 deg
+     - 50.5 dB, 63 deg
+   * - VG
+     - ff_hot_high_vdd
+     - 28.8 dB, 72 deg
+     - 41.3 dB, 67 deg
+     - 48.1 dB, 64 deg
+   * - VG
+     - ss_cold_rc_low
+     - 49.5 dB, 70 deg
+     - 49.3 dB, 68 deg
+     - 46.6 dB, 66 deg
+   * - VG
+     - ff_hot_rc_high
+     - 31.3 dB, 76 deg
+     - 43.1 dB, 71 deg
+     - 49.4 dB, 67 deg
+   * - VGP
+     - tt
+     - 44.2 dB, 69 deg
+     - 44.2 dB, 69 deg
+     - 44.2 dB, 68 deg
+   * - VGP
+     - ss_cold
+     - 44.4 dB, 70 deg
+     - 44.4 dB, 69 deg
+     - 44.4 dB, 69 deg
+   * - VGP
+     - ff_hot
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+   * - VGP
+     - sf_cold
+     - 43.5 dB, 69 deg
+     - 43.5 dB, 69 deg
+     - 43.5 dB, 69 deg
+   * - VGP
+     - sf_hot
+     - 30.1 dB, 71 deg
+     - 30.1 dB, 71 deg
+     - 30.1 dB, 70 deg
+   * - VGP
+     - fs_cold
+     - 41.8 dB, 68 deg
+     - 41.8 dB, 68 deg
+     - 41.8 dB, 68 deg
+   * - VGP
+     - fs_hot
+     - 2.7 dB, 134 deg
+     - 2.7 dB, 134 deg
+     - 2.7 dB, 134 deg
+   * - VGP
+     - ss_cold_low_vdd
+     - 43.9 dB, 70 deg
+     - 43.8 dB, 70 deg
+     - 43.8 dB, 70 deg
+   * - VGP
+     - ss_cold_high_vdd
+     - 44.7 dB, 69 deg
+     - 44.7 dB, 69 deg
+     - 44.7 dB, 69 deg
+   * - VGP
+     - ff_hot_low_vdd
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+   * - VGP
+     - ff_hot_high_vdd
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+   * - VGP
+     - ss_cold_rc_low
+     - 44.4 dB, 70 deg
+     - 44.4 dB, 70 deg
+     - 44.4 dB, 69 deg
+   * - VGP
+     - ff_hot_rc_high
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+     - 26.1 dB, 75 deg
+
+Every loop holds 20 dB and 45 degrees at every corner and crossing but two. At fs_hot the VG loop keeps 5.9 and 7.0 dB at codes 0 and 1, and the VGP loop 2.7 dB at every code. At sf_cold the VG loop keeps 18.9 dB at code 31, where VG sits about 11 mV above VSS and MA3 has almost no VDS. Elsewhere the least gain is 26.1 dB (VGP loop, the ff_hot crossings) and the least phase margin 53 degrees (X loop, ss_cold_rc_low, code 31). At the three corners, which CI holds, the least gain is 26.1 dB and the least phase margin 54 degrees.
+
+11.5 Misses and attempts
+------------------------
+
+CROSSING_MISS_TEXT
+
+12 Gain errors under mismatch
+=============================
+
+The rows judge the gain errors without mismatch. ``PYTHONPATH=. python3 benches/study/mismatch_gain.py --samples 40 --jobs 2`` runs the follower and mirror benches with 40 fixed-seed mismatch samples at each corner on the extracted netlist, and names the devices that set each spread from a sensitivity run of the schematic, which shifts one device at a time by its kit sigma and sums the squares. The sum must lie within a factor of 1.4 of the Monte Carlo sigma, or the study fails.
+
+.. include:: mismatch_gain_table.rst
+
+MISMATCH_TEXT

@@ -9,7 +9,7 @@ DDCC core: design review findings
 1 Findings of the plan
 ======================
 
-The first plan of the conveyor was reviewed before any design work, the changed bias plan later (section 4), the port repair after it (section 5), the sizing tool after them (section 6), and the search from the specification alone last (section 7). The table below holds each finding with its failing case, its severity, the fix that the design carries, and the test or run that shows the fix. The last column gives the result where a run of the core has been made, with the run named in section 3.
+The first plan of the conveyor was reviewed before any design work, the changed bias plan later (section 4), the port repair after it (section 5), the sizing tool after them (section 6), the search from the specification alone (section 7), and the wells on the gate nodes last (section 8). The table below holds each finding with its failing case, its severity, the fix that the design carries, and the test or run that shows the fix. The last column gives the result where a run of the core has been made, with the run named in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -448,3 +448,78 @@ The Z copy was repaired with a 0.75 % wider Z side and a 24/8 x stage, the x sta
      - minor
      - scipy is pinned to 1.17.1 in CI and pyproject.toml; a batch is split into parts by its size, not by the count of workers; equal areas go to the least index tuple (``tests/test_search.py``).
      - CI runs ``mikbody size --check``; its result is in the closing note of this issue.
+
+8 Review of the wells on the gate nodes
+=======================================
+
+The bias generator's PMOS outside the input array now sit in wells tied to their gate nets, and the four on VGP draw their sources on inner strips (datasheet section 11.1). One reviewer read only the specification's limits and a one-page plan of the change, and ran single-device decks of the kit's models in a scratch folder. Ids are of this section. The runs named are of this issue's commits, given in the datasheet's section 11 with their commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - finding
+     - severity
+     - what was done
+     - run and status
+   * - W1
+     - The forward-biased source-well junctions put current into VGP, whose only pull-down is MB3; at sf 75 C a single-finger device leaks about 3 % of its channel current into its well.
+     - fault at sf_hot
+     - Confirmed before the change landed: with edge sources MB3 sank 0.53 nA at sf_hot, of which MBF supplied 0.08 nA, and the VGP loop fell to 10.7 dB (double injection on the schematic of a scratch sizing). M17, M18, MBP and MFP now draw VDD on their inner strips (netlist and layout), and on the same sizes the VGP loop came back to 27.5 dB. The well currents into EA and EB, and every well current in the sizing model, are not modelled.
+     - Partly: VGP loop at sf_hot in the loop table of datasheet 11.4; EA and EB open.
+   * - W2
+     - The plan's figures depend on junction geometry that it does not state, and without AS and PS the model gives a size-independent junction.
+     - fault until shown
+     - The schematic carries the AS, PS, AD and PD of the drawn strips for every device on VGP (inner sources) and the input array; the extracted source areas and perimeters of M17, M18, MBP and MFP equal the schematic's, summed by a scratch script over the extracted netlist of a scratch sizing.
+     - Closed for the VGP devices; the loop devices on EA and EB carry the default geometry of one finger.
+   * - W3
+     - With the well on the gate the current responds about 1.3 times more to VSG, so ripple or substrate pickup on VGP moves M17 and M18 more.
+     - risk
+     - The psrr bench runs at the three corners in ``signoff run`` and at the two crossings of least margin in the crossing study. The noise bench is not built.
+     - PSRR in datasheet 11.3; noise open (stretch row, not built).
+   * - W4
+     - The well-to-substrate capacitance now sits on VGP, EA and EB and couples the substrate aggressor into them.
+     - risk
+     - Judged by the psrr bench after extraction, whose aggressor shares the substrate. The ratio of VGP ripple to VDD ripple was not printed.
+     - PSRR in datasheet 11.3; the ripple ratio open.
+   * - W5
+     - New well capacitance on EA and EB and the steeper gain change the loops' phase.
+     - risk
+     - CI now runs the loop script on the extracted netlist as well, at 20 dB and 45 degrees, and the crossing study gives the loops at every crossing on the schematic. No gain margin, code-step transient or overshoot check was added.
+     - Loop tables in datasheet 8.3 and 11.4.
+   * - W6
+     - The drain-well junctions of M17 and M18 forward bias when X or Z sits above VGP.
+     - note
+     - The ports bench holds Z at 0.15 and 0.35 V (z_compliance) at every corner and crossing.
+     - Datasheet 11.3.
+   * - W7
+     - The vertical PNP of a forward-biased source is not in the MOSFET model.
+     - note
+     - Not modelled.
+     - Open.
+   * - W8
+     - A loop whose well is its gate node may start up in, or latch into, a second state; at fs 75 C the state with VGP at VDD stays possible.
+     - risk
+     - Not run as asked (nodesets at both rails, supply ramps). One mismatch sample of the follower bench at tt converged to a false state at its first point (GN at 855 V, IB at 3.3 V) and to the normal state when swept from the other end; the bench now sweeps outwards from the nominal inputs. At fs_hot the VG and VGP loops fail (datasheet 11.5).
+     - Open for start-up.
+   * - W9
+     - Wells at other potentials bring spacing and latch-up rules, and area.
+     - risk
+     - Wells of different nets keep 1.4 um; DRC passes in ``signoff run``. No latch-up rule deck is run.
+     - Partly.
+   * - W10
+     - The crossings leave out the supply at sf_cold and fs_hot, the code and mismatch, and the plan's figures are of the old sizes.
+     - fault of the verification
+     - The study runs every bench at codes 1, 16 and 31 where its rows ask, on the extracted netlist of the final sizes. The supply crossings stay those of the plan; mismatch runs only at the three corners (datasheet 12).
+     - Partly.
+   * - W11
+     - The spread shrinks by about 0.76, so the node still uses about two thirds of the supply, and nothing changes at zero VSG.
+     - note
+     - Agreed; the VG loop at fs_hot stays out of reach (datasheet 11.5).
+     - Listed in ``signoff/pending``.
+   * - W12
+     - The kit's mismatch varies only vth0, and its sf label is the slow PMOS.
+     - note
+     - Datasheet 11.1 names sf as the slow PMOS.
+     - Closed by writing it down.

@@ -66,7 +66,7 @@ class LinesTest(unittest.TestCase):
     def test_each_common_value_once(self):
         words = elements(stimulus.lines())
         self.assertEqual([line[0] for line in words], [".option", ".param"] + list(NOMINAL))
-        self.assertEqual(words[0], [".option", "itl1=2000", "itl2=2000"])
+        self.assertEqual(words[0], [".option", "rshunt=1e12", "itl1=500", "itl2=500"])
         self.assertEqual(words[1], [".param", "code=16"])
         for line in words[2:]:
             self.assertEqual(" ".join(line[1:]), NOMINAL[line[0]], line[0])

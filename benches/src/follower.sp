@@ -18,6 +18,16 @@ foreach input VY1 VY2 VY3
     let stop = {{vy}} + 0.05*$direction
     let step = 0.005*$direction
     dc $input {{vy}} $&stop $&step
+    * a false state puts X outside 0.1 V to 0.4 V: run again with other options
+    if vecmin(v(x)) < 0.1 or vecmax(v(x)) > 0.4
+      option itl1=2000 itl2=2000 rshunt=1e30
+      dc $input {{vy}} $&stop $&step
+    end
+    if vecmin(v(x)) < 0.1 or vecmax(v(x)) > 0.4
+      option itl1=500 itl2=500 rshunt=1e14
+      dc $input {{vy}} $&stop $&step
+    end
+    option itl1=500 itl2=500 rshunt=1e12
     let reached = v(x)[length(v(x)) - 1]
     set x_$direction = "$&reached"
     let iz = vecmax(abs(i(vz)))

@@ -1266,6 +1266,52 @@ The layout draws the eight devices in four stacks ({MAE, MAF} on EA, {MBE, MBF} 
 
 ``mikbody tables`` sweeps the transistors at every process and temperature of the corners and crossings (tt at 27 C, ss and sf at 0 C, ff and sf at 75 C, fs at both), and a third table kind holds the PMOS whose well is on its gate, swept with the well tied to the gate (its gm is the transconductance of the gate net, gm + gmbs). A crossing shares the transistor tables of its process and temperature, and the passives are measured at each. ``mikbody size`` judges the rows named by ``crossing_rows`` in ``[search]`` at every crossing as well (the supply with and without IREF, the saturation margin, and the VG and VGP loop rules), and a crossing may leave a row unjudged with a written reason. A point is judged at the crossings only once it meets every target at the corners of the limits, which took 18,432 points from 284 s to 123 s on five workers. The sizing report gives each row's figure at every corner and crossing, the crossing where the next smaller value of each size fails, and how many points met the corners but missed at a crossing, with where.
 
+The sizes that ``python3 -m mikbody size`` wrote for this core are listed below with the row, and the corner or crossing, that fails at the next value of less area of each, from the ``[binding]`` record of ``design/ddcc.sizes.toml``. The search evaluated 37,108 points in three rounds, of which 37 met every target, in 460 s on six workers; 255 points met every target at the three corners and were judged at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - devices
+     - finger W/L (um), nf
+     - binding at the next value of less area
+   * - input halves M1 to M4
+     - 8/20, 2
+     - w: follower_bandwidth 780.8 at ss_cold, psrr 38.44 at ss_cold, offset 18.61 at ss_cold, mirror_balance_mv 16.79 at ff_hot; l: offset 13.74 at ss_cold; nf: the least value of its range
+   * - replica halves M5, M6
+     - 4/20, 2
+     - w: supply_current 107.4 at ss_cold, psrr 40.41 at ss_cold, offset 14.35 at ff_hot, follower_peaking_codes 2.426 at ff_hot, supply_with_reference 115.4 at ss_cold, mirror_balance_mv 19.86 at ff_hot
+   * - mirror load M9, M10
+     - 8/20, 8
+     - w: voltage_gain_error 1.778 at ff_hot, psrr 35.63 at ss_cold, offset 17.16 at ff_hot, mirror_balance_mv 34.69 at ff_hot; l: offset 13.74 at ss_cold; nf: offset 13.75 at ff_hot, mirror_balance_mv 11.07 at ff_hot
+   * - x stage M15, M16
+     - 12/16, 6
+     - w: psrr 42.49 at ss_cold, offset 14.07 at ss_cold, mirror_balance_mv 15.72 at ff_hot, current_gain_3sigma_pct 2.762 at ss_cold; l: offset 13.37 at ff_hot, mirror_balance_mv 10.17 at ff_hot, current_gain_3sigma_pct 2.778 at ss_cold; nf: offset 13.28 at ss_cold, current_gain_3sigma_pct 2.544 at ss_cold
+   * - sources M17, M18 (MBP two fingers)
+     - 12/8, 8
+     - w: supply_with_reference 96.8 at fs_cold; l: vgp_loop_db 25.86 at ff_hot_high_vdd; nf: voltage_gain_error 2.011 at ff_hot, offset 13.46 at ff_hot, mirror_balance_mv 11.06 at ff_hot, x_source_na 14.49 at ff_hot
+   * - MAE, MAF (MAF of nf fingers)
+     - 1/4, 1
+     - w: the least value of its range; l: saturation_margin no solution at fs_hot; nf: the least value of its range
+   * - MBE, MBF
+     - 1/4
+     - w: the least value of its range; l: voltage_gain_error 1.651 at ff_hot, loop_phase_deg 39.18 at ff_hot_low_vdd
+   * - MB3
+     - 2/20
+     - w: voltage_gain_error 1.766 at ff_hot, loop_phase_deg 23.77 at ff_hot_low_vdd
+   * - MFP (two fingers)
+     - 1/8
+     - w: the least value of its range; l: supply_with_reference 96.86 at fs_cold
+   * - MNA, MA3
+     - 2/20, 1
+     - held as a choice (design/ddcc.toml)
+   * - CC side (um)
+     - 57
+     - follower_peaking_codes 1.751 at ff_hot
+   * - C_B side (um)
+     - 4
+     - the least value of its range
+
 11.3 Rows at the crossings
 --------------------------
 
@@ -1483,12 +1529,24 @@ The table gives the DC gain and phase margin of the three loops on the extracted
      - 26.1 dB, 75 deg
      - 26.1 dB, 75 deg
 
-Every loop holds 20 dB and 45 degrees at every corner and crossing but two. At fs_hot the VG loop keeps 5.9 and 7.0 dB at codes 0 and 1, and the VGP loop 2.7 dB at every code. At sf_cold the VG loop keeps 18.9 dB at code 31, where VG sits about 11 mV above VSS and MA3 has almost no VDS. Elsewhere the least gain is 26.1 dB (VGP loop, the ff_hot crossings) and the least phase margin 53 degrees (X loop, ss_cold_rc_low, code 31). At the three corners, which CI holds, the least gain is 26.1 dB and the least phase margin 54 degrees.
+Every loop holds 20 dB and 45 degrees at every corner and crossing but two. At fs_hot the VG loop keeps 5.9 and 7.0 dB at codes 0 and 1, and the VGP loop 2.7 dB at every code. At sf_cold the VG loop keeps 18.9 dB at code 31, where VG sits near VSS and MA3 has almost no VDS. Elsewhere the least gain is 26.1 dB (VGP loop, the ff_hot crossings) and the least phase margin 53 degrees (X loop, ss_cold_rc_low, code 31). At the three corners, which CI holds, the least gain is 26.1 dB and the least phase margin 54 degrees.
 
 11.5 Misses and attempts
 ------------------------
 
-CROSSING_MISS_TEXT
+Two crossings keep misses after the change, and both stand in ``signoff/pending`` under ``crossings:``.
+
+At fs_hot the lvt PMOS is at its fastest and hottest. The replica halves M5 and M6 (2 x 8/20 um) conduct 6.7 nA with VSG = 0 and their wells at 0.25 V (a single-device ngspice run of the kit models), more than the 5.25 nA that IB and the excess ask at code 1, so no VG below VDD holds the pair at the low codes and MAF has no VSD left to regulate with. Raising the pair's current density far enough (about 3.5 times, for VSG of 40 mV) would take the input halves' area below what the offset needs, or their current past the supply. MBF conducts about 1.2 nA per square at zero VSG there, so the VGP loop loses MBF's control as VGP nears VDD as well. Three attempts are recorded:
+
+1. The sizing with every row judged at every crossing and the VGP loop's devices held (a scratch design file, 18,432 points in three rounds): no point met every target, and the VG loop rule was out of reach alone, best 9.2 dB.
+2. The wells on the gate nodes with the sizes of commit dfb5c71 (scratch ``signoff sim`` runs of the schematic): bias_tracking 41.0 % at fs_hot, the pair tracking from code 27, VGP 7 mV below VDD.
+3. The final sizing with the VGP loop's mirror, sink and fixed current and the VG loop's mirror searched, and both loops at fs_hot left unjudged with their reasons: after extraction the VG loop keeps 5.9 and 7.0 dB at codes 0 and 1 and the VGP loop 2.7 dB.
+
+At sf_cold, the PMOS at its slowest and coldest, VG sits near VSS at code 31 and MA3 runs with almost no VDS, so the VG loop keeps 18.9 dB after extraction, 1.1 dB short of 20 dB. This is the other end of the same window: the VSG of the pair at a fixed current spans about 0.47 V from sf_cold at code 31 to fs_hot at code 1, nearly the whole supply. Three attempts are recorded:
+
+1. The sizing with the VG loop judged at every crossing but fs_hot and the VG loop's devices held (scratch design file, 36,864 points): no point met every target; of the 260 points that met every target at the three corners, 258 missed the VG loop at sf_cold.
+2. The same with MNA, MA3, MAE and MAF searched as well (27 ranges, 36,864 points): no point met every target; of 752 points that met the corners, 706 missed the VG loop at a crossing.
+3. The final sizing, which leaves the VG loop unjudged at sf_cold: 18.9 dB after extraction (19.2 dB on the schematic).
 
 12 Gain errors under mismatch
 =============================

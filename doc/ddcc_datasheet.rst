@@ -1319,6 +1319,8 @@ The sizes that ``python3 -m mikbody size`` wrote for this core are listed below 
 
 .. include:: crossings_table.rst
 
+Every binding and own row holds at every crossing but bias_tracking at fs_hot, 70.4 % against 90 % (44.3 % on the core of commit 59d1a61), where the VG loop has no gain at the low codes (section 11.5). The least margins of the rows that hold are PSRR 43.8 dB at sf_cold, the saturation margin 43.9 mV at ss_cold_low_vdd, the supply with IREF 94.9 nA at fs_cold (92.2 nA at fs_hot, which leaves 7.8 nA for the DAC) and bias_tracking 90.8 % at sf_cold. On the core of commit 59d1a61 the saturation margin was -42.1 mV at sf_cold and -13.0 mV at ss_cold_low_vdd, and the supply with IREF 106.6 nA at fs_hot. The stretch row of the supply at code 31 misses at four crossings (up to 102.3 nA at fs_cold), as at ss_cold.
+
 11.4 Loops at the crossings
 ---------------------------
 

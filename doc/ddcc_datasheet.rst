@@ -1557,4 +1557,4 @@ The rows judge the gain errors without mismatch. ``PYTHONPATH=. python3 benches/
 
 .. include:: mismatch_gain_table.rst
 
-MISMATCH_TEXT
+The current gain holds 3 % as mean plus 3 sigma at every corner (2.19 % at worst, ss_cold), set by the threshold mismatch of M15 against M16; the sizing's rule current_gain_3sigma_pct (2.5 % on the Pelgrom figure) sized the x stage for it, where the core of commit dfb5c71 gave 3.81 % at tt. The voltage gain error holds 2 % at tt and ss_cold (1.84 % and 1.75 %) and misses at ff_hot, 2.26 %, on a nominal error of 1.51 % and a sigma of 0.26 %; R4 against R2 sets 89 % of that spread, through the DC weight of the MIBD network. It stands in ``signoff/pending`` under ``mismatch:``. Three mismatch samples had first landed in a false state of the solver (GN near VSS, X below VSS) at single sweep points; the benches now run with 500 Newton iterations a point and a 1 Tohm shunt, and the follower, mirror and offset benches run a point again with other options where X leaves 0.1 V to 0.4 V.

@@ -2,6 +2,7 @@
 # stimulus.py    Nominal stimulus of the conveyor benches
 # ==============================================================================
 
+import tomllib
 from fractions import Fraction
 from pathlib import Path
 
@@ -27,8 +28,6 @@ def nominal_supply(limits=LIMITS):
 
 
 NOMINAL_SUPPLY = nominal_supply()
-
-# input halves and replica halves, all on VG
 
 INPUT_V        = CONDITIONS.input_v
 Z_V            = CONDITIONS.z_v
@@ -68,7 +67,6 @@ def bias_share(sizes_path):
     The widths alone miss it by 15 % and more where the halves' fingers differ,
     so the bias bench takes the sizing's figure from the sizes file.
     """
-    import tomllib
     try:
         data = tomllib.loads(Path(sizes_path).read_text())
         share = data["predicted"]["tt"]["bias_share"]

@@ -15,7 +15,7 @@ The core is a differential difference current conveyor for a 0.5 V supply on SKY
 
 Each y input reaches the bulk of a PMOS input device through a resistor R_L in parallel with a MIM capacitor C_B. Side A (bulk BA) takes Y1 and Y3, side B (bulk BB) takes Y2 and X. The gates of the input devices sit at a bias VG, their sources at VDD, and no tail device is used. An NMOS mirror M9, M10 folds the two sides into the gain node GN, which drives the NMOS follower M15 at X. The loop forces BA and BB equal, so X follows Y1 - Y2 + Y3. M16 copies the current of M15 to Z.
 
-The bias current IB is sunk from the IB pin. It is the drain current of the replica halves M5 and M6, which share the wells of the input devices, so the pair current follows IB and the input common mode. The sizes are chosen by ``mikbody size`` from the limits, the tables and the targets of ``design/ddcc.toml`` (section 10). They are written once in ``design/ddcc.sizes.toml``, from which the schematic, the layout's device table and the benches are built. The tool-sized core differs from the hand-chosen one of sections 4 to 9 only in C_B, 14 um a side against 22 um, so the hand calculation and the figures of those sections are of the hand-chosen sizes unless a section says otherwise.
+The bias current IB is sunk from the IB pin. It is the drain current of the replica halves M5 and M6, which share the wells of the input devices, so the pair current follows IB and the input common mode. The sizes are chosen by ``mikbody size`` from the limits, the tables and the targets of ``design/ddcc.toml`` (section 10). They are written once in ``design/ddcc.sizes.toml``, from which the schematic, the layout's device table and the benches are built. The landed sizes are those of section 11.2. Sections 3 to 9 describe the hand-chosen core of earlier commits, whose sizes and figures do not hold for the landed core; only sections 5, 8.1, 8.2 and 8.6 give figures of the landed core.
 
 The bias DAC is not part of this core yet. A bench current source gives IB = (16 + code) x IREF / 32, from 4.25 nA at code 1 to 11.75 nA at code 31, which is the mapping the DAC will build (section 8).
 
@@ -33,7 +33,7 @@ The core has the following ports, all labelled on metal in the top cell ``ddcc``
      - description
    * - VDD
      - supply
-     - 0.5 V analog supply
+     - 0.5 V analog supply; the rows are claimed at 0.5 V, and 0.475 V and 0.525 V are checked at ss_cold and ff_hot only (section 11.3)
    * - VSS
      - supply
      - ground and substrate
@@ -59,7 +59,7 @@ The core has the following ports, all labelled on metal in the top cell ``ddcc``
 3 Circuit
 =========
 
-The devices are listed below by group. The table gives each device's width summed over its fingers, while ``design/ddcc.sizes.toml`` gives the width of one finger. Every MOS is ``sky130_fd_pr__pfet_01v8_lvt`` or ``sky130_fd_pr__nfet_01v8_lvt``, the resistors are ``sky130_fd_pr__res_xhigh_po_0p35`` and the capacitors ``sky130_fd_pr__cap_mim_m3_1``.
+The devices are listed below by group, with the hand-chosen sizes of an earlier core (section 1); the landed sizes are those of section 11.2, and the wells of the PMOS outside the input array those of section 11.1. The table gives each device's width summed over its fingers, while ``design/ddcc.sizes.toml`` gives the width of one finger. Every MOS is ``sky130_fd_pr__pfet_01v8_lvt`` or ``sky130_fd_pr__nfet_01v8_lvt``, the resistors are ``sky130_fd_pr__res_xhigh_po_0p35`` and the capacitors ``sky130_fd_pr__cap_mim_m3_1``.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ At fixed current density the VG of the lvt pair spans 0.32 V over the corners, f
 
 The excess of M5 and M6 over IB runs in the diode MA1. MA1C copies half of it to the mirror MAE, MAF (1:2), which pulls VG up by the excess, and MAD copies the other half out of NA, where MFP feeds a fixed 1.5 nA from the VGP line into the diode MNA. MA3 copies MNA and pulls VG down by the fixed current less half the excess. The loop settles where MAF and MA3 carry equal currents, at an excess of about 1 nA, so M5 and M6 carry 4.5 nA each and the input halves 6.8 nA at code 16 (tt). A rising VG lowers the excess, which weakens MAF and strengthens MA3 alike, so the loop's transconductance into VG is 1.5 times the excess mirror's. The VG node carries the gates of the six halves, about 3 pF, and is the loop's dominant pole. The loops of section 8 hold at least 24 dB of DC gain and 51 degrees of phase margin at every code and corner.
 
-The VGP loop is the landed one without its clamp diode MB4. MBP carries the 4 nA of MNP and its own excess, and M17, M18 copy it 4.5 times into X and Z, about 20 nA each. MB3 (1/20) sets the excess to about 0.25 nA, which keeps VGP between 0.107 V (ss_cold) and 0.443 V (ff_hot).
+The VGP loop is that of the core of commit eb6df91 without its clamp diode MB4. MBP carries the 4 nA of MNP and its own excess, and M17, M18 copy it 4.5 times into X and Z, about 20 nA each. MB3 (1/20) sets the excess to about 0.25 nA, which keeps VGP between 0.107 V (ss_cold) and 0.443 V (ff_hot).
 
 4.2 Gain
 --------
@@ -173,7 +173,7 @@ The source-bulk junction of each bulk-driven device is forward biased by about 0
 5 Results
 =========
 
-The figures below are from commit 465ac6e. The extracted figures were printed by ``signoff run signoff/ddcc.toml`` (verdict SIGNOFF OPEN once the z_compliance row left signoff/pending, with drc, lvs and pex passing, every binding and own row met, and the fault x_stage_undersized open), the schematic figures by ``signoff sim signoff/ddcc.toml BENCH --schematic``. Figures are at code 16 unless marked.
+The figures below are of the landed core, from ``signoff run signoff/ddcc.toml`` at commit d8d6484 after ``make views predict`` (SIGNOFF PASS: drc, lvs and pex passing, every binding and own row met, the three faults caught); the bulk shifts and the two Z figures are read from the op and ports logs of that run. The schematic figures are from ``python3 -m mikbody compare --pending signoff/pending`` at the same commit (reports/predictions.md). Figures are at code 16 unless marked.
 
 The table gives the figures after extraction.
 
@@ -189,39 +189,39 @@ The table gives the figures after extraction.
      - netlist
    * - supply current (nA)
      - at most 100
-     - 84.2
-     - 84.6
-     - 82.0
+     - 85.7
+     - 86.3
+     - 83.3
      - extracted
    * - supply current with IREF from VDD (nA)
      - own, 100
-     - 92.2
-     - 92.6
-     - 90.0
+     - 93.7
+     - 94.3
+     - 91.3
      - extracted
    * - supply current at code 31 (nA)
      - stretch, 100
-     - 99.2
-     - 99.7
-     - 96.8
+     - 101.4
+     - 102.1
+     - 98.9
      - extracted
    * - voltage gain error (%)
      - at most 2
-     - 1.15
-     - 1.11
-     - 1.50
+     - 1.09
+     - 1.00
+     - 1.51
      - extracted
    * - current gain error (%)
      - at most 3
-     - 0.118
-     - 0.138
-     - 0.065
+     - 0.125
+     - 0.211
+     - 0.059
      - extracted
    * - follower bandwidth (Hz)
      - at least 1000
-     - 1941
-     - 1817
-     - 1939
+     - 1474.2
+     - 1423.3
+     - 1411.5
      - extracted
    * - follower peaking (dB)
      - at most 1.5
@@ -231,74 +231,74 @@ The table gives the figures after extraction.
      - extracted
    * - peaking at codes 1, 2, 4, 8, 31 (dB)
      - own, 1.5
-     - 0.31
-     - 0.23
-     - 0.34
+     - 0.28
+     - 0.15
+     - 0.39
      - extracted
    * - PSRR at 100 Hz (dB)
      - at least 40
-     - 58.6
-     - 50.8
-     - 57.1
+     - 61.3
+     - 56.8
+     - 60.4
      - extracted
    * - offset, mean -3 sigma and +3 sigma (mV)
      - within 15
-     - -11.6, 11.4
-     - -11.6, 11.7
-     - -11.6, 11.1
+     - -11.50, 10.11
+     - -11.44, 10.17
+     - -11.64, 9.98
      - extracted
    * - bias tracking, codes 1 to 31 (%)
      - own, at least 90
-     - 100.4
-     - 100.6
-     - 94.0
+     - 100.3
+     - 101.6
+     - 97.5
      - extracted
    * - smallest saturation margin, codes 1, 16, 31 (mV)
      - own, at least 0
-     - 90.1
-     - 12.3
-     - 49.9
+     - 111.6
+     - 68.8
+     - 57.3
      - extracted
    * - bulk shift BA and BB (mV)
      - plan: 5
-     - 0.015, 0.015
-     - 0.017, 0.017
-     - 0.171, 0.170
+     - -0.024, -0.024
+     - -0.028, -0.028
+     - 0.111, 0.111
      - extracted
    * - current gain error, Z at 0.15 V and 0.35 V (%)
      - own, 3
-     - 2.06, 1.96
-     - 2.18, 2.14
-     - 2.07, 1.56
+     - 2.01, 2.01
+     - 2.10, 2.22
+     - 2.04, 1.57
      - extracted
    * - current gain error, Ix from -10 nA to +10 nA (%)
      - own, 3
-     - 0.26
-     - 0.24
-     - 0.64
+     - 0.29
+     - 0.31
+     - 0.66
      - extracted
    * - Iz at Ix = 0 over the y sweeps (nA)
      - own stretch, 0.3
-     - 3.81
-     - 3.39
-     - 4.38
+     - 3.72
+     - 3.30
+     - 4.29
      - extracted
    * - y input current over the y sweeps (nA)
      - own stretch, 0.3
-     - 3.38
-     - 2.95
-     - 3.97
+     - 3.37
+     - 2.94
+     - 3.96
      - extracted
    * - area (um2)
      - stretch, 10000
-     - 32318
+     - 66450
      - 
      - 
      - layout
 
-The schematic gives within a few percent the same figures (supply current 84.2, 84.4 and 82.2 nA, voltage gain error 1.15, 1.11 and 1.49 %, bandwidth 2048, 1904 and 2066 Hz, PSRR 59.8, 51.3 and 58.2 dB, reports/predictions.md). The offset of the 40 fixed-seed samples is -11.6 to 11.7 mV after extraction and about 8 mV on the schematic. On the core of commit be9b1b6, 300 schematic samples gave 3.63 to 3.70 mV sigma (section 4.4).
+The schematic gives within 1 % the same supply current and voltage gain error (85.4, 86.2 and 82.8 nA; 1.089, 0.995 and 1.512 %), a bandwidth about 5 % higher (1549, 1495 and 1486 Hz) and PSRR of 59.8, 57.9 and 57.1 dB. The offset of the 40 fixed-seed samples is -11.64 to 10.17 mV after extraction and -10.72 to 9.64 mV on the schematic. On the core of commit be9b1b6, 300 schematic samples gave 3.63 to 3.70 mV sigma (section 4.4).
 
-The saturation margin is VDS - 4 UT over every device whose current is a copy or a signal. The diodes MAE and MBE and the devices whose current the loops set (MAF, MA3 and MBF) are left out. A diode's VSD is its own VSG, so its copy errs only by the diode's own drain term, which the loop that sets its current takes up, and MAF, MA3 and MBF carry whatever current holds VG or VGP, so their function is judged by the DC gain of those loops, which CI holds at 20 dB and 45 degrees at codes 0, 1, 16 and 31 on the schematic and the extracted netlist (section 8.3). The op bench prints the VDS of all five in units of UT, and section 11.4 gives them at every corner and crossing. On this core the smallest saturation margin at ss_cold (12.3 mV) was at the drain of MB3 on VGP, not at MA1C as first written here: EA kept 16.8 to 17.7 mV (extracted netlist of commit 59d1a61, a run outside the project). A probe of the schematic of commit dfb5c71 with ``signoff sim`` gives the same order at ss_cold, VGP at 107.1 mV (13.0 mV of margin) and EA at 112.5 to 113.4 mV (18.3 to 19.2 mV).
+The saturation margin is VDS - 4 UT over every device whose current is a copy or a signal. The diodes MAE and MBE and the devices whose current the loops set (MAF, MA3 and MBF) are left out. A diode's VSD is its own VSG, so its copy errs only by the diode's own drain term, which the loop that sets its current takes up, and MAF, MA3 and MBF carry whatever current holds VG or VGP, so their function is judged by the DC gain of those loops, which CI holds at 20 dB and 45 degrees at codes 0, 1, 16 and 31 on the schematic and the extracted netlist (section 11.4). The op bench prints the VDS of all five in units of UT, and section 11.4 gives them at every corner and crossing.
 
 Rows that this core does not meet are the stretch rows above and the rows whose benches are not built yet (thd, noise, input_range, dac_dnl). They stand in ``signoff/pending``.
 
@@ -307,7 +307,7 @@ Rows that this core does not meet are the stretch rows above and the rows whose 
 
 With the NMOS x stage the gain node is referenced to VSS, so the compensation capacitor does not carry the supply ripple. The ripple reaches X through the input devices themselves: their sources move with VDD while their bulks stay at the inputs, and the VG loop removes what the replica halves see of it. On the core of commit f0fada8 a split-supply AC run at tt, with the ripple on one group of devices at a time, gave 0.117 V/V at X from the input pair alone and 0.116 V/V from the replica halves alone, and 0.101 V/V each from M17, M18 and from their bias loop, which cancelled in pairs to 1.08 mV/V. That run was not repeated on this core.
 
-The psrr bench of commit 465ac6e gives 59.8, 51.3 and 58.2 dB (tt, ss_cold, ff_hot) on the schematic and 58.6, 50.8 and 57.1 dB after extraction, against 40 dB. PSRR depends on the balance of the fold. When the gain node GN sits away from the mirror diode DB, the input halves of the two sides work at different VSD and see the ripple differently. The x stage of commit be9b1b6 (24/4 in six fingers) left GN 3 to 12 mV below DB and gave 51.0 to 51.5 dB, a 48/8 x stage left it 17 to 25 mV below and gave 40.7 dB at ss_cold, and the kept 24/8 in three fingers holds it within 5 mV at code 16 (section 9.2). At ff_hot the landed core gave 41.4 dB, because MAF worked in triode at 28 mV of VSD and the VG loop had 7.7 dB of DC gain; here MAF keeps about 75 mV and the loop 37 dB at code 16. ``mikbody predict`` gives 62.9, 51.1 and 68.3 dB. The model does not carry the balance, and at ff_hot it is 10 dB above the bench (section 7.3).
+The psrr bench of commit 465ac6e gives 59.8, 51.3 and 58.2 dB (tt, ss_cold, ff_hot) on the schematic and 58.6, 50.8 and 57.1 dB after extraction, against 40 dB. PSRR depends on the balance of the fold. When the gain node GN sits away from the mirror diode DB, the input halves of the two sides work at different VSD and see the ripple differently. The x stage of commit be9b1b6 (24/4 in six fingers) left GN 3 to 12 mV below DB and gave 51.0 to 51.5 dB, a 48/8 x stage left it 17 to 25 mV below and gave 40.7 dB at ss_cold, and the kept 24/8 in three fingers holds it within 5 mV at code 16 (section 9.2). At ff_hot an earlier landed core gave 41.4 dB, because MAF worked in triode at 28 mV of VSD and the VG loop had 7.7 dB of DC gain; on the core of commit 465ac6e MAF keeps about 75 mV and the loop 37 dB at code 16. ``mikbody predict`` gives 62.9, 51.1 and 68.3 dB. The model does not carry the balance, and at ff_hot it is 10 dB above the bench (section 7.3).
 
 The psrr bench took 367 s (tt), 549 s (ff_hot) and 624 s (ss_cold) for 15 ms on the extracted netlist in the sign-off run of commit be9b1b6 on this machine, one thread a run, with Gear integration.
 
@@ -466,7 +466,7 @@ The plots come from ``PYTHONPATH=. python3 doc/figures/tables_plot.py`` on the t
 
 The tolerances are set by what each model leaves out: the supply current and the operating point come from the same tables as the benches' devices, so 5 %; the gain errors and the bandwidth rest on a small-signal model without the layout's wiring capacitance, so 25 to 30 %; the peaking is a difference of two large numbers and the PSRR a residual of two loops, so they are held in dB.
 
-Four figures miss, and each stands in signoff/pending as prediction:NAME with its numbers. The PSRR prediction lies 5.3 to 6.1 dB above the benches at every corner, past its tolerance at ff_hot after extraction; the model's ripple paths through the pair and the copies were written for the landed core and were not traced again on this one. The upper offset bound misses on the schematic: the prediction sums the kit's Pelgrom coefficients to 3.78 mV sigma, and 300 samples of the schematic give 3.63 to 3.70 mV and bounds of 10.77, 11.09 and 10.18 mV against the predicted 10.76, 11.10 and 10.16 mV, while the 40 fixed-seed samples of the row give 7.2 mV on the schematic and 12.8 mV after extraction. The comparison stays against the row's own 40 samples. The bulk shift after extraction at ss_cold is 17 uV against 8.4 uV predicted and 8.5 uV on the schematic. The extracted netlist holds junctions and well devices that the schematic and the tables do not, and which of them carries the extra current was not traced. At 75 C, where the shift is largest, the prediction is within 3.3 % of both netlists.
+Four figures miss, and each stands in signoff/pending as prediction:NAME with its numbers. The PSRR prediction lies 5.3 to 6.1 dB above the benches at every corner, past its tolerance at ff_hot after extraction; the model's ripple paths through the pair and the copies were written for an earlier landed core and were not traced again on this one. The upper offset bound misses on the schematic: the prediction sums the kit's Pelgrom coefficients to 3.78 mV sigma, and 300 samples of the schematic give 3.63 to 3.70 mV and bounds of 10.77, 11.09 and 10.18 mV against the predicted 10.76, 11.10 and 10.16 mV, while the 40 fixed-seed samples of the row give 7.2 mV on the schematic and 12.8 mV after extraction. The comparison stays against the row's own 40 samples. The bulk shift after extraction at ss_cold is 17 uV against 8.4 uV predicted and 8.5 uV on the schematic. The extracted netlist holds junctions and well devices that the schematic and the tables do not, and which of them carries the extra current was not traced. At 75 C, where the shift is largest, the prediction is within 3.3 % of both netlists.
 
 What is not compared: the noise figure (91, 86 and 101 uVrms from 1 Hz to 1 kHz, thermal noise only, no flicker noise) has no bench yet; the thd, input range, DAC, tracking and own rows have no prediction; the poles and loop gains that predict prints besides the binding figures are not compared one by one, only through the bandwidth, peaking and gain errors that they set.
 
@@ -478,12 +478,12 @@ What is not compared: the noise figure (91, 86 and 101 uVrms from 1 Hz to 1 kHz,
 
 The DAC of the next block gives IB = (16 + code) x IREF / 32, 4.25 nA at code 1, 8 nA at code 16 and 11.75 nA at code 31. The mapping keeps the pair's current density within 2.76:1 over the codes, which the VG window of section 4.1 allows at every corner, at the cost of a tuning range of 2.76:1 instead of 31:1. The DAC steers its unused units of IREF / 32 to VDD, 3.75 nA at code 16.
 
-The bias bench sweeps IB over codes 1 to 31 and takes each code step's rise of the supply current over the rise it would have with an ideal VG loop, which is four steps of IB (W/L of the six halves over the replica's, which ``mikbody emit`` writes into the deck from the sizes file). The least rise is the bias_tracking row, at least 90 %, which a VG loop gain below 9 fails. After extraction the pair tracks at every code from 1 to 31 at every corner: 100.4 % (tt), 100.6 % (ss_cold) and 94.0 % (ff_hot), from ``signoff sim signoff/ddcc.toml bias``. A tracking above 100 % comes from the input halves, which carry 1.52 rather than 1.5 times the replica's current at the same VG. The landed core of commit eb6df91 under this mapping gives 33.6 % at ff_hot (section 8.4).
+The bias bench sweeps IB over codes 1 to 31 and takes each code step's rise of the supply current over the rise it would have with an ideal VG loop, which is the step of IB times the current share of the six halves and the replica that the sizing predicts and ``mikbody emit`` writes into the deck (``bias_share`` at tt in ``design/ddcc.sizes.toml``, 4.136 on the landed core). The least rise is the bias_tracking row, at least 90 %, which a VG loop gain below 9 fails. After extraction the landed core tracks at every code from 1 to 31 at every corner: 100.3 % (tt), 101.6 % (ss_cold) and 97.5 % (ff_hot), from ``signoff run signoff/ddcc.toml`` at commit d8d6484. The core of commit eb6df91 under this mapping gives 33.6 % at ff_hot (section 8.4).
 
 8.2 Figures against the code
 ----------------------------
 
-The table below gives the extracted figures at six codes, from ``signoff sim signoff/ddcc.toml ac follower op --at code=1,2,4,8,16,31``. The binding rows hold at code 16, and follower_peaking_codes and saturation_margin hold at the codes the rows name. The bandwidth falls with the code, which is the tuning: it stays at 1000 Hz or more from code 2 up at every corner, and at code 1 it is 999.8 Hz (tt), 959 Hz (ss_cold) and 997 Hz (ff_hot).
+The table below gives the landed core's extracted figures at six codes, from ``signoff sim signoff/ddcc.toml ac follower op --at code=1,2,4,8,16,31 --out build/sim_codes`` at commit d8d6484. The binding rows hold at code 16, and follower_peaking_codes and saturation_margin hold at the codes the rows name. The bandwidth falls with the code, which is the tuning, and it falls below 1000 Hz at the low codes: it fails 1 kHz at codes 1, 2 and 4 at all three corners (695 Hz at ss_cold and code 1), and the 1 kHz row is held at code 16. The supply at code 31 is the stretch row supply_current_top, missed at tt and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -499,153 +499,153 @@ The table below gives the extracted figures at six codes, from ``signoff sim sig
      - saturation margin (mV)
    * - tt
      - 1
-     - 999.8
+     - 730
      - 0.00
-     - 1.09
-     - 69.0
-     - 77.0
-     - 90.3
-   * - tt
-     - 2
-     - 1057
-     - 0.00
-     - 1.10
-     - 70.0
-     - 78.0
-     - 90.3
-   * - tt
-     - 4
-     - 1175
-     - 0.00
-     - 1.10
-     - 72.0
-     - 80.0
-     - 90.3
-   * - tt
-     - 8
-     - 1417
-     - 0.00
-     - 1.11
-     - 76.0
-     - 84.0
-     - 90.3
-   * - tt
-     - 16
-     - 1907
-     - 0.00
-     - 1.12
-     - 84.0
-     - 92.0
-     - 90.2
-   * - tt
-     - 31
-     - 2729
-     - 0.13
-     - 1.13
-     - 99.1
-     - 107.1
-     - 90.1
-   * - ss_cold
-     - 1
-     - 959
-     - 0.00
-     - 1.03
-     - 69.3
-     - 77.3
-     - 12.3
-   * - ss_cold
-     - 2
-     - 1012
-     - 0.00
-     - 1.03
-     - 70.3
-     - 78.3
-     - 12.3
-   * - ss_cold
-     - 4
-     - 1120
-     - 0.00
-     - 1.04
-     - 72.4
-     - 80.4
-     - 12.3
-   * - ss_cold
-     - 8
-     - 1342
-     - 0.00
-     - 1.05
-     - 76.4
-     - 84.4
-     - 12.3
-   * - ss_cold
-     - 16
-     - 1784
-     - 0.00
-     - 1.06
-     - 84.4
-     - 92.4
-     - 12.3
-   * - ss_cold
-     - 31
-     - 2529
-     - 0.10
-     - 1.08
-     - 99.5
-     - 107.5
-     - 12.3
-   * - ff_hot
-     - 1
-     - 997
-     - 0.00
-     - 1.48
-     - 67.3
-     - 75.3
-     - 49.9
-   * - ff_hot
-     - 2
-     - 1051
-     - 0.00
-     - 1.49
-     - 68.2
-     - 76.2
-     - 49.9
-   * - ff_hot
-     - 4
-     - 1164
-     - 0.00
-     - 1.49
+     - 1.07
      - 70.1
      - 78.1
-     - 49.9
+     - 111.6
+   * - tt
+     - 2
+     - 775
+     - 0.00
+     - 1.07
+     - 71.2
+     - 79.2
+     - 111.6
+   * - tt
+     - 4
+     - 868
+     - 0.00
+     - 1.07
+     - 73.2
+     - 81.2
+     - 111.6
+   * - tt
+     - 8
+     - 1064
+     - 0.00
+     - 1.08
+     - 77.4
+     - 85.4
+     - 111.6
+   * - tt
+     - 16
+     - 1474
+     - 0.00
+     - 1.09
+     - 85.7
+     - 93.7
+     - 111.7
+   * - tt
+     - 31
+     - 2171
+     - 0.28
+     - 1.11
+     - 101.4
+     - 109.4
+     - 111.6
+   * - ss_cold
+     - 1
+     - 695
+     - 0.00
+     - 0.97
+     - 70.5
+     - 78.5
+     - 68.8
+   * - ss_cold
+     - 2
+     - 738
+     - 0.00
+     - 0.97
+     - 71.5
+     - 79.5
+     - 68.8
+   * - ss_cold
+     - 4
+     - 827
+     - 0.00
+     - 0.98
+     - 73.6
+     - 81.6
+     - 68.8
+   * - ss_cold
+     - 8
+     - 1016
+     - 0.00
+     - 0.99
+     - 77.9
+     - 85.9
+     - 68.8
+   * - ss_cold
+     - 16
+     - 1423
+     - 0.00
+     - 1.00
+     - 86.3
+     - 94.3
+     - 68.8
+   * - ss_cold
+     - 31
+     - 2145
+     - 0.15
+     - 1.01
+     - 102.1
+     - 110.1
+     - 68.8
+   * - ff_hot
+     - 1
+     - 711
+     - 0.00
+     - 1.49
+     - 68.0
+     - 76.0
+     - 57.3
+   * - ff_hot
+     - 2
+     - 754
+     - 0.00
+     - 1.49
+     - 69.0
+     - 77.0
+     - 59.0
+   * - ff_hot
+     - 4
+     - 843
+     - 0.00
+     - 1.49
+     - 71.0
+     - 79.0
+     - 62.4
    * - ff_hot
      - 8
-     - 1405
+     - 1029
      - 0.00
      - 1.50
-     - 74.0
-     - 82.0
-     - 49.9
+     - 75.1
+     - 83.1
+     - 68.3
    * - ff_hot
      - 16
-     - 1911
+     - 1411
      - 0.00
      - 1.51
-     - 81.8
-     - 89.8
-     - 49.9
+     - 83.3
+     - 91.3
+     - 78.1
    * - ff_hot
      - 31
-     - 2769
-     - 0.13
-     - 1.52
-     - 96.7
-     - 104.7
-     - 49.9
+     - 2043
+     - 0.39
+     - 1.53
+     - 98.9
+     - 106.9
+     - 78.4
 
 8.3 Loops
 ---------
 
-``python3 benches/loops.py --codes 0,1,16,31`` breaks one loop at a time in the schematic netlist, with the other two closed, and gives its gain by double injection: X at the feedback terminals of R4 and C4, VG at the gates of the six halves, VGP at the gates of M17, M18 and MBP and at their wells where these sit on VGP. The load side is picked by the terminals on the net, so the same rules break the extracted netlist (``--netlist build/signoff/ddcc/netlists/ddcc.spice``), whose wiring capacitance stays on the driver side. Each corner runs at its own supply, and ``--crossings`` adds the crossings of ``design/ddcc.toml``. The table gives DC gain, unity-gain frequency and phase margin. CI runs the schematic and the extracted netlist with limits of 20 dB and 45 degrees and fails below them. The X loop's DC gain of 160.5 at tt and code 16 gives a Y1 gain error of 1/(1 + 160.5) = 0.62 %, against 0.64 % from the follower's DC sweep (tests/test_loops.py).
+``python3 benches/loops.py --codes 0,1,16,31`` breaks one loop at a time in the schematic netlist, with the other two closed, and gives its gain by double injection: X at the feedback terminals of R4 and C4, VG at the gates of the six halves, VGP at the gates of M17, M18 and MBP and at their wells where these sit on VGP. The load side is picked by the terminals on the net, so the same rules break the extracted netlist (``--netlist build/signoff/ddcc/netlists/ddcc.spice``), whose wiring capacitance stays on the driver side. Each corner runs at its own supply, and ``--crossings`` adds the crossings of ``design/ddcc.toml``. The table gives DC gain, unity-gain frequency and phase margin of an earlier core; section 11.4 gives the landed core's at every corner and crossing. CI runs the schematic and the extracted netlist with limits of 20 dB and 45 degrees and fails below them. The X loop's DC gain of 160.5 at tt and code 16 gives a Y1 gain error of 1/(1 + 160.5) = 0.62 %, against 0.64 % from the follower's DC sweep (tests/test_loops.py).
 
 .. list-table::
    :header-rows: 1
@@ -707,7 +707,7 @@ The peaking of the closed follower at code 31 (0.10 to 0.13 dB) is lower than a 
 8.4 Attempts
 ------------
 
-Three designs were simulated on the schematic after the landed core, each judged by the benches and the loop script as they are now. ``PYTHONPATH=. python3 benches/study/attempts.py`` rebuilds each from the committed device list, netlists it through xschem and prints the loop, margin, tracking and supply figures below. The figures below were printed at commit be9b1b6. The attempts take the x stage from the committed sizes, so a run at a later commit gives slightly different X-loop figures. The offsets come from 300 samples of the offset bench on each attempt's schematic (``signoff sim CONFIG offset --schematic --samples 300``).
+Three designs were simulated on the schematic after the core of commit eb6df91, each judged by the benches and the loop script as they are now. ``PYTHONPATH=. python3 benches/study/attempts.py`` rebuilds each from the committed device list, netlists it through xschem and prints the loop, margin, tracking and supply figures below. The figures below were printed at commit be9b1b6. The attempts take the x stage from the committed sizes, so a run at a later commit gives slightly different X-loop figures. The offsets come from 300 samples of the offset bench on each attempt's schematic (``signoff sim CONFIG offset --schematic --samples 300``).
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +716,7 @@ Three designs were simulated on the schematic after the landed core, each judged
    * - attempt
      - design
      - result
-   * - landed
+   * - eb6df91
      - halves 50/20, clamps MA4 and MB4, MA3 from IREF, under the new mapping
      - VG loop -2.8 dB at code 1 (ff_hot), tracking 33.6 % at ff_hot, VGP loop 7.0 dB at ff_hot
    * - 1
@@ -739,9 +739,7 @@ With the clamps MA4 and MB4 removed, each loop starts from its fixed pull-down: 
 8.6 Supply budget
 -----------------
 
-The supply_current row counts the DAC's own current, and the supply_with_reference row also IREF. At code 16 after extraction the core draws 84.0, 84.4 and 81.8 nA (tt, ss_cold, ff_hot). With the DAC's 3.75 nA it is 88.2 nA at most against 100 nA, and with IREF drawn from VDD 96.2 nA at most. The core rises by about 1 nA a code and the DAC falls by 0.25 nA, so with IREF the total passes 100 nA from code 22 up at ss_cold. The rows hold code 16, and the top code stays a stretch row (99.5 nA at ss_cold, IREF excluded, with no DAC current at code 31).
-
-At a low supply the headroom runs out at ss_cold. After extraction the smallest saturation margin there is -13.0 mV with VDD at 0.475 V and -38.3 mV at 0.45 V, at every code (``signoff sim signoff/ddcc.toml op --corner ss_cold --at vdd=0.45,0.475``). The crossing study, which holds VDD at 0.475 V, is not run yet and stands in signoff/pending.
+The supply_current row counts the DAC's own current, and the supply_with_reference row also IREF. The benches draw IB from a bench source, so their supply is the core's alone. At code 16 after extraction the landed core draws 85.7, 86.3 and 83.3 nA (tt, ss_cold, ff_hot; section 8.2). With the DAC's 3.75 nA it is 90.0 nA at most against 100 nA, and with IREF drawn from VDD 98.0 nA at most. The core rises by about 1.05 nA a code at ss_cold and the DAC falls by 0.25 nA, so with IREF the total passes 100 nA from about code 19 up at ss_cold, a linear reading between codes 16 and 31. The rows hold code 16, and the top code stays a stretch row (102.1 nA at ss_cold, IREF excluded, with no DAC current at code 31).
 
 9 Ports under swing
 ===================
@@ -832,7 +830,7 @@ The table gives each attempt's worst corner.
      - peaking at code 31 (dB)
      - PSRR, ss_cold (dB)
      - Ix range from (nA)
-   * - landed
+   * - be9b1b6
      - M15 and M16 24/4 in 6 fingers, no trim, commit be9b1b6
      - 3.63
      - 2.12
@@ -1544,7 +1542,7 @@ At fs_hot the lvt PMOS is at its fastest and hottest. The replica halves M5 and 
 2. The wells on the gate nodes with the sizes of commit dfb5c71 (scratch ``signoff sim`` runs of the schematic): bias_tracking 41.0 % at fs_hot, the pair tracking from code 27, VGP 7 mV below VDD.
 3. The final sizing with the VGP loop's mirror, sink and fixed current and the VG loop's mirror searched, and both loops at fs_hot left unjudged with their reasons: after extraction the VG loop keeps 5.9 and 7.0 dB at codes 0 and 1 and the VGP loop 2.7 dB.
 
-At sf_cold, the PMOS at its slowest and coldest, VG sits near VSS at code 31 and MA3 runs with almost no VDS, so the VG loop keeps 18.9 dB after extraction, 1.1 dB short of 20 dB. This is the other end of the same window: the VSG of the pair at a fixed current spans about 0.47 V from sf_cold at code 31 to fs_hot at code 1, nearly the whole supply. Three attempts are recorded:
+At sf_cold, the PMOS at its slowest and coldest, VG sits near VSS at code 31 and MA3 runs with almost no VDS, so the VG loop keeps 18.9 dB after extraction, 1.1 dB short of 20 dB. At sf and 0 C the bias loop also fails below 0.5 V: with VDD at 0.475 V VG sits at VSS (0.1 mV) from code 15 up and the pair no longer follows the code (bias_tracking 0.1 %), and bias_tracking is 27.3 % at 0.49 V and 83.2 % at 0.495 V (the bias bench on the extracted netlist of commit d8d6484 by ``signoff sim`` with sf_cold added as a corner, ``--corner sf_cold --at vdd=0.475,0.49,0.495,0.5``, and VG at each code from a copy of its deck that prints it). This is the other end of the same window: the VSG of the pair at a fixed current spans about 0.47 V from sf_cold at code 31 to fs_hot at code 1, nearly the whole supply. Three attempts are recorded:
 
 1. The sizing with the VG loop judged at every crossing but fs_hot and the VG loop's devices held (scratch design file, 36,864 points): no point met every target; of the 260 points that met every target at the three corners, 258 missed the VG loop at sf_cold.
 2. The same with MNA, MA3, MAE and MAF searched as well (27 ranges, 36,864 points): no point met every target; of 752 points that met the corners, 706 missed the VG loop at a crossing.

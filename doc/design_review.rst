@@ -512,7 +512,7 @@ The bias generator's PMOS outside the input array now sit in wells tied to their
      - The crossings leave out the supply at sf_cold and fs_hot, the code and mismatch, and the plan's figures are of the old sizes.
      - fault of the verification
      - The study runs every bench at codes 1, 16 and 31 where its rows ask, on the extracted netlist of the final sizes. The supply crossings stay those of the plan; mismatch runs only at the three corners (datasheet 12).
-     - Partly.
+     - Partly. At sf_cold the bias loop fails below 0.5 V: 0.1 % tracking at 0.475 V, extracted. The rows are claimed at 0.5 V (datasheet ports table and 11.5).
    * - W11
      - The spread shrinks by about 0.76, so the node still uses about two thirds of the supply, and nothing changes at zero VSG.
      - note

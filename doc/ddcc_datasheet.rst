@@ -739,7 +739,7 @@ With the clamps MA4 and MB4 removed, each loop starts from its fixed pull-down: 
 8.6 Supply budget
 -----------------
 
-The supply_current row counts the DAC's own current, and the supply_with_reference row also IREF. The benches draw IB from a bench source, so their supply is the core's alone. At code 16 after extraction the landed core draws 85.7, 86.3 and 83.3 nA (tt, ss_cold, ff_hot; section 8.2). With the DAC's 3.75 nA it is 90.0 nA at most against 100 nA, and with IREF drawn from VDD 98.0 nA at most. The core rises by about 1.05 nA a code at ss_cold and the DAC falls by 0.25 nA, so with IREF the total passes 100 nA from about code 19 up at ss_cold, a linear reading between codes 16 and 31. The rows hold code 16, and the top code stays a stretch row (102.1 nA at ss_cold, IREF excluded, with no DAC current at code 31).
+The supply_current row's definition counts the DAC's own current, and the supply_with_reference row also IREF. The benches draw IB from a bench source, so the rows are judged on the core's supply alone, and the DAC's current is added here by hand. At code 16 after extraction the landed core draws 85.7, 86.3 and 83.3 nA (tt, ss_cold, ff_hot; section 8.2). With the DAC's 3.75 nA it is 90.0 nA at most against 100 nA, and with IREF drawn from VDD 98.0 nA at most. The core rises by about 1.05 nA a code at ss_cold and the DAC falls by 0.25 nA, so with IREF the total passes 100 nA from about code 19 up at ss_cold, a linear reading between codes 16 and 31. The rows hold code 16, and the top code stays a stretch row (102.1 nA at ss_cold, IREF excluded, with no DAC current at code 31).
 
 9 Ports under swing
 ===================

@@ -15,7 +15,7 @@ The core is a differential difference current conveyor for a 0.5 V supply on SKY
 
 Each y input reaches the bulk of a PMOS input device through a resistor R_L in parallel with a MIM capacitor C_B. Side A (bulk BA) takes Y1 and Y3, side B (bulk BB) takes Y2 and X. The gates of the input devices sit at a bias VG, their sources at VDD, and no tail device is used. An NMOS mirror M9, M10 folds the two sides into the gain node GN, which drives the NMOS follower M15 at X. The loop forces BA and BB equal, so X follows Y1 - Y2 + Y3. M16 copies the current of M15 to Z.
 
-The bias current IB is sunk from the IB pin. It is the drain current of the replica halves M5 and M6, which share the wells of the input devices, so the pair current follows IB and the input common mode. The sizes are chosen by ``mikbody size`` from the limits, the tables and the targets of ``design/ddcc.toml`` (section 10). They are written once in ``design/ddcc.sizes.toml``, from which the schematic, the layout's device table and the benches are built. The landed sizes are those of section 11.2. Sections 3 to 9 describe the hand-chosen core of earlier commits, whose sizes and figures do not hold for the landed core; only sections 5, 8.1, 8.2 and 8.6 give figures of the landed core.
+The bias current IB is sunk from the IB pin. It is the drain current of the replica halves M5 and M6, which share the wells of the input devices, so the pair current follows IB and the input common mode. The sizes are chosen by ``mikbody size`` from the limits, the tables and the targets of ``design/ddcc.toml`` (section 10). They are written once in ``design/ddcc.sizes.toml``, from which the schematic, the layout's device table and the benches are built. The landed sizes are those of section 11.2. Sections 3 to 9 describe the hand-chosen core of earlier commits, whose sizes and figures do not hold for the landed core; of these, only sections 5, 8.1, 8.2 and 8.6 give figures of the landed core.
 
 The bias DAC is not part of this core yet. A bench current source gives IB = (16 + code) x IREF / 32, from 4.25 nA at code 1 to 11.75 nA at code 31, which is the mapping the DAC will build (section 8).
 
